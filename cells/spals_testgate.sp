@@ -1,0 +1,29 @@
+* IN and the inverted loop share one AOI22, so sel is !IN in normal mode and the
+* ring gets its odd inversion from loopinv in test mode.
+.subckt spals_testgate IN TEST_EN LOOP SEL LOOP_CLK VDDL VSS
+
+* ENABLE AND LOOP INVERTERS
+xenn  ENB TEST_EN VSS  VSS  sg13_lv_nmos w=0.5u l=0.13u  ; minimum useful, drives two gates
+xenp  ENB TEST_EN VDDL VDDL sg13_lv_pmos w=1.0u l=0.13u  ; K'n/K'p = 2.0 for sg13_lv
+xlpn  LOOPN LOOP VSS  VSS  sg13_lv_nmos w=0.5u l=0.13u   ; loop polarity, only in the ring
+xlpp  LOOPN LOOP VDDL VDDL sg13_lv_pmos w=1.0u l=0.13u
+
+* INVERTING SELECT (AOI22)
+* stacks of two, each device twice the unit inverter (n 1 um, p 2 um)
+xsn1  SEL   IN      sn1 VSS sg13_lv_nmos w=2u l=0.13u    ; IN at the output end, fastest input
+xsn2  sn1   ENB     VSS VSS sg13_lv_nmos w=2u l=0.13u
+xsn3  SEL   LOOPN   sn3 VSS sg13_lv_nmos w=2u l=0.13u
+xsn4  sn3   TEST_EN VSS VSS sg13_lv_nmos w=2u l=0.13u
+xsp1  sp    IN      VDDL VDDL sg13_lv_pmos w=4u l=0.13u  ; 2 x 2.0 x 1 um, series pair
+xsp2  sp    ENB     VDDL VDDL sg13_lv_pmos w=4u l=0.13u
+xsp3  SEL   LOOPN   sp   VDDL sg13_lv_pmos w=4u l=0.13u
+xsp4  SEL   TEST_EN sp   VDDL sg13_lv_pmos w=4u l=0.13u
+
+* LOOP CLOCK GATE
+xcn1  lcn  TEST_EN cn1 VSS  sg13_lv_nmos w=1u l=0.13u    ; NAND2, unit n 0.5 um
+xcn2  cn1  LOOP    VSS VSS  sg13_lv_nmos w=1u l=0.13u
+xcp1  lcn  TEST_EN VDDL VDDL sg13_lv_pmos w=1u l=0.13u
+xcp2  lcn  LOOP    VDDL VDDL sg13_lv_pmos w=1u l=0.13u
+xckn  LOOP_CLK lcn VSS  VSS  sg13_lv_nmos w=1u l=0.13u   ; drives the counter clock tree input
+xckp  LOOP_CLK lcn VDDL VDDL sg13_lv_pmos w=2u l=0.13u
+.ends
