@@ -1,0 +1,72 @@
+import numpy as np
+from scipy import integrate
+
+from spals.data import MeasureError
+
+RISING = 1
+FALLING = -1
+
+
+def crossings(time, values, level):
+    above = values >= level
+    index = np.flatnonzero(above[1:] != above[:-1])
+    before, after = values[index], values[index + 1]
+    times = time[index] + (level - before) * (time[index + 1] - time[index]) / (after - before)
+    directions = np.where(above[index + 1], RISING, FALLING)
+    return times, directions
+
+
+def first_crossing(time, values, level, start, stop):
+    times, directions = crossings(time, values, level)
+    inside = np.flatnonzero((times >= start) & (times < stop))
+    if not inside.size:
+        return None
+    return float(times[inside[0]]), int(directions[inside[0]])
+
+
+NAMES = {RISING: "rising", FALLING: "falling"}
+VERBS = {RISING: "rise", FALLING: "fall"}
+
+
+def edge(time, values, level, direction, start, stop, name):
+    found = first_crossing(time, values, level, start, stop)
+    if found is None:
+        raise MeasureError(f"{name} does not cross {level:.4g} V between {start * 1e9:.4f} and {stop * 1e9:.4f} ns")
+    at, seen = found
+    if seen != direction:
+        raise MeasureError(f"{name} {VERBS[seen]}s through {level:.4g} V at {at * 1e9:.4f} ns where it should {VERBS[direction]}")
+    return at
+
+
+def value_at(time, values, at):
+    if not time[0] <= at <= time[-1]:
+        raise MeasureError(f"{at * 1e9:.4f} ns lies outside the data ({time[0] * 1e9:.4f} to {time[-1] * 1e9:.4f} ns)")
+    return float(np.interp(at, time, values))
+
+
+def window(time, values, start, stop):
+    value_at(time, values, start)
+    value_at(time, values, stop)
+    inside = (time > start) & (time < stop)
+    times = np.concatenate(([start], time[inside], [stop]))
+    samples = np.concatenate(([np.interp(start, time, values)], values[inside], [np.interp(stop, time, values)]))
+    return times, samples
+
+
+def integral(time, values, start, stop):
+    times, samples = window(time, values, start, stop)
+    return float(integrate.trapezoid(samples, times))
+
+
+def average(time, values, start, stop):
+    if stop <= start:
+        raise MeasureError(f"empty window at {start * 1e9:.4f} ns")
+    return integral(time, values, start, stop) / (stop - start)
+
+
+def lowest(time, values, start, stop):
+    return float(window(time, values, start, stop)[1].min())
+
+
+def highest(time, values, start, stop):
+    return float(window(time, values, start, stop)[1].max())

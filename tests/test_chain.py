@@ -1,0 +1,381 @@
+import functools
+
+import numpy as np
+import pytest
+
+from spals.chain import main
+from spals.data import write
+
+VDDL, VDDH = 1.2, 3.3
+LOAD = 2e-12
+HALF = 5e-9
+FIRST = 2e-9
+EDGES = 8
+MEASURED = range(2, EDGES - 1)  # the default skip of 2, and the last edge has no window
+VDDL_CURRENT, VDDH_CURRENT = -0.5e-3, -1e-3
+
+# Per OUT edge: delays from IN to the later of a and ab (input), to the rising
+# latch node (shifter), to the turn-on gate (predriver) and to OUT (output), all
+# at mid-supply; OUT 10-90% time; dead time; crowbar charge in % of LOAD x VDDH;
+# dips of the rising and the falling input node; VDDH charge of the edge.
+RISE = dict(rise_input=0.12e-9, fall_input=0.10e-9, shifter=0.20e-9, predriver=0.30e-9, output=0.25e-9,
+            transition=0.40e-9, dead=80e-12, crowbar=2.0, rise_sag=8e-3, fall_sag=5e-3, supply=8e-12, droop=0.0)
+FALL = dict(rise_input=0.10e-9, fall_input=0.11e-9, shifter=0.22e-9, predriver=0.28e-9, output=0.20e-9,
+            transition=0.35e-9, dead=100e-12, crowbar=3.0, rise_sag=6e-3, fall_sag=7e-3, supply=2e-12, droop=0.0)
+
+# unmeasured edges are poor in every figure, so that measuring one shows
+UNMEASURED = dict(rise_input=0.5e-9, output=1.2e-9, transition=1.2e-9, dead=-300e-12, crowbar=20.0,
+                  rise_sag=60e-3, supply=50e-12)
+
+
+class Wave:
+    def __init__(self, level):
+        self.times, self.levels = [0.0], [level]
+
+    def to(self, time, level):
+        assert time > self.times[-1]
+        self.times.append(time)
+        self.levels.append(level)
+
+    def ramp(self, time, level, target, full_swing, swing):
+        # straight edge through level at time, as steep as a full swing in full_swing
+        slope = swing / full_swing
+        self.to(time - abs(level - self.levels[-1]) / slope, self.levels[-1])
+        self.to(time + abs(target - level) / slope, target)
+
+    def pulse(self, start, width, charge):
+        base = self.levels[-1]
+        self.to(start, base)
+        self.to(start + width / 2, base + 2 * charge / width)
+        self.to(start + width, base)
+
+    def sample(self, times):
+        return np.interp(times, [*self.times, times[-1] + 1], [*self.levels, self.levels[-1]])
+
+
+def input_time(k):
+    return FIRST + k * HALF
+
+
+def build(changes=None, invert=False):
+    """Columns of chain.dat for EDGES IN edges, the first rising, with changes[k] applied to edge k."""
+    changes = changes or {}
+    waves = {name: Wave(0.0) for name in ("v(in)", "a", "xb", "i_n", "i_p")}
+    waves.update({"ab": Wave(VDDL), "x": Wave(VDDH), "ng": Wave(VDDH), "pg": Wave(VDDH),
+                  "v(out)": Wave(VDDH if invert else 0.0),
+                  "i(vvddl)": Wave(VDDL_CURRENT), "i(vvddh)": Wave(VDDH_CURRENT)})
+
+    for k in range(EDGES):
+        rising = k % 2 == 0
+        edge = dict(RISE if rising else FALL)
+        if k not in MEASURED:
+            edge.update(UNMEASURED)
+        edge.update(changes.get(k, {}))
+        t_in = input_time(k)
+        high, low = (VDDL, 0.0) if rising else (0.0, VDDL)
+        waves["v(in)"].ramp(t_in, VDDL / 2, high, 100e-12, VDDL)
+
+        # a and ab, each with a dip after its edge
+        rising_input, falling_input = ("a", "ab") if rising else ("ab", "a")
+        wave = waves[rising_input]
+        wave.ramp(t_in + edge["rise_input"], VDDL / 2, VDDL - 2e-3, 60e-12, VDDL)
+        wave.to(wave.times[-1] + 100e-12, VDDL - 2e-3)
+        wave.to(wave.times[-1] + 50e-12, VDDL - edge["rise_sag"])
+        wave.to(wave.times[-1] + 100e-12, VDDL)
+        wave = waves[falling_input]
+        wave.ramp(t_in + edge["fall_input"], VDDL / 2, 2e-3, 60e-12, VDDL)
+        wave.to(wave.times[-1] + 100e-12, 2e-3)
+        wave.to(wave.times[-1] + 50e-12, edge["fall_sag"])
+        wave.to(wave.times[-1] + 100e-12, 0.0)
+        t_input = t_in + max(edge["rise_input"], edge["fall_input"])
+
+        # latch
+        t_latch = t_input + edge["shifter"]
+        rising_latch, falling_latch = ("xb", "x") if rising else ("x", "xb")
+        waves[falling_latch].ramp(t_latch - 30e-12, VDDH / 2, 0.0, 200e-12, VDDH)
+        waves[rising_latch].ramp(t_latch, VDDH / 2, VDDH, 200e-12, VDDH)
+
+        # output gates: the leaving gate reaches its off level dead before the arriving one leaves its own
+        t_gate = t_latch + edge["predriver"]
+        if rising:
+            t_pg = t_gate - 0.4 * 200e-12
+            waves["ng"].ramp(t_pg - edge["dead"], 0.1 * VDDH, 0.0, 200e-12, VDDH)
+            waves["pg"].ramp(t_gate, VDDH / 2, 0.0, 200e-12, VDDH)
+        else:
+            t_ng = t_gate - 0.4 * 200e-12
+            waves["pg"].ramp(t_ng - edge["dead"], 0.9 * VDDH, VDDH, 200e-12, VDDH)
+            waves["ng"].ramp(t_gate, VDDH / 2, VDDH, 200e-12, VDDH)
+
+        # OUT, drooping back by droop of VDDH 4 ns after the edge
+        out = waves["v(out)"]
+        target = VDDH if rising != invert else 0.0
+        out.ramp(t_gate + edge["output"], VDDH / 2, target, edge["transition"] / 0.8, VDDH)
+        out_start, out_stop = out.times[-2], out.times[-1]
+        out.to(t_in + 4e-9, target + (VDDH / 2 - target) * 2 * edge["droop"])
+
+        # output pair and supply currents
+        crowbar = edge["crowbar"] / 100 * LOAD * VDDH
+        arriving, leaving = ("i_p", "i_n") if rising else ("i_n", "i_p")
+        waves[arriving].pulse(out_start, out_stop - out_start, LOAD * VDDH + crowbar)
+        waves[leaving].pulse(t_gate - 150e-12, 200e-12, crowbar)
+        waves["i(vvddh)"].pulse(t_in + 0.3e-9, 0.5e-9, -edge["supply"])
+
+    end = input_time(EDGES)
+    times = np.unique(np.round(np.concatenate([wave.times for wave in waves.values()] + [[end]]), 15))
+    times = times[times <= end]
+    columns = {"time": times}
+    for name in ("v(in)", "a", "ab", "x", "xb", "ng", "pg", "v(out)"):
+        columns[name] = waves[name].sample(times)
+    columns["v(vddl)"] = np.full(times.size, VDDL)
+    columns["v(vddh)"] = np.full(times.size, VDDH)
+    for name in ("i(vvddl)", "i(vvddh)", "i_n", "i_p"):
+        columns[name] = waves[name].sample(times)
+    return columns
+
+
+@pytest.fixture
+def measure(measure_file):
+    return functools.partial(measure_file, main, "chain.dat")
+
+
+def delays(changes):
+    found = {}
+    for k in MEASURED:
+        edge = {**(RISE if k % 2 == 0 else FALL), **changes.get(k, {})}
+        found[k] = max(edge["rise_input"], edge["fall_input"]) + edge["shifter"] + edge["predriver"] + edge["output"]
+    return found
+
+
+# NOMINAL
+def test_nominal(measure):
+    code, figures, errors = measure(build())
+    assert code == 0, errors
+    supply = VDDH * 2 * (RISE["supply"] + FALL["supply"]) / (4 * HALF)
+    expected = {
+        "tpd_ns": 0.87, "tplh_ns": 0.87, "tphl_ns": 0.81,
+        "duty_pct": 100 * (HALF + 0.81e-9 - 0.87e-9) / (2 * HALF),
+        "trise_ns": 0.40, "tfall_ns": 0.35, "swing_pct": 100.0,
+        "power_mw": 1e3 * (-VDDL * VDDL_CURRENT - VDDH * VDDH_CURRENT + supply),
+        "input_ns": 0.12, "shifter_ns": 0.22, "predriver_ns": 0.30, "output_ns": 0.25, "skew_ps": 20.0,
+        "sag_mv": 8.0, "dead_time_ps": 80.0, "dead_rise_ps": 80.0, "dead_fall_ps": 100.0,
+        "crowbar_pct": 3.0, "crowbar_rise_pct": 2.0, "crowbar_fall_pct": 3.0,
+    }
+    assert set(figures) == set(expected)
+    for name, value in expected.items():
+        assert figures[name] == pytest.approx(value, rel=1e-4, abs=1e-4), name
+
+
+def test_skip_and_load_options(measure):
+    code, figures, errors = measure(build({2: dict(output=0.95e-9)}), "--skip", "4", "--cload", "3e-12")
+    assert code == 0, errors
+    assert figures["tpd_ns"] == pytest.approx(0.87, abs=1e-4)
+    assert figures["crowbar_pct"] == pytest.approx(2.0, abs=1e-4)
+
+
+def test_sag_under_two_percent(measure):
+    # the settling threshold is 2% of VDDL (24 mV), which must not floor the sag
+    changes = {k: dict(rise_sag=3e-3, fall_sag=4e-3) for k in MEASURED}
+    code, figures, errors = measure(build(changes))
+    assert figures["sag_mv"] == pytest.approx(4.0, abs=1e-3)
+
+
+# WORST OF SEVERAL EDGES, IN BOTH ORDERS
+@pytest.mark.parametrize("worst, other", [(2, 3), (3, 2), (4, 6), (6, 4), (3, 5), (5, 3)])
+def test_delay_worst(measure, worst, other):
+    changes = {worst: dict(output=0.65e-9), other: dict(output=0.55e-9)}
+    figures = measure(build(changes))[1]
+    expected = delays(changes)
+    assert figures["tpd_ns"] == pytest.approx(1e9 * max(expected.values()), abs=1e-4)
+    assert figures["tplh_ns"] == pytest.approx(1e9 * np.mean([expected[k] for k in (2, 4, 6)]), abs=1e-4)
+    assert figures["tphl_ns"] == pytest.approx(1e9 * np.mean([expected[k] for k in (3, 5)]), abs=1e-4)
+
+
+@pytest.mark.parametrize("late, expected", [
+    ({3: 0.5e-9, 4: 0.2e-9}, [54.4, 47.4]),  # cycle 2 long, cycle 4 short, long is worse
+    ({3: 0.2e-9, 4: 0.5e-9}, [51.4, 44.4]),  # short is worse
+    ({5: 0.5e-9, 2: 0.2e-9}, [47.4, 54.4]),
+    ({5: 0.2e-9, 2: 0.5e-9}, [44.4, 51.4]),
+])
+def test_duty_worst(measure, late, expected):
+    changes = {k: dict(output=(RISE if k % 2 == 0 else FALL)["output"] + extra) for k, extra in late.items()}
+    figures = measure(build(changes))[1]
+    assert figures["duty_pct"] == pytest.approx(max(expected, key=lambda duty: abs(duty - 50)), abs=1e-3)
+
+
+@pytest.mark.parametrize("worst, other", [(2, 4), (4, 2), (6, 2)])
+def test_rise_time_worst(measure, worst, other):
+    figures = measure(build({worst: dict(transition=0.7e-9), other: dict(transition=0.5e-9), 3: dict(transition=0.9e-9)}))[1]
+    assert figures["trise_ns"] == pytest.approx(0.7, abs=1e-4)
+    assert figures["tfall_ns"] == pytest.approx(0.9, abs=1e-4)
+
+
+@pytest.mark.parametrize("worst, other", [(3, 5), (5, 3)])
+def test_fall_time_worst(measure, worst, other):
+    figures = measure(build({worst: dict(transition=0.6e-9), other: dict(transition=0.45e-9)}))[1]
+    assert figures["tfall_ns"] == pytest.approx(0.6, abs=1e-4)
+    assert figures["trise_ns"] == pytest.approx(0.4, abs=1e-4)
+
+
+@pytest.mark.parametrize("name, key, worst, other", [
+    ("input_ns", "rise_input", 3, 4), ("input_ns", "rise_input", 4, 3),
+    ("shifter_ns", "shifter", 2, 5), ("shifter_ns", "shifter", 5, 2),
+    ("predriver_ns", "predriver", 3, 6), ("predriver_ns", "predriver", 6, 3),
+    ("output_ns", "output", 4, 5), ("output_ns", "output", 5, 4),
+])
+def test_segment_worst(measure, name, key, worst, other):
+    changes = {worst: {key: 0.45e-9}, other: {key: 0.40e-9}}
+    figures = measure(build(changes))[1]
+    assert figures[name] == pytest.approx(0.45, abs=1e-4)
+    assert figures["tpd_ns"] == pytest.approx(1e9 * max(delays(changes).values()), abs=1e-4)
+
+
+@pytest.mark.parametrize("changes, expected", [
+    ({2: dict(fall_input=0.17e-9), 5: dict(rise_input=0.15e-9)}, 50.0),   # a late on a rising edge
+    ({2: dict(fall_input=0.15e-9), 5: dict(rise_input=0.17e-9)}, 60.0),   # ab late on a falling edge
+    ({3: dict(fall_input=0.03e-9), 4: dict(rise_input=0.05e-9)}, 70.0),   # a early on a falling edge
+    ({3: dict(fall_input=0.05e-9), 4: dict(rise_input=0.02e-9)}, 80.0),   # a early on a rising edge
+])
+def test_skew_worst(measure, changes, expected):
+    figures = measure(build(changes))[1]
+    assert figures["skew_ps"] == pytest.approx(expected, abs=1e-2)
+
+
+@pytest.mark.parametrize("changes, expected", [
+    ({4: dict(rise_sag=15e-3), 5: dict(fall_sag=12e-3)}, 15.0),
+    ({4: dict(rise_sag=12e-3), 5: dict(fall_sag=15e-3)}, 15.0),
+    ({3: dict(rise_sag=18e-3), 6: dict(fall_sag=11e-3)}, 18.0),
+    ({3: dict(rise_sag=11e-3), 6: dict(fall_sag=18e-3)}, 18.0),
+])
+def test_sag_worst(measure, changes, expected):
+    figures = measure(build(changes))[1]
+    assert figures["sag_mv"] == pytest.approx(expected, abs=1e-3)
+
+
+@pytest.mark.parametrize("worst, other", [(2, 5), (5, 2), (4, 6), (6, 4), (3, 5), (5, 3)])
+def test_dead_time_worst(measure, worst, other):
+    figures = measure(build({worst: dict(dead=-40e-12), other: dict(dead=30e-12)}))[1]
+    assert figures["dead_time_ps"] == pytest.approx(-40.0, abs=1e-2)
+    rise = [-40.0 if k == worst else 30.0 if k == other else 80.0 for k in (2, 4, 6)]
+    fall = [-40.0 if k == worst else 30.0 if k == other else 100.0 for k in (3, 5)]
+    assert figures["dead_rise_ps"] == pytest.approx(min(rise), abs=1e-2)
+    assert figures["dead_fall_ps"] == pytest.approx(min(fall), abs=1e-2)
+
+
+@pytest.mark.parametrize("worst, other", [(2, 5), (5, 2), (4, 6), (6, 4), (3, 5), (5, 3)])
+def test_crowbar_worst(measure, worst, other):
+    figures = measure(build({worst: dict(crowbar=7.0), other: dict(crowbar=5.0)}))[1]
+    assert figures["crowbar_pct"] == pytest.approx(7.0, abs=1e-3)
+    rise = [7.0 if k == worst else 5.0 if k == other else 2.0 for k in (2, 4, 6)]
+    fall = [7.0 if k == worst else 5.0 if k == other else 3.0 for k in (3, 5)]
+    assert figures["crowbar_rise_pct"] == pytest.approx(max(rise), abs=1e-3)
+    assert figures["crowbar_fall_pct"] == pytest.approx(max(fall), abs=1e-3)
+
+
+@pytest.mark.parametrize("changes, expected", [
+    ({4: dict(droop=0.07), 5: dict(droop=0.04)}, 93.0),   # OUT high sags most
+    ({4: dict(droop=0.04), 5: dict(droop=0.07)}, 93.0),   # OUT low lifts most
+    ({6: dict(droop=0.03)}, 97.0),
+])
+def test_swing_worst(measure, changes, expected):
+    figures = measure(build(changes))[1]
+    assert figures["swing_pct"] == pytest.approx(expected, abs=1e-3)
+
+
+def test_power_counts_whole_measured_periods(measure):
+    # the edges before the window and at its end carry 50 pC each, which must not count
+    changes = {2: dict(supply=10e-12), 3: dict(supply=4e-12)}
+    figures = measure(build(changes))[1]
+    supply = VDDH * (10e-12 + 4e-12 + RISE["supply"] + FALL["supply"]) / (4 * HALF)
+    assert figures["power_mw"] == pytest.approx(1e3 * (-VDDL * VDDL_CURRENT - VDDH * VDDH_CURRENT + supply), rel=1e-5)
+
+
+# OUTPUT THAT DOES NOT FOLLOW IN
+def test_inverted_output_fails(measure):
+    code, figures, errors = measure(build(invert=True))
+    assert code != 0
+    assert figures["swing_pct"] == pytest.approx(0.0, abs=1e-3)
+    assert "tpd_ns" not in figures and "duty_pct" not in figures
+
+
+def test_stuck_output_fails(measure):
+    columns = build()
+    columns["v(out)"] = np.full(columns["time"].size, VDDH / 2 + 0.1)
+    code, figures, errors = measure(columns)
+    assert code != 0
+    assert figures["swing_pct"] == pytest.approx(100 * (1 - (VDDH / 2 + 0.1) / VDDH), abs=1e-3)
+    assert not {"tpd_ns", "tplh_ns", "tphl_ns", "trise_ns", "tfall_ns", "output_ns"} & set(figures)
+
+
+def test_missing_output_edge_fails(measure):
+    columns = build()
+    late = (columns["time"] > input_time(5)) & (columns["time"] < input_time(6))
+    columns["v(out)"][late] = VDDH
+    code, figures, errors = measure(columns)
+    assert code != 0
+    assert "v(out) after the IN edge at 27.0000 ns does not cross" in errors
+    assert "tpd_ns" not in figures and "tphl_ns" not in figures
+
+
+# BROKEN INPUT
+def test_missing_file(tmp_path, run):
+    code, figures, errors = run(main, tmp_path)
+    assert code != 0 and not figures
+    assert "no such file" in errors
+
+
+@pytest.mark.parametrize("column", ["i_p", "pg", "v(vddh)", "i(vvddl)"])
+def test_missing_column(measure, column):
+    columns = build()
+    del columns[column]
+    code, figures, errors = measure(columns)
+    assert code != 0 and not figures
+    assert f"no column {column}" in errors
+
+
+def test_garbled_field(tmp_path, run):
+    write(tmp_path / "chain.dat", build())
+    lines = (tmp_path / "chain.dat").read_text().splitlines()
+    lines[40] = lines[40].replace("e", "x", 3)
+    (tmp_path / "chain.dat").write_text("\n".join(lines) + "\n")
+    code, figures, errors = run(main, tmp_path)
+    assert code != 0 and not figures
+    assert "non-numeric" in errors
+
+
+def test_too_few_edges(measure):
+    columns = build()
+    keep = columns["time"] < input_time(4) - 1e-9
+    code, figures, errors = measure({name: values[keep] for name, values in columns.items()})
+    assert code != 0 and not figures
+    assert "IN has 4 edges" in errors
+
+
+def test_no_supply(measure):
+    columns = build()
+    columns["v(vddh)"] = np.zeros(columns["time"].size)
+    code, figures, errors = measure(columns)
+    assert code != 0 and not figures
+    assert "VDDH sits at 0" in errors
+
+
+def test_supply_currents_with_wrong_sign_fail(measure):
+    columns = build()
+    columns["i(vvddl)"] = -columns["i(vvddl)"]
+    columns["i(vvddh)"] = -columns["i(vvddh)"]
+    code, figures, errors = measure(columns)
+    assert code != 0
+    assert "power_mw" not in figures
+
+
+@pytest.mark.parametrize("change", ["negate i_n", "negate i_p", "swap"])
+def test_device_currents_wrong_fail(measure, change):
+    columns = build()
+    if change == "swap":
+        columns["i_n"], columns["i_p"] = columns["i_p"], columns["i_n"]
+    else:
+        name = change.split()[1]
+        columns[name] = -columns[name]
+    code, figures, errors = measure(columns)
+    assert code != 0
+    assert "crowbar_pct" not in figures
+    assert "under half of the load" in errors
