@@ -1,0 +1,31 @@
+SPALS idle: supply current with IN held low, then high
+.include "$ROOT/cells/spals.sp"
+.include "$ROOT/cells/spals_testctl.sp"
+
+* SUPPLIES
+vvddl vddl 0 {vdd}
+vvddh vddh 0 {vddh}
+
+* INPUTS, 50 OHM
+* IN rises once at 150 ns, so each state settles for about 150 ns
+vsrc  src 0 pwl(0 0 150n 0 150.1n {vdd})
+rsrc  src in 50
+ven   ensrc 0 0
+ren   ensrc test_en 50
+vref  refsrc 0 0
+rref  refsrc ref_clk 50
+vrst  rstsrc 0 {vdd}
+rrst  rstsrc rst_n 50
+
+xdut in out test_en ref_clk rst_n c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 done vddl vddh 0 spals
+cload out 0 2p
+
+.control
+save v(in) v(vddl) v(vddh) i(vvddl) i(vvddh)
+tran 50p 300n
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+wrdata idle.dat v(in) v(vddl) v(vddh) i(vvddl) i(vvddh)
+.endc
+.end
