@@ -1,0 +1,111 @@
+# SPALS design notes
+
+These notes keep the numbers behind the first-cut sizes and every design failure met on the way, with its cause and fix. Figures come from schematic runs of the `chain` bench under `signoff sim` (one run, no mismatch) unless a line says otherwise.
+
+## Device families
+
+We sized every inverter by the equal-resistance rule of the textbook chapter "Amplifiers", section 6.1.2: K'n·Wn/Ln = K'p·Wp/Lp. The K' figures below are drain currents per um at |Vgs| = VDD and Vds = VDD/2 from the kit's typical models at 27 C, read from DC operating points of single devices (ngspice `op`, 1 um and 5 um single-finger devices).
+
+| Family | L (um) | n, 1 um (uA/um) | p, 1 um (uA/um) | K'n/K'p, 1 um | K'n/K'p, 5 um |
+|---|---|---|---|---|---|
+| sg13_hv at 3.3 V | 0.45 | 490 | 188 | 2.60 | 2.87 |
+| sg13_hv output pair at 3.3 V | 0.6 (n), 0.5 (p) | 394 | 169 | 2.33 | 2.62 |
+| sg13_lv at 1.2 V | 0.13 | 352 | 173 | 2.03 | 2.43 |
+
+The plan's estimates were about 2.4 and 1.9. We sized with the 1 um ratios. The ratio grows with finger width, because the n-channel gains current per um and the p-channel loses it, so the wide devices (the output pair, the bbm and the inbuf's last stage) have p-channel devices 10 to 20% narrower than the rule asks at their own width. The rising and falling delays still agree within 60 ps at every corner (see below), so we left the sizes and will revisit them with the corners.
+
+The pull-down of the level shifter sees only VDDL on its gate. An sg13_hv n-channel at Vgs = VDDL gives 62.6 uA/um at tt, 46.9 uA/um at sf_cold and 25.9 uA/um at ss_hot, against 279 uA/um for a fully on sg13_hv p-channel at sf_cold. The latch p-channel devices are therefore 0.5/1 um keepers, and the edge comes from the assist.
+
+## Taper
+
+Each stage drives about three times its own effective input capacitance Cgs + Cgb + 2·Cgd, with overlap capacitance included. At the level-shifter inputs the gate-drain term is multiplied by 1 + VDDH/VDDL (3.75 at tt, 4.33 at sf_cold) in place of 2, because x swings to VDDH while a swings to VDDL. The capacitances are from the same operating-point runs (device on, Vds = VDD/2, tt).
+
+| Device | fF per um of width |
+|---|---|
+| sg13_hv n, L 0.45 | 2.88 |
+| sg13_hv p, L 0.45 | 2.39 |
+| sg13_hv n, L 0.6 | 3.55 |
+| sg13_hv p, L 0.5 | 2.61 |
+| sg13_lv n, L 0.13 | 2.57 |
+| sg13_lv p, L 0.13 | 2.13 |
+| sg13_hv n, L 0.45, as a level-shifter pull-down | 3.78 at tt, 4.08 at sf_cold |
+
+| Node | Driven by | Load (fF) | Input of the driver (fF) | Fanout |
+|---|---|---|---|---|
+| ng | bbm NOR, n 12 um, p 2 × 16 um in series | 288 | | |
+| pg | bbm NAND, p 60 um, n 2 × 12 um in series | 493 | | |
+| x1 | stage 1, n 5 / p 13 um | 147 | 45.5 | 3.2 |
+| xb2 | stage 2, n 7 / p 18 um | 229 | 63.2 | 3.6 |
+| xb1 | stage 1, n 5 / p 13 um | 72 | 45.5 | 1.6 |
+| a, ab | inbuf last stage, n 4 / p 8 um | 62.5 | 27.3 | 2.3 |
+| inbuf first stage | n 1.2 / p 2.4 um | 27.3 | 8.2 | 3.3 |
+
+The bbm gates are not sized by the equal-resistance rule. Each is strong in the direction that turns its output device off and weaker in the direction that turns it on, so that the device leaving conduction is off before the other one starts (see the dead-time failure below).
+
+## Segment delays against the budget
+
+Each figure is the worse of the two OUT edges, from one `signoff sim signoff/spals.toml chain --corner C --samples 0` run of the schematic. The plan's budget is beside it. The segments are IN to the later of a and ab (testgate and inbuf), a or ab to the rising latch node (level shifter), the rising latch node to the output gate at VDDH/2 (core stages and bbm), and the output gate to OUT at 50%.
+
+| Segment | tt | budget | ss_hot | budget | sf_cold | budget |
+|---|---|---|---|---|---|---|
+| testgate and inbuf | 0.220 | 0.10 | 0.334 | 0.19 | 0.276 | 0.16 |
+| level shifter | 0.392 | 0.20 | 0.668 | 0.38 | 0.469 | 0.45 |
+| core stages and bbm gate | 0.443 | 0.40 | 0.664 | 0.76 | 0.373 | 0.60 |
+| output pair to OUT | 0.221 | 0.17 | 0.355 | 0.32 | 0.176 | 0.26 |
+| wire and extraction allowance | | 0.09 | | 0.17 | | 0.15 |
+| propagation delay | 1.253 | 0.96 | 1.969 | 1.82 | 1.277 | 1.62 |
+
+The schematic already carries the estimated wire loads, so its total should be compared with the budget total. At ss_hot the schematic is 31 ps inside the 2.0 ns row with no extraction allowance left, so the delay row cannot be called closed yet. The level shifter and the input segment are each about 0.15 ns over budget at ss_hot and are the places to win it back:
+
+- The latch rise is one pull-down plus an assisted pull-up of about 75 fF through a series pair of 8 um p-channel devices. A wider assist is the direct cure, at the cost of gate load on the opposite node.
+- The testgate's AOI22 is a unit inverter in drive and sees about 36 fF, because sel drives both the first ab inverter and, through the always-on transmission gate, the last a inverter.
+
+Other corners from the same runs: ff_hot 1.189 ns, fs_hot 1.558 ns. The rising and falling delays differ by 17 ps at tt, 6 ps at ss_hot, 60 ps at sf_cold, 47 ps at ff_hot and −37 ps at fs_hot (tpLH minus tpHL), against a budget of ±150 ps.
+
+The output pair moves 0.8 × 2 pF × 3.0 V in the 0.468 ns fall at ss_hot, 10.3 mA on average, which meets the 10 mA that the plan asks of the n-channel device.
+
+## Failures met
+
+### Assist window closed before the latch had risen
+
+The first cut gated each assist pair by the opposite node and by that node's stage-1 copy (xb1 for the x assist). At tt the window closed with x at 0.37 V, so the latch finished its rise on the 0.5/1 um keeper alone: 1.1 to 2 ns, and a propagation delay of 2.06 ns rising and 3.03 ns falling. The window is now closed by the third inverted copy (x3 and xb3), three stages after the opposite node falls. That gave 1.18 and 1.13 ns at tt before the bbm change below.
+
+### Shoot-through from slow turn-off edges
+
+The first bbm gates had the turn-off side of each gate weaker than the turn-on side: a 4 um n-channel pulled ng down against 228 fF, and a 16 um p-channel pulled pg up against 372 fF. At tt the device leaving conduction was still on when the other one started, by 213 ps on the falling OUT edge (gate levels 10% and 90% of VDDH), and the crowbar charge was 4.1% of 2 pF × VDDH. The falling edge is the harder one because pg is launched from xb through two core stages and the NAND, three stages, while ng is launched from x through one stage and the NOR.
+
+| Attempt | Change | tt dead time (ps) | tt delay (ns) |
+|---|---|---|---|
+| 1 | NOR n on x1 to 12 um, NAND p on xb2 to 36 um, stage 2 of xb to 5/13 um | −65 | 1.205 |
+| 2 | NAND p on xb2 to 60 um, stage 2 of xb to 7/18 um | −5 | 1.228 |
+| 3 | stage 1 of both halves to 5/13 um, NOR p pair to 16 um | 31 | 1.253 |
+
+After the third attempt the dead time is 31 ps at tt, 57 ps at ss_hot, −27 ps at sf_cold, 137 ps at fs_hot and 28 ps at ff_hot. The crowbar charge is 3.0 to 3.9% at every corner, inside the 5% budget. The dead-time row (at least 50 ps) is still missed at tt, sf_cold and ff_hot and stays on the pending list. Each picosecond bought here has cost about 0.5 ps of delay so far, so the next attempt should shorten the turn-off path rather than slow the turn-on path.
+
+### Static current of the power-up detector
+
+The detector's pull-up (0.3/10 um p-channel, always on) drew about 3 uA at ff_hot with VDDL present, for 3.2 uA in all against a budget of 2.5 uA. At L = 20 um the total is 1.76 uA. The detector still pulls its node high within nanoseconds when VDDL is lost, because it charges only one small gate.
+
+### Every loop edge counted twice
+
+The first full `testmode` run at tt raised DONE at 651 ns in place of about 1250 ns, and the count rose by two every loop period. The input bridges of the d_cosim wrapper had an unknown band from 0.45 to 0.55 of VDDL. Whenever a time point fell inside it, an edge reached Icarus as 0, then unknown, then 1, which Icarus takes as two rising edges, so both the sequencer and the counter ran at twice the rate. A deck of the counter alone, driven by 1 ns edges and a 3.0 ns loop clock, showed the same 651.5 ns. Both thresholds now sit at 0.5·VDDL, and that deck gives DONE at 1251.5 ns with 267 counts against 266.7.
+
+### Sag read as its own threshold
+
+The sag on a and ab was first measured from the point where the input reached 98% of its swing, so every figure came out at 2% of VDDL (21.6 to 26.4 mV). It is now measured from the input's first turn after that point: 16.1 mV at tt, 9.0 mV at ss_hot and 10.2 mV at sf_cold in the full sign-off run, inside the 20 mV budget.
+
+### Repeated time points in the test-mode data
+
+The first sign-off run lost the testmode figures at sf_cold and fs_hot: the reader stopped at a time that did not increase. ngspice had printed two time points closer than its seven printed digits as the same time. The reader now keeps the later of two equal times and still fails on a time that goes back.
+
+### Counter bench left unknown at power-on
+
+The first counter bench held RST_N and TEST_EN low from their declarations, so the asynchronous clear never saw an edge and COUNT stayed unknown until the first count. The bench now drives both inputs from unknown at 1 ns, as at power-on. Icarus 13 also returned "unknown" from `$isunknown` on a fully known concatenation, so the bench tests for unknown bits with a reduction XOR.
+
+## Test loop
+
+The ring runs at 3.061 ns at tt, 4.891 ns at ss_hot and 2.747 ns at ff_hot (`signoff sim signoff/spals.toml testmode --corner C --samples 0`, schematic with the RTL in d_cosim). A tt run takes about 230 s and a chain run about 11 s on one core.
+
+The ring's duty is about 44% at every corner: the two edge directions take about 0.35 ns different times around the loop, while the chain alone is within 60 ps. We have not traced it. One estimate: the down-shifter's first stage is an inverter on VDDL, so it switches when OUT is near 0.5 V, early in a rising OUT edge and late in a falling one, which on a 0.3 ns edge is worth about 0.25 ns. The period, and so the count, does not depend on it.
+
+We checked the bench's step against accuracy once: a tt run with a 5 ps step cap gave a period of 3.06024 ns against 3.06095 ns with the 50 ps cap, about 0.06 count over the window.
