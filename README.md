@@ -57,7 +57,7 @@ The rows still open, with their best figures and reasons, are listed in `signoff
 | DONE | output | VDDL | COUNT is valid |
 | VDDL, VDDH, VSS | supply | | 1.08 to 1.32 V, 3.0 to 3.6 V, ground |
 
-With VDDL absent and VDDH present, a detector on VDDH holds the latch toward OUT low and keeps both output devices off until VDDL returns. VDDH above 3.3 V exceeds the kit's stated gate rating for sg13_hv devices.
+With VDDL absent and VDDH present, a detector on VDDH holds the latch toward OUT low, so ng and pg stay high: the n-channel output device holds OUT low and the p-channel device stays off until VDDL returns. VDDH above 3.3 V exceeds the kit's stated gate rating for sg13_hv devices.
 
 ## Layout of the project
 
