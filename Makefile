@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TESTCTL := build/rtl/spals_testctl.vvp
 
-.PHONY: all chain rtl test pytest signoff
+.PHONY: all chain crossings rtl test pytest signoff
 
 all: chain
 
@@ -17,6 +17,21 @@ $(TESTCTL): rtl/spals_testctl.sv
 chain: rtl
 	@signoff sim signoff/spals.toml chain --corner tt --samples 0 -j 1 --out build/chain; \
 	status=$$?; cat build/chain/spec/table.md; exit $$status
+
+# CROSSINGS, OUTSIDE CI
+# each runs chain and testmode, because only testmode closes the ring; make -k -j3 runs them side by side
+CROSSINGS := ss_cold ff_cold ff_hot_low
+crossing_ss_cold   := --corner ss_hot --at temp=-40
+crossing_ff_cold   := --corner ff_hot --at temp=-40
+crossing_ff_hot_low := --corner ff_hot --at vdd=1.08 --at vddh=3.0
+
+crossings: $(addprefix crossing-,$(CROSSINGS))
+
+crossing-%: rtl
+	@mkdir -p build/crossings; \
+	signoff sim signoff/spals.toml chain testmode $(crossing_$*) --samples 0 -j 2 --out build/crossings/$* \
+		> build/crossings/$*.log 2>&1; \
+	status=$$?; echo "crossing $*:"; cat build/crossings/$*.log; exit $$status
 
 # CI
 test: pytest signoff

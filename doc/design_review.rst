@@ -100,3 +100,63 @@ These cases were found by reading the plan and the specification. Each held for 
      - hazard outside the rows
      - xb is held low by a static pull-down from the VDDH detector whenever VDDL is absent, so ng and pg are both high and OUT is driven low.
      - ``powerup`` requires ng and pg high after the ramp (powerup_gates) and after VDDL is lost with OUT high (vddl_loss_gates, vddl_loss_out)
+
+Findings on the first cut and the revised plan
+----------------------------------------------
+
+The first cut was read from its netlists and from the waveforms of ``chain`` at ss_hot and sf_cold (R11 to R15); the revised plan was then read against the specification by reading only (R16 to R19).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 25 23
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R11
+     - At ss_hot the assisted latch node stopped at 2.2 V of 3.0 V when its window closed and crept on the keeper for the rest of the cycle, so the high half's stage-1 p-channel device stayed partly on.
+     - degrades margin
+     - Each assist window stays open until its node has passed 90% of VDDH at every corner.
+     - settle_ns in ``chain``, row latch_settling (at most 1 ns) at every corner
+   * - R12
+     - Dead time was bought by slow turn-on, and at sf_cold its order flipped: the assist lifted x before xb had fallen, so ng rose before pg was off (−27 ps).
+     - blocks the dead-time row
+     - Each turn-off is launched from the falling latch node by its own copy chain; the bbm turn-on sides are sized for speed.
+     - rows dead_time and dead_time_mismatch at every corner and over 30 samples, dead_time_mismatch_sf_cold over 30 samples at sf_cold
+   * - R13
+     - The crowbar figure could not tell shoot-through from the Miller kick that the gate swings couple onto OUT.
+     - hides a hazard
+     - ``chain`` prints the charge common to both output devices over an edge.
+     - shoot_pct in ``chain``, rows shoot_through at every corner and shoot_through_mismatch over 30 samples
+   * - R14
+     - The first cut gave 1.969 ns at ss_hot on the schematic, leaving nothing for the drawn core.
+     - blocks the delay row once drawn
+     - Reach 1.80 ns at ss_hot on the schematic through the select's drive, the pull-down width and the assist width.
+     - ``chain`` segment delays in the design notes; row delay on the extracted core
+   * - R15
+     - The description of powerup_gates said that ng and pg high hold both output devices off; ng high turns the n-channel device on.
+     - wrong statement
+     - The description now says that the n-channel device holds OUT low and the p-channel device is off.
+     - reading ``signoff/spals.toml``
+   * - R16
+     - R12's fix as first written could not be built: pg's turn-off is one inversion further from the latch than ng's turn-on.
+     - blocks the dead-time rows
+     - Each bbm turn-off device has its own lightly loaded copy chain from the falling latch node (ng_off, pg_off), tapered for that device alone.
+     - lead_ng_ps and lead_pg_ps in ``chain``; the dead-time rows above
+   * - R17
+     - One first-order stage per block cannot match both delay and edge in the model.
+     - blocks the model row
+     - Each block becomes a short chain of first-order stages, the last fitted to the edge.
+     - open: the model and its bench are not built yet
+   * - R18
+     - The static row leaves out the leakage of the synthesised logic, which d_cosim does not draw.
+     - incomplete figure
+     - After the flow, ``idle`` simulates the logic as the kit's transistor-level cells.
+     - open: the flow is not built yet
+   * - R19
+     - The crossings ran only ``chain``, which never closes the ring, so the select, the down-shifter and the clock gate went unexercised and the counter's clock had no source.
+     - no source for the clock constraint
+     - Each crossing runs ``chain`` and ``testmode`` and records loop period, start time and count error.
+     - ``make crossings``, figures in the design notes

@@ -1,0 +1,35 @@
+SPALS core: fed from inbuf at 100 MHz through 50 ohm, loaded by bbm and the output pair into 2 pF
+
+* SUPPLIES
+vvddl vddl 0 {vdd}
+vvddh vddh 0 {vddh}
+
+* SELECT, 50 OHM AND 100 PS EDGES
+vsrc  src 0 pulse(0 {vdd} 2n 100p 100p 4.9n 10n)
+rsrc  src sel 50
+
+xinbuf  sel a ab vddl 0 spals_inbuf
+xcore   a ab x1 xb2 ng_off pg_off vddl vddh 0 spals_core
+xbbm    x1 xb2 ng_off pg_off ng pg vddh 0 spals_bbm
+xoutput ng pg out vddh 0 spals_output
+cload   out 0 2p
+
+* WIRE LOADS OF THE TOP
+cwsel  sel 0 0.5f
+cwa    a   0 2f
+cwab   ab  0 2f
+cwx1   x1  0 1.5f
+cwxb2  xb2 0 1.5f
+cwng   ng  0 4f
+cwpg   pg  0 8f
+cwout  out 0 5f
+
+.control
+save v(sel) v(x1) v(xb2) v(ng_off) v(pg_off) v(vddl) v(vddh)
+tran 5p 62n
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+wrdata core.dat v(sel) v(x1) v(xb2) v(ng_off) v(pg_off) v(vddl) v(vddh)
+.endc
+.end

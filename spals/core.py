@@ -1,0 +1,61 @@
+import sys
+
+from spals import edges
+from spals.data import MeasureError, read, supply
+from spals.edges import RISING
+from spals.report import parser, run
+
+# every core output sits low while SEL is high: x1 and ng_off are one inversion
+# from x, xb2 and pg_off two from xb, and SEL high pulls xb low
+OUTPUTS = ("v(x1)", "v(xb2)", "v(ng_off)", "v(pg_off)")
+COLUMNS = ("v(sel)",) + OUTPUTS + ("v(vddl)", "v(vddh)")
+
+
+class Core:
+    def __init__(self, columns, skip):
+        self.time = columns["time"]
+        self.columns = columns
+        self.vddl = supply(columns["v(vddl)"], "VDDL")
+        self.vddh = supply(columns["v(vddh)"], "VDDH")
+        times, directions = edges.crossings(self.time, columns["v(sel)"], self.vddl / 2)
+        if len(times) < skip + 3:
+            raise MeasureError(f"SEL has {len(times)} edges, and skipping {skip} leaves fewer than 2 to measure")
+        self.select_times = times
+        self.select_directions = directions
+        self.measured = range(skip, len(times) - 1)
+        self.period = 2 * (times[-1] - times[skip]) / (len(times) - 1 - skip)
+
+    def deviation(self, k):
+        # end of each half-cycle, just before the next SEL edge
+        at = self.select_times[k + 1] - 0.02 * self.period
+        rail = 0.0 if self.select_directions[k] == RISING else self.vddh
+        return max(abs(edges.value_at(self.time, self.columns[name], at) - rail) for name in OUTPUTS)
+
+    def swing(self):
+        return 100 * (1 - max(self.deviation(k) for k in self.measured) / self.vddh)
+
+    def delay(self, k):
+        start, stop = self.select_times[k], self.select_times[k + 1]
+        direction = -self.select_directions[k]
+        return max(edges.edge(self.time, self.columns[name], self.vddh / 2, direction, start, stop,
+                              f"{name} after the SEL edge at {start * 1e9:.4f} ns") - start
+                   for name in OUTPUTS)
+
+
+def measure(path, arguments, report):
+    core = Core(read(path, list(COLUMNS)), arguments.skip)
+    report.figure("swing_pct", core.swing)
+    report.figure("delay_ns", lambda: 1e9 * max(core.delay(k) for k in core.measured))
+
+
+def main(argv=None):
+    command = parser("spals.core", "Swing and delay of the core's outputs, fed from inbuf.", "core.dat")
+    command.add_argument("--skip", type=int, default=2, help="SEL edges left out at the start (default 2)")
+    arguments = command.parse_args(argv)
+    if arguments.skip < 0:
+        command.error("--skip must be 0 or more")
+    return run("spals.core", arguments, measure)
+
+
+if __name__ == "__main__":
+    sys.exit(main())
