@@ -111,7 +111,8 @@ def measure(flat, report):
     report.figure("lub_violations", lambda: latchup_violations(flat))
     counts = [report.figure(f"wide_{name}_violations", lambda: wide_metal_violations(flat, layer, tiers))
               for name, (layer, tiers) in WIDE_METAL.items()]
-    report.figure("wide_metal_violations", lambda: sum(counts))
+    if None not in counts:
+        report.figure("wide_metal_violations", lambda: sum(counts))
 
 
 def main(argv=None):
