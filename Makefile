@@ -1,8 +1,10 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TESTCTL := build/rtl/spals_testctl.vvp
+CORE_GDS := build/layout/spals_core.gds
+PDK_ROOT ?= /opt/pdk
 
-.PHONY: all chain crossings rtl test pytest signoff
+.PHONY: all chain crossings rtl layout test pytest signoff
 
 all: chain
 
@@ -11,6 +13,17 @@ rtl: $(TESTCTL)
 $(TESTCTL): rtl/spals_testctl.sv
 	mkdir -p $(@D)
 	iverilog -g2012 -o $@ $<
+
+# DRAWN CORE
+# magic stops at end of input on a script error, so the GDS is checked afterwards
+layout: $(CORE_GDS)
+
+$(CORE_GDS): layout/spals_core.tcl
+	@test -d $(PDK_ROOT)/ihp-sg13g2 || { echo "layout: no ihp-sg13g2 kit under $(PDK_ROOT)" >&2; exit 1; }
+	@command -v magic >/dev/null || { echo "layout: magic is not on the PATH" >&2; exit 1; }
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc $< </dev/null
+	@test -s $@ || { echo "layout: $@ was not written" >&2; exit 1; }
 
 # CHAIN AT TYPICAL
 # print the table even when a row misses, and keep the simulator's status
@@ -39,7 +52,7 @@ test: pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl
+signoff: rtl layout
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
 	@for config in $(CONFIGS); do \
