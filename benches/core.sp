@@ -1,4 +1,8 @@
 SPALS core: fed from inbuf at 100 MHz through 50 ohm, loaded by bbm and the output pair into 2 pF
+* the neighbours stay schematic here: only the core is drawn
+.include "$ROOT/cells/spals_inbuf.sp"
+.include "$ROOT/cells/spals_bbm.sp"
+.include "$ROOT/cells/spals_output.sp"
 
 * SUPPLIES
 vvddl vddl 0 {vdd}

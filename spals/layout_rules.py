@@ -107,6 +107,25 @@ def wide_metal_violations(flat, layer, tiers):
     return markers.merged().count()
 
 
+def netlist_cell(path, layout_path, named=None):
+    # the cell to measure is the one whose extracted netlist the benches simulate
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such netlist")
+    subcircuits = [line.split()[1] for line in path.read_text().splitlines()
+                   if line.lower().startswith(".subckt") and len(line.split()) > 1]
+    layout = db.Layout()
+    try:
+        layout.read(str(layout_path))
+    except RuntimeError as error:
+        raise MeasureError(f"{layout_path}: cannot read the layout ({error})") from None
+    drawn = [name for name in subcircuits if layout.cell(name) is not None and (named is None or name == named)]
+    if len(drawn) != 1:
+        raise MeasureError(f"{path}: {len(drawn)} of its subcircuits ({' '.join(subcircuits) or 'none'}) "
+                           f"{'is' if named is None else f'match {named} and are'} drawn in {layout_path}; expected one")
+    return drawn[0]
+
+
 def measure(flat, report):
     report.figure("lub_violations", lambda: latchup_violations(flat))
     counts = [report.figure(f"wide_{name}_violations", lambda: wide_metal_violations(flat, layer, tiers))
@@ -120,11 +139,17 @@ def main(argv=None):
                                       description="Count LU.b and wide-metal spacing violations in a GDS cell.")
     command.add_argument("gds", help="GDS file")
     command.add_argument("--cell", help="cell to check (default the only top cell)")
+    command.add_argument("--netlist", help="SPICE netlist; check the one subcircuit of it that the GDS draws")
     arguments = command.parse_args(argv)
 
     report = Report()
     try:
-        measure(Flat(arguments.gds, arguments.cell), report)
+        cell = arguments.cell
+        if arguments.netlist:
+            if not Path(arguments.gds).is_file():
+                raise MeasureError(f"{arguments.gds}: no such file")
+            cell = netlist_cell(arguments.netlist, arguments.gds, cell)
+        measure(Flat(arguments.gds, cell), report)
     except MeasureError as error:
         report.fail(str(error))
     for failure in report.failures:

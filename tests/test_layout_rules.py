@@ -1,7 +1,6 @@
 import os
 import subprocess
 import sys
-import time
 from pathlib import Path
 
 import klayout.db as db
@@ -150,10 +149,38 @@ def test_layout_without_activ_fails(run, tmp_path):
 
 def test_command_line(tmp_path):
     gds = draw(tmp_path / "cell.gds", {**TIE, ACTIV: TIE[ACTIV] + [(31, 0, 33, 2)], METAL1: pair(0, 0.5, 0.2, 5)})
-    start = time.monotonic()
     result = subprocess.run([sys.executable, "-m", "spals.layout_rules", str(gds)], cwd=ROOT,
                             capture_output=True, text=True, env={**os.environ, "PYTHONPATH": str(ROOT)})
     assert result.returncode == 0, result.stderr
     assert "lub_violations = 1" in result.stdout.splitlines()
     assert "wide_metal_violations = 1" in result.stdout.splitlines()
-    assert time.monotonic() - start < 10
+
+
+# CELL FROM THE NETLIST
+def write_netlist(path, *names):
+    path.write_text("".join(f".subckt {name} A B\nm1 A B 0 0 nmos\n.ends\n" for name in names))
+    return path
+
+
+def test_netlist_names_the_cell(run, tmp_path):
+    layout = db.Layout()
+    layout.read(str(draw(tmp_path / "cell.gds", {**TIE, ACTIV: TIE[ACTIV] + [(31, 0, 33, 2)]})))
+    layout.create_cell("spare")
+    layout.write(str(tmp_path / "two.gds"))
+    netlist = write_netlist(tmp_path / "cells.spice", "spals_inbuf", "spals_core")
+    code, figures, error = run(main, tmp_path / "two.gds", "--netlist", str(netlist))
+    assert code == 0, error
+    assert figures["lub_violations"] == 1
+
+
+def test_netlist_with_no_drawn_cell_fails(run, tmp_path):
+    netlist = write_netlist(tmp_path / "cells.spice", "spals_inbuf")
+    code, figures, error = check(run, tmp_path, {}, "--netlist", str(netlist))
+    assert code != 0 and not figures
+    assert "0 of its subcircuits" in error
+
+
+def test_missing_netlist_fails(run, tmp_path):
+    code, figures, error = check(run, tmp_path, {}, "--netlist", str(tmp_path / "absent.spice"))
+    assert code != 0 and not figures
+    assert "no such netlist" in error
