@@ -1,6 +1,7 @@
 import sys
 
 import numpy as np
+from scipy import integrate
 
 from spals import edges
 from spals.data import MeasureError, read, supply
@@ -15,6 +16,10 @@ COLUMNS = {
     "xb": "xb",
     "ng": "ng",
     "pg": "pg",
+    "x1": "x1",
+    "xb2": "xb2",
+    "ng_off": "ng_off",
+    "pg_off": "pg_off",
     "out": "v(out)",
     "vddl": "v(vddl)",
     "vddh": "v(vddh)",
@@ -28,6 +33,12 @@ COLUMNS = {
 PATHS = {
     RISING: ("a", "ab", "xb", "x", "pg"),
     FALLING: ("ab", "a", "x", "xb", "ng"),
+}
+
+# OUT direction: (turn-off copy of the leaving gate, turn-on input of the arriving gate, their direction)
+LEADS = {
+    RISING: ("ng_off", "xb2", RISING),
+    FALLING: ("pg_off", "x1", FALLING),
 }
 
 
@@ -148,6 +159,28 @@ class Chain:
         falling_sag = self.settled_extreme(falling_input, FALLING, k)
         return max(rising_sag, falling_sag)
 
+    # latch
+    def settle(self, k):
+        # from 50% to the last rise through 90% of VDDH, which the node must hold until the next IN edge
+        key = PATHS[self.input_directions[k]][2]
+        start, stop = self.input_times[k], self.input_times[k + 1]
+        half = self.crossing(key, 0.5 * self.vddh, RISING, k)
+        level = 0.9 * self.vddh
+        if edges.value_at(self.time, self.waves[key], stop) < level:
+            raise MeasureError(f"{COLUMNS[key]} after the IN edge at {start * 1e9:.4f} ns is below 90% of VDDH "
+                               f"({level:.4g} V) at the next IN edge")
+        times, directions = edges.crossings(self.time, self.waves[key], level)
+        rises = times[(directions == RISING) & (times >= half) & (times < stop)]
+        if not rises.size:
+            raise MeasureError(f"{COLUMNS[key]} after the IN edge at {start * 1e9:.4f} ns does not rise through "
+                               f"{level:.4g} V after its 50% point")
+        return float(rises[-1]) - half
+
+    # turn-off copies against the turn-on inputs
+    def lead(self, k):
+        copy, turn_on, direction = LEADS[self.input_directions[k]]
+        return self.crossing(turn_on, self.vddh / 2, direction, k) - self.crossing(copy, self.vddh / 2, direction, k)
+
     # output pair
     def dead_time(self, k):
         low, high = 0.1 * self.vddh, 0.9 * self.vddh
@@ -167,6 +200,14 @@ class Chain:
 
         charge = edges.integral(self.time, self.waves[leaving], start, stop)
         return 100 * charge / (load * self.vddh)
+
+    def shoot(self, k, load):
+        # charge common to both devices: the overlap of their currents, never negative
+        start, stop = self.input_times[k], self.input_times[k + 1]
+        times, n_current = edges.window(self.time, self.waves["n_current"], start, stop)
+        p_current = edges.window(self.time, self.waves["p_current"], start, stop)[1]
+        common = np.clip(np.minimum(n_current, p_current), 0, None)
+        return 100 * float(integrate.trapezoid(common, times)) / (load * self.vddh)
 
 
 def measure(path, arguments, report):
@@ -194,9 +235,20 @@ def measure(path, arguments, report):
     report.figure("crowbar_rise_pct", lambda: chain.worst_edge(crowbar, max, RISING))
     report.figure("crowbar_fall_pct", lambda: chain.worst_edge(crowbar, max, FALLING))
 
+    def shoot(k):
+        return chain.shoot(k, arguments.cload)
+
+    report.figure("shoot_pct", lambda: chain.worst_edge(shoot, max))
+    report.figure("shoot_rise_pct", lambda: chain.worst_edge(shoot, max, RISING))
+    report.figure("shoot_fall_pct", lambda: chain.worst_edge(shoot, max, FALLING))
+    report.figure("settle_ns", lambda: 1e9 * chain.worst_edge(chain.settle, max))
+    report.figure("lead_pg_ps", lambda: 1e12 * chain.worst_edge(chain.lead, min, FALLING))
+    report.figure("lead_ng_ps", lambda: 1e12 * chain.worst_edge(chain.lead, min, RISING))
+
 
 def main(argv=None):
-    command = parser("spals.chain", "Delay, edges, swing, power and segment figures of the chain bench.", "chain.dat")
+    command = parser("spals.chain", "Delay, edges, swing, power, segment, dead-time, shoot-through and latch figures "
+                     "of the chain bench.", "chain.dat")
     command.add_argument("--skip", type=int, default=2, help="IN edges left out at the start (default 2)")
     command.add_argument("--cload", type=float, default=2e-12, help="load capacitance in F (default 2e-12)")
     arguments = command.parse_args(argv)

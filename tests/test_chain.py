@@ -16,16 +16,21 @@ VDDL_CURRENT, VDDH_CURRENT = -0.5e-3, -1e-3
 
 # Per OUT edge: delays from IN to the later of a and ab (input), to the rising
 # latch node (shifter), to the turn-on gate (predriver) and to OUT (output), all
-# at mid-supply; OUT 10-90% time; dead time; crowbar charge in % of LOAD x VDDH;
-# dips of the rising and the falling input node; VDDH charge of the edge.
+# at mid-supply; OUT 10-90% time; dead time; crowbar and shoot-through charge in
+# % of LOAD x VDDH; dips of the rising and the falling input node; VDDH charge of
+# the edge; rising latch node from 50% to 90% (settle), its later dip below 90%
+# and return (recover, None for no dip) and its final level (top); lead of the
+# turn-off copy over the turn-on input at mid-supply.
 RISE = dict(rise_input=0.12e-9, fall_input=0.10e-9, shifter=0.20e-9, predriver=0.30e-9, output=0.25e-9,
-            transition=0.40e-9, dead=80e-12, crowbar=2.0, rise_sag=8e-3, fall_sag=5e-3, supply=8e-12, droop=0.0)
+            transition=0.40e-9, dead=80e-12, crowbar=2.0, shoot=0.0, rise_sag=8e-3, fall_sag=5e-3, supply=8e-12,
+            droop=0.0, settle=80e-12, recover=None, top=VDDH, lead=150e-12)
 FALL = dict(rise_input=0.10e-9, fall_input=0.11e-9, shifter=0.22e-9, predriver=0.28e-9, output=0.20e-9,
-            transition=0.35e-9, dead=100e-12, crowbar=3.0, rise_sag=6e-3, fall_sag=7e-3, supply=2e-12, droop=0.0)
+            transition=0.35e-9, dead=100e-12, crowbar=3.0, shoot=0.0, rise_sag=6e-3, fall_sag=7e-3, supply=2e-12,
+            droop=0.0, settle=80e-12, recover=None, top=VDDH, lead=90e-12)
 
 # unmeasured edges are poor in every figure, so that measuring one shows
-UNMEASURED = dict(rise_input=0.5e-9, output=1.2e-9, transition=1.2e-9, dead=-300e-12, crowbar=20.0,
-                  rise_sag=60e-3, supply=50e-12)
+UNMEASURED = dict(rise_input=0.5e-9, output=1.2e-9, transition=1.2e-9, dead=-300e-12, crowbar=20.0, shoot=20.0,
+                  rise_sag=60e-3, supply=50e-12, settle=0.9e-9, lead=-200e-12)
 
 
 class Wave:
@@ -60,7 +65,7 @@ def input_time(k):
 def build(changes=None, invert=False):
     """Columns of chain.dat for EDGES IN edges, the first rising, with changes[k] applied to edge k."""
     changes = changes or {}
-    waves = {name: Wave(0.0) for name in ("v(in)", "a", "xb", "i_n", "i_p")}
+    waves = {name: Wave(0.0) for name in ("v(in)", "a", "xb", "i_n", "i_p", "x1", "xb2", "ng_off", "pg_off")}
     waves.update({"ab": Wave(VDDL), "x": Wave(VDDH), "ng": Wave(VDDH), "pg": Wave(VDDH),
                   "v(out)": Wave(VDDH if invert else 0.0),
                   "i(vvddl)": Wave(VDDL_CURRENT), "i(vvddh)": Wave(VDDH_CURRENT)})
@@ -93,7 +98,24 @@ def build(changes=None, invert=False):
         t_latch = t_input + edge["shifter"]
         rising_latch, falling_latch = ("xb", "x") if rising else ("x", "xb")
         waves[falling_latch].ramp(t_latch - 30e-12, VDDH / 2, 0.0, 200e-12, VDDH)
-        waves[rising_latch].ramp(t_latch, VDDH / 2, VDDH, 200e-12, VDDH)
+        wave = waves[rising_latch]
+        wave.ramp(t_latch, VDDH / 2, VDDH / 2, 200e-12, VDDH)
+        top = min(edge["top"], 0.9 * VDDH)
+        wave.to(t_latch + edge["settle"] * (top - VDDH / 2) / (0.4 * VDDH), top)
+        if edge["top"] > top:
+            wave.to(wave.times[-1] + 20e-12, VDDH)
+        if edge["recover"] is not None:
+            wave.to(wave.times[-1] + 100e-12, 0.8 * VDDH)
+            wave.to(t_latch + edge["recover"], 0.9 * VDDH)
+            wave.to(wave.times[-1] + 20e-12, VDDH)
+
+        # latch copies: the turn-off copy of the leaving gate leads the turn-on input of the arriving gate
+        level = VDDH if rising else 0.0
+        copy, turn_on, others = ("ng_off", "xb2", ("x1", "pg_off")) if rising else ("pg_off", "x1", ("xb2", "ng_off"))
+        waves[copy].ramp(t_latch + 50e-12, VDDH / 2, level, 150e-12, VDDH)
+        waves[turn_on].ramp(t_latch + 50e-12 + edge["lead"], VDDH / 2, level, 150e-12, VDDH)
+        for shift, name in zip((40e-12, 60e-12), others):
+            waves[name].ramp(t_latch + shift, VDDH / 2, level, 150e-12, VDDH)
 
         # output gates: the leaving gate reaches its off level dead before the arriving one leaves its own
         t_gate = t_latch + edge["predriver"]
@@ -113,18 +135,23 @@ def build(changes=None, invert=False):
         out_start, out_stop = out.times[-2], out.times[-1]
         out.to(t_in + 4e-9, target + (VDDH / 2 - target) * 2 * edge["droop"])
 
-        # output pair and supply currents
+        # output pair and supply currents; the crowbar pulse ends before the arriving device
+        # conducts, and the shoot-through pulse flows in both devices after the edge
         crowbar = edge["crowbar"] / 100 * LOAD * VDDH
         arriving, leaving = ("i_p", "i_n") if rising else ("i_n", "i_p")
+        waves[leaving].pulse(t_gate - 250e-12, 200e-12, crowbar)
         waves[arriving].pulse(out_start, out_stop - out_start, LOAD * VDDH + crowbar)
-        waves[leaving].pulse(t_gate - 150e-12, 200e-12, crowbar)
+        if edge["shoot"]:
+            shoot = edge["shoot"] / 100 * LOAD * VDDH
+            for name in ("i_n", "i_p"):
+                waves[name].pulse(t_in + 3.5e-9, 200e-12, shoot)
         waves["i(vvddh)"].pulse(t_in + 0.3e-9, 0.5e-9, -edge["supply"])
 
     end = input_time(EDGES)
     times = np.unique(np.round(np.concatenate([wave.times for wave in waves.values()] + [[end]]), 15))
     times = times[times <= end]
     columns = {"time": times}
-    for name in ("v(in)", "a", "ab", "x", "xb", "ng", "pg", "v(out)"):
+    for name in ("v(in)", "a", "ab", "x", "xb", "ng", "pg", "x1", "xb2", "ng_off", "pg_off", "v(out)"):
         columns[name] = waves[name].sample(times)
     columns["v(vddl)"] = np.full(times.size, VDDL)
     columns["v(vddh)"] = np.full(times.size, VDDH)
@@ -159,6 +186,8 @@ def test_nominal(measure):
         "input_ns": 0.12, "shifter_ns": 0.22, "predriver_ns": 0.30, "output_ns": 0.25, "skew_ps": 20.0,
         "sag_mv": 8.0, "dead_time_ps": 80.0, "dead_rise_ps": 80.0, "dead_fall_ps": 100.0,
         "crowbar_pct": 3.0, "crowbar_rise_pct": 2.0, "crowbar_fall_pct": 3.0,
+        "shoot_pct": 0.0, "shoot_rise_pct": 0.0, "shoot_fall_pct": 0.0,
+        "settle_ns": 0.08, "lead_pg_ps": 90.0, "lead_ng_ps": 150.0,
     }
     assert set(figures) == set(expected)
     for name, value in expected.items():
@@ -271,6 +300,100 @@ def test_crowbar_worst(measure, worst, other):
     assert figures["crowbar_fall_pct"] == pytest.approx(max(fall), abs=1e-3)
 
 
+@pytest.mark.parametrize("worst, other", [(2, 5), (5, 2), (4, 6), (6, 4), (3, 5), (5, 3)])
+def test_shoot_through_worst(measure, worst, other):
+    figures = measure(build({worst: dict(shoot=0.7), other: dict(shoot=0.4)}))[1]
+    assert figures["shoot_pct"] == pytest.approx(0.7, abs=1e-4)
+    rise = [0.7 if k == worst else 0.4 if k == other else 0.0 for k in (2, 4, 6)]
+    fall = [0.7 if k == worst else 0.4 if k == other else 0.0 for k in (3, 5)]
+    assert figures["shoot_rise_pct"] == pytest.approx(max(rise), abs=1e-4)
+    assert figures["shoot_fall_pct"] == pytest.approx(max(fall), abs=1e-4)
+
+
+def test_shoot_through_is_the_common_part(measure):
+    # a larger pulse in one device adds crowbar charge, not shoot-through
+    columns = build({4: dict(shoot=0.5)})
+    extra = np.interp(columns["time"], [input_time(4) + 3.5e-9, input_time(4) + 3.6e-9, input_time(4) + 3.7e-9],
+                      [0.0, 2 * 0.5 / 100 * LOAD * VDDH / 200e-12, 0.0], left=0.0, right=0.0)
+    columns["i_n"] = columns["i_n"] + extra
+    code, figures, errors = measure(columns)
+    assert code == 0, errors
+    assert figures["shoot_pct"] == pytest.approx(0.5, abs=1e-3)
+    assert figures["crowbar_rise_pct"] == pytest.approx(2.0 + 0.5 + 0.5, abs=1e-3)
+
+
+def test_shoot_through_ignores_reverse_current(measure):
+    # the leaving device sinking a Miller kick backwards while the other conducts is no overlap
+    columns = build({4: dict(shoot=0.5)})
+    pulse = (columns["time"] > input_time(4) + 3e-9) & (columns["time"] < input_time(4) + 4e-9)
+    columns["i_n"][pulse] = -columns["i_n"][pulse]
+    figures = measure(columns)[1]
+    assert figures["shoot_rise_pct"] == pytest.approx(0.0, abs=1e-6)
+
+
+def test_shoot_through_uses_the_load_option(measure):
+    figures = measure(build({3: dict(shoot=0.6)}), "--cload", "3e-12")[1]
+    assert figures["shoot_pct"] == pytest.approx(0.4, abs=1e-4)
+
+
+# LATCH SETTLING
+@pytest.mark.parametrize("worst, other", [(2, 5), (5, 2), (4, 6), (6, 4), (3, 5), (5, 3)])
+def test_settle_worst(measure, worst, other):
+    figures = measure(build({worst: dict(settle=0.6e-9), other: dict(settle=0.3e-9)}))[1]
+    assert figures["settle_ns"] == pytest.approx(0.6, abs=1e-4)
+
+
+@pytest.mark.parametrize("k", [3, 4])
+def test_settle_counts_the_last_rise_through_90_percent(measure, k):
+    # the node passes 90%, stalls back to 80% and creeps over 90% again 0.9 ns after its 50% point
+    figures = measure(build({k: dict(recover=0.9e-9)}))[1]
+    assert figures["settle_ns"] == pytest.approx(0.9, abs=1e-4)
+
+
+@pytest.mark.parametrize("k, node", [(3, "x"), (4, "xb")])
+def test_settle_below_90_percent_fails(measure, k, node):
+    code, figures, errors = measure(build({k: dict(top=0.85 * VDDH)}))
+    assert code != 0
+    assert "settle_ns" not in figures
+    assert f"{node} after the IN edge at {input_time(k) * 1e9:.4f} ns is below 90% of VDDH" in errors
+    assert "tpd_ns" in figures
+
+
+def test_settle_falling_back_below_90_percent_fails(measure):
+    columns = build()
+    later = (columns["time"] > input_time(4) + 3e-9) & (columns["time"] < input_time(5) + 0.1e-9)
+    columns["xb"][later] = 0.8 * VDDH
+    code, figures, errors = measure(columns)
+    assert code != 0
+    assert "settle_ns" not in figures
+    assert "below 90% of VDDH" in errors
+
+
+# TURN-OFF COPIES
+@pytest.mark.parametrize("worst, other", [(2, 4), (4, 6), (6, 2)])
+def test_lead_ng_worst(measure, worst, other):
+    figures = measure(build({worst: dict(lead=-20e-12), other: dict(lead=60e-12), 3: dict(lead=-50e-12)}))[1]
+    assert figures["lead_ng_ps"] == pytest.approx(-20.0, abs=1e-2)
+    assert figures["lead_pg_ps"] == pytest.approx(-50.0, abs=1e-2)
+
+
+@pytest.mark.parametrize("worst, other", [(3, 5), (5, 3)])
+def test_lead_pg_worst(measure, worst, other):
+    figures = measure(build({worst: dict(lead=30e-12), other: dict(lead=70e-12)}))[1]
+    assert figures["lead_pg_ps"] == pytest.approx(30.0, abs=1e-2)
+    assert figures["lead_ng_ps"] == pytest.approx(150.0, abs=1e-2)
+
+
+def test_missing_copy_edge_fails(measure):
+    columns = build()
+    late = (columns["time"] > input_time(5)) & (columns["time"] < input_time(6))
+    columns["pg_off"][late] = VDDH
+    code, figures, errors = measure(columns)
+    assert code != 0
+    assert "lead_pg_ps" not in figures and "lead_ng_ps" in figures
+    assert "pg_off after the IN edge at 27.0000 ns does not cross" in errors
+
+
 @pytest.mark.parametrize("changes, expected", [
     ({4: dict(droop=0.07), 5: dict(droop=0.04)}, 93.0),   # OUT high sags most
     ({4: dict(droop=0.04), 5: dict(droop=0.07)}, 93.0),   # OUT low lifts most
@@ -323,7 +446,7 @@ def test_missing_file(tmp_path, run):
     assert "no such file" in errors
 
 
-@pytest.mark.parametrize("column", ["i_p", "pg", "v(vddh)", "i(vvddl)"])
+@pytest.mark.parametrize("column", ["i_p", "pg", "v(vddh)", "i(vvddl)", "x1", "pg_off"])
 def test_missing_column(measure, column):
     columns = build()
     del columns[column]
