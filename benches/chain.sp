@@ -21,6 +21,7 @@ cload out 0 2p
 
 .control
 save v(in) v(xdut.sel) v(xdut.a) v(xdut.ab) v(xdut.xcore.x) v(xdut.xcore.xb) v(xdut.ng) v(xdut.pg)
++ v(xdut.x1) v(xdut.xb2) v(xdut.ng_off) v(xdut.pg_off)
 + v(out) v(vddl) v(vddh) i(vvddl) i(vvddh)
 + @n.xdut.xoutput.xn.nsg13_hv_nmos[ids] @n.xdut.xoutput.xp.nsg13_hv_pmos[ids]
 tran 5p 72n
@@ -31,11 +32,15 @@ let x = v(xdut.xcore.x)
 let xb = v(xdut.xcore.xb)
 let ng = v(xdut.ng)
 let pg = v(xdut.pg)
+let x1 = v(xdut.x1)
+let xb2 = v(xdut.xb2)
+let ng_off = v(xdut.ng_off)
+let pg_off = v(xdut.pg_off)
 let i_n = @n.xdut.xoutput.xn.nsg13_hv_nmos[ids]
 let i_p = @n.xdut.xoutput.xp.nsg13_hv_pmos[ids]
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-wrdata chain.dat v(in) sel a ab x xb ng pg v(out) v(vddl) v(vddh) i(vvddl) i(vvddh) i_n i_p
+wrdata chain.dat v(in) sel a ab x xb ng pg x1 xb2 ng_off pg_off v(out) v(vddl) v(vddh) i(vvddl) i(vvddh) i_n i_p
 .endc
 .end

@@ -7,8 +7,8 @@
 * CHAIN
 xtestgate IN TEST_EN LOOP SEL LOOP_CLK VDDL VSS spals_testgate
 xinbuf    SEL A AB VDDL VSS spals_inbuf
-xcore     A AB X1 XB2 VDDL VDDH VSS spals_core
-xbbm      X1 XB2 NG PG VDDH VSS spals_bbm
+xcore     A AB X1 XB2 NG_OFF PG_OFF VDDL VDDH VSS spals_core
+xbbm      X1 XB2 NG_OFF PG_OFF NG PG VDDH VSS spals_bbm
 xoutput   NG PG OUT VDDH VSS spals_output
 
 * TEST LOOP
@@ -23,6 +23,8 @@ cwa    A        VSS 2f      ; 20 um into the core
 cwab   AB       VSS 2f
 cwx1   X1       VSS 1.5f    ; 15 um to both bbm gates
 cwxb2  XB2      VSS 1.5f
+cwngof NG_OFF   VSS 1.5f    ; 15 um to the ng turn-off device
+cwpgof PG_OFF   VSS 1.5f    ; 15 um to the pg turn-off device
 cwng   NG       VSS 4f      ; 40 um gate bus over 8 fingers
 cwpg   PG       VSS 8f      ; 80 um gate bus over 20 fingers
 cwout  OUT      VSS 5f      ; 50 um strap to the pin and the down-shifter

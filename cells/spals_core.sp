@@ -1,13 +1,15 @@
-* DCVS level shifter with pull-up assist and power-up bias, then driver stages.
-* Outputs x1 (n-path, one inversion) and xb2 (p-path, two inversions) feed both
-* break-before-make gates.
-.subckt spals_core A AB X1 XB2 VDDL VDDH VSS
+* DCVS level shifter with pull-up assist and power-up bias, then the latch
+* copies. X1 (one inversion from x) and XB2 (two from xb) are the turn-on inputs
+* of both bbm gates. NG_OFF (one inversion from x) and PG_OFF (two from xb) are
+* separate light copies, each tapered for one turn-off device only, so the
+* leaving gate is launched from the falling latch node.
+.subckt spals_core A AB X1 XB2 NG_OFF PG_OFF VDDL VDDH VSS
 
 * PULL-DOWNS
 * 1.08 V on the gate at sf_cold gives 47 uA/um against 280 uA/um for a fully on
 * latch p-channel, so the pull-downs are sized against a weak latch (ratio > 10).
-xpdx   X  A  VSS VSS sg13_hv_nmos w=16u l=0.45u ng=2
-xpdxb  XB AB VSS VSS sg13_hv_nmos w=16u l=0.45u ng=2
+xpdx   X  A  VSS VSS sg13_hv_nmos w=28u l=0.45u ng=4  ; 26 uA/um at ss_hot pulls about 150 fF of latch node
+xpdxb  XB AB VSS VSS sg13_hv_nmos w=28u l=0.45u ng=4
 
 * WEAK LATCH
 xlx    X  XB VDDH VDDH sg13_hv_pmos w=0.5u l=1u      ; holds the level only, assist does the edge
@@ -16,10 +18,10 @@ xlxb   XB X  VDDH VDDH sg13_hv_pmos w=0.5u l=1u
 * PULL-UP ASSIST
 * Each pair conducts from the opposite node's fall until that node's third
 * inverted copy rises, and is off whenever its own node is pulled down.
-xasx1  ax  XB  VDDH VDDH sg13_hv_pmos w=8u l=0.45u
-xasx2  X   XB3 ax   VDDH sg13_hv_pmos w=8u l=0.45u
-xasb1  axb X   VDDH VDDH sg13_hv_pmos w=8u l=0.45u
-xasb2  XB  X3  axb  VDDH sg13_hv_pmos w=8u l=0.45u
+xasx1  ax  XB  VDDH VDDH sg13_hv_pmos w=12u l=0.45u ng=2  ; wider loads the opposite node more than it helps
+xasx2  X   XB3 ax   VDDH sg13_hv_pmos w=12u l=0.45u ng=2
+xasb1  axb X   VDDH VDDH sg13_hv_pmos w=12u l=0.45u ng=2
+xasb2  XB  X3  axb  VDDH sg13_hv_pmos w=12u l=0.45u ng=2
 
 * POWER-UP BIAS
 * With VDDL absent the detector node rises and pulls xb low, so x sits high and
@@ -30,21 +32,30 @@ xbias  XB  det  VSS  VSS  sg13_hv_nmos w=1u l=0.45u  ; beats the weak latch p-ch
 xdummy X   VSS  VSS  VSS  sg13_hv_nmos w=1u l=0.45u
 
 * STAGE 1, BOTH HALVES
-* Identical, so the latch halves see the same load. K'n/K'p = 2.6 for sg13_hv.
-xs1xn  X1  X  VSS  VSS  sg13_hv_nmos w=5u l=0.45u
-xs1xp  X1  X  VDDH VDDH sg13_hv_pmos w=13u l=0.45u
-xs1bn  XB1 XB VSS  VSS  sg13_hv_nmos w=5u l=0.45u
-xs1bp  XB1 XB VDDH VDDH sg13_hv_pmos w=13u l=0.45u
+* Two inverters on each latch node, the same pair on both halves, so x and xb
+* see the same load. K'n/K'p = 2.6 for sg13_hv.
+xs1xn  X1  X  VSS  VSS  sg13_hv_nmos w=4u l=0.45u        ; kept small: the latch node load sets the shifter delay
+xs1xp  X1  X  VDDH VDDH sg13_hv_pmos w=10.4u l=0.45u ng=2
+xs1bn  XB1 XB VSS  VSS  sg13_hv_nmos w=4u l=0.45u
+xs1bp  XB1 XB VDDH VDDH sg13_hv_pmos w=10.4u l=0.45u ng=2
+xcxn   NG_OFF X  VSS  VSS  sg13_hv_nmos w=2.5u l=0.45u   ; fanout 1.5 into the ng turn-off device
+xcxp   NG_OFF X  VDDH VDDH sg13_hv_pmos w=6.5u l=0.45u
+xcbn   pc1 XB VSS  VSS  sg13_hv_nmos w=2.5u l=0.45u      ; fanout 2 into the last PG_OFF stage
+xcbp   pc1 XB VDDH VDDH sg13_hv_pmos w=6.5u l=0.45u
 
 * STAGE 2
-xs2bn  XB2 XB1 VSS  VSS  sg13_hv_nmos w=7u l=0.45u  ; fanout 3.6 into both bbm gates
-xs2bp  XB2 XB1 VDDH VDDH sg13_hv_pmos w=18u l=0.45u ng=2
-xs2xn  X2  X1  VSS  VSS  sg13_hv_nmos w=1u l=0.45u    ; only times the xb assist
+xs2bn  XB2 XB1 VSS  VSS  sg13_hv_nmos w=5u l=0.45u       ; fanout 3.5 into the turn-on inputs and xb3
+xs2bp  XB2 XB1 VDDH VDDH sg13_hv_pmos w=13u l=0.45u ng=2
+xcpn   PG_OFF pc1 VSS  VSS  sg13_hv_nmos w=5u l=0.45u    ; fanout 3.7 into the 70 um pg turn-off device
+xcpp   PG_OFF pc1 VDDH VDDH sg13_hv_pmos w=13u l=0.45u ng=2
+xs2xn  X2  X1  VSS  VSS  sg13_hv_nmos w=1u l=0.45u       ; only times the xb assist
 xs2xp  X2  X1  VDDH VDDH sg13_hv_pmos w=2.6u l=0.45u
 
 * ASSIST WINDOW
-xs3bn  XB3 XB2 VSS  VSS  sg13_hv_nmos w=1u l=0.45u    ; drives one 8 um assist gate
-xs3bp  XB3 XB2 VDDH VDDH sg13_hv_pmos w=2.6u l=0.45u
-xs3xn  X3  X2  VSS  VSS  sg13_hv_nmos w=1u l=0.45u
-xs3xp  X3  X2  VDDH VDDH sg13_hv_pmos w=2.6u l=0.45u
+* Long channels hold the window open until the node has passed 90% of VDDH at
+* every corner.
+xs3bn  XB3 XB2 VSS  VSS  sg13_hv_nmos w=0.8u l=2u        ; drives one 12 um assist gate, slowly on purpose
+xs3bp  XB3 XB2 VDDH VDDH sg13_hv_pmos w=2.1u l=2u
+xs3xn  X3  X2  VSS  VSS  sg13_hv_nmos w=0.8u l=2u
+xs3xp  X3  X2  VDDH VDDH sg13_hv_pmos w=2.1u l=2u
 .ends
