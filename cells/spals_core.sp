@@ -44,7 +44,7 @@ xcbn   pc1 XB VSS  VSS  sg13_hv_nmos w=2.5u l=0.45u      ; fanout 2 into the las
 xcbp   pc1 XB VDDH VDDH sg13_hv_pmos w=6.5u l=0.45u
 
 * STAGE 2
-xs2bn  XB2 XB1 VSS  VSS  sg13_hv_nmos w=5u l=0.45u       ; fanout 3.5 into the turn-on inputs and xb3
+xs2bn  XB2 XB1 VSS  VSS  sg13_hv_nmos w=5u l=0.45u       ; fanout 2 into pg's turn-on input and xb3
 xs2bp  XB2 XB1 VDDH VDDH sg13_hv_pmos w=13u l=0.45u ng=2
 xcpn   PG_OFF pc1 VSS  VSS  sg13_hv_nmos w=5u l=0.45u    ; fanout 3.7 into the 70 um pg turn-off device
 xcpp   PG_OFF pc1 VDDH VDDH sg13_hv_pmos w=13u l=0.45u ng=2
