@@ -19,8 +19,14 @@ rrst  rstsrc rst_n 50
 xdut in out test_en ref_clk rst_n c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 done vddl vddh 0 spals
 cload out 0 2p
 
+* START STATE
+* IN starts low, so OUT is low and x high; a guess only, which helps the
+* operating point of some mismatch samples find the latch's state
+.nodeset v(xdut.xcore.x)={vddh} v(xdut.xcore.xb)=0
+
 .control
 save v(in) v(xdut.sel) v(xdut.a) v(xdut.ab) v(xdut.xcore.x) v(xdut.xcore.xb) v(xdut.ng) v(xdut.pg)
++ v(xdut.x1) v(xdut.xb2) v(xdut.ng_off) v(xdut.pg_off)
 + v(out) v(vddl) v(vddh) i(vvddl) i(vvddh)
 + @n.xdut.xoutput.xn.nsg13_hv_nmos[ids] @n.xdut.xoutput.xp.nsg13_hv_pmos[ids]
 tran 5p 72n
@@ -31,11 +37,15 @@ let x = v(xdut.xcore.x)
 let xb = v(xdut.xcore.xb)
 let ng = v(xdut.ng)
 let pg = v(xdut.pg)
+let x1 = v(xdut.x1)
+let xb2 = v(xdut.xb2)
+let ng_off = v(xdut.ng_off)
+let pg_off = v(xdut.pg_off)
 let i_n = @n.xdut.xoutput.xn.nsg13_hv_nmos[ids]
 let i_p = @n.xdut.xoutput.xp.nsg13_hv_pmos[ids]
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-wrdata chain.dat v(in) sel a ab x xb ng pg v(out) v(vddl) v(vddh) i(vvddl) i(vvddh) i_n i_p
+wrdata chain.dat v(in) sel a ab x xb ng pg x1 xb2 ng_off pg_off v(out) v(vddl) v(vddh) i(vvddl) i(vvddh) i_n i_p
 .endc
 .end
