@@ -24,9 +24,14 @@ cwa    a   0 2f
 cwab   ab  0 2f
 cwx1   x1  0 1.5f
 cwxb2  xb2 0 1.5f
+cwngof ng_off 0 1.5f
+cwpgof pg_off 0 1.5f
 cwng   ng  0 4f
 cwpg   pg  0 8f
 cwout  out 0 5f
+
+* start-state guess, as in the chain bench
+.nodeset v(xcore.x)={vddh} v(xcore.xb)=0
 
 .control
 save v(sel) v(x1) v(xb2) v(ng_off) v(pg_off) v(vddl) v(vddh)

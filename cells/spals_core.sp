@@ -34,9 +34,9 @@ xdummy X   VSS  VSS  VSS  sg13_hv_nmos w=1u l=0.45u
 * STAGE 1, BOTH HALVES
 * Two inverters on each latch node, the same pair on both halves, so x and xb
 * see the same load. K'n/K'p = 2.6 for sg13_hv.
-xs1xn  X1  X  VSS  VSS  sg13_hv_nmos w=4u l=0.45u        ; kept small: the latch node load sets the shifter delay
+xs1xn  X1  X  VSS  VSS  sg13_hv_nmos w=4u l=0.45u ng=2        ; kept small: the latch node load sets the shifter delay
 xs1xp  X1  X  VDDH VDDH sg13_hv_pmos w=10.4u l=0.45u ng=2
-xs1bn  XB1 XB VSS  VSS  sg13_hv_nmos w=4u l=0.45u
+xs1bn  XB1 XB VSS  VSS  sg13_hv_nmos w=4u l=0.45u ng=2
 xs1bp  XB1 XB VDDH VDDH sg13_hv_pmos w=10.4u l=0.45u ng=2
 xcxn   NG_OFF X  VSS  VSS  sg13_hv_nmos w=2.5u l=0.45u   ; fanout 1.5 into the ng turn-off device
 xcxp   NG_OFF X  VDDH VDDH sg13_hv_pmos w=6.5u l=0.45u
@@ -44,9 +44,9 @@ xcbn   pc1 XB VSS  VSS  sg13_hv_nmos w=2.5u l=0.45u      ; fanout 2 into the las
 xcbp   pc1 XB VDDH VDDH sg13_hv_pmos w=6.5u l=0.45u
 
 * STAGE 2
-xs2bn  XB2 XB1 VSS  VSS  sg13_hv_nmos w=5u l=0.45u       ; fanout 2 into pg's turn-on input and xb3
+xs2bn  XB2 XB1 VSS  VSS  sg13_hv_nmos w=5u l=0.45u ng=2       ; fanout 2 into pg's turn-on input and xb3
 xs2bp  XB2 XB1 VDDH VDDH sg13_hv_pmos w=13u l=0.45u ng=2
-xcpn   PG_OFF pc1 VSS  VSS  sg13_hv_nmos w=5u l=0.45u    ; fanout 3.7 into the 70 um pg turn-off device
+xcpn   PG_OFF pc1 VSS  VSS  sg13_hv_nmos w=5u l=0.45u ng=2    ; fanout 3.7 into the 70 um pg turn-off device
 xcpp   PG_OFF pc1 VDDH VDDH sg13_hv_pmos w=13u l=0.45u ng=2
 xs2xn  X2  X1  VSS  VSS  sg13_hv_nmos w=1u l=0.45u       ; only times the xb assist
 xs2xp  X2  X1  VDDH VDDH sg13_hv_pmos w=2.6u l=0.45u

@@ -6,36 +6,36 @@
 # Keep an inverter's two devices in one slot with equal fingers so that their
 # gate and drain stubs line up.
 set devices {
-    {xpdx   n 16   0.45 4 {X      A     VSS}  c  0}
-    {xpdxb  n 16   0.45 4 {XB     AB    VSS}  c  0}
+    {xpdx   n 28   0.45 4 {X      A     VSS}  c  0}
+    {xpdxb  n 28   0.45 4 {XB     AB    VSS}  c  0}
     {xdummy n 1    0.45 1 {X      VSS   VSS}  x  0}
     {xbias  n 1    0.45 1 {XB     det   VSS}  xb 0}
     {xdetp  p 0.3  20   1 {det    VSS   VDDH} c  0}
     {xlx    p 0.5  1    1 {X      XB    VDDH} x  1}
     {xlxb   p 0.5  1    1 {XB     X     VDDH} xb 1}
-    {xasx2  p 8    0.45 2 {X      XB3   ax}   x  1}
-    {xasb2  p 8    0.45 2 {XB     X3    axb}  xb 1}
-    {xasx1  p 8    0.45 2 {ax     XB    VDDH} x  1}
-    {xasb1  p 8    0.45 2 {axb    X     VDDH} xb 1}
-    {xs1xn  n 5    0.45 2 {X1     X     VSS}  x  2}
-    {xs1xp  p 13   0.45 2 {X1     X     VDDH} x  2}
-    {xs1bn  n 5    0.45 2 {XB1    XB    VSS}  xb 2}
-    {xs1bp  p 13   0.45 2 {XB1    XB    VDDH} xb 2}
+    {xasx2  p 12   0.45 2 {X      XB3   ax}   x  1}
+    {xasb2  p 12   0.45 2 {XB     X3    axb}  xb 1}
+    {xasx1  p 12   0.45 2 {ax     XB    VDDH} x  1}
+    {xasb1  p 12   0.45 2 {axb    X     VDDH} xb 1}
+    {xs1xn  n 4    0.45 2 {X1     X     VSS}  x  2}
+    {xs1xp  p 10.4 0.45 2 {X1     X     VDDH} x  2}
+    {xs1bn  n 4    0.45 2 {XB1    XB    VSS}  xb 2}
+    {xs1bp  p 10.4 0.45 2 {XB1    XB    VDDH} xb 2}
     {xs2xn  n 1    0.45 1 {X2     X1    VSS}  x  3}
     {xs2xp  p 2.6  0.45 1 {X2     X1    VDDH} x  3}
-    {xs2bn  n 7    0.45 3 {XB2    XB1   VSS}  xb 3}
-    {xs2bp  p 18   0.45 3 {XB2    XB1   VDDH} xb 3}
-    {xs3xn  n 1    0.45 1 {X3     X2    VSS}  x  4}
-    {xs3xp  p 2.6  0.45 1 {X3     X2    VDDH} x  4}
-    {xs3bn  n 1    0.45 1 {XB3    XB2   VSS}  xb 4}
-    {xs3bp  p 2.6  0.45 1 {XB3    XB2   VDDH} xb 4}
-    {xoffxn n 1.5  0.45 1 {NG_OFF X     VSS}  x  5}
-    {xoffxp p 4    0.45 1 {NG_OFF X     VDDH} x  5}
-    {xoffbn n 1.5  0.45 1 {poff1  XB    VSS}  xb 5}
-    {xoffbp p 4    0.45 1 {poff1  XB    VDDH} xb 5}
+    {xs2bn  n 5    0.45 2 {XB2    XB1   VSS}  xb 3}
+    {xs2bp  p 13   0.45 2 {XB2    XB1   VDDH} xb 3}
+    {xs3xn  n 0.8  2    1 {X3     X2    VSS}  x  4}
+    {xs3xp  p 2.1  2    1 {X3     X2    VDDH} x  4}
+    {xs3bn  n 0.8  2    1 {XB3    XB2   VSS}  xb 4}
+    {xs3bp  p 2.1  2    1 {XB3    XB2   VDDH} xb 4}
+    {xcxn   n 2.5  0.45 1 {NG_OFF X     VSS}  x  5}
+    {xcxp   p 6.5  0.45 1 {NG_OFF X     VDDH} x  5}
+    {xcbn   n 2.5  0.45 1 {pc1    XB    VSS}  xb 5}
+    {xcbp   p 6.5  0.45 1 {pc1    XB    VDDH} xb 5}
     {xdetn  n 1    0.45 1 {det    VDDL  VSS}  x  6}
-    {xoff2n n 4    0.45 2 {PG_OFF poff1 VSS}  xb 6}
-    {xoff2p p 10   0.45 2 {PG_OFF poff1 VDDH} xb 6}
+    {xcpn   n 5    0.45 2 {PG_OFF pc1   VSS}  xb 6}
+    {xcpp   p 13   0.45 2 {PG_OFF pc1   VDDH} xb 6}
 }
 
 # TRACKS
@@ -47,7 +47,7 @@ set tracks {
     VSS
     {VDDL PG_OFF}
     det
-    {NG_OFF poff1}
+    {NG_OFF pc1}
     {X1 XB1}
     X3
     X
@@ -57,9 +57,9 @@ set tracks {
     {ax axb}
 }
 # mirror pairs: each track segment is widened to its partner's mirror image
-set mirrored {X XB X3 XB3 X1 XB1 X2 XB2 ax axb NG_OFF poff1}
+set mirrored {X XB X3 XB3 X1 XB1 X2 XB2 ax axb NG_OFF pc1}
 set ports {A AB X1 XB2 NG_OFF PG_OFF VDDL VDDH VSS}
-set labels {X XB poff1}
+set labels {X XB pc1}
 
 # GEOMETRY (um)
 set gap        0.5   ;# diffusion to diffusion between devices

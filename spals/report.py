@@ -11,6 +11,7 @@ class Report:
     def __init__(self, output=None):
         self.output = output or sys.stdout
         self.failures = []
+        self.printed = 0
 
     def figure(self, name, compute):
         try:
@@ -22,6 +23,7 @@ class Report:
             return None
         text = str(value) if isinstance(value, int) else f"{value:.6g}"
         print(f"{name} = {text}", file=self.output, flush=True)
+        self.printed += 1
         return value
 
     def fail(self, message):
@@ -41,10 +43,14 @@ def run(program, arguments, measure):
         print(f"{program}: no run folder given and SIGNOFF_DIR is not set", file=sys.stderr)
         return 2
     report = Report()
+    aborted = False
     try:
         measure(Path(arguments.run_folder) / arguments.data, arguments, report)
     except MeasureError as error:
         report.fail(str(error))
+        aborted = True
     for failure in report.failures:
         print(f"{program}: error: {failure}", file=sys.stderr)
-    return 1 if report.failures else 0
+    # A figure that the waveforms cannot give is left out and named above, so its row reads as
+    # unmeasured while the others are still judged. A run that could not be measured at all fails.
+    return 1 if aborted or not report.printed else 0

@@ -353,7 +353,7 @@ def test_settle_counts_the_last_rise_through_90_percent(measure, k):
 @pytest.mark.parametrize("k, node", [(3, "x"), (4, "xb")])
 def test_settle_below_90_percent_fails(measure, k, node):
     code, figures, errors = measure(build({k: dict(top=0.85 * VDDH)}))
-    assert code != 0
+    assert code == 0 and errors
     assert "settle_ns" not in figures
     assert f"{node} after the IN edge at {input_time(k) * 1e9:.4f} ns is below 90% of VDDH" in errors
     assert "tpd_ns" in figures
@@ -364,7 +364,7 @@ def test_settle_falling_back_below_90_percent_fails(measure):
     later = (columns["time"] > input_time(4) + 3e-9) & (columns["time"] < input_time(5) + 0.1e-9)
     columns["xb"][later] = 0.8 * VDDH
     code, figures, errors = measure(columns)
-    assert code != 0
+    assert code == 0 and errors
     assert "settle_ns" not in figures
     assert "below 90% of VDDH" in errors
 
@@ -389,7 +389,7 @@ def test_missing_copy_edge_fails(measure):
     late = (columns["time"] > input_time(5)) & (columns["time"] < input_time(6))
     columns["pg_off"][late] = VDDH
     code, figures, errors = measure(columns)
-    assert code != 0
+    assert code == 0 and errors
     assert "lead_pg_ps" not in figures and "lead_ng_ps" in figures
     assert "pg_off after the IN edge at 27.0000 ns does not cross" in errors
 
@@ -415,7 +415,7 @@ def test_power_counts_whole_measured_periods(measure):
 # OUTPUT THAT DOES NOT FOLLOW IN
 def test_inverted_output_fails(measure):
     code, figures, errors = measure(build(invert=True))
-    assert code != 0
+    assert code == 0 and errors
     assert figures["swing_pct"] == pytest.approx(0.0, abs=1e-3)
     assert "tpd_ns" not in figures and "duty_pct" not in figures
 
@@ -424,7 +424,7 @@ def test_stuck_output_fails(measure):
     columns = build()
     columns["v(out)"] = np.full(columns["time"].size, VDDH / 2 + 0.1)
     code, figures, errors = measure(columns)
-    assert code != 0
+    assert code == 0 and errors
     assert figures["swing_pct"] == pytest.approx(100 * (1 - (VDDH / 2 + 0.1) / VDDH), abs=1e-3)
     assert not {"tpd_ns", "tplh_ns", "tphl_ns", "trise_ns", "tfall_ns", "output_ns"} & set(figures)
 
@@ -434,7 +434,7 @@ def test_missing_output_edge_fails(measure):
     late = (columns["time"] > input_time(5)) & (columns["time"] < input_time(6))
     columns["v(out)"][late] = VDDH
     code, figures, errors = measure(columns)
-    assert code != 0
+    assert code == 0 and errors
     assert "v(out) after the IN edge at 27.0000 ns does not cross" in errors
     assert "tpd_ns" not in figures and "tphl_ns" not in figures
 
@@ -486,7 +486,7 @@ def test_supply_currents_with_wrong_sign_fail(measure):
     columns["i(vvddl)"] = -columns["i(vvddl)"]
     columns["i(vvddh)"] = -columns["i(vvddh)"]
     code, figures, errors = measure(columns)
-    assert code != 0
+    assert code == 0 and errors
     assert "power_mw" not in figures
 
 
@@ -499,6 +499,6 @@ def test_device_currents_wrong_fail(measure, change):
         name = change.split()[1]
         columns[name] = -columns[name]
     code, figures, errors = measure(columns)
-    assert code != 0
+    assert code == 0 and errors
     assert "crowbar_pct" not in figures
     assert "under half of the load" in errors

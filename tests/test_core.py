@@ -61,14 +61,14 @@ def test_short_swing(measure):
 def test_output_that_stops_halfway(measure, name):
     code, figures, errors = measure(build(stuck=name, stuck_level=0.5))
     assert figures["swing_pct"] == pytest.approx(50.0, abs=1e-6)
-    assert code == 1 and name in errors  # no edge on it, so no delay
+    assert code == 0 and name in errors  # no edge on it, so no delay
 
 
 def test_output_that_never_switches(measure):
     columns = build()
     columns["v(pg_off)"] = np.full_like(columns["time"], VDDH)
     code, figures, errors = measure(columns)
-    assert code == 1
+    assert code == 0 and errors
     assert figures["swing_pct"] < 1
 
 

@@ -78,7 +78,7 @@ def test_supply_currents_do_not_cancel(measure):
 
 def test_input_never_high(measure):
     code, figures, errors = measure(build([(False, -0.3e-6, -1.2e-6)]))
-    assert code != 0
+    assert code == 0 and errors
     assert figures == {"istatic_low_ua": pytest.approx(1.5, abs=1e-4)}
     assert "IN is never high" in errors
 

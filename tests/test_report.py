@@ -45,11 +45,35 @@ def test_run_exit_codes(tmp_path, monkeypatch, capsys):
     assert run("spals.example", command.parse_args([]), good) == 2
 
 
+def test_run_keeps_the_figures_it_could_form(tmp_path, capsys):
+    command = parser("spals.example", "example", "example.dat")
+
+    def missing():
+        raise MeasureError("no edge")
+
+    def partial(path, arguments, report):
+        report.figure("value", lambda: 1.0)
+        report.figure("edge", missing)
+
+    def empty(path, arguments, report):
+        report.figure("edge", missing)
+
+    assert run("spals.example", command.parse_args([str(tmp_path)]), partial) == 0
+    captured = capsys.readouterr()
+    assert captured.out == "value = 1\n" and "edge: no edge" in captured.err
+    assert run("spals.example", command.parse_args([str(tmp_path)]), empty) == 1
+
+
 def test_run_folder_from_environment(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     seen = []
     command = parser("spals.example", "example", "example.dat")
-    assert run("spals.example", command.parse_args([]), lambda path, arguments, report: seen.append(path)) == 0
+
+    def measure(path, arguments, report):
+        seen.append(path)
+        report.figure("value", lambda: 1.0)
+
+    assert run("spals.example", command.parse_args([]), measure) == 0
     assert seen == [tmp_path / "example.dat"]
 
 

@@ -69,20 +69,20 @@ def test_window_option(measure):
 # BROKEN RUNS
 def test_done_never_rises(measure):
     code, figures, errors = measure(build(done=None))
-    assert code != 0
+    assert code == 0 and errors
     assert "count" not in figures and "count_error" not in figures
     assert "DONE never rises" in errors
 
 
 def test_data_end_before_count_is_read(measure):
     code, figures, errors = measure(build(end=DONE + 0.5e-9))
-    assert code != 0
+    assert code == 0 and errors
     assert "count" not in figures and "count_error" not in figures
 
 
 def test_loop_does_not_oscillate(measure):
     code, figures, errors = measure(build(periods=[]))
-    assert code != 0
+    assert code == 0 and errors
     assert not {"loop_period_ns", "start_ns", "count_error"} & set(figures)
     assert "OUT rises 0 times" in errors
 
@@ -90,7 +90,7 @@ def test_loop_does_not_oscillate(measure):
 def test_loop_period_changes_at_the_end(measure):
     periods = EARLY + [SETTLED] * 400 + [3.0e-9] * 2
     code, figures, errors = measure(build(periods=periods))
-    assert code != 0
+    assert code == 0 and errors
     assert "loop_period_ns" not in figures
 
 

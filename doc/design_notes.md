@@ -64,6 +64,83 @@ Other corners from the same runs: ff_hot 1.189 ns, fs_hot 1.558 ns. The rising a
 
 The output pair moves 0.8 × 2 pF × 3.0 V in the 0.468 ns fall at ss_hot, 10.3 mA on average, which meets the 10 mA that the plan asks of the n-channel device.
 
+## Second cut: turn-off copies, interlock and a longer assist window
+
+The first cut was 31 ps inside the delay row at ss_hot on the schematic, its dead time turned negative at sf_cold, and its assisted latch node stopped short of the rail at ss_hot. The second cut changes four things:
+
+- Each bbm turn-off device has its own light copy chain from the falling latch node: NG_OFF is one 2.5/6.5 um inverter on x, PG_OFF a 2.5/6.5 um inverter on xb followed by a 5/13 um inverter that drives only the 70 um pg turn-off device. X1 and XB2 now drive only the turn-on inputs and the assist windows. Both latch nodes carry the same stage 1 and the same first copy stage.
+- The copies alone still lost at sf_cold (attempt 2 below), so ng's turn-on also waits for pg past mid-supply, sensed by one 2.5/6.6 um inverter on pg (the interlock of the architecture, section "How an edge travels"). The path from xb to ng is then five stages deep, against the plan's three.
+- The assist window inverters run at L = 2 um, so each window stays open until its node has passed 90% of VDDH at every corner, and the assist pairs are 12 um.
+- The pull-downs are 28 um, stage 1 is 4/10.4 um, and the select and inbuf are 1.5 to 3 times wider.
+
+### Attempts on dead time and delay
+
+Each line is one `signoff sim signoff/spals.toml chain --corner tt,ss_hot,ff_hot,sf_cold,fs_hot --samples 0` run of the schematic.
+
+| Attempt | Change | Worst dead time | tpd at ss_hot |
+|---|---|---|---|
+| 1 | copy chains only, small first copy stage | −92 ps at sf_cold | 2.26 ns |
+| 2 | copy stages at their final sizes, no interlock | −42 ps at sf_cold, 11 ps at tt | 1.90 ns |
+| 3 | interlock on ng's turn-on, then select, inbuf, pull-down, assist and stage-1 widths swept | 70.4 ps at sf_cold | 1.728 ns |
+
+- Attempt 1: the small first stage gave the copy chain more total effort than the xb1, xb2 chain, so PG_OFF led X1 by only 25 ps, and NG_OFF fell after X1 and fought ng's pull-up.
+- Attempt 2: PG_OFF led X1 by 104 ps at sf_cold, but pg needs about 160 ps from PG_OFF to reach 90% of VDDH.
+- Attempt 3: the width of the interlock's sense inverter trades dead time at sf_cold against delay at ss_hot. The interlock costs 108 ps at ss_hot, 67 ps at tt and 107 ps at sf_cold, from a trial with ng's pull-up gated by xb2 in place of the sense (not kept).
+- An assist wider than 12 um was slower, because it loads the opposite node more than it helps; a smaller stage 1 was faster for the same reason.
+
+### Smaller failures on the way
+
+- Settling: with L = 1.5 um window inverters the fs_hot settling time was 1.24 ns, because the window closed before the slow p-channel assist took x past 90%; with an 8 um assist ss_hot took 1.95 ns. L = 2 um and a 12 um assist give 0.30 ns at worst.
+- Sag: 28.5 mV at fs_hot with the inbuf's last stage at 7.8/15.6 um, because the fast n-channel pull-down moves x quickly while the slow p-channel of inbuf holds a. At 12/24 um it is 18.8 mV.
+- Skew: 20 to 25 ps at ss_hot, of opposite sign on the two edges. A p/n ratio of 2.3 on the first ab inverter (the K' ratio at its 2.5 um width) gives 12.7 ps.
+- Operating point: tt mismatch samples 26 and 27 stopped with "timestep too small" and every node NaN. The chain and core benches now give the latch a start-state guess (`.nodeset`, x at VDDH and xb at 0); every sample then converges.
+
+### Schematic against the extracted core
+
+One run each: `signoff sim signoff/spals.toml chain --corner tt,ss_hot,sf_cold --samples 0 --schematic` (schematic), and the same at all five corners without `--schematic`, which runs the core extracted from `build/layout/spals_core.gds` (capacitance only) with the other blocks on schematic. Segments as in the first table, in ns; the predriver segment now holds the interlock.
+
+| Segment | tt schematic | tt extracted | ss_hot schematic | ss_hot extracted | sf_cold schematic | sf_cold extracted |
+|---|---|---|---|---|---|---|
+| testgate and inbuf | 0.190 | 0.190 | 0.280 | 0.282 | 0.222 | 0.223 |
+| level shifter | 0.389 | 0.361 | 0.645 | 0.626 | 0.421 | 0.429 |
+| core stages, interlock and bbm gate | 0.369 | 0.389 | 0.555 | 0.577 | 0.353 | 0.363 |
+| output pair to OUT | 0.194 | 0.194 | 0.293 | 0.293 | 0.153 | 0.153 |
+| propagation delay | 1.107 | 1.107 | 1.721 | 1.750 | 1.123 | 1.147 |
+| dead time (ps) | 83.0 | 81.6 | 124.8 | 124.0 | 70.4 | 66.6 |
+| latch settling | 0.188 | 0.193 | 0.294 | 0.300 | 0.163 | 0.159 |
+| lead of PG_OFF over X1 (ps) | 163 | 146 | 227 | 214 | 86 | 84 |
+
+The segments are each the worst over the edges, so they need not add up to the delay. Extraction costs 29 ps at ss_hot and 24 ps at sf_cold, well inside the 0.2 ns that the schematic left. At ff_hot and fs_hot the extracted core gives 1.034 and 1.292 ns, dead time 78 and 108 ps, shoot-through at most 0.0064% of 2 pF × VDDH and crowbar charge at most 4.03% (ff_hot).
+
+## The drawn core
+
+`layout/spals_core.tcl` draws the core from a device table at its top: one line a device with its width, length, fingers, nets, half and slot. The n-channel row sits on a substrate-tie strip under the VSS rail, the p-channel row in one n-well under the VDDH rail with an n-well tie strip, and a channel of 13 Metal2 tracks between the rows carries one net a track (or a mirrored pair that shares one). The two pull-downs form one array on the centre line, dummy A A B B B B A A dummy, with 7 um fingers; every other pair mirrors about the centre line. The core is 61.5 × 24.0 um.
+
+Extracted capacitance to all nets, from `signoff extract signoff/spals_core.toml spals_core` (sum of every capacitor on the net in build/extracted/spals_core.spice):
+
+| Net | fF |
+|---|---|
+| x | 32.11 |
+| xb | 31.93 |
+| x1 | 8.58 |
+| xb2 | 10.71 |
+| ng_off | 3.62 |
+| pg_off | 6.86 |
+| a, ab | 4.32, 4.28 |
+
+x and xb differ by 0.56%, inside the 2% that the plan asks. `signoff run signoff/spals_core.toml` gives DRC zero, LVS matched and `core_function` at 99.997% or more at every corner (worst at ss_hot). The project's own rules script (`python3 -m spals.layout_rules`) counts 0 LU.b and 0 wide-metal violations on the drawn core.
+
+### Failures met while drawing
+
+- The first script run stopped on a finger width of 2.0 um for a 5 um two-finger device: Tcl divided integers. The script now forces floating-point division.
+- The first DRC run failed Metal2 minimum area in four places, at a track with one stub and at the short Metal2 that the generator draws on the supply side of the narrow keepers and the detector. Every contact's Metal2 is now stretched to 0.75 um and every track is at least 0.8 um long.
+- Magic warned that parent and child disagree on the thick-oxide marker. The script flattens the core before writing the GDS; DRC was clean either way.
+- Magic exits 0 after a Tcl error and writes no GDS, so `make layout` deletes the GDS first and checks afterwards that it was written.
+
+### Rules script
+
+The first wide-metal check used KLayout's default shielded spacing check and found none of five drawn violations: each wide line's own edges shielded it from its neighbour. The check now runs unshielded. On a cross-check layout of the test cases, the kit's own DRC deck found one LU.b and one M1.e of the six violations drawn; it skips an N+ area that is only partly out of reach and the spacing between two wide lines.
+
 ## Failures met
 
 ### Assist window closed before the latch had risen
@@ -80,7 +157,7 @@ The first bbm gates had the turn-off side of each gate weaker than the turn-on s
 | 2 | NAND p on xb2 to 60 um, stage 2 of xb to 7/18 um | −5 | 1.228 |
 | 3 | stage 1 of both halves to 5/13 um, NOR p pair to 16 um | 31 | 1.253 |
 
-After the third attempt the dead time is 31 ps at tt, 57 ps at ss_hot, −27 ps at sf_cold, 137 ps at fs_hot and 28 ps at ff_hot. The crowbar charge is 3.0 to 3.9% at every corner, inside the 5% budget. The dead-time row (at least 50 ps) is still missed at tt, sf_cold and ff_hot and stays on the pending list. Each picosecond bought here has cost about 0.5 ps of delay so far, so the next attempt should shorten the turn-off path rather than slow the turn-on path.
+After the third attempt the dead time is 31 ps at tt, 57 ps at ss_hot, −27 ps at sf_cold, 137 ps at fs_hot and 28 ps at ff_hot. The crowbar charge is 3.0 to 3.9% at every corner, inside the 5% budget. The dead-time row (at least 50 ps) was still missed at tt, sf_cold and ff_hot after these three attempts. Each picosecond bought here cost about 0.5 ps of delay, so the second cut shortens the turn-off path instead (see "Second cut" below).
 
 ### Static current of the power-up detector
 
