@@ -18,12 +18,12 @@ Findings on the plan
    * - R1
      - The interlock sensed the output gates, so each make edge waited for the other path's gate and a sense stage: about 2.2 ns at ss_hot against the 2.0 ns row.
      - blocks the delay row
-     - Both bbm gates take x1 and xb2 from the core's latch copies. Turn-off is launched by its own half, turn-on by the other half.
+     - Both bbm gates take x1 and xb2 from the core's latch copies. Turn-off is launched by its own half, turn-on by the other half. The second cut senses pg again, for ng's turn-on only (R16); the delay row still holds with 0.25 ns to spare at ss_hot on the extracted core.
      - ``chain`` at every corner (tpd_ns, dead_time_ps, crowbar_pct), rows delay, dead_time and crowbar
    * - R2
      - Stage delays were budgeted below one FO4 and scaled too little to ss_hot, so the old plan gave 2.05 to 2.3 ns there.
      - blocks the delay row
-     - At most three sg13_hv stages from a latch node to an output gate (x to x1 to the NOR, xb to xb1 to xb2 to the NAND), fanout about 3.
+     - At most three sg13_hv stages from a latch node to an output gate, fanout about 3. The second cut keeps this for every turn-off and for pg's turn-on; ng's turn-on also waits for pg through the R16 interlock, five stages from xb, and the ss_hot delay carries it.
      - ``chain`` segment delays at tt, ss_hot and sf_cold, in the design notes
    * - R3
      - An assist gated by its own node's copy could turn on at sf_cold before the opposite node had risen and fight a pull-down with 0.24 V of overdrive.
@@ -94,7 +94,7 @@ These cases were found by reading the plan and the specification. Each held for 
      - Dead time and crowbar charge had no limit, and the only row that reacts (power, at tt) leaves room for 60% of the load charge as shoot-through.
      - hazard outside the rows
      - Project rows dead_time (at least 50 ps) and crowbar (under 5%), for both OUT edges, at every corner and across the mismatch run.
-     - rows dead_time, dead_time_mismatch, crowbar and crowbar_mismatch; dead time is still short at tt, sf_cold and ff_hot and is listed as pending
+     - rows dead_time, dead_time_mismatch, crowbar and crowbar_mismatch, met since the second cut (R12, R16)
    * - S4
      - With VDDL at 0 both latch nodes can float high, both output devices are then off and OUT floats; a 1 us ramp into 2 pF hides it.
      - hazard outside the rows
@@ -143,7 +143,7 @@ The first cut was read from its netlists and from the waveforms of ``chain`` at 
    * - R16
      - R12's fix as first written could not be built: pg's turn-off is one inversion further from the latch than ng's turn-on.
      - blocks the dead-time rows
-     - Each bbm turn-off device has its own lightly loaded copy chain from the falling latch node (ng_off, pg_off), tapered for that device alone.
+     - Each bbm turn-off device has its own lightly loaded copy chain from the falling latch node (ng_off, pg_off), tapered for that device alone. The copies alone still gave −42 ps at sf_cold, so ng's turn-on also waits for pg past mid-supply through one inverter; it costs 108 ps at ss_hot.
      - lead_ng_ps and lead_pg_ps in ``chain``; the dead-time rows above
    * - R17
      - One first-order stage per block cannot match both delay and edge in the model.

@@ -2,11 +2,11 @@
 
 SPALS is a level shifter and gate driver hard macro for the IHP SG13G2 kit. It takes a 1.2 V logic input and drives a 2 pF gate between 0 and 3.3 V in under 2 ns, with rising and falling edges matched. A loop-back test mode closes the chain into a ring and returns its cycle count over 800 ns, so a production tester can screen the delay without fast probing.
 
-The chain is a core-domain input buffer, a cross-coupled DCVS level shifter with a pull-up assist, a tapered driver, break-before-make gates and the output pair. A down-shifter and a small select close the test loop, and synthesised logic counts it. OUT follows IN.
+The chain is a core-domain input buffer, a cross-coupled DCVS level shifter with a pull-up assist, a tapered driver with a separate light copy chain for each turn-off device, break-before-make gates with an interlock, and the output pair. The level shifter and the driver's first two stages form the drawn core, with mirrored halves. A down-shifter and a small select close the test loop, and synthesised logic counts it. OUT follows IN.
 
 ```
               VDDL domain                       VDDH domain
- IN ──────►┌──────────┐ sel ┌────────┐ a, ab ┌──────────────────┐ x1, xb2 ┌──────┐ ng, pg ┌────────┐
+ IN ──────►┌──────────┐ sel ┌────────┐ a, ab ┌──────────────────┐ 4 nets  ┌──────┐ ng, pg ┌────────┐
  TEST_EN ─►│ testgate │────►│ inbuf  │══════►│ core: DCVS latch │════════►│ bbm  │═══════►│ output │──► OUT
            └──▲────┬──┘     └────────┘       │ assist, stages   │         └──────┘        │ pair   │   2 pF
               │    │ loop_clk                └──────────────────┘                         └────────┘
@@ -64,16 +64,17 @@ With VDDL absent and VDDH present, a detector on VDDH holds the latch toward OUT
 | Path | Contents |
 |---|---|
 | cells/ | one hand-written SPICE subcircuit per block, and the top `spals` with its wire loads |
+| layout/ | the Magic Tcl script that draws the core; `make layout` writes build/layout/spals_core.gds |
 | rtl/ | the test counter in SystemVerilog and its self-checking bench |
-| benches/ | ngspice decks: chain, idle, powerup, testmode |
-| spals/ | measurements of the bench waveforms (Python, numpy and scipy) |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
-| tests/ | tests of the measurements and the counter |
+| benches/ | ngspice decks: chain, idle, powerup, testmode, and core for the drawn core |
+| spals/ | measurements of the bench waveforms (Python, numpy and scipy), and the layout-rules script (KLayout's Python module) |
+| signoff/ | the two sign-off configurations (the macro, kind models; the drawn core, kind analog), their locked limits and the pending list |
+| tests/ | tests of the measurements, the rules script and the counter; planted faults in tests/faults |
 | doc/ | design notes and the design review |
 
 ## Set-up and use
 
-The project needs the `signoff` command, ngspice with its `d_cosim` Icarus libraries, Icarus Verilog and the IHP SG13G2 kit under `$PDK_ROOT`. `signoff` is the project's sign-off: only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+The project needs the `signoff` command, ngspice with its `d_cosim` Icarus libraries, Icarus Verilog, Magic and the IHP SG13G2 kit under `$PDK_ROOT` (default /opt/pdk). `signoff` is the project's sign-off: only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
 From a fresh machine with those tools:
 
@@ -82,4 +83,4 @@ git clone <this repository> spals && cd spals
 .ci/run
 ```
 
-`.ci/run` installs the Python packages into `build/venv` and runs the test command, `make test`: the Python tests, then `signoff run` on each configuration in `signoff/`. While designing, `make` simulates the chain at typical and prints its table, and `signoff sim signoff/spals.toml BENCH --corner CORNER` runs one bench at one corner.
+`.ci/run` installs the Python packages (numpy, scipy, pytest, klayout) into `build/venv` and runs the test command, `make test`: the Python tests, then the RTL and the core's GDS, then `signoff run` on each configuration in `signoff/`. While designing, `make` simulates the chain at typical and prints its table, and `signoff sim signoff/spals.toml BENCH --corner CORNER` runs one bench at one corner. `make -k -j3 crossings` runs `chain` and `testmode` at the three crossings outside CI; their figures are in the design notes.

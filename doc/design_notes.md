@@ -181,7 +181,40 @@ The first counter bench held RST_N and TEST_EN low from their declarations, so t
 
 ## Test loop
 
-The ring runs at 3.061 ns at tt, 4.891 ns at ss_hot and 2.747 ns at ff_hot (`signoff sim signoff/spals.toml testmode --corner C --samples 0`, schematic with the RTL in d_cosim). A tt run takes about 230 s and a chain run about 11 s on one core.
+In the first cut the ring ran at 3.061 ns at tt, 4.891 ns at ss_hot and 2.747 ns at ff_hot (`signoff sim signoff/spals.toml testmode --corner C --samples 0`, schematic with the RTL in d_cosim). A tt run takes about 230 s and a chain run about 11 s on one core.
+
+With the second cut and the extracted core (the spec check of one `signoff run signoff/spals.toml --only faults`, which runs the whole specification on the clean copy first; other blocks on schematic, RTL in d_cosim):
+
+| Corner | Loop period (ns) | Start (ns) | Count | Count error |
+|---|---|---|---|---|
+| tt | 2.857 | 1.073 | 280 | −0.046 |
+| ss_hot | 4.566 | 1.703 | 176 | 0.777 |
+| ff_hot | 2.601 | 1.008 | 308 | 0.391 |
+| sf_cold | 3.031 | 1.089 | 264 | 0.076 |
+| fs_hot | 3.260 | 1.281 | 246 | 0.574 |
+
+## Crossings
+
+`make -k -j3 crossings` runs `chain` and `testmode` at the three crossings, with the extracted core and the other blocks on schematic (ss_hot at −40 C; ff_hot at −40 C; ff_hot with VDDL 1.08 V and VDDH 3.0 V). Every row that these benches feed was met at all three; none failed.
+
+| Figure | ss −40 C, 1.08/3.0 V | ff −40 C, 1.32/3.6 V | ff 125 C, 1.08/3.0 V |
+|---|---|---|---|
+| propagation delay (ns) | 1.408 | 0.770 | 1.296 |
+| duty (%) | 50.40 | 50.12 | 50.13 |
+| rise / fall (ns) | 0.309 / 0.241 | 0.200 / 0.171 | 0.338 / 0.308 |
+| power (mW) | 3.84 | 5.86 | 4.06 |
+| dead time (ps) | 98.9 | 57.8 | 100.0 |
+| crowbar / shoot-through (%) | 2.90 / 6e-9 | 3.81 / 6e-7 | 3.74 / 0.0043 |
+| latch settling (ns) | 0.216 | 0.135 | 0.226 |
+| a to ab skew (ps) / sag (mV) | 20.7 / 5.7 | 6.4 / 16.1 | 4.8 / 7.2 |
+| loop period (ns) | 3.842 | 1.946 | 3.327 |
+| ring start (ns) | 1.369 | 0.747 | 1.268 |
+| count / count error | 208 / −0.25 | 411 / −0.19 | 241 / 0.55 |
+
+- The fast cold crossing gives the shortest loop period, 1.946 ns (514 MHz), so the flow constrains the counter's clock at 1.946 ns or less; the plan's 1.25 ns counter clock lies beneath it.
+- The dead time is smallest at the fast cold crossing, 57.8 ps on the falling OUT edge, 8 ps above the project row and the thinnest margin of any run so far (66.6 ps at sf_cold).
+- The a to ab skew reaches 20.7 ps at the slow cold crossing, 0.7 ps over the plan's 20 ps budget; no row holds it.
+
 
 The ring's duty is about 44% at every corner: the two edge directions take about 0.35 ns different times around the loop, while the chain alone is within 60 ps. We have not traced it. One estimate: the down-shifter's first stage is an inverter on VDDL, so it switches when OUT is near 0.5 V, early in a rising OUT edge and late in a falling one, which on a 0.3 ns edge is worth about 0.25 ns. The period, and so the count, does not depend on it.
 
