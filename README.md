@@ -18,31 +18,40 @@ The chain is a core-domain input buffer, a cross-coupled DCVS level shifter with
 
 ## Results
 
-Figures from one `signoff run signoff/spals.toml` of the schematic with estimated wire loads, at the five corners (tt, ss_hot, ff_hot, sf_cold, fs_hot) and 30 fixed-seed mismatch samples at tt. The rows that the specification judges on the extracted core are judged on the schematic until the core is drawn. The test-mode rows run the RTL in ngspice through d_cosim.
+Figures from the `signoff run signoff/spals.toml` of the CI run of this version, at the five corners (tt, ss_hot, ff_hot, sf_cold, fs_hot), with 30 fixed-seed mismatch samples at tt and, for the sf_cold rows, at sf_cold. Every row runs the core extracted from its drawn layout (capacitance only), with the other blocks on schematic with estimated wire loads; signoff's own status column says "met on the schematic" for that reason. The test-mode rows run the RTL in ngspice through d_cosim.
 
-| Row | Limit | Worst figure | Where | Status |
-|---|---|---|---|---|
-| Propagation delay into 2 pF | at most 2.0 ns | 1.969 ns | ss_hot | met on the schematic |
-| Duty cycle at 100 MHz | 45 to 55% | 49.40% | sf_cold | met on the schematic |
-| Duty cycle, 30 mismatch samples | 45 to 55% | 49.75% | tt | met on the schematic |
-| OUT rise time, 10 to 90% | at most 0.8 ns | 0.475 ns | ss_hot | met on the schematic |
-| OUT fall time, 90 to 10% | at most 0.8 ns | 0.468 ns | ss_hot | met on the schematic |
-| Static current | at most 5 uA | 1.77 uA | ff_hot | met on the schematic |
-| Power at 100 MHz into 2 pF | at most 7 mW | 4.15 mW | tt | met on the schematic |
-| Ring start after TEST_EN | at most 20 ns | 1.97 ns | ss_hot | met on the schematic with the RTL |
-| Count error | within ±1 count | −0.58 | ss_hot | met on the schematic with the RTL |
-| OUT swings rail to rail and follows IN, typical | at least 90% | 100% | tt | met on the schematic |
-| OUT swings rail to rail and follows IN | at least 90% | 99.99% | ss_hot | met on the schematic |
-| OUT during the VDDH ramp with VDDL at 0 | at most 10% of VDDH | 1.53% | ss_hot | met on the schematic (project row) |
-| ng and pg after the ramp, and after VDDL is lost | at least 90% of VDDH | 100% | every corner | met on the schematic (project rows) |
-| Dead time at the output gates | at least 50 ps | −27 ps | sf_cold | missed on the schematic (project row, pending) |
-| Dead time, 30 mismatch samples | at least 50 ps | 23 ps | tt | missed on the schematic (project row, pending) |
-| Crowbar charge per edge | under 5% of 2 pF × VDDH | 3.91% | ff_hot | met on the schematic (project row) |
-| Crowbar charge, 30 mismatch samples | under 5% | 3.34% | tt | met on the schematic (project row) |
-| Delay at typical (stretch) | at most 1.2 ns | 1.253 ns | tt | missed on the schematic |
-| Model delay error, logic bench, reset test, slack, routing, duty at 200 MHz | | | | not built yet |
+| Row | Limit | Worst figure | Where | Netlist | Status |
+|---|---|---|---|---|---|
+| Propagation delay into 2 pF | at most 2.0 ns | 1.750 ns | ss_hot | extracted core | met |
+| Duty cycle at 100 MHz | 45 to 55% | 50.49% | sf_cold | extracted core | met |
+| Duty cycle, 30 mismatch samples | 45 to 55% | 50.36% | tt | extracted core | met |
+| OUT rise time, 10 to 90% | at most 0.8 ns | 0.432 ns | ss_hot | extracted core | met |
+| OUT fall time, 90 to 10% | at most 0.8 ns | 0.377 ns | ss_hot | extracted core | met |
+| Static current | at most 5 uA | 2.29 uA | ff_hot | extracted core, logic not included | met |
+| Power at 100 MHz into 2 pF | at most 7 mW | 4.80 mW | tt | extracted core | met |
+| Ring start after TEST_EN | at most 20 ns | 1.70 ns | ss_hot | extracted core with the RTL | met |
+| Count error | within ±1 count | 0.78 | ss_hot | extracted core with the RTL | met |
+| OUT swings rail to rail and follows IN, typical and every corner | at least 90% | 100% | every corner | extracted core | met |
+| OUT during the VDDH ramp with VDDL at 0 | at most 10% of VDDH | 1.38% | ss_hot | extracted core | met (project row) |
+| ng and pg after the ramp, and after VDDL is lost | at least 90% of VDDH | 100% | every corner | extracted core | met (project rows) |
+| Dead time at the output gates | at least 50 ps | 66.6 ps | sf_cold | extracted core | met (project row) |
+| Dead time, 30 mismatch samples at tt / at sf_cold | at least 50 ps | 77.7 / 64.4 ps | tt / sf_cold | extracted core | met (project rows) |
+| Crowbar charge per edge | under 5% of 2 pF × VDDH | 4.03% | ff_hot | extracted core | met (project row) |
+| Crowbar charge, 30 mismatch samples | under 5% | 3.46% | tt | extracted core | met (project row) |
+| Shoot-through charge per edge, every corner / 30 samples | under 1% of 2 pF × VDDH | 0.0064% / 0.00001% | ff_hot / tt | extracted core | met (project rows) |
+| Rising latch node, 50 to 90% of VDDH | at most 1 ns | 0.300 ns | ss_hot | extracted core | met (project row) |
+| OUT swing, 30 mismatch samples at sf_cold | at least 90% | 100% | sf_cold | extracted core | met (project row) |
+| Delay at typical (stretch) | at most 1.2 ns | 1.107 ns | tt | extracted core | met |
+| Model delay error, logic bench, reset test, slack, routing, duty at 200 MHz | | | | | not built yet |
 
-The rows still open, with their best figures and reasons, are listed in `signoff/pending`.
+The drawn core has a configuration of its own, `signoff/spals_core.toml`. Its CI run gives DRC zero errors in the kit's deck, an LVS match, and the core fed from the input buffer and loaded by the break-before-make gates at 99.997% of full swing or more at every corner (`core_function`). The project's own rules script counts 0 LU.b and 0 wide-metal violations on the GDS. The core is 61.5 × 24.0 um.
+
+| Configuration | Last line of its CI run |
+|---|---|
+| signoff/spals.toml | SIGNOFF OPEN: only the items in `signoff/pending` fail |
+| signoff/spals_core.toml | SIGNOFF PASS |
+
+The rows still open, with their reasons, are listed in `signoff/pending`; crossings outside CI and the segment delays of schematic and extracted core are in the design notes.
 
 ## Ports
 
