@@ -1,7 +1,6 @@
 import sys
 
 import numpy as np
-from scipy import integrate
 
 from spals import edges
 from spals.data import MeasureError, read, supply
@@ -49,14 +48,12 @@ class Chain:
         self.vddl = supply(self.waves["vddl"], "VDDL")
         self.vddh = supply(self.waves["vddh"], "VDDH")
 
-        times, directions = edges.crossings(self.time, self.waves["in"], self.vddl / 2)
-        if len(times) < skip + 3:
-            raise MeasureError(f"IN has {len(times)} edges, and skipping {skip} leaves fewer than 2 to measure")
-        self.input_times = times
-        self.input_directions = directions
+        stimulus = edges.Stimulus(self.time, self.waves["in"], self.vddl / 2, skip, "IN")
+        self.input_times = stimulus.times
+        self.input_directions = stimulus.directions
         self.skip = skip
-        self.measured = range(skip, len(times) - 1)
-        self.period = 2 * (times[-1] - times[skip]) / (len(times) - 1 - skip)
+        self.measured = stimulus.measured
+        self.period = stimulus.period
 
     # edge helpers
     def crossing(self, key, level, direction, k):
@@ -203,11 +200,8 @@ class Chain:
 
     def shoot(self, k, load):
         # charge common to both devices: the overlap of their currents, never negative
-        start, stop = self.input_times[k], self.input_times[k + 1]
-        times, n_current = edges.window(self.time, self.waves["n_current"], start, stop)
-        p_current = edges.window(self.time, self.waves["p_current"], start, stop)[1]
-        common = np.clip(np.minimum(n_current, p_current), 0, None)
-        return 100 * float(integrate.trapezoid(common, times)) / (load * self.vddh)
+        common = np.clip(np.minimum(self.waves["n_current"], self.waves["p_current"]), 0, None)
+        return 100 * edges.integral(self.time, common, self.input_times[k], self.input_times[k + 1]) / (load * self.vddh)
 
 
 def measure(path, arguments, report):

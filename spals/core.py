@@ -1,7 +1,7 @@
 import sys
 
 from spals import edges
-from spals.data import MeasureError, read, supply
+from spals.data import read, supply
 from spals.edges import RISING
 from spals.report import parser, run
 
@@ -17,13 +17,11 @@ class Core:
         self.columns = columns
         self.vddl = supply(columns["v(vddl)"], "VDDL")
         self.vddh = supply(columns["v(vddh)"], "VDDH")
-        times, directions = edges.crossings(self.time, columns["v(sel)"], self.vddl / 2)
-        if len(times) < skip + 3:
-            raise MeasureError(f"SEL has {len(times)} edges, and skipping {skip} leaves fewer than 2 to measure")
-        self.select_times = times
-        self.select_directions = directions
-        self.measured = range(skip, len(times) - 1)
-        self.period = 2 * (times[-1] - times[skip]) / (len(times) - 1 - skip)
+        stimulus = edges.Stimulus(self.time, columns["v(sel)"], self.vddl / 2, skip, "SEL")
+        self.select_times = stimulus.times
+        self.select_directions = stimulus.directions
+        self.measured = stimulus.measured
+        self.period = stimulus.period
 
     def deviation(self, k):
         # end of each half-cycle, just before the next SEL edge

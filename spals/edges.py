@@ -24,6 +24,17 @@ def first_crossing(time, values, level, start, stop):
     return float(times[inside[0]]), int(directions[inside[0]])
 
 
+class Stimulus:
+    """Edges of a square-wave input: the edges judged are skip onwards, each up to the next edge."""
+
+    def __init__(self, time, values, level, skip, name):
+        self.times, self.directions = crossings(time, values, level)
+        if len(self.times) < skip + 3:
+            raise MeasureError(f"{name} has {len(self.times)} edges, and skipping {skip} leaves fewer than 2 to measure")
+        self.measured = range(skip, len(self.times) - 1)
+        self.period = 2 * (self.times[-1] - self.times[skip]) / (len(self.times) - 1 - skip)
+
+
 NAMES = {RISING: "rising", FALLING: "falling"}
 VERBS = {RISING: "rise", FALLING: "fall"}
 

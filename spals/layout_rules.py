@@ -41,7 +41,7 @@ WIDE_METAL = {
 
 
 class Flat:
-    def __init__(self, path, cell_name=None):
+    def __init__(self, path, cell_name=None, subcircuits=None):
         path = Path(path)
         if not path.is_file():
             raise MeasureError(f"{path}: no such file")
@@ -51,6 +51,16 @@ class Flat:
         except RuntimeError as error:
             raise MeasureError(f"{path}: cannot read the layout ({error})") from None
 
+        if subcircuits is not None:
+            # the cell to measure is the one whose extracted netlist the benches simulate
+            names, netlist = subcircuits
+            drawn = [name for name in names
+                     if self.layout.cell(name) is not None and (cell_name is None or name == cell_name)]
+            if len(drawn) != 1:
+                raise MeasureError(f"{netlist}: {len(drawn)} of its subcircuits ({' '.join(names) or 'none'}) "
+                                   f"{'is' if cell_name is None else f'match {cell_name} and are'} drawn in {path}; "
+                                   "expected one")
+            cell_name = drawn[0]
         if cell_name is None:
             tops = self.layout.top_cells()
             if len(tops) != 1:
@@ -107,23 +117,13 @@ def wide_metal_violations(flat, layer, tiers):
     return markers.merged().count()
 
 
-def netlist_cell(path, layout_path, named=None):
-    # the cell to measure is the one whose extracted netlist the benches simulate
+def subcircuits(path):
     path = Path(path)
     if not path.is_file():
         raise MeasureError(f"{path}: no such netlist")
-    subcircuits = [line.split()[1] for line in path.read_text().splitlines()
-                   if line.lower().startswith(".subckt") and len(line.split()) > 1]
-    layout = db.Layout()
-    try:
-        layout.read(str(layout_path))
-    except RuntimeError as error:
-        raise MeasureError(f"{layout_path}: cannot read the layout ({error})") from None
-    drawn = [name for name in subcircuits if layout.cell(name) is not None and (named is None or name == named)]
-    if len(drawn) != 1:
-        raise MeasureError(f"{path}: {len(drawn)} of its subcircuits ({' '.join(subcircuits) or 'none'}) "
-                           f"{'is' if named is None else f'match {named} and are'} drawn in {layout_path}; expected one")
-    return drawn[0]
+    names = [line.split()[1] for line in path.read_text().splitlines()
+             if line.lower().startswith(".subckt") and len(line.split()) > 1]
+    return names, path
 
 
 def measure(flat, report):
@@ -144,12 +144,8 @@ def main(argv=None):
 
     report = Report()
     try:
-        cell = arguments.cell
-        if arguments.netlist:
-            if not Path(arguments.gds).is_file():
-                raise MeasureError(f"{arguments.gds}: no such file")
-            cell = netlist_cell(arguments.netlist, arguments.gds, cell)
-        measure(Flat(arguments.gds, cell), report)
+        listed = subcircuits(arguments.netlist) if arguments.netlist else None
+        measure(Flat(arguments.gds, arguments.cell, listed), report)
     except MeasureError as error:
         report.fail(str(error))
     for failure in report.failures:

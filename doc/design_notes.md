@@ -141,6 +141,13 @@ x and xb differ by 0.56%, inside the 2% that the plan asks. `signoff run signoff
 
 The first wide-metal check used KLayout's default shielded spacing check and found none of five drawn violations: each wide line's own edges shielded it from its neighbour. The check now runs unshielded. On a cross-check layout of the test cases, the kit's own DRC deck found one LU.b and one M1.e of the six violations drawn; it skips an N+ area that is only partly out of reach and the spacing between two wide lines.
 
+### Faults and configuration
+
+- The first run of the assist fault (the x assist gated from x3) voided every chain run in place of failing a row: the latch no longer followed IN, `spals.chain` could not find OUT's edges, and it exited 1 even though it had printed swing_pct. The measurement commands now exit 0 when their data was read, name each figure they could not form on stderr (its row then reads "not measured"), and exit 1 only when nothing could be measured. The fault now fails the row `function` with a swing of −5.9 to 0% at every corner.
+- A milder slip, the x assist gated from x2 (its own node's second copy), was tried once with `signoff sim signoff/spals.toml chain` at the five corners on the extracted core. Every chain row still held: the window then closes two stages after x rises, and the 12 um assist has finished the rise by then. It is not a planted fault.
+- The first `core` bench listed the input buffer, the bbm and the output pair as cells of the core's configuration with no layout, and signoff judged `core_function` unmeasured for want of their layouts. The bench now includes their schematics, and only the core is a cell there.
+- signoff refuses a command bench that never reads `$SIGNOFF_NETLIST`. The rules script therefore takes `--netlist` and measures the one subcircuit of that netlist that the GDS draws, and its two rows sit at tt only, since no corner changes geometry.
+
 ## Failures met
 
 ### Assist window closed before the latch had risen
