@@ -1,10 +1,11 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TESTCTL := build/rtl/spals_testctl.vvp
+MODEL := build/model/spals.osdi
 CORE_GDS := build/layout/spals_core.gds
 PDK_ROOT ?= /opt/pdk
 
-.PHONY: all chain crossings rtl layout test pytest signoff
+.PHONY: all chain crossings rtl layout model test pytest signoff
 
 all: chain
 
@@ -24,6 +25,14 @@ $(CORE_GDS): layout/spals_core.tcl
 	rm -f $@
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc $< </dev/null
 	@test -s $@ || { echo "layout: $@ was not written" >&2; exit 1; }
+
+# VERILOG-A MODEL
+model: $(MODEL)
+
+$(MODEL): model/spals.va
+	@command -v openvaf >/dev/null || { echo "model: openvaf is not on the PATH" >&2; exit 1; }
+	mkdir -p $(@D)
+	openvaf $< -o $@
 
 # CHAIN AT TYPICAL
 # print the table even when a row misses, and keep the simulator's status
@@ -52,7 +61,7 @@ test: pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl layout
+signoff: rtl layout model
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
 	@for config in $(CONFIGS); do \
