@@ -15,8 +15,8 @@ module spals_model(IN, TEST_EN, OUT, LOOP_CLK, VDDL, VDDH, VSS);
     electrical bbm_inner, bbm_edge, output_inner;
     electrical dnshift_inner, dnshift_edge, clock_inner, clock_edge;
 
-    parameter real delay_scale = 1.0 from (0:inf);           // multiplies every time constant and resistance
-    parameter real dnshift_threshold = 0.5 from (0:inf);     // share of VDDL at which OUT trips the down-shifter
+    (* type="instance" *) parameter real delay_scale = 1.0 from (0:inf);           // multiplies every time constant and resistance
+    (* type="instance" *) parameter real dnshift_threshold = 0.5 from (0:inf);     // share of VDDL at which OUT trips the down-shifter
     parameter real threshold_width = 0.02 from (0:0.2];      // tanh width of every threshold, share of swing
 
     // time constants (s); loop inverter rise is LOOP falling

@@ -1,0 +1,523 @@
+import argparse
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from spals import edges, model_fit
+from spals.data import MeasureError, read
+from spals.edges import FALLING, RISING
+from spals.report import Report
+
+ROOT = Path(__file__).resolve().parent.parent
+MODEL = ROOT / "build" / "model" / "spals.osdi"
+KIT_OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
+LOAD = 2e-12
+SUFFIX = {RISING: "rise", FALLING: "fall"}
+
+# block runs: source edges at 2 ns (rising) and 7 ns (falling)
+FIRST = (1.5e-9, 6.9e-9)
+SECOND = (6.5e-9, 12e-9)
+
+BLOCKS = """\
+SPALS blocks, each alone from 50 ohm sources with 100 ps edges
+.include "{header}"
+.include "{netlist}"
+
+vvddl vddl 0 {{vdd}}
+vvddh vddh 0 {{vddh}}
+vlow  low  0 0
+vlsrc  lsrc  0 pulse(0 {{vdd}} 2n 100p 100p 4.9n 10n)
+vlsrcn lsrcn 0 pulse({{vdd}} 0 2n 100p 100p 4.9n 10n)
+vhsrc  hsrc  0 pulse(0 {{vddh}} 2n 100p 100p 4.9n 10n)
+vdc    dcsrc 0 0
+
+* TEST GATE, NORMAL MODE, INTO THE INPUT BUFFER
+rtg  lsrc tg_in 50
+xtg  tg_in low low tg_sel tg_clk vddl 0 spals_testgate
+xtgl tg_sel tg_a tg_ab vddl 0 spals_inbuf
+ctg1 tg_in  0 2f
+ctg2 tg_sel 0 0.5f
+ctg3 tg_a   0 2f
+ctg4 tg_ab  0 2f
+ctg5 tg_clk 0 10f
+
+* TEST GATE, LOOP WITH TEST_EN HIGH
+rtle vddl tl_en 50
+rtll lsrc tl_loop 50
+xtl  low tl_en tl_loop tl_sel tl_clk vddl 0 spals_testgate
+xtll tl_sel tl_a tl_ab vddl 0 spals_inbuf
+ctl1 tl_loop 0 10f
+ctl2 tl_sel  0 0.5f
+ctl3 tl_a    0 2f
+ctl4 tl_ab   0 2f
+ctl5 tl_clk  0 10f
+ctl6 tl_en   0 3f
+
+* INPUT BUFFER INTO THE CORE
+rib  lsrc ib_sel 50
+xib  ib_sel ib_a ib_ab vddl 0 spals_inbuf
+xibl ib_a ib_ab ib_x1 ib_xb2 ib_ngoff ib_pgoff vddl vddh 0 spals_core
+cib1 ib_sel   0 0.5f
+cib2 ib_a     0 2f
+cib3 ib_ab    0 2f
+cib4 ib_x1    0 1.5f
+cib5 ib_xb2   0 1.5f
+cib6 ib_ngoff 0 1.5f
+cib7 ib_pgoff 0 1.5f
+
+* CORE INTO THE BBM
+rcoa lsrc  co_a  50
+rcob lsrcn co_ab 50
+xco  co_a co_ab co_x1 co_xb2 co_ngoff co_pgoff vddl vddh 0 spals_core
+xcol co_x1 co_xb2 co_ngoff co_pgoff co_ng co_pg vddh 0 spals_bbm
+cco1 co_a     0 2f
+cco2 co_ab    0 2f
+cco3 co_x1    0 1.5f
+cco4 co_xb2   0 1.5f
+cco5 co_ngoff 0 1.5f
+cco6 co_pgoff 0 1.5f
+cco7 co_ng    0 4f
+cco8 co_pg    0 8f
+
+* BBM INTO THE OUTPUT PAIR, ALL FOUR INPUTS FROM ONE SOURCE
+rbb1 hsrc bb_x1    50
+rbb2 hsrc bb_xb2   50
+rbb3 hsrc bb_ngoff 50
+rbb4 hsrc bb_pgoff 50
+xbb  bb_x1 bb_xb2 bb_ngoff bb_pgoff bb_ng bb_pg vddh 0 spals_bbm
+xbbl bb_ng bb_pg bb_out vddh 0 spals_output
+cbb1 bb_x1    0 1.5f
+cbb2 bb_xb2   0 1.5f
+cbb3 bb_ngoff 0 1.5f
+cbb4 bb_pgoff 0 1.5f
+cbb5 bb_ng    0 4f
+cbb6 bb_pg    0 8f
+cbb7 bb_out   0 {load}
+
+* OUTPUT PAIR, BOTH GATES FROM ONE SOURCE, INTO THE LOAD AND THE DOWN-SHIFTER
+rop1 hsrc op_ng 50
+rop2 hsrc op_pg 50
+xop  op_ng op_pg op_out vddh 0 spals_output
+xopl op_out op_loop vddl 0 spals_dnshift
+cop1 op_ng   0 4f
+cop2 op_pg   0 8f
+cop3 op_out  0 {load}
+cop4 op_out  0 5f
+cop5 op_loop 0 10f
+
+* DOWN-SHIFTER INTO THE TEST GATE
+rdn  hsrc dn_out 50
+xdn  dn_out dn_loop vddl 0 spals_dnshift
+xdnl low low dn_loop dn_sel dn_clk vddl 0 spals_testgate
+cdn1 dn_out  0 5f
+cdn2 dn_loop 0 10f
+cdn3 dn_sel  0 0.5f
+cdn4 dn_clk  0 10f
+
+* DOWN-SHIFTER THRESHOLD
+xdc  dcsrc dc_loop vddl 0 spals_dnshift
+cdc  dc_loop 0 10f
+
+* IN starts low, so both latches hold x high
+.nodeset v(xibl.x)={{vddh}} v(xibl.xb)=0 v(xco.x)={{vddh}} v(xco.xb)=0
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+dc vdc 0 {vdd_sweep} 2m
+wrdata dnshift_dc.dat v(dc_loop)
+save {saved}
+tran 2p 12n
+wrdata blocks.dat {saved}
+.endc
+.end
+"""
+
+CHAIN = """\
+SPALS transistor chain: IN at 100 MHz from 50 ohm, OUT into 2 pF
+.include "{header}"
+.include "{netlist}"
+.include "{root}/cells/spals.sp"
+.include "testctl.sp"
+
+vvddl vddl 0 {{vdd}}
+vvddh vddh 0 {{vddh}}
+vsrc  src 0 pulse(0 {{vdd}} 2n 100p 100p 4.9n 10n)
+rsrc  src in 50
+ven   ensrc 0 0
+ren   ensrc test_en 50
+vref  refsrc 0 0
+rref  refsrc ref_clk 50
+vrst  rstsrc 0 {{vdd}}
+rrst  rstsrc rst_n 50
+
+xdut in out test_en ref_clk rst_n c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 done vddl vddh 0 spals
+cload out 0 {load}
+
+.nodeset v(xdut.xcore.x)={{vddh}} v(xdut.xcore.xb)=0
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+save v(in) v(out)
+tran 5p {stop}
+wrdata transistor_chain.dat v(in) v(out)
+.endc
+.end
+"""
+
+MODEL_CHAIN = """\
+SPALS model chain and records: IN from 50 ohm with 100 ps edges, OUT into 2 pF
+.include "{header}"
+
+{card}
+
+vvddl vddl 0 {{vdd}}
+vvddh vddh 0 {{vddh}}
+vlow  low 0 0
+
+* CHAIN STIMULUS
+vsrc  src 0 pulse(0 {{vdd}} 2n 100p 100p 4.9n 10n)
+rsrc  src in 50
+ren   low test_en 50
+nchain in test_en out clk vddl vddh 0 spals_fitted dnshift_threshold={threshold}
+cload out 0 {load}
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+save v(in) v(out)
+tran 5p {stop}
+wrdata model_chain.dat v(in) v(out)
+.endc
+.end
+"""
+
+RECORDS = """\
+SPALS model records: PRBS-11 at 200 MHz and 100 MHz, IN from 50 ohm with 100 ps edges, OUT into 2 pF
+.include "{header}"
+
+{card}
+
+vvddl vddl 0 {{vdd}}
+vvddh vddh 0 {{vddh}}
+vlow  low 0 0
+
+vfast fast_src 0 pwl({fast})
+rfast fast_src fast_in 50
+rfen  low fast_en 50
+nfast fast_in fast_en fast_out fast_clk vddl vddh 0 spals_fitted dnshift_threshold={threshold}
+cfast fast_out 0 {load}
+
+vslow slow_src 0 pwl({slow})
+rslow slow_src slow_in 50
+rsen  low slow_en 50
+nslow slow_in slow_en slow_out slow_clk vddl vddh 0 spals_fitted dnshift_threshold={threshold}
+cslow slow_out 0 {load}
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=9
+save v(fast_in) v(fast_out) v(slow_in) v(slow_out)
+tran 10p {stop}
+wrdata records.dat v(fast_in) v(fast_out) v(slow_in) v(slow_out)
+.endc
+.end
+"""
+
+BLOCK_COLUMNS = ("tg_in", "tg_sel", "tl_loop", "tl_sel", "tl_clk", "ib_sel", "ib_a", "ib_ab", "co_a", "co_x1",
+                 "co_xb2", "bb_x1", "bb_ng", "bb_pg", "op_ng", "op_out", "dn_out", "dn_loop")
+
+CHAIN_STOP = 52e-9
+RECORD_BITS = 2047
+RECORD_START = 5e-9
+EDGE = 100e-12
+
+
+class Corner:
+    def __init__(self):
+        try:
+            self.name = os.environ["SIGNOFF_CORNER"]
+            self.folder = Path(os.environ["SIGNOFF_DIR"])
+            self.header = Path(os.environ["SIGNOFF_HEADER"])
+            self.netlist = Path(os.environ["SIGNOFF_NETLIST"])
+            self.vdd = float(os.environ["SIGNOFF_VDD"])
+            self.vddh = float(os.environ["SIGNOFF_VDDH"])
+        except KeyError as missing:
+            raise MeasureError(f"{missing.args[0]} is not set; run under signoff sim") from None
+        except ValueError as error:
+            raise MeasureError(f"supply from the environment: {error}") from None
+
+
+def prbs11(bits):
+    """x^11 + x^9 + 1 from all ones."""
+    register = [1] * 11
+    result = []
+    for _ in range(bits):
+        bit = register[10] ^ register[8]
+        result.append(register[10])
+        register = [bit] + register[:10]
+    return result
+
+
+def pwl(bits, period, high, start=RECORD_START, edge=EDGE):
+    points = [(0.0, 0.0)]
+    level = 0
+    for k, bit in enumerate(bits):
+        if bit != level:
+            at = start + k * period
+            points += [(at, level * high), (at + edge, bit * high)]
+            level = bit
+    return "\n+ ".join(f"{time:.6e} {value:.4f}" for time, value in points)
+
+
+# SIMULATION
+def spiceinit(corner):
+    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
+    lines = ["set num_threads=1", "set ng_nomodcheck"]
+    for name in KIT_OSDI:
+        if not (kit / name).is_file():
+            raise MeasureError(f"{kit / name}: no such kit model")
+        lines.append(f"osdi {kit / name}")
+    if not MODEL.is_file():
+        raise MeasureError(f"{MODEL}: no compiled model; run make model")
+    lines.append(f"osdi {MODEL}")
+    (corner.folder / ".spiceinit").write_text("\n".join(lines) + "\n")
+
+
+def simulate(corner, name, text, outputs):
+    deck = corner.folder / f"{name}.sp"
+    log = corner.folder / f"{name}.log"
+    deck.write_text(text)
+    for output in outputs:
+        (corner.folder / output).unlink(missing_ok=True)
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=corner.folder, capture_output=True, text=True)
+    log.write_text(done.stdout + done.stderr)
+    if done.returncode != 0:
+        raise MeasureError(f"ngspice exited with {done.returncode} on {deck}; see {log}")
+    for line in log.read_text().splitlines():
+        lowered = line.lower()
+        if lowered.startswith("error") or "simulation(s) aborted" in lowered or "timestep too small" in lowered:
+            raise MeasureError(f"{deck}: {line.strip()}; see {log}")
+    for output in outputs:
+        if not (corner.folder / output).is_file():
+            raise MeasureError(f"{deck} wrote no {output}; see {log}")
+
+
+def card(parameters):
+    return ".model spals_fitted spals_model\n" + "\n".join(
+        f"+ {name}={value:.6g}" for name, value in parameters.items() if name != "dnshift_threshold")
+
+
+# FIT
+def threshold_of(path, vdd):
+    """Share of VDDL on OUT at which LOOP crosses VDDL/2, from the DC sweep."""
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file")
+    lines = path.read_text().split("\n")
+    header = lines[0].split()
+    if header[:2] != ["v-sweep", "v(dc_loop)"]:
+        raise MeasureError(f"{path}: columns {' '.join(header)}, not v-sweep v(dc_loop)")
+    try:
+        table = np.array([[float(field) for field in line.split()] for line in lines[1:] if line.strip()])
+    except ValueError as error:
+        raise MeasureError(f"{path}: {error}") from None
+    if table.ndim != 2 or table.shape[1] != 2 or len(table) < 10:
+        raise MeasureError(f"{path}: {len(table)} rows of the sweep")
+    found = edges.first_crossing(table[:, 0], table[:, 1], vdd / 2, -np.inf, np.inf)
+    if found is None or found[1] != RISING:
+        raise MeasureError(f"{path}: LOOP does not rise through VDDL/2 over the sweep")
+    return found[0] / vdd
+
+
+def fit(path, dc_path, vdd, vddh, report):
+    """Model parameters from the block runs only."""
+    columns = read(path, [f"v({name})" for name in BLOCK_COLUMNS])
+    time = columns["time"]
+    wave = {name: columns[f"v({name})"] for name in BLOCK_COLUMNS}
+    low = {name: values / vdd for name, values in wave.items()}
+    high = {name: values / vddh for name, values in wave.items()}
+    parameters = {}
+    measured = {}
+
+    def response(name, window, drive, output, **options):
+        inside = (time >= window[0]) & (time <= window[1])
+        result = model_fit.Response(time[inside], drive[inside], output[inside], name=name, **options)
+        measured[f"{name}_delay_{SUFFIX[result.direction]}"] = result.delay
+        measured[f"{name}_slew_{SUFFIX[result.direction]}"] = result.slew
+        return result
+
+    def pair(name, result):
+        inner, edge = model_fit.fit_pair(result)
+        parameters[f"{name}_inner_tau_{SUFFIX[result.direction]}"] = inner
+        parameters[f"{name}_edge_tau_{SUFFIX[result.direction]}"] = edge
+
+    threshold = threshold_of(dc_path, vdd)
+    parameters["dnshift_threshold"] = threshold
+
+    for window in (FIRST, SECOND):
+        # IN rising turns SEL low; SEL falling raises a, SEL rising raises ab
+        pair("select", response("select", window, low["tg_in"], 1 - low["tg_sel"]))
+        rising_input = low["ib_a"] if window is SECOND else 1 - low["ib_ab"]
+        pair("inbuf", response("inbuf", window, 1 - low["ib_sel"], rising_input))
+        # OUT rises once both turn-on inputs of pg are high, falls once x1 lets ng rise
+        turn_on = np.minimum(high["co_x1"], high["co_xb2"]) if window is FIRST else high["co_x1"]
+        pair("core", response("core", window, low["co_a"], turn_on))
+        # the arriving gate: pg for a rising OUT, ng for a falling one
+        arriving = 1 - high["bb_pg"] if window is FIRST else 1 - high["bb_ng"]
+        pair("bbm", response("bbm", window, high["bb_x1"], arriving))
+        pair("dnshift", response("dnshift", window, low["dn_out"], low["dn_loop"],
+                                 reference=vddh / (2 * vdd), threshold=threshold))
+        pair("clock", response("clock", window, low["tl_loop"], low["tl_clk"]))
+
+    # loop inverter ahead of the fitted select: LOOP rising leads OUT low
+    for window in (FIRST, SECOND):
+        result = response("loop", window, low["tl_loop"], 1 - low["tl_sel"], inverted=True)
+        edge = SUFFIX[result.direction]
+        later = (parameters[f"select_inner_tau_{edge}"], parameters[f"select_edge_tau_{edge}"])
+        parameters[f"loop_inverter_tau_{edge}"] = model_fit.fit_lead(result, later)
+
+    # output pair: each edge's fit needs the other device's resistance, so go round twice
+    rising = response("output", SECOND, 1 - high["op_ng"], high["op_out"])
+    falling = response("output", FIRST, 1 - high["op_ng"], high["op_out"])
+    pullup = rising.slew / (np.log(9) * LOAD)
+    pulldown = falling.slew / (np.log(9) * LOAD)
+    for _ in range(2):
+        parameters["output_inner_tau_rise"], pullup = model_fit.fit_output(rising, pulldown, LOAD)
+        parameters["output_inner_tau_fall"], pulldown = model_fit.fit_output(falling, pullup, LOAD)
+    parameters["output_pullup_resistance"] = pullup
+    parameters["output_pulldown_resistance"] = pulldown
+
+    for name, value in sorted(measured.items()):
+        report.figure(f"block_{name}_ps", lambda value=value: 1e12 * value)
+    return parameters
+
+
+# COMPARISON
+def chain_delays(path, vdd, vddh, skip=2):
+    columns = read(path, ["v(in)", "v(out)"])
+    time, signal, out = columns["time"], columns["v(in)"], columns["v(out)"]
+    stimulus = edges.Stimulus(time, signal, vdd / 2, skip, f"{path.name} IN")
+    delays = {RISING: [], FALLING: []}
+    for k in stimulus.measured:
+        start, stop = stimulus.times[k], stimulus.times[k + 1]
+        direction = stimulus.directions[k]
+        at = edges.edge(time, out, vddh / 2, direction, start, stop, f"{path.name} OUT after {start * 1e9:.4f} ns")
+        delays[direction].append(at - start)
+    return {direction: float(np.mean(values)) for direction, values in delays.items()}
+
+
+def duties(time, signal, out, vdd, vddh, period, name):
+    """Each pulse's duty: 50% plus half its width change over the bit time, low pulses with the opposite sign."""
+    in_times, in_directions = edges.crossings(time, signal, vdd / 2)
+    out_times, out_directions = edges.crossings(time, out, vddh / 2)
+    if len(in_times) < 3:
+        raise MeasureError(f"{name}: IN has {len(in_times)} edges")
+    if len(out_times) != len(in_times) or np.any(out_directions != in_directions):
+        raise MeasureError(f"{name}: OUT has {len(out_times)} edges against {len(in_times)} on IN")
+    lag = out_times - in_times
+    if np.any(lag <= 0) or np.any(lag[:-1] >= np.diff(in_times)):
+        raise MeasureError(f"{name}: an OUT edge does not fall between its IN edge and the next")
+    change = np.diff(out_times) - np.diff(in_times)
+    signs = in_directions[:-1]  # a rising edge starts a high pulse
+    return 50 + 50 * signs * change / period
+
+
+def records(path, vdd, vddh):
+    columns = read(path, ["v(fast_in)", "v(fast_out)", "v(slow_in)", "v(slow_out)"])
+    time = columns["time"]
+    result = {}
+    for name, period in (("fast", 2.5e-9), ("slow", 5e-9)):
+        result[name] = duties(time, columns[f"v({name}_in)"], columns[f"v({name}_out)"], vdd, vddh, period,
+                              f"{name} record")
+    return result
+
+
+UNITS = {"tau": ("ps", 1e12), "resistance": ("ohm", 1.0), "threshold": ("pct", 100.0)}
+
+
+def unit_of(name):
+    for key, (unit, scale) in UNITS.items():
+        if key in name:
+            return unit, scale
+    raise KeyError(name)
+
+
+def measure(corner, report):
+    spiceinit(corner)
+    substitutions = dict(header=corner.header, netlist=corner.netlist, root=ROOT, load="2p")
+
+    # blocks and fit
+    simulate(corner, "blocks", BLOCKS.format(vdd_sweep=f"{1.1 * corner.vdd:.4g}",
+                                             saved=" ".join(f"v({name})" for name in BLOCK_COLUMNS),
+                                             **substitutions), ["blocks.dat", "dnshift_dc.dat"])
+    parameters = fit(corner.folder / "blocks.dat", corner.folder / "dnshift_dc.dat", corner.vdd, corner.vddh, report)
+    for name, value in parameters.items():
+        unit, scale = unit_of(name)
+        report.figure(f"{name}_{unit}", lambda value=value, scale=scale: scale * value)
+
+    # transistor chain, the top with its wire loads
+    testctl = (ROOT / "cells" / "spals_testctl.sp").read_text().replace("$ROOT", str(ROOT))
+    (corner.folder / "testctl.sp").write_text(testctl)
+    simulate(corner, "transistor_chain", CHAIN.format(stop=f"{CHAIN_STOP:.4g}", **substitutions),
+             ["transistor_chain.dat"])
+
+    # model chain and records
+    model = dict(header=corner.header, card=card(parameters), load="2p",
+                 threshold=f"{parameters['dnshift_threshold']:.6g}")
+    simulate(corner, "model_chain", MODEL_CHAIN.format(stop=f"{CHAIN_STOP:.4g}", **model), ["model_chain.dat"])
+    bits = prbs11(RECORD_BITS)
+    fast = pwl(bits, 2.5e-9, corner.vdd)
+    slow = pwl(bits, 5e-9, corner.vdd)
+    stop = RECORD_START + RECORD_BITS * 5e-9 + 5e-9
+    simulate(corner, "records", RECORDS.format(fast=fast, slow=slow, stop=f"{stop:.6g}", **model), ["records.dat"])
+
+    transistor = chain_delays(corner.folder / "transistor_chain.dat", corner.vdd, corner.vddh)
+    fitted = chain_delays(corner.folder / "model_chain.dat", corner.vdd, corner.vddh)
+    for direction in (RISING, FALLING):
+        edge = SUFFIX[direction]
+        report.figure(f"transistor_{edge}_ns", lambda direction=direction: 1e9 * transistor[direction])
+        report.figure(f"model_{edge}_ns", lambda direction=direction: 1e9 * fitted[direction])
+        report.figure(f"delay_error_{edge}_pct",
+                      lambda direction=direction: 100 * (fitted[direction] / transistor[direction] - 1))
+    report.figure("delay_error_pct", lambda: max(100 * abs(fitted[d] / transistor[d] - 1) for d in (RISING, FALLING)))
+    report.figure("tpd_ns", lambda: 1e9 * max(fitted.values()))
+
+    duty = records(corner.folder / "records.dat", corner.vdd, corner.vddh)
+    for name, label in (("fast", "200"), ("slow", "100")):
+        values = duty[name]
+        report.figure(f"duty{label}_pct", lambda values=values: float(values[np.argmax(np.abs(values - 50))]))
+        report.figure(f"duty{label}_mean_pct", lambda values=values: float(np.mean(values)))
+
+
+def main(argv=None):
+    command = argparse.ArgumentParser(
+        prog="python3 -m spals.model",
+        description="Simulates each block alone at the corner of $SIGNOFF_CORNER, fits the Verilog-A model, "
+                    "and compares the model chain with the transistor chain; prints delay error, delay and "
+                    "duty of PRBS-11 records at 200 MHz and 100 MHz.")
+    command.parse_args(argv)
+    report = Report()
+    try:
+        measure(Corner(), report)
+    except MeasureError as error:
+        report.fail(str(error))
+    for failure in report.failures:
+        print(f"spals.model: error: {failure}", file=sys.stderr)
+    # every simulation and every fit must succeed
+    return 1 if report.failures else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
