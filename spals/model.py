@@ -82,21 +82,6 @@ cco6 co_pgoff 0 1.5f
 cco7 co_ng    0 4f
 cco8 co_pg    0 8f
 
-* BBM INTO THE OUTPUT PAIR, ALL FOUR INPUTS FROM ONE SOURCE
-rbb1 hsrc bb_x1    50
-rbb2 hsrc bb_xb2   50
-rbb3 hsrc bb_ngoff 50
-rbb4 hsrc bb_pgoff 50
-xbb  bb_x1 bb_xb2 bb_ngoff bb_pgoff bb_ng bb_pg vddh 0 spals_bbm
-xbbl bb_ng bb_pg bb_out vddh 0 spals_output
-cbb1 bb_x1    0 1.5f
-cbb2 bb_xb2   0 1.5f
-cbb3 bb_ngoff 0 1.5f
-cbb4 bb_pgoff 0 1.5f
-cbb5 bb_ng    0 4f
-cbb6 bb_pg    0 8f
-cbb7 bb_out   0 {load}
-
 * OUTPUT PAIR, BOTH GATES FROM ONE SOURCE, INTO THE LOAD AND THE DOWN-SHIFTER
 rop1 hsrc op_ng 50
 rop2 hsrc op_pg 50
@@ -202,6 +187,36 @@ wrdata model_chain.dat v(in) v(out)
 .end
 """
 
+BBM = """\
+SPALS bbm alone, each input from its own 50 ohm source with 100 ps edges at the time the core delivers it
+.include "{header}"
+.include "{netlist}"
+
+vvddh vddh 0 {{vddh}}
+{sources}
+xbb  bb_x1 bb_xb2 bb_ngoff bb_pgoff bb_ng bb_pg vddh 0 spals_bbm
+xbbl bb_ng bb_pg bb_out vddh 0 spals_output
+cbb1 bb_x1    0 1.5f
+cbb2 bb_xb2   0 1.5f
+cbb3 bb_ngoff 0 1.5f
+cbb4 bb_pgoff 0 1.5f
+cbb5 bb_ng    0 4f
+cbb6 bb_pg    0 8f
+cbb7 bb_out   0 {load}
+cbb8 bb_out   0 5f
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+save {saved}
+tran 2p 12n
+wrdata bbm.dat {saved}
+.endc
+.end
+"""
+
 RECORDS = """\
 SPALS model records: PRBS-11 at 200 MHz and 100 MHz, IN from 50 ohm with 100 ps edges, OUT into 2 pF
 .include "{header}"
@@ -237,7 +252,10 @@ wrdata records.dat v(fast_in) v(fast_out) v(slow_in) v(slow_out)
 """
 
 BLOCK_COLUMNS = ("tg_in", "tg_sel", "tl_loop", "tl_sel", "tl_clk", "ib_sel", "ib_a", "ib_ab", "co_a", "co_x1",
-                 "co_xb2", "bb_x1", "bb_ng", "bb_pg", "op_ng", "op_out", "dn_out", "dn_loop")
+                 "co_xb2", "co_ngoff", "co_pgoff", "op_ng", "op_out", "dn_out", "dn_loop")
+BBM_INPUTS = ("x1", "xb2", "ngoff", "pgoff")
+BBM_COLUMNS = tuple(f"bb_{name}" for name in BBM_INPUTS) + ("bb_ng", "bb_pg")
+SOURCE_EDGES = (2e-9, 7e-9)
 
 CHAIN_STOP = 52e-9
 RECORD_BITS = 2047
@@ -341,19 +359,55 @@ def threshold_of(path, vdd):
     return found[0] / vdd
 
 
-def fit(path, dc_path, vdd, vddh, report):
+def load(path, names):
+    columns = read(path, [f"v({name})" for name in names])
+    return columns["time"], {name: columns[f"v({name})"] for name in names}
+
+
+def turn_on(x1, xb2, window):
+    """pg turns on once both x1 and xb2 are high, ng once x1 is low."""
+    return np.minimum(x1, xb2) if window is FIRST else x1
+
+
+def bbm_offsets(path, vddh):
+    """Each bbm input's 50% time against the core's turn-on output, from the core's block run."""
+    time, wave = load(path, BLOCK_COLUMNS)
+    offsets = {}
+    for window, direction in ((FIRST, RISING), (SECOND, FALLING)):
+        reference = edges.edge(time, turn_on(wave["co_x1"], wave["co_xb2"], window) / vddh, 0.5, direction,
+                               *window, "core turn-on output")
+        for name in BBM_INPUTS:
+            at = edges.edge(time, wave[f"co_{name}"] / vddh, 0.5, direction, *window, f"core output {name}")
+            offsets[name, direction] = at - reference
+    return offsets
+
+
+def bbm_sources(offsets, vddh):
+    lines = []
+    for name in BBM_INPUTS:
+        points = [(0.0, 0.0)]
+        for base, direction in zip(SOURCE_EDGES, (RISING, FALLING)):
+            middle = base + offsets[name, direction]
+            before, after = (0.0, vddh) if direction == RISING else (vddh, 0.0)
+            points += [(middle - EDGE / 2, before), (middle + EDGE / 2, after)]
+        text = " ".join(f"{time:.6e} {value:.4f}" for time, value in points)
+        lines += [f"v{name} src_{name} 0 pwl({text})", f"r{name} src_{name} bb_{name} 50"]
+    return "\n".join(lines)
+
+
+def fit(blocks_path, bbm_path, dc_path, vdd, vddh, report):
     """Model parameters from the block runs only."""
-    columns = read(path, [f"v({name})" for name in BLOCK_COLUMNS])
-    time = columns["time"]
-    wave = {name: columns[f"v({name})"] for name in BLOCK_COLUMNS}
+    time, wave = load(blocks_path, BLOCK_COLUMNS)
+    bbm_time, bbm_wave = load(bbm_path, BBM_COLUMNS)
     low = {name: values / vdd for name, values in wave.items()}
     high = {name: values / vddh for name, values in wave.items()}
+    bbm_high = {name: values / vddh for name, values in bbm_wave.items()}
     parameters = {}
     measured = {}
 
-    def response(name, window, drive, output, **options):
-        inside = (time >= window[0]) & (time <= window[1])
-        result = model_fit.Response(time[inside], drive[inside], output[inside], name=name, **options)
+    def response(name, window, drive, output, at=time, **options):
+        inside = (at >= window[0]) & (at <= window[1])
+        result = model_fit.Response(at[inside], drive[inside], output[inside], name=name, **options)
         measured[f"{name}_delay_{SUFFIX[result.direction]}"] = result.delay
         measured[f"{name}_slew_{SUFFIX[result.direction]}"] = result.slew
         return result
@@ -372,11 +426,11 @@ def fit(path, dc_path, vdd, vddh, report):
         rising_input = low["ib_a"] if window is SECOND else 1 - low["ib_ab"]
         pair("inbuf", response("inbuf", window, 1 - low["ib_sel"], rising_input))
         # OUT rises once both turn-on inputs of pg are high, falls once x1 lets ng rise
-        turn_on = np.minimum(high["co_x1"], high["co_xb2"]) if window is FIRST else high["co_x1"]
-        pair("core", response("core", window, low["co_a"], turn_on))
+        pair("core", response("core", window, low["co_a"], turn_on(high["co_x1"], high["co_xb2"], window)))
         # the arriving gate: pg for a rising OUT, ng for a falling one
-        arriving = 1 - high["bb_pg"] if window is FIRST else 1 - high["bb_ng"]
-        pair("bbm", response("bbm", window, high["bb_x1"], arriving))
+        arriving = 1 - bbm_high["bb_pg"] if window is FIRST else 1 - bbm_high["bb_ng"]
+        pair("bbm", response("bbm", window, turn_on(bbm_high["bb_x1"], bbm_high["bb_xb2"], window), arriving,
+                             at=bbm_time))
         pair("dnshift", response("dnshift", window, low["dn_out"], low["dn_loop"],
                                  reference=vddh / (2 * vdd), threshold=threshold))
         pair("clock", response("clock", window, low["tl_loop"], low["tl_clk"]))
@@ -462,7 +516,12 @@ def measure(corner, report):
     simulate(corner, "blocks", BLOCKS.format(vdd_sweep=f"{1.1 * corner.vdd:.4g}",
                                              saved=" ".join(f"v({name})" for name in BLOCK_COLUMNS),
                                              **substitutions), ["blocks.dat", "dnshift_dc.dat"])
-    parameters = fit(corner.folder / "blocks.dat", corner.folder / "dnshift_dc.dat", corner.vdd, corner.vddh, report)
+    offsets = bbm_offsets(corner.folder / "blocks.dat", corner.vddh)
+    simulate(corner, "bbm", BBM.format(sources=bbm_sources(offsets, corner.vddh),
+                                       saved=" ".join(f"v({name})" for name in BBM_COLUMNS), **substitutions),
+             ["bbm.dat"])
+    parameters = fit(corner.folder / "blocks.dat", corner.folder / "bbm.dat", corner.folder / "dnshift_dc.dat",
+                     corner.vdd, corner.vddh, report)
     for name, value in parameters.items():
         unit, scale = unit_of(name)
         report.figure(f"{name}_{unit}", lambda value=value, scale=scale: scale * value)
