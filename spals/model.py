@@ -82,17 +82,6 @@ cco6 co_pgoff 0 1.5f
 cco7 co_ng    0 4f
 cco8 co_pg    0 8f
 
-* OUTPUT PAIR, BOTH GATES FROM ONE SOURCE, INTO THE LOAD AND THE DOWN-SHIFTER
-rop1 hsrc op_ng 50
-rop2 hsrc op_pg 50
-xop  op_ng op_pg op_out vddh 0 spals_output
-xopl op_out op_loop vddl 0 spals_dnshift
-cop1 op_ng   0 4f
-cop2 op_pg   0 8f
-cop3 op_out  0 {load}
-cop4 op_out  0 5f
-cop5 op_loop 0 10f
-
 * DOWN-SHIFTER INTO THE TEST GATE
 rdn  hsrc dn_out 50
 xdn  dn_out dn_loop vddl 0 spals_dnshift
@@ -217,6 +206,36 @@ wrdata bbm.dat {saved}
 .end
 """
 
+OUTPUT = """\
+SPALS output pair alone, both gates from one 50 ohm source ramping as the bbm delivers them
+.include "{header}"
+.include "{netlist}"
+
+vvddl vddl 0 {{vdd}}
+vvddh vddh 0 {{vddh}}
+vgate gate_src 0 pwl({ramps})
+rop1 gate_src op_ng 50
+rop2 gate_src op_pg 50
+xop  op_ng op_pg op_out vddh 0 spals_output
+xopl op_out op_loop vddl 0 spals_dnshift
+cop1 op_ng   0 4f
+cop2 op_pg   0 8f
+cop3 op_out  0 {load}
+cop4 op_out  0 5f
+cop5 op_loop 0 10f
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+save v(op_ng) v(op_out)
+tran 2p 12n
+wrdata output.dat v(op_ng) v(op_out)
+.endc
+.end
+"""
+
 RECORDS = """\
 SPALS model records: PRBS-11 at 200 MHz and 100 MHz, IN from 50 ohm with 100 ps edges, OUT into 2 pF
 .include "{header}"
@@ -252,7 +271,8 @@ wrdata records.dat v(fast_in) v(fast_out) v(slow_in) v(slow_out)
 """
 
 BLOCK_COLUMNS = ("tg_in", "tg_sel", "tl_loop", "tl_sel", "tl_clk", "ib_sel", "ib_a", "ib_ab", "co_a", "co_x1",
-                 "co_xb2", "co_ngoff", "co_pgoff", "op_ng", "op_out", "dn_out", "dn_loop")
+                 "co_xb2", "co_ngoff", "co_pgoff", "dn_out", "dn_loop")
+OUTPUT_COLUMNS = ("op_ng", "op_out")
 BBM_INPUTS = ("x1", "xb2", "ngoff", "pgoff")
 BBM_COLUMNS = tuple(f"bb_{name}" for name in BBM_INPUTS) + ("bb_ng", "bb_pg")
 SOURCE_EDGES = (2e-9, 7e-9)
@@ -261,6 +281,7 @@ CHAIN_STOP = 52e-9
 RECORD_BITS = 2047
 RECORD_START = 5e-9
 EDGE = 100e-12
+LONGEST_LAG = 10e-9  # an OUT edge later than this has lost its pairing with IN
 
 
 class Corner:
@@ -395,10 +416,27 @@ def bbm_sources(offsets, vddh):
     return "\n".join(lines)
 
 
-def fit(blocks_path, bbm_path, dc_path, vdd, vddh, report):
+def gate_ramps(path, vddh):
+    """Both gates from 0 to VDDH and back, each edge as long as the arriving gate's edge in the bbm run."""
+    time, wave = load(path, BBM_COLUMNS)
+    points = [(0.0, 0.0)]
+    # gates rise first, which turns OUT low
+    for base, (gate, direction), before in zip(SOURCE_EDGES, (("bb_ng", RISING), ("bb_pg", FALLING)), (0.0, vddh)):
+        window = FIRST if direction == FALLING else SECOND
+        low, high = (0.1, 0.9) if direction == RISING else (0.9, 0.1)
+        first = edges.edge(time, wave[gate] / vddh, low, direction, *window, f"bbm {gate}")
+        last = edges.edge(time, wave[gate] / vddh, high, direction, first, window[1], f"bbm {gate}")
+        ramp = (last - first) / 0.8
+        points += [(base - ramp / 2, before), (base + ramp / 2, vddh - before)]
+    return " ".join(f"{time:.6e} {value:.4f}" for time, value in points)
+
+
+def fit(blocks_path, bbm_path, output_path, dc_path, vdd, vddh, report):
     """Model parameters from the block runs only."""
     time, wave = load(blocks_path, BLOCK_COLUMNS)
     bbm_time, bbm_wave = load(bbm_path, BBM_COLUMNS)
+    output_time, output_wave = load(output_path, OUTPUT_COLUMNS)
+    output_high = {name: values / vddh for name, values in output_wave.items()}
     low = {name: values / vdd for name, values in wave.items()}
     high = {name: values / vddh for name, values in wave.items()}
     bbm_high = {name: values / vddh for name, values in bbm_wave.items()}
@@ -443,8 +481,8 @@ def fit(blocks_path, bbm_path, dc_path, vdd, vddh, report):
         parameters[f"loop_inverter_tau_{edge}"] = model_fit.fit_lead(result, later)
 
     # output pair: each edge's fit needs the other device's resistance, so go round twice
-    rising = response("output", SECOND, 1 - high["op_ng"], high["op_out"])
-    falling = response("output", FIRST, 1 - high["op_ng"], high["op_out"])
+    rising = response("output", SECOND, 1 - output_high["op_ng"], output_high["op_out"], at=output_time)
+    falling = response("output", FIRST, 1 - output_high["op_ng"], output_high["op_out"], at=output_time)
     pullup = rising.slew / (np.log(9) * LOAD)
     pulldown = falling.slew / (np.log(9) * LOAD)
     for _ in range(2):
@@ -481,8 +519,9 @@ def duties(time, signal, out, vdd, vddh, period, name):
     if len(out_times) != len(in_times) or np.any(out_directions != in_directions):
         raise MeasureError(f"{name}: OUT has {len(out_times)} edges against {len(in_times)} on IN")
     lag = out_times - in_times
-    if np.any(lag <= 0) or np.any(lag[:-1] >= np.diff(in_times)):
-        raise MeasureError(f"{name}: an OUT edge does not fall between its IN edge and the next")
+    if np.any(lag <= 0) or np.any(lag > LONGEST_LAG):
+        worst = lag[np.argmax(np.abs(lag))]
+        raise MeasureError(f"{name}: OUT follows IN by {worst * 1e9:.4g} ns, outside 0 to {LONGEST_LAG * 1e9:.4g} ns")
     change = np.diff(out_times) - np.diff(in_times)
     signs = in_directions[:-1]  # a rising edge starts a high pulse
     return 50 + 50 * signs * change / period
@@ -520,8 +559,10 @@ def measure(corner, report):
     simulate(corner, "bbm", BBM.format(sources=bbm_sources(offsets, corner.vddh),
                                        saved=" ".join(f"v({name})" for name in BBM_COLUMNS), **substitutions),
              ["bbm.dat"])
-    parameters = fit(corner.folder / "blocks.dat", corner.folder / "bbm.dat", corner.folder / "dnshift_dc.dat",
-                     corner.vdd, corner.vddh, report)
+    simulate(corner, "output", OUTPUT.format(ramps=gate_ramps(corner.folder / "bbm.dat", corner.vddh),
+                                             **substitutions), ["output.dat"])
+    parameters = fit(corner.folder / "blocks.dat", corner.folder / "bbm.dat", corner.folder / "output.dat",
+                     corner.folder / "dnshift_dc.dat", corner.vdd, corner.vddh, report)
     for name, value in parameters.items():
         unit, scale = unit_of(name)
         report.figure(f"{name}_{unit}", lambda value=value, scale=scale: scale * value)

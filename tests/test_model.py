@@ -92,13 +92,14 @@ def test_output_stage_comes_back():
 
 def test_missing_block_log_fails(tmp_path):
     with pytest.raises(MeasureError, match="no such file"):
-        model.fit(tmp_path / "blocks.dat", tmp_path / "bbm.dat", CASES / "model_dnshift_dc.dat", 1.2, 3.3, None)
+        model.fit(tmp_path / "blocks.dat", tmp_path / "bbm.dat", tmp_path / "output.dat",
+                  CASES / "model_dnshift_dc.dat", 1.2, 3.3, None)
 
 
-def test_garbled_block_log_fails():
+def test_garbled_block_log_fails(tmp_path):
     with pytest.raises(MeasureError, match="non-numeric"):
-        model.fit(CASES / "model_blocks_garbled.dat", CASES / "model_bbm.dat", CASES / "model_dnshift_dc.dat",
-                  1.2, 3.3, None)
+        model.fit(CASES / "model_blocks_garbled.dat", tmp_path / "bbm.dat", tmp_path / "output.dat",
+                  CASES / "model_dnshift_dc.dat", 1.2, 3.3, None)
 
 
 def test_dnshift_threshold_read():
