@@ -15,44 +15,46 @@ module spals_model(IN, TEST_EN, OUT, LOOP_CLK, VDDL, VDDH, VSS);
     electrical bbm_inner, bbm_edge, output_inner;
     electrical dnshift_inner, dnshift_edge, clock_inner, clock_edge;
 
-    (* type="instance" *) parameter real delay_scale = 1.0 from (0:inf);           // multiplies every time constant and resistance
-    (* type="instance" *) parameter real dnshift_threshold = 0.5 from (0:inf);     // share of VDDL at which OUT trips the down-shifter
-    parameter real threshold_width = 0.02 from (0:0.2];      // tanh width of every threshold, share of swing
+    // Defaults are the tt fit of "signoff sim signoff/spals.toml model --corner tt"
+    // (drawn core extracted, the other blocks schematic with their wire loads).
+    (* type="instance" *) parameter real delay_scale = 1.0 from (0:inf);  // multiplies every time constant and resistance
+    (* type="instance" *) parameter real dnshift_threshold = 0.5091 from (0:inf);  // OUT trip level, share of VDDL
+    parameter real threshold_width = 0.02 from (0:0.2];  // tanh width of every threshold, share of swing
 
     // time constants (s); loop inverter rise is LOOP falling
-    parameter real loop_inverter_tau_rise = 30e-12 from (0:inf);
-    parameter real loop_inverter_tau_fall = 30e-12 from (0:inf);
-    parameter real select_inner_tau_rise = 150e-12 from (0:inf);
-    parameter real select_inner_tau_fall = 150e-12 from (0:inf);
-    parameter real select_edge_tau_rise = 40e-12 from (0:inf);
-    parameter real select_edge_tau_fall = 40e-12 from (0:inf);
-    parameter real inbuf_inner_tau_rise = 100e-12 from (0:inf);
-    parameter real inbuf_inner_tau_fall = 100e-12 from (0:inf);
-    parameter real inbuf_edge_tau_rise = 40e-12 from (0:inf);
-    parameter real inbuf_edge_tau_fall = 40e-12 from (0:inf);
-    parameter real core_inner_tau_rise = 700e-12 from (0:inf);
-    parameter real core_inner_tau_fall = 700e-12 from (0:inf);
-    parameter real core_edge_tau_rise = 80e-12 from (0:inf);
-    parameter real core_edge_tau_fall = 80e-12 from (0:inf);
-    parameter real bbm_inner_tau_rise = 300e-12 from (0:inf);
-    parameter real bbm_inner_tau_fall = 300e-12 from (0:inf);
-    parameter real bbm_edge_tau_rise = 100e-12 from (0:inf);
-    parameter real bbm_edge_tau_fall = 100e-12 from (0:inf);
-    parameter real output_inner_tau_rise = 60e-12 from (0:inf);
-    parameter real output_inner_tau_fall = 60e-12 from (0:inf);
-    parameter real dnshift_inner_tau_rise = 80e-12 from (0:inf);
-    parameter real dnshift_inner_tau_fall = 80e-12 from (0:inf);
-    parameter real dnshift_edge_tau_rise = 30e-12 from (0:inf);
-    parameter real dnshift_edge_tau_fall = 30e-12 from (0:inf);
-    parameter real clock_inner_tau_rise = 50e-12 from (0:inf);
-    parameter real clock_inner_tau_fall = 50e-12 from (0:inf);
-    parameter real clock_edge_tau_rise = 30e-12 from (0:inf);
-    parameter real clock_edge_tau_fall = 30e-12 from (0:inf);
+    parameter real loop_inverter_tau_rise = 74.94e-12 from (0:inf);
+    parameter real loop_inverter_tau_fall = 58.56e-12 from (0:inf);
+    parameter real select_inner_tau_rise = 34.01e-12 from (0:inf);
+    parameter real select_inner_tau_fall = 46.9e-12 from (0:inf);
+    parameter real select_edge_tau_rise = 61.4e-12 from (0:inf);
+    parameter real select_edge_tau_fall = 57.75e-12 from (0:inf);
+    parameter real inbuf_inner_tau_rise = 123.5e-12 from (0:inf);
+    parameter real inbuf_inner_tau_fall = 138.3e-12 from (0:inf);
+    parameter real inbuf_edge_tau_rise = 25.54e-12 from (0:inf);
+    parameter real inbuf_edge_tau_fall = 18.41e-12 from (0:inf);
+    parameter real core_inner_tau_rise = 719.5e-12 from (0:inf);
+    parameter real core_inner_tau_fall = 616.7e-12 from (0:inf);
+    parameter real core_edge_tau_rise = 43.67e-12 from (0:inf);
+    parameter real core_edge_tau_fall = 131e-12 from (0:inf);
+    parameter real bbm_inner_tau_rise = 144.5e-12 from (0:inf);
+    parameter real bbm_inner_tau_fall = 210.4e-12 from (0:inf);
+    parameter real bbm_edge_tau_rise = 129.7e-12 from (0:inf);
+    parameter real bbm_edge_tau_fall = 130.4e-12 from (0:inf);
+    parameter real output_inner_tau_rise = 175.1e-12 from (0:inf);
+    parameter real output_inner_tau_fall = 171.1e-12 from (0:inf);
+    parameter real dnshift_inner_tau_rise = 137.8e-12 from (0:inf);
+    parameter real dnshift_inner_tau_fall = 284.2e-12 from (0:inf);
+    parameter real dnshift_edge_tau_rise = 76.4e-12 from (0:inf);
+    parameter real dnshift_edge_tau_fall = 79.69e-12 from (0:inf);
+    parameter real clock_inner_tau_rise = 116.1e-12 from (0:inf);
+    parameter real clock_inner_tau_fall = 133.9e-12 from (0:inf);
+    parameter real clock_edge_tau_rise = 23.04e-12 from (0:inf);
+    parameter real clock_edge_tau_fall = 22.48e-12 from (0:inf);
 
     // output pair into OUT (ohm)
-    parameter real output_pullup_resistance = 80 from (0:inf);
-    parameter real output_pulldown_resistance = 80 from (0:inf);
-    parameter real loop_clock_resistance = 100 from (0:inf);  // LOOP_CLK drive, ohm
+    parameter real output_pullup_resistance = 62.78 from (0:inf);
+    parameter real output_pulldown_resistance = 52.18 from (0:inf);
+    parameter real loop_clock_resistance = 100 from (0:inf);  // LOOP_CLK drive (ohm)
 
     // state nodes charge 1 pF, so their currents sit near a milliampere
     localparam real state_capacitance = 1e-12;

@@ -35,14 +35,18 @@ vhsrc  hsrc  0 pulse(0 {{vddh}} 2n 100p 100p 4.9n 10n)
 vdc    dcsrc 0 0
 
 * TEST GATE, NORMAL MODE, INTO THE INPUT BUFFER
+* LOOP follows IN half a period later, as OUT does in normal mode
+vloop loopsrc 0 pulse(0 {{vdd}} 4.5n 100p 100p 4.9n 10n)
 rtg  lsrc tg_in 50
-xtg  tg_in low low tg_sel tg_clk vddl 0 spals_testgate
+rtgl loopsrc tg_loop 50
+xtg  tg_in low tg_loop tg_sel tg_clk vddl 0 spals_testgate
 xtgl tg_sel tg_a tg_ab vddl 0 spals_inbuf
 ctg1 tg_in  0 2f
 ctg2 tg_sel 0 0.5f
 ctg3 tg_a   0 2f
 ctg4 tg_ab  0 2f
 ctg5 tg_clk 0 10f
+ctg6 tg_loop 0 10f
 
 * TEST GATE, LOOP WITH TEST_EN HIGH
 rtle vddl tl_en 50
@@ -55,18 +59,6 @@ ctl3 tl_a    0 2f
 ctl4 tl_ab   0 2f
 ctl5 tl_clk  0 10f
 ctl6 tl_en   0 3f
-
-* INPUT BUFFER INTO THE CORE
-rib  lsrc ib_sel 50
-xib  ib_sel ib_a ib_ab vddl 0 spals_inbuf
-xibl ib_a ib_ab ib_x1 ib_xb2 ib_ngoff ib_pgoff vddl vddh 0 spals_core
-cib1 ib_sel   0 0.5f
-cib2 ib_a     0 2f
-cib3 ib_ab    0 2f
-cib4 ib_x1    0 1.5f
-cib5 ib_xb2   0 1.5f
-cib6 ib_ngoff 0 1.5f
-cib7 ib_pgoff 0 1.5f
 
 * CORE INTO THE BBM
 rcoa lsrc  co_a  50
@@ -96,7 +88,7 @@ xdc  dcsrc dc_loop vddl 0 spals_dnshift
 cdc  dc_loop 0 10f
 
 * IN starts low, so both latches hold x high
-.nodeset v(xibl.x)={{vddh}} v(xibl.xb)=0 v(xco.x)={{vddh}} v(xco.xb)=0
+.nodeset v(xco.x)={{vddh}} v(xco.xb)=0
 
 .control
 set num_threads=1
@@ -176,12 +168,28 @@ wrdata model_chain.dat v(in) v(out)
 .end
 """
 
-BBM = """\
-SPALS bbm alone, each input from its own 50 ohm source with 100 ps edges at the time the core delivers it
+DRIVEN = """\
+SPALS input buffer and bbm alone, each input from its own 50 ohm source ramping as the block before delivers it
 .include "{header}"
 .include "{netlist}"
 
+vvddl vddl 0 {{vdd}}
 vvddh vddh 0 {{vddh}}
+
+* INPUT BUFFER INTO THE CORE
+vsel sel_src 0 pwl({select})
+rib  sel_src ib_sel 50
+xib  ib_sel ib_a ib_ab vddl 0 spals_inbuf
+xibl ib_a ib_ab ib_x1 ib_xb2 ib_ngoff ib_pgoff vddl vddh 0 spals_core
+cib1 ib_sel   0 0.5f
+cib2 ib_a     0 2f
+cib3 ib_ab    0 2f
+cib4 ib_x1    0 1.5f
+cib5 ib_xb2   0 1.5f
+cib6 ib_ngoff 0 1.5f
+cib7 ib_pgoff 0 1.5f
+
+* BBM INTO THE OUTPUT PAIR
 {sources}
 xbb  bb_x1 bb_xb2 bb_ngoff bb_pgoff bb_ng bb_pg vddh 0 spals_bbm
 xbbl bb_ng bb_pg bb_out vddh 0 spals_output
@@ -194,6 +202,9 @@ cbb6 bb_pg    0 8f
 cbb7 bb_out   0 {load}
 cbb8 bb_out   0 5f
 
+* SEL starts high, so the latch holds x high
+.nodeset v(xibl.x)={{vddh}} v(xibl.xb)=0
+
 .control
 set num_threads=1
 set wr_singlescale
@@ -201,7 +212,7 @@ set wr_vecnames
 option numdgt=7
 save {saved}
 tran 2p 12n
-wrdata bbm.dat {saved}
+wrdata driven.dat {saved}
 .endc
 .end
 """
@@ -270,11 +281,11 @@ wrdata records.dat v(fast_in) v(fast_out) v(slow_in) v(slow_out)
 .end
 """
 
-BLOCK_COLUMNS = ("tg_in", "tg_sel", "tl_loop", "tl_sel", "tl_clk", "ib_sel", "ib_a", "ib_ab", "co_a", "co_x1",
-                 "co_xb2", "co_ngoff", "co_pgoff", "dn_out", "dn_loop")
+BLOCK_COLUMNS = ("tg_in", "tg_sel", "tl_loop", "tl_sel", "tl_clk", "co_a", "co_x1", "co_xb2", "co_ngoff",
+                 "co_pgoff", "dn_out", "dn_loop")
 OUTPUT_COLUMNS = ("op_ng", "op_out")
 BBM_INPUTS = ("x1", "xb2", "ngoff", "pgoff")
-BBM_COLUMNS = tuple(f"bb_{name}" for name in BBM_INPUTS) + ("bb_ng", "bb_pg")
+DRIVEN_COLUMNS = ("ib_sel", "ib_a", "ib_ab") + tuple(f"bb_{name}" for name in BBM_INPUTS) + ("bb_ng", "bb_pg")
 SOURCE_EDGES = (2e-9, 7e-9)
 
 CHAIN_STOP = 52e-9
@@ -355,8 +366,9 @@ def simulate(corner, name, text, outputs):
 
 
 def card(parameters):
-    return ".model spals_fitted spals_model\n" + "\n".join(
-        f"+ {name}={value:.6g}" for name, value in parameters.items() if name != "dnshift_threshold")
+    lines = [".model spals_fitted spals_model", f"+ threshold_width={model_fit.THRESHOLD_WIDTH}"]
+    lines += [f"+ {name}={value:.6g}" for name, value in parameters.items() if name != "dnshift_threshold"]
+    return "\n".join(lines)
 
 
 # FIT
@@ -390,56 +402,73 @@ def turn_on(x1, xb2, window):
     return np.minimum(x1, xb2) if window is FIRST else x1
 
 
-def bbm_offsets(path, vddh):
-    """Each bbm input's 50% time against the core's turn-on output, from the core's block run."""
+def edge_of(time, values, direction, window, name):
+    """50% time and 10-90% slew of one edge of a normalised waveform."""
+    low, high = (0.1, 0.9) if direction == RISING else (0.9, 0.1)
+    middle = edges.edge(time, values, 0.5, direction, *window, name)
+    first = edges.edge(time, values, low, direction, window[0], middle, name)
+    last = edges.edge(time, values, high, direction, middle, window[1], name)
+    return middle, last - first
+
+
+def ramps(steps, high):
+    """Full-swing ramps, each given as (50% time, 10-90% slew, direction), for a pwl source."""
+    level = 0.0 if steps[0][2] == RISING else high
+    points = [(0.0, level)]
+    for middle, slew, direction in steps:
+        ramp = slew / 0.8
+        after = high if direction == RISING else 0.0
+        points += [(middle - ramp / 2, level), (middle + ramp / 2, after)]
+        level = after
+    return " ".join(f"{time:.6e} {value:.4f}" for time, value in points)
+
+
+def select_ramps(path, vdd):
+    """SEL falling, then rising, each as the test gate's block run delivers it."""
     time, wave = load(path, BLOCK_COLUMNS)
-    offsets = {}
-    for window, direction in ((FIRST, RISING), (SECOND, FALLING)):
+    steps = []
+    for base, window, direction in zip(SOURCE_EDGES, (FIRST, SECOND), (FALLING, RISING)):
+        slew = edge_of(time, wave["tg_sel"] / vdd, direction, window, "test gate SEL")[1]
+        steps.append((base, slew, direction))
+    return ramps(steps, vdd)
+
+
+def bbm_sources(path, vddh):
+    """Each bbm input at its time against the core's turn-on output and with its edge, from the core's run."""
+    time, wave = load(path, BLOCK_COLUMNS)
+    steps = {name: [] for name in BBM_INPUTS}
+    for base, window, direction in zip(SOURCE_EDGES, (FIRST, SECOND), (RISING, FALLING)):
         reference = edges.edge(time, turn_on(wave["co_x1"], wave["co_xb2"], window) / vddh, 0.5, direction,
                                *window, "core turn-on output")
         for name in BBM_INPUTS:
-            at = edges.edge(time, wave[f"co_{name}"] / vddh, 0.5, direction, *window, f"core output {name}")
-            offsets[name, direction] = at - reference
-    return offsets
-
-
-def bbm_sources(offsets, vddh):
+            middle, slew = edge_of(time, wave[f"co_{name}"] / vddh, direction, window, f"core output {name}")
+            steps[name].append((base + middle - reference, slew, direction))
     lines = []
     for name in BBM_INPUTS:
-        points = [(0.0, 0.0)]
-        for base, direction in zip(SOURCE_EDGES, (RISING, FALLING)):
-            middle = base + offsets[name, direction]
-            before, after = (0.0, vddh) if direction == RISING else (vddh, 0.0)
-            points += [(middle - EDGE / 2, before), (middle + EDGE / 2, after)]
-        text = " ".join(f"{time:.6e} {value:.4f}" for time, value in points)
-        lines += [f"v{name} src_{name} 0 pwl({text})", f"r{name} src_{name} bb_{name} 50"]
+        lines += [f"v{name} src_{name} 0 pwl({ramps(steps[name], vddh)})", f"r{name} src_{name} bb_{name} 50"]
     return "\n".join(lines)
 
 
 def gate_ramps(path, vddh):
-    """Both gates from 0 to VDDH and back, each edge as long as the arriving gate's edge in the bbm run."""
-    time, wave = load(path, BBM_COLUMNS)
-    points = [(0.0, 0.0)]
-    # gates rise first, which turns OUT low
-    for base, (gate, direction), before in zip(SOURCE_EDGES, (("bb_ng", RISING), ("bb_pg", FALLING)), (0.0, vddh)):
-        window = FIRST if direction == FALLING else SECOND
-        low, high = (0.1, 0.9) if direction == RISING else (0.9, 0.1)
-        first = edges.edge(time, wave[gate] / vddh, low, direction, *window, f"bbm {gate}")
-        last = edges.edge(time, wave[gate] / vddh, high, direction, first, window[1], f"bbm {gate}")
-        ramp = (last - first) / 0.8
-        points += [(base - ramp / 2, before), (base + ramp / 2, vddh - before)]
-    return " ".join(f"{time:.6e} {value:.4f}" for time, value in points)
+    """Both gates rising, then falling, each edge as the arriving gate's edge in the bbm run."""
+    time, wave = load(path, DRIVEN_COLUMNS)
+    steps = []
+    for base, window, gate, direction in zip(SOURCE_EDGES, (SECOND, FIRST), ("bb_ng", "bb_pg"), (RISING, FALLING)):
+        slew = edge_of(time, wave[gate] / vddh, direction, window, f"bbm {gate}")[1]
+        steps.append((base, slew, direction))
+    return ramps(steps, vddh)
 
 
-def fit(blocks_path, bbm_path, output_path, dc_path, vdd, vddh, report):
+def fit(blocks_path, driven_path, output_path, dc_path, vdd, vddh, report):
     """Model parameters from the block runs only."""
     time, wave = load(blocks_path, BLOCK_COLUMNS)
-    bbm_time, bbm_wave = load(bbm_path, BBM_COLUMNS)
+    driven_time, driven_wave = load(driven_path, DRIVEN_COLUMNS)
     output_time, output_wave = load(output_path, OUTPUT_COLUMNS)
     output_high = {name: values / vddh for name, values in output_wave.items()}
     low = {name: values / vdd for name, values in wave.items()}
     high = {name: values / vddh for name, values in wave.items()}
-    bbm_high = {name: values / vddh for name, values in bbm_wave.items()}
+    driven_low = {name: values / vdd for name, values in driven_wave.items()}
+    driven_high = {name: values / vddh for name, values in driven_wave.items()}
     parameters = {}
     measured = {}
 
@@ -461,14 +490,14 @@ def fit(blocks_path, bbm_path, output_path, dc_path, vdd, vddh, report):
     for window in (FIRST, SECOND):
         # IN rising turns SEL low; SEL falling raises a, SEL rising raises ab
         pair("select", response("select", window, low["tg_in"], 1 - low["tg_sel"]))
-        rising_input = low["ib_a"] if window is SECOND else 1 - low["ib_ab"]
-        pair("inbuf", response("inbuf", window, 1 - low["ib_sel"], rising_input))
+        rising_input = driven_low["ib_a"] if window is FIRST else 1 - driven_low["ib_ab"]
+        pair("inbuf", response("inbuf", window, 1 - driven_low["ib_sel"], rising_input, at=driven_time))
         # OUT rises once both turn-on inputs of pg are high, falls once x1 lets ng rise
         pair("core", response("core", window, low["co_a"], turn_on(high["co_x1"], high["co_xb2"], window)))
         # the arriving gate: pg for a rising OUT, ng for a falling one
-        arriving = 1 - bbm_high["bb_pg"] if window is FIRST else 1 - bbm_high["bb_ng"]
-        pair("bbm", response("bbm", window, turn_on(bbm_high["bb_x1"], bbm_high["bb_xb2"], window), arriving,
-                             at=bbm_time))
+        arriving = 1 - driven_high["bb_pg"] if window is FIRST else 1 - driven_high["bb_ng"]
+        pair("bbm", response("bbm", window, turn_on(driven_high["bb_x1"], driven_high["bb_xb2"], window), arriving,
+                             at=driven_time))
         pair("dnshift", response("dnshift", window, low["dn_out"], low["dn_loop"],
                                  reference=vddh / (2 * vdd), threshold=threshold))
         pair("clock", response("clock", window, low["tl_loop"], low["tl_clk"]))
@@ -555,13 +584,14 @@ def measure(corner, report):
     simulate(corner, "blocks", BLOCKS.format(vdd_sweep=f"{1.1 * corner.vdd:.4g}",
                                              saved=" ".join(f"v({name})" for name in BLOCK_COLUMNS),
                                              **substitutions), ["blocks.dat", "dnshift_dc.dat"])
-    offsets = bbm_offsets(corner.folder / "blocks.dat", corner.vddh)
-    simulate(corner, "bbm", BBM.format(sources=bbm_sources(offsets, corner.vddh),
-                                       saved=" ".join(f"v({name})" for name in BBM_COLUMNS), **substitutions),
-             ["bbm.dat"])
-    simulate(corner, "output", OUTPUT.format(ramps=gate_ramps(corner.folder / "bbm.dat", corner.vddh),
+    blocks = corner.folder / "blocks.dat"
+    simulate(corner, "driven", DRIVEN.format(select=select_ramps(blocks, corner.vdd),
+                                             sources=bbm_sources(blocks, corner.vddh),
+                                             saved=" ".join(f"v({name})" for name in DRIVEN_COLUMNS),
+                                             **substitutions), ["driven.dat"])
+    simulate(corner, "output", OUTPUT.format(ramps=gate_ramps(corner.folder / "driven.dat", corner.vddh),
                                              **substitutions), ["output.dat"])
-    parameters = fit(corner.folder / "blocks.dat", corner.folder / "bbm.dat", corner.folder / "output.dat",
+    parameters = fit(blocks, corner.folder / "driven.dat", corner.folder / "output.dat",
                      corner.folder / "dnshift_dc.dat", corner.vdd, corner.vddh, report)
     for name, value in parameters.items():
         unit, scale = unit_of(name)
