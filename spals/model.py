@@ -48,18 +48,6 @@ ctg4 tg_ab  0 2f
 ctg5 tg_clk 0 10f
 ctg6 tg_loop 0 10f
 
-* TEST GATE, LOOP WITH TEST_EN HIGH
-rtle vddl tl_en 50
-rtll lsrc tl_loop 50
-xtl  low tl_en tl_loop tl_sel tl_clk vddl 0 spals_testgate
-xtll tl_sel tl_a tl_ab vddl 0 spals_inbuf
-ctl1 tl_loop 0 10f
-ctl2 tl_sel  0 0.5f
-ctl3 tl_a    0 2f
-ctl4 tl_ab   0 2f
-ctl5 tl_clk  0 10f
-ctl6 tl_en   0 3f
-
 * CORE INTO THE BBM
 rcoa lsrc  co_a  50
 rcob lsrcn co_ab 50
@@ -169,7 +157,7 @@ wrdata model_chain.dat v(in) v(out)
 """
 
 DRIVEN = """\
-SPALS input buffer and bbm alone, each input from its own 50 ohm source ramping as the block before delivers it
+SPALS input buffer, loop select and bbm alone, each input from 50 ohm ramping as the block before delivers it
 .include "{header}"
 .include "{netlist}"
 
@@ -188,6 +176,19 @@ cib4 ib_x1    0 1.5f
 cib5 ib_xb2   0 1.5f
 cib6 ib_ngoff 0 1.5f
 cib7 ib_pgoff 0 1.5f
+
+* TEST GATE, LOOP WITH TEST_EN HIGH
+vloop loop_src 0 pwl({loop})
+rtll loop_src tl_loop 50
+rtle vddl tl_en 50
+xtl  0 tl_en tl_loop tl_sel tl_clk vddl 0 spals_testgate
+xtll tl_sel tl_a tl_ab vddl 0 spals_inbuf
+ctl1 tl_loop 0 10f
+ctl2 tl_sel  0 0.5f
+ctl3 tl_a    0 2f
+ctl4 tl_ab   0 2f
+ctl5 tl_clk  0 10f
+ctl6 tl_en   0 3f
 
 * BBM INTO THE OUTPUT PAIR
 {sources}
@@ -218,15 +219,14 @@ wrdata driven.dat {saved}
 """
 
 OUTPUT = """\
-SPALS output pair alone, both gates from one 50 ohm source ramping as the bbm delivers them
+SPALS output pair alone, each gate from its own 50 ohm source ramping as the bbm delivers it; the down-shifter
+* on OUT is fitted here, where it sees the output pair's own edges
 .include "{header}"
 .include "{netlist}"
 
 vvddl vddl 0 {{vdd}}
 vvddh vddh 0 {{vddh}}
-vgate gate_src 0 pwl({ramps})
-rop1 gate_src op_ng 50
-rop2 gate_src op_pg 50
+{sources}
 xop  op_ng op_pg op_out vddh 0 spals_output
 xopl op_out op_loop vddl 0 spals_dnshift
 cop1 op_ng   0 4f
@@ -240,9 +240,9 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-save v(op_ng) v(op_out)
+save v(op_ng) v(op_pg) v(op_out) v(op_loop)
 tran 2p 12n
-wrdata output.dat v(op_ng) v(op_out)
+wrdata output.dat v(op_ng) v(op_pg) v(op_out) v(op_loop)
 .endc
 .end
 """
@@ -281,11 +281,11 @@ wrdata records.dat v(fast_in) v(fast_out) v(slow_in) v(slow_out)
 .end
 """
 
-BLOCK_COLUMNS = ("tg_in", "tg_sel", "tl_loop", "tl_sel", "tl_clk", "co_a", "co_x1", "co_xb2", "co_ngoff",
-                 "co_pgoff", "dn_out", "dn_loop")
-OUTPUT_COLUMNS = ("op_ng", "op_out")
+BLOCK_COLUMNS = ("tg_in", "tg_sel", "co_a", "co_x1", "co_xb2", "co_ngoff", "co_pgoff", "dn_out", "dn_loop")
+OUTPUT_COLUMNS = ("op_ng", "op_pg", "op_out", "op_loop")
 BBM_INPUTS = ("x1", "xb2", "ngoff", "pgoff")
-DRIVEN_COLUMNS = ("ib_sel", "ib_a", "ib_ab") + tuple(f"bb_{name}" for name in BBM_INPUTS) + ("bb_ng", "bb_pg")
+DRIVEN_COLUMNS = (("ib_sel", "ib_a", "ib_ab", "tl_loop", "tl_sel", "tl_clk")
+                  + tuple(f"bb_{name}" for name in BBM_INPUTS) + ("bb_ng", "bb_pg"))
 SOURCE_EDGES = (2e-9, 7e-9)
 
 CHAIN_STOP = 52e-9
@@ -433,6 +433,16 @@ def select_ramps(path, vdd):
     return ramps(steps, vdd)
 
 
+def loop_ramps(path, vdd):
+    """LOOP rising, then falling, each as the down-shifter's block run delivers it."""
+    time, wave = load(path, BLOCK_COLUMNS)
+    steps = []
+    for base, window, direction in zip(SOURCE_EDGES, (FIRST, SECOND), (RISING, FALLING)):
+        slew = edge_of(time, wave["dn_loop"] / vdd, direction, window, "down-shifter LOOP")[1]
+        steps.append((base, slew, direction))
+    return ramps(steps, vdd)
+
+
 def bbm_sources(path, vddh):
     """Each bbm input at its time against the core's turn-on output and with its edge, from the core's run."""
     time, wave = load(path, BLOCK_COLUMNS)
@@ -449,14 +459,20 @@ def bbm_sources(path, vddh):
     return "\n".join(lines)
 
 
-def gate_ramps(path, vddh):
-    """Both gates rising, then falling, each edge as the arriving gate's edge in the bbm run."""
+def gate_sources(path, vddh):
+    """Both gates rising, then falling, each timed against the arriving gate and with its edge from the bbm run."""
     time, wave = load(path, DRIVEN_COLUMNS)
-    steps = []
-    for base, window, gate, direction in zip(SOURCE_EDGES, (SECOND, FIRST), ("bb_ng", "bb_pg"), (RISING, FALLING)):
-        slew = edge_of(time, wave[gate] / vddh, direction, window, f"bbm {gate}")[1]
-        steps.append((base, slew, direction))
-    return ramps(steps, vddh)
+    steps = {"ng": [], "pg": []}
+    # gates rise first, which turns OUT low with ng arriving
+    for base, window, arriving, direction in zip(SOURCE_EDGES, (SECOND, FIRST), ("ng", "pg"), (RISING, FALLING)):
+        reference = edges.edge(time, wave[f"bb_{arriving}"] / vddh, 0.5, direction, *window, f"bbm {arriving}")
+        for gate in steps:
+            middle, slew = edge_of(time, wave[f"bb_{gate}"] / vddh, direction, window, f"bbm {gate}")
+            steps[gate].append((base + middle - reference, slew, direction))
+    lines = []
+    for gate in steps:
+        lines += [f"v{gate} {gate}_src 0 pwl({ramps(steps[gate], vddh)})", f"r{gate} {gate}_src op_{gate} 50"]
+    return "\n".join(lines)
 
 
 def fit(blocks_path, driven_path, output_path, dc_path, vdd, vddh, report):
@@ -464,6 +480,7 @@ def fit(blocks_path, driven_path, output_path, dc_path, vdd, vddh, report):
     time, wave = load(blocks_path, BLOCK_COLUMNS)
     driven_time, driven_wave = load(driven_path, DRIVEN_COLUMNS)
     output_time, output_wave = load(output_path, OUTPUT_COLUMNS)
+    output_low = {name: values / vdd for name, values in output_wave.items()}
     output_high = {name: values / vddh for name, values in output_wave.items()}
     low = {name: values / vdd for name, values in wave.items()}
     high = {name: values / vddh for name, values in wave.items()}
@@ -498,19 +515,21 @@ def fit(blocks_path, driven_path, output_path, dc_path, vdd, vddh, report):
         arriving = 1 - driven_high["bb_pg"] if window is FIRST else 1 - driven_high["bb_ng"]
         pair("bbm", response("bbm", window, turn_on(driven_high["bb_x1"], driven_high["bb_xb2"], window), arriving,
                              at=driven_time))
-        pair("dnshift", response("dnshift", window, low["dn_out"], low["dn_loop"],
+        pair("dnshift", response("dnshift", window, output_low["op_out"], output_low["op_loop"], at=output_time,
                                  reference=vddh / (2 * vdd), threshold=threshold))
-        pair("clock", response("clock", window, low["tl_loop"], low["tl_clk"]))
+        pair("clock", response("clock", window, driven_low["tl_loop"], driven_low["tl_clk"], at=driven_time))
 
     # loop inverter ahead of the fitted select: LOOP rising leads OUT low
     for window in (FIRST, SECOND):
-        result = response("loop", window, low["tl_loop"], 1 - low["tl_sel"], inverted=True)
+        result = response("loop", window, driven_low["tl_loop"], 1 - driven_low["tl_sel"], at=driven_time,
+                          inverted=True)
         edge = SUFFIX[result.direction]
         later = (parameters[f"select_inner_tau_{edge}"], parameters[f"select_edge_tau_{edge}"])
         parameters[f"loop_inverter_tau_{edge}"] = model_fit.fit_lead(result, later)
 
     # output pair: each edge's fit needs the other device's resistance, so go round twice
-    rising = response("output", SECOND, 1 - output_high["op_ng"], output_high["op_out"], at=output_time)
+    # from the arriving gate, as the bbm's delay counts to it
+    rising = response("output", SECOND, 1 - output_high["op_pg"], output_high["op_out"], at=output_time)
     falling = response("output", FIRST, 1 - output_high["op_ng"], output_high["op_out"], at=output_time)
     pullup = rising.slew / (np.log(9) * LOAD)
     pulldown = falling.slew / (np.log(9) * LOAD)
@@ -586,10 +605,11 @@ def measure(corner, report):
                                              **substitutions), ["blocks.dat", "dnshift_dc.dat"])
     blocks = corner.folder / "blocks.dat"
     simulate(corner, "driven", DRIVEN.format(select=select_ramps(blocks, corner.vdd),
+                                             loop=loop_ramps(blocks, corner.vdd),
                                              sources=bbm_sources(blocks, corner.vddh),
                                              saved=" ".join(f"v({name})" for name in DRIVEN_COLUMNS),
                                              **substitutions), ["driven.dat"])
-    simulate(corner, "output", OUTPUT.format(ramps=gate_ramps(corner.folder / "driven.dat", corner.vddh),
+    simulate(corner, "output", OUTPUT.format(sources=gate_sources(corner.folder / "driven.dat", corner.vddh),
                                              **substitutions), ["output.dat"])
     parameters = fit(blocks, corner.folder / "driven.dat", corner.folder / "output.dat",
                      corner.folder / "dnshift_dc.dat", corner.vdd, corner.vddh, report)

@@ -37,7 +37,8 @@ def measure(time, drive, output, reference, direction, inverted, name):
     start = edges.edge(time, drive, reference, -direction if inverted else direction, time[0], time[-1],
                        f"{name} input")
     low, high = (0.1, 0.9) if direction == RISING else (0.9, 0.1)
-    middle = edges.edge(time, output, 0.5, direction, start, time[-1], f"{name} output")
+    # the output may lead the input's reference level, as the down-shifter's does on a slow OUT edge
+    middle = edges.edge(time, output, 0.5, direction, time[0], time[-1], f"{name} output")
     first = edges.edge(time, output, low, direction, time[0], time[-1], f"{name} output")
     last = edges.edge(time, output, high, direction, first, time[-1], f"{name} output")
     return middle - start, last - first
