@@ -22,15 +22,15 @@ module spals_model(IN, TEST_EN, OUT, LOOP_CLK, VDDL, VDDH, VSS);
     parameter real threshold_width = 0.02 from (0:0.2];  // tanh width of every threshold, share of swing
 
     // time constants (s); loop inverter rise is LOOP falling
-    parameter real loop_inverter_tau_rise = 74.94e-12 from (0:inf);
-    parameter real loop_inverter_tau_fall = 58.56e-12 from (0:inf);
+    parameter real loop_inverter_tau_rise = 117.7e-12 from (0:inf);
+    parameter real loop_inverter_tau_fall = 99.79e-12 from (0:inf);
     parameter real select_inner_tau_rise = 34.01e-12 from (0:inf);
     parameter real select_inner_tau_fall = 46.9e-12 from (0:inf);
     parameter real select_edge_tau_rise = 61.4e-12 from (0:inf);
     parameter real select_edge_tau_fall = 57.75e-12 from (0:inf);
     parameter real inbuf_inner_tau_rise = 123.5e-12 from (0:inf);
     parameter real inbuf_inner_tau_fall = 138.3e-12 from (0:inf);
-    parameter real inbuf_edge_tau_rise = 25.54e-12 from (0:inf);
+    parameter real inbuf_edge_tau_rise = 25.53e-12 from (0:inf);
     parameter real inbuf_edge_tau_fall = 18.41e-12 from (0:inf);
     parameter real core_inner_tau_rise = 719.5e-12 from (0:inf);
     parameter real core_inner_tau_fall = 616.7e-12 from (0:inf);
@@ -40,20 +40,20 @@ module spals_model(IN, TEST_EN, OUT, LOOP_CLK, VDDL, VDDH, VSS);
     parameter real bbm_inner_tau_fall = 210.4e-12 from (0:inf);
     parameter real bbm_edge_tau_rise = 129.7e-12 from (0:inf);
     parameter real bbm_edge_tau_fall = 130.4e-12 from (0:inf);
-    parameter real output_inner_tau_rise = 175.1e-12 from (0:inf);
-    parameter real output_inner_tau_fall = 171.1e-12 from (0:inf);
-    parameter real dnshift_inner_tau_rise = 137.8e-12 from (0:inf);
-    parameter real dnshift_inner_tau_fall = 284.2e-12 from (0:inf);
-    parameter real dnshift_edge_tau_rise = 76.4e-12 from (0:inf);
-    parameter real dnshift_edge_tau_fall = 79.69e-12 from (0:inf);
-    parameter real clock_inner_tau_rise = 116.1e-12 from (0:inf);
-    parameter real clock_inner_tau_fall = 133.9e-12 from (0:inf);
-    parameter real clock_edge_tau_rise = 23.04e-12 from (0:inf);
-    parameter real clock_edge_tau_fall = 22.48e-12 from (0:inf);
+    parameter real output_inner_tau_rise = 161e-12 from (0:inf);
+    parameter real output_inner_tau_fall = 161.7e-12 from (0:inf);
+    parameter real dnshift_inner_tau_rise = 198.6e-12 from (0:inf);
+    parameter real dnshift_inner_tau_fall = 351.7e-12 from (0:inf);
+    parameter real dnshift_edge_tau_rise = 38.06e-12 from (0:inf);
+    parameter real dnshift_edge_tau_fall = 42.89e-12 from (0:inf);
+    parameter real clock_inner_tau_rise = 146.9e-12 from (0:inf);
+    parameter real clock_inner_tau_fall = 177.2e-12 from (0:inf);
+    parameter real clock_edge_tau_rise = 23.35e-12 from (0:inf);
+    parameter real clock_edge_tau_fall = 22.3e-12 from (0:inf);
 
     // output pair into OUT (ohm)
-    parameter real output_pullup_resistance = 62.78 from (0:inf);
-    parameter real output_pulldown_resistance = 52.18 from (0:inf);
+    parameter real output_pullup_resistance = 63.16 from (0:inf);
+    parameter real output_pulldown_resistance = 52.14 from (0:inf);
     parameter real loop_clock_resistance = 100 from (0:inf);  // LOOP_CLK drive (ohm)
 
     // state nodes charge 1 pF, so their currents sit near a milliampere

@@ -226,3 +226,62 @@ With the second cut and the extracted core (the spec check of one `signoff run s
 The ring's duty is about 44% at every corner: the two edge directions take about 0.35 ns different times around the loop, while the chain alone is within 60 ps. We have not traced it. One estimate: the down-shifter's first stage is an inverter on VDDL, so it switches when OUT is near 0.5 V, early in a rising OUT edge and late in a falling one, which on a 0.3 ns edge is worth about 0.25 ns. The period, and so the count, does not depend on it.
 
 We checked the bench's step against accuracy once: a tt run with a 5 ps step cap gave a period of 3.06024 ns against 3.06095 ns with the 50 ps cap, about 0.06 count over the window.
+
+## Model
+
+`model/spals.va` (module `spals_model`, ports IN, TEST_EN, OUT, LOOP_CLK, VDDL, VDDH, VSS; `make model` compiles it with OpenVAF to `build/model/spals.osdi`) is the macro from IN and TEST_EN to OUT and the loop. It uses no event functions. Every internal state is a node that holds a share of its swing, high when it leads OUT high, and relaxes to its target through a first-order stage whose time constant is picked by the sign of the error, so each edge has its own.
+
+- Each block is two stages: an inner one, which follows a tanh threshold of the block's input and carries the delay, and a last one, which follows a threshold of the inner one and carries the edge. One stage alone cannot do both, since its 50% delay is 0.32 of its 10–90% edge.
+- The test gate passes IN with TEST_EN low and the inverted loop with TEST_EN high; the loop inverter is one more stage. LOOP_CLK is TEST_EN and LOOP through two stages.
+- The output pair is an inner stage and then separate pull-up and pull-down conductances into the real load on OUT, so a heavier load slows the model as it slows the transistors. Only these two draw supply current.
+- The down-shifter trips when OUT passes `dnshift_threshold` × VDDL (0.51 at tt), read from a DC sweep of the down-shifter, so its delay follows the OUT edge it sees.
+- `delay_scale` multiplies every time constant and both output resistances, so the ring period scales with it; a `dnshift_threshold` above VDDH/VDDL leaves LOOP where it is and the ring dead. Both are instance parameters. The defaults are the tt fit below.
+
+### Fit
+
+The `model` bench (`python3 -m spals.model`) runs five decks at each corner, each with the corner's header and cells (the drawn core extracted, the other blocks schematic) and one ngspice thread. Every block input comes from a 50 ohm source. The first deck uses 100 ps edges; the later ones ramp each input as the block before delivers it in an earlier deck, at its own time against the block's reference input.
+
+| Deck | What it holds |
+|---|---|
+| blocks | test gate (LOOP following IN half a period later, as OUT does) into the input buffer; core into the bbm; down-shifter alone; DC sweep of the down-shifter |
+| driven | input buffer into the core (SEL edges of the test gate); loop select with TEST_EN high (LOOP edges of the down-shifter); bbm into the output pair (four inputs at the core's times and edges) |
+| output | output pair into 2 pF and the down-shifter (each gate at the bbm's time and edge); the down-shifter is fitted here, on the output pair's own OUT edges |
+| transistor chain | the top `spals`, IN at 100 MHz from 50 ohm with 100 ps edges, OUT into 2 pF |
+| model chain, records | the model under the same stimulus; PRBS-11 records of 2047 bits at 2.5 ns and 5 ns bits |
+
+Each block's delay (50% to 50%) and output slew (10–90%) on each edge give its two time constants, solved by least squares against a Python copy of the model's equations driven by the block run's own input waveform; a miss above 1% fails the bench. The core's output is the later of x1 and xb2 for a rising OUT and x1 for a falling one; the bbm's is the arriving gate. The loop inverter is fitted on the LOOP to SEL delay behind the fitted select stages, and the output stage on its delay and edge into 2 pF. No figure of the transistor chain enters the fit. A corner takes about 1 minute 50 seconds of one core.
+
+### Results
+
+One `signoff sim signoff/spals.toml model --corner C -j 1` run at each corner (core extracted, other blocks schematic with wire loads). Rise and fall are the OUT edges; the error is the model's delay against the transistor chain's.
+
+| Corner | transistor rise / fall (ns) | model rise / fall (ns) | error rise / fall (%) | duty 100 MHz worst / mean (%) | duty 200 MHz worst / mean (%) |
+|---|---|---|---|---|---|
+| tt | 1.081 / 1.107 | 1.094 / 1.125 | +1.25 / +1.63 | 50.34 / 50.31 | 50.92 / 50.55 |
+| ss_hot | 1.708 / 1.749 | 1.686 / 1.727 | −1.28 / −1.30 | 50.61 / 50.46 | 53.29 / 50.74 |
+| ff_hot | 1.024 / 1.034 | 1.049 / 1.060 | +2.39 / +2.55 | 50.13 / 50.12 | 50.41 / 50.20 |
+| sf_cold | 1.098 / 1.146 | 1.097 / 1.149 | −0.07 / +0.23 | 50.56 / 50.54 | 51.49 / 51.00 |
+| fs_hot | 1.291 / 1.292 | 1.306 / 1.319 | +1.15 / +2.05 | 50.16 / 50.13 | 50.74 / 50.15 |
+
+- The largest error is the falling OUT edge at ff_hot, 2.5%. Each block still starts from a full-swing straight ramp where the chain gives it a rounded edge, and the core still sees 100 ps edges on a and ab where the input buffer gives 40 to 55 ps; the core's falling edge is 20 ps slow for it at ff_hot.
+- The worst single pulses at 200 MHz are 53.3% at ss_hot: one-bit low pulses after a run of four or five high bits, and long high pulses after a one-bit low. The core's inner stage (1.04 to 1.19 ns at ss_hot) has not settled 2.5 ns after an edge, so an edge that follows a one-bit pulse comes early. The records run on the model only.
+- The model's ring runs fast. With the fitted parameters and TEST_EN high its period is 2.67 ns at tt, 4.12 ns at ss_hot, 2.46 ns at ff_hot, 2.76 ns at sf_cold and 3.04 ns at fs_hot, 5 to 10% under the `testmode` periods in the table above (2.857 ns at tt, 4.566 ns at ss_hot). At tt a transistor ring (the top with TEST_EN high for 30 ns) takes 403 ps from OUT falling to LOOP and 107 ps from OUT rising, against the fitted 355 ps and 75 ps, because the down-shifter trips at 0.61 V, where the model's resistive OUT edge and the output pair's differ most. We have not traced the rest.
+
+### Attempts on the delay error
+
+Each attempt is one run at the corners named, as above.
+
+| Attempt | Change | Worst error | Cause of what was left |
+|---|---|---|---|
+| 1 | every block from 100 ps sources; the bbm's four inputs from one source | −10.6% rise, +8.6% fall at tt | with its inputs together, ng's turn-on waited for pg through the interlock (350 ps against 234 ps in the chain); the output pair, fed 100 ps gate edges against about 290 ps in the chain, was 40 ps fast |
+| 2 | each bbm input at the time the core delivers it | 5.6% at tt, 9.7% at ss_hot, both falling | the output pair still fed 100 ps gate edges |
+| 3 | output gates ramp as the bbm delivers them | 5.2% at ss_hot, falling | the input buffer saw 100 ps SEL edges (42 ps fast at ss_hot), the bbm 100 ps x1 edges (68 ps fast on the falling OUT edge), and LOOP was held low, which leaves one of the select's parallel pull-ups off (23 ps slow) |
+| 4 | LOOP follows IN; the input buffer and the bbm take the edges of the block before | 3.9% at ff_hot, 0.9% at ss_hot | both output gates moved together, so the n device still conducted while pg fell (output 24 ps slow on the rising edge at ff_hot) |
+| 5 | each output gate at its own time against the arriving gate | 2.5% at ff_hot | the fit of the ring's blocks: the model's ring ran 10% fast at tt |
+| 6 | the down-shifter fitted on the output pair's OUT edges, the loop select on the down-shifter's LOOP edges | 2.5% at ff_hot; ring 6.5% fast at tt | see above |
+
+Attempt 6 is the bench as committed; it changed no figure of the chain.
+
+### Planted fault
+
+`tests/faults/bbm_pg_pulldown_width.patch` types the lower device of pg's turn-on pair 2 um wide in place of 20 um. At ss_hot, on a patched copy (`signoff sim signoff/spals.toml model --corner ss_hot`), the model follows the transistors to 2.3% and reads a delay of 2.653 ns against the 2.0 ns row, and the 100 MHz record's worst pulse reads 40.6%: `model_tpd` and `model_duty_100m` both fail on their values, and the bench runs to the end.
