@@ -59,7 +59,7 @@ module spals_model(IN, TEST_EN, OUT, LOOP_CLK, VDDL, VDDH, VSS);
     // state nodes charge 1 pF, so their currents sit near a milliampere
     localparam real state_capacitance = 1e-12;
 
-    real vddl, vddh, in_level, enable, select_target, output_on;
+    real vddl, in_level, enable, select_target, output_on;
 
     analog function real step;
         input x, width;
@@ -80,7 +80,6 @@ module spals_model(IN, TEST_EN, OUT, LOOP_CLK, VDDL, VDDH, VSS);
 
     analog begin
         vddl = max(V(VDDL, VSS), 0.1);
-        vddh = max(V(VDDH, VSS), 0.1);
         in_level = step(V(IN, VSS) / vddl - 0.5, threshold_width);
         enable = step(V(TEST_EN, VSS) / vddl - 0.5, threshold_width);
 

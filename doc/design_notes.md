@@ -229,7 +229,7 @@ We checked the bench's step against accuracy once: a tt run with a 5 ps step cap
 
 ## Model
 
-`model/spals.va` (module `spals_model`, ports IN, TEST_EN, OUT, LOOP_CLK, VDDL, VDDH, VSS; `make model` compiles it with OpenVAF to `build/model/spals.osdi`) is the macro from IN and TEST_EN to OUT and the loop. It uses no event functions. Every internal state is a node that holds a share of its swing, high when it leads OUT high, and relaxes to its target through a first-order stage whose time constant is picked by the sign of the error, so each edge has its own.
+`model/spals.va` (module `spals_model`, ports IN, TEST_EN, OUT, LOOP_CLK, VDDL, VDDH, VSS; `make model` compiles it with OpenVAF to `build/model/spals.osdi`) is the macro from IN and TEST_EN to OUT and the loop. It uses no event functions. ngspice loads it with `osdi build/model/spals.osdi` in `.spiceinit` (the bench writes one into each run folder, after the kit's models) or with `pre_osdi` in the control block. Every internal state is a node that holds a share of its swing, high when it leads OUT high, and relaxes to its target through a first-order stage whose time constant is picked by the sign of the error, so each edge has its own.
 
 - Each block is two stages: an inner one, which follows a tanh threshold of the block's input and carries the delay, and a last one, which follows a threshold of the inner one and carries the edge. One stage alone cannot do both, since its 50% delay is 0.32 of its 10–90% edge.
 - The test gate passes IN with TEST_EN low and the inverted loop with TEST_EN high; the loop inverter is one more stage. LOOP_CLK is TEST_EN and LOOP through two stages.
