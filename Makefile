@@ -1,6 +1,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TESTCTL := build/rtl/spals_testctl.vvp
+TESTCTL_RTL := rtl/spals_synchroniser.sv rtl/spals_testctl.sv
 CORE_GDS := build/layout/spals_core.gds
 PDK_ROOT ?= /opt/pdk
 
@@ -10,9 +11,9 @@ all: chain
 
 rtl: $(TESTCTL)
 
-$(TESTCTL): rtl/spals_testctl.sv
+$(TESTCTL): $(TESTCTL_RTL)
 	mkdir -p $(@D)
-	iverilog -g2012 -o $@ $<
+	iverilog -g2012 -s spals_testctl -o $@ $^
 
 # DRAWN CORE
 # magic stops at end of input on a script error, so the GDS is checked afterwards

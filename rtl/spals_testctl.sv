@@ -21,18 +21,14 @@ module spals_testctl (
     assign clear_n = rst_n & test_en;
 
     // ENABLE SYNCHRONISER
-    logic enable_meta;
     logic enable;
 
-    always_ff @(posedge ref_clk or negedge clear_n) begin
-        if (!clear_n) begin
-            enable_meta <= 1'b0;
-            enable      <= 1'b0;
-        end else begin
-            enable_meta <= 1'b1;
-            enable      <= enable_meta;
-        end
-    end
+    spals_synchroniser enable_synchroniser (
+        .clock       (ref_clk),
+        .clear_n     (clear_n),
+        .data        (1'b1),
+        .synchronised(enable)
+    );
 
     // SEQUENCER
     // phase 0 lets the ring settle, 1 to 8 hold the window open,
@@ -54,18 +50,14 @@ module spals_testctl (
     end
 
     // WINDOW SYNCHRONISER
-    logic window_meta;
     logic counting;
 
-    always_ff @(posedge loop_clk or negedge clear_n) begin
-        if (!clear_n) begin
-            window_meta <= 1'b0;
-            counting    <= 1'b0;
-        end else begin
-            window_meta <= window;
-            counting    <= window_meta;
-        end
-    end
+    spals_synchroniser window_synchroniser (
+        .clock       (loop_clk),
+        .clear_n     (clear_n),
+        .data        (window),
+        .synchronised(counting)
+    );
 
     // LOOP COUNTER
     // The high section takes a registered carry, so it lags the low
