@@ -26,6 +26,17 @@ $(CORE_GDS): layout/spals_core.tcl
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc $< </dev/null
 	@test -s $@ || { echo "layout: $@ was not written" >&2; exit 1; }
 
+# TEST LOGIC FLOW
+# the stock OpenROAD flow, from scratch, under build/flow
+.PHONY: flow
+flow:
+	flow/spals_testctl/flow.sh
+
+# the logic as kit cells for idle; committed, remade after make flow
+.PHONY: logic-netlist
+logic-netlist:
+	$(PYTHON) -m spals.netlist build/flow/results/ihp-sg13g2/spals_testctl/base/6_final.v -o cells/spals_testctl_netlist.sp
+
 # CHAIN AT TYPICAL
 # print the table even when a row misses, and keep the simulator's status
 chain: rtl

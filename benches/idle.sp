@@ -1,6 +1,7 @@
 SPALS idle: supply current with IN held low, then high
 .include "$ROOT/cells/spals.sp"
-.include "$ROOT/cells/spals_testctl.sp"
+* the logic as the kit's transistor-level cells, since d_cosim draws no supply current
+.include "$ROOT/cells/spals_testctl_netlist.sp"
 
 * SUPPLIES
 vvddl vddl 0 {vdd}
