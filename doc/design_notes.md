@@ -226,3 +226,68 @@ With the second cut and the extracted core (the spec check of one `signoff run s
 The ring's duty is about 44% at every corner: the two edge directions take about 0.35 ns different times around the loop, while the chain alone is within 60 ps. We have not traced it. One estimate: the down-shifter's first stage is an inverter on VDDL, so it switches when OUT is near 0.5 V, early in a rising OUT edge and late in a falling one, which on a 0.3 ns edge is worth about 0.25 ns. The period, and so the count, does not depend on it.
 
 We checked the bench's step against accuracy once: a tt run with a 5 ps step cap gave a period of 3.06024 ns against 3.06095 ns with the 50 ps cap, about 0.06 count over the window.
+
+## Test logic and flow
+
+The test logic is `spals_testctl` with one two-flop synchroniser module, `spals_synchroniser`, used twice: once for TEST_EN into REF_CLK and once for the window into `loop_clk`. Every flop is cleared by RST_N and by a low TEST_EN.
+
+### Reset test
+
+`rtl/tb/spals_testctl_reset_tb.sv` drives three copies of the logic from unknown inputs, as at power-on: one with both clocks stopped, one with both clocks running and cleared by RST_N, and one with the clocks running and cleared by TEST_EN alone. It flags every output (COUNT and DONE) that is unknown at any point after the clear, through a full count, and prints `unknown_outputs`. The `logic` bench runs it on the RTL and the `flow` bench on the routed netlist with the kit's cell Verilog.
+
+### Logic bench
+
+`python3 -m spals.logic` closes the ring on the compiled Verilog-A model with the RTL in d_cosim: REF_CLK at 10 MHz through 50 ohm, OUT into 2 pF, IN held low. Each sequence is its own deck, three run side by side, and each checks itself:
+
+| Sequence | What must hold |
+|---|---|
+| typical | DONE rises once; COUNT within 1 of 800 ns over the loop period |
+| repeated | three counts by toggling TEST_EN, no RST_N; each right, COUNT and DONE cleared between them |
+| aborted | TEST_EN dropped inside the window: no DONE, outputs cleared; the next full count is right |
+| dead | `dnshift_threshold` = 4, so OUT never trips the down-shifter: DONE rises and COUNT reads 0 |
+| reset | RST_N low for 100 ns inside the window: no DONE, outputs cleared; the count after release is right |
+| period_* | `delay_scale` set for loop periods of 1.5, 1.946, 4.566 and 6.0 ns; each count right |
+
+The period of each count is measured from OUT in the same run, after the ring settles. The period targets are scaled from the typical run's own period, since `delay_scale` multiplies every time constant of the model. The range covers the fastest ring (1.946 ns, ff at −40 C) and the slowest corner (4.566 ns, ss_hot) with a step beyond each end. The bench prints `failures` and names each failed check on stderr; a simulation that does not run is a failure and voids the bench.
+
+With the model at its rough defaults (2.452 ns at `delay_scale` 1), all sequences passed: `signoff sim signoff/spals.toml logic -j 1 --out build/logic_sim` gave failures 0 and unknown_outputs 0 in about 65 s. The planted fault `tests/faults/window_nine_cycles.patch` (window open for nine REF_CLK cycles) gave failures 10 on a patched copy: every count except the dead loop's.
+
+### Flow
+
+`make flow` runs the kit's stock OpenROAD flow from scratch under `build/flow` with `flow/spals_testctl/config.mk`. Its settings:
+
+- CORNERS = slow fast with the slow (1.08 V, 125 C) and fast (1.32 V, −40 C) libraries, SETUP_SLACK_MARGIN and HOLD_SLACK_MARGIN of 0.1 ns.
+- CTS_CLUSTER_SIZE 8 and CTS_BUF_DISTANCE 100, for the Liberty fanout limit of 8.
+- Tracks of 0.48 um (x) and 0.42 um (y) on Metal1 to Metal5, and a global-routing layer adjustment of 0.3.
+- Fill cells without decaps; no port buffers (see the idle current below); NUM_CORES 2.
+- Nothing of the flow's `make lvs`, which fails as installed.
+
+The constraints, in `constraint.sdc`: `loop_clk` at 1.25 ns, the plan's budget for the counter on the slow library, and REF_CLK at 100 ns. The 1.25 ns clock closed, so the 1.75 ns fallback was not needed. The false paths:
+
+- From RST_N and TEST_EN: they clear every flop asynchronously. At the release every flop holds 0 with 0 at its input, except the enable synchroniser's first stage, which resolves the release itself.
+- From REF_CLK to `loop_clk`: the only such path is the window into the window synchroniser's first stage.
+- From `loop_clk` to COUNT: COUNT is held data. It settles on the first `loop_clk` edge after the window closes and is read after DONE, two REF_CLK cycles later.
+
+`python3 -m spals.flow` runs `make flow`, then times the final netlist with its parasitics in OpenSTA at each library alone, with propagated clocks and a derate of 1.05 late and 0.95 early. From `signoff sim signoff/spals.toml flow -j 1 --out build/flow_sim` (about 95 s, 49 s of it the flow):
+
+| Figure | Slow | Fast | Row |
+|---|---|---|---|
+| setup slack (ns) | 0.0307 | 0.7463 | 0.0307 |
+| hold slack (ns) | 0.2743 | 0.1152 | 0.1152 |
+| route violations | | | 0 |
+| unknown outputs of the routed netlist | | | 0 |
+| netlist drift (cells) | | | 0 |
+
+The worst setup path is the counter's high section (`count_high[0]` to `count_high[4]`, 6-bit increment under the carry) at the slow library; it meets 1.25 ns by 31 ps after the derate. The routed block has 73 cells, 21 of them flops, in a 104.5 um square die, most of which is the stock flow's 17.5 um core margin for its power rings.
+
+### Logic in idle
+
+d_cosim draws no supply current, so `idle` now takes the logic as the kit's transistor-level cells: `cells/spals_testctl_netlist.sp` is generated from the flow's final netlist by `make logic-netlist` (`python3 -m spals.netlist`), and the configuration includes the kit's cell SPICE from `$PDK_ROOT`. The `flow` bench counts the cells by type in the fresh netlist against this file, so a changed flow shows as drift.
+
+| idle at ff_hot (`signoff sim signoff/spals.toml idle --corner ff_hot`) | Static current (uA) |
+|---|---|
+| logic in d_cosim, no current | 2.286 |
+| logic as cells, with the flow's port buffers (87 cells) | 5.157 |
+| logic as cells, without port buffers (73 cells) | 4.906 |
+
+The logic leaks about 2.6 uA at ff_hot, more than the rest of the macro. With port buffers the static-current row (at most 5 uA) missed by 0.16 uA, so the flow leaves the ports unbuffered; the row now holds by 94 nA.
