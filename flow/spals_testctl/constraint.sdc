@@ -24,6 +24,6 @@ set_false_path -from [get_ports {rst_n test_en}]
 # synchroniser's first stage.
 set_false_path -from [get_clocks ref_clk] -to [get_clocks loop_clk]
 
-# COUNT is held data: it settles on the first loop_clk edge after the
-# window closes and is read after DONE, two REF_CLK cycles later.
+# COUNT is held data: it settles within three loop_clk edges after the
+# window closes and is read after DONE, one REF_CLK cycle later.
 set_false_path -from [get_clocks loop_clk] -to [get_ports {count[*]}]

@@ -266,7 +266,7 @@ The constraints, in `constraint.sdc`: `loop_clk` at 1.25 ns, the plan's budget f
 
 - From RST_N and TEST_EN: they clear every flop asynchronously. At the release every flop holds 0 with 0 at its input, except the enable synchroniser's first stage, which resolves the release itself.
 - From REF_CLK to `loop_clk`: the only such path is the window into the window synchroniser's first stage.
-- From `loop_clk` to COUNT: COUNT is held data. It settles on the first `loop_clk` edge after the window closes and is read after DONE, two REF_CLK cycles later.
+- From `loop_clk` to COUNT: COUNT is held data. It settles within three `loop_clk` edges after the window closes and is read after DONE, one REF_CLK cycle (100 ns) later.
 
 `python3 -m spals.flow` runs `make flow`, then times the final netlist with its parasitics in OpenSTA at each library alone, with propagated clocks and a derate of 1.05 late and 0.95 early. From `signoff sim signoff/spals.toml flow -j 1 --out build/flow_sim` (about 95 s, 49 s of it the flow):
 
