@@ -2,6 +2,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TESTCTL := build/rtl/spals_testctl.vvp
 MODEL := build/model/spals.osdi
+TESTCTL_RTL := rtl/spals_synchroniser.sv rtl/spals_testctl.sv
 CORE_GDS := build/layout/spals_core.gds
 PDK_ROOT ?= /opt/pdk
 
@@ -11,9 +12,9 @@ all: chain
 
 rtl: $(TESTCTL)
 
-$(TESTCTL): rtl/spals_testctl.sv
+$(TESTCTL): $(TESTCTL_RTL)
 	mkdir -p $(@D)
-	iverilog -g2012 -o $@ $<
+	iverilog -g2012 -s spals_testctl -o $@ $^
 
 # DRAWN CORE
 # magic stops at end of input on a script error, so the GDS is checked afterwards
@@ -33,6 +34,17 @@ $(MODEL): model/spals.va
 	@command -v openvaf >/dev/null || { echo "model: openvaf is not on the PATH" >&2; exit 1; }
 	mkdir -p $(@D)
 	openvaf $< -o $@
+
+# TEST LOGIC FLOW
+# the stock OpenROAD flow, from scratch, under build/flow
+.PHONY: flow
+flow:
+	flow/spals_testctl/flow.sh
+
+# the logic as kit cells for idle; committed, remade after make flow
+.PHONY: logic-netlist
+logic-netlist:
+	$(PYTHON) -m spals.netlist build/flow/results/ihp-sg13g2/spals_testctl/base/6_final.v -o cells/spals_testctl_netlist.sp
 
 # CHAIN AT TYPICAL
 # print the table even when a row misses, and keep the simulator's status
