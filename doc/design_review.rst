@@ -148,13 +148,13 @@ The first cut was read from its netlists and from the waveforms of ``chain`` at 
    * - R17
      - One first-order stage per block cannot match both delay and edge in the model.
      - blocks the model row
-     - Each block becomes a short chain of first-order stages, the last fitted to the edge.
-     - open: the model and its bench are not built yet
+     - Each block is two first-order stages, an inner one for its delay and a last one for its edge, each with its own rise and fall time constants; the output pair is a resistance into the real 2 pF. Fitting every block from 100 ps source edges still missed the 5% budget (10.6%, then 5.2% at ss_hot), because the model is blind to input slew, so the input buffer, the bbm, the output pair and the down-shifter are fed the edges that the block before delivered in its own run.
+     - ``model`` at every corner: rows model_delay, model_tpd, model_duty_100m and duty_200m_model; the fit's tests in ``tests/test_model.py``; the planted output-gate fault
    * - R18
      - The static row leaves out the leakage of the synthesised logic, which d_cosim does not draw.
      - incomplete figure
-     - After the flow, ``idle`` simulates the logic as the kit's transistor-level cells.
-     - open: the flow is not built yet
+     - ``idle`` simulates the flow's final netlist as the kit's transistor-level cells, in both states. The logic leaks about 2.6 uA at ff_hot, against 1.5 uA in the budget, so the flow keeps no port buffers (13 cells, 0.25 uA).
+     - ``static_current`` at ff_hot with the logic as transistors; ``netlist_drift`` in ``flow`` keeps the committed netlist equal to the fresh one
    * - R19
      - The crossings ran only ``chain``, which never closes the ring, so the select, the down-shifter and the clock gate went unexercised and the counter's clock had no source.
      - no source for the clock constraint
