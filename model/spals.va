@@ -3,15 +3,15 @@
 
 // Every state node holds a share of its swing (0 to 1 V), high when it leads
 // OUT high. Rise and fall name the OUT edge that a transition leads to.
-// Each block is an inner stage that carries its delay and a last stage,
-// switched by a smooth threshold of the inner one, that carries its edge.
+// Each block is an inner stage that carries its delay (three in the core) and a
+// last stage, switched by a smooth threshold of the inner one, that carries its edge.
 
 module spals_model(IN, TEST_EN, OUT, LOOP_CLK, VDDL, VDDH, VSS);
     inout IN, TEST_EN, OUT, LOOP_CLK, VDDL, VDDH, VSS;
     electrical IN, TEST_EN, OUT, LOOP_CLK, VDDL, VDDH, VSS;
 
     electrical loop_inverted, select_inner, select_edge;
-    electrical inbuf_inner, inbuf_edge, core_inner, core_edge;
+    electrical inbuf_inner, inbuf_edge, core_first, core_second, core_inner, core_edge;
     electrical bbm_inner, bbm_edge, output_inner;
     electrical dnshift_inner, dnshift_edge, clock_inner, clock_edge;
 
@@ -21,7 +21,7 @@ module spals_model(IN, TEST_EN, OUT, LOOP_CLK, VDDL, VDDH, VSS);
     (* type="instance" *) parameter real dnshift_threshold = 0.5091 from (0:inf);  // OUT trip level, share of VDDL
     parameter real threshold_width = 0.02 from (0:0.2];  // tanh width of every threshold, share of swing
 
-    // time constants (s); loop inverter rise is LOOP falling
+    // time constants (s); loop inverter rise is LOOP falling; the core's inner ones are each of its three
     parameter real loop_inverter_tau_rise = 117.7e-12 from (0:inf);
     parameter real loop_inverter_tau_fall = 99.79e-12 from (0:inf);
     parameter real select_inner_tau_rise = 34.01e-12 from (0:inf);
@@ -32,20 +32,20 @@ module spals_model(IN, TEST_EN, OUT, LOOP_CLK, VDDL, VDDH, VSS);
     parameter real inbuf_inner_tau_fall = 138.3e-12 from (0:inf);
     parameter real inbuf_edge_tau_rise = 25.53e-12 from (0:inf);
     parameter real inbuf_edge_tau_fall = 18.41e-12 from (0:inf);
-    parameter real core_inner_tau_rise = 719.5e-12 from (0:inf);
-    parameter real core_inner_tau_fall = 616.7e-12 from (0:inf);
-    parameter real core_edge_tau_rise = 43.67e-12 from (0:inf);
-    parameter real core_edge_tau_fall = 131e-12 from (0:inf);
+    parameter real core_inner_tau_rise = 238.8e-12 from (0:inf);
+    parameter real core_inner_tau_fall = 205.9e-12 from (0:inf);
+    parameter real core_edge_tau_rise = 52.94e-12 from (0:inf);
+    parameter real core_edge_tau_fall = 133.5e-12 from (0:inf);
     parameter real bbm_inner_tau_rise = 144.5e-12 from (0:inf);
     parameter real bbm_inner_tau_fall = 210.4e-12 from (0:inf);
     parameter real bbm_edge_tau_rise = 129.7e-12 from (0:inf);
     parameter real bbm_edge_tau_fall = 130.4e-12 from (0:inf);
     parameter real output_inner_tau_rise = 161e-12 from (0:inf);
     parameter real output_inner_tau_fall = 161.7e-12 from (0:inf);
-    parameter real dnshift_inner_tau_rise = 198.6e-12 from (0:inf);
-    parameter real dnshift_inner_tau_fall = 351.7e-12 from (0:inf);
-    parameter real dnshift_edge_tau_rise = 38.06e-12 from (0:inf);
-    parameter real dnshift_edge_tau_fall = 42.89e-12 from (0:inf);
+    parameter real dnshift_inner_tau_rise = 163.7e-12 from (0:inf);
+    parameter real dnshift_inner_tau_fall = 331.7e-12 from (0:inf);
+    parameter real dnshift_edge_tau_rise = 81.74e-12 from (0:inf);
+    parameter real dnshift_edge_tau_fall = 82.01e-12 from (0:inf);
     parameter real clock_inner_tau_rise = 146.9e-12 from (0:inf);
     parameter real clock_inner_tau_fall = 177.2e-12 from (0:inf);
     parameter real clock_edge_tau_rise = 23.35e-12 from (0:inf);
@@ -104,8 +104,16 @@ module spals_model(IN, TEST_EN, OUT, LOOP_CLK, VDDL, VDDH, VSS);
                    inbuf_edge_tau_rise * delay_scale, inbuf_edge_tau_fall * delay_scale, threshold_width));
 
         // level shifter and driver stages
+        // split the delay over three equal inner stages: the latch regenerates and has settled within
+        // half a ring period, where one stage of three times the time constant has not
+        I(core_first) <+ state_capacitance * (ddt(V(core_first))
+            - rate(step(V(inbuf_edge) - 0.5, threshold_width) - V(core_first),
+                   core_inner_tau_rise * delay_scale, core_inner_tau_fall * delay_scale, threshold_width));
+        I(core_second) <+ state_capacitance * (ddt(V(core_second))
+            - rate(step(V(core_first) - 0.5, threshold_width) - V(core_second),
+                   core_inner_tau_rise * delay_scale, core_inner_tau_fall * delay_scale, threshold_width));
         I(core_inner) <+ state_capacitance * (ddt(V(core_inner))
-            - rate(step(V(inbuf_edge) - 0.5, threshold_width) - V(core_inner),
+            - rate(step(V(core_second) - 0.5, threshold_width) - V(core_inner),
                    core_inner_tau_rise * delay_scale, core_inner_tau_fall * delay_scale, threshold_width));
         I(core_edge) <+ state_capacitance * (ddt(V(core_edge))
             - rate(step(V(core_inner) - 0.5, threshold_width) - V(core_edge),

@@ -156,6 +156,67 @@ wrdata model_chain.dat v(in) v(out)
 .end
 """
 
+RING = """\
+SPALS transistor ring: TEST_EN high from {start}, IN low, OUT into 2 pF
+.include "{header}"
+.include "{netlist}"
+.include "{root}/cells/spals.sp"
+.include "testctl.sp"
+
+vvddl vddl 0 {{vdd}}
+vvddh vddh 0 {{vddh}}
+vlow  low 0 0
+rsrc  low in 50
+ven   ensrc 0 pwl(0 0 {start} 0 {enabled} {{vdd}})
+ren   ensrc test_en 50
+rref  low ref_clk 50
+vrst  rstsrc 0 {{vdd}}
+rrst  rstsrc rst_n 50
+
+xdut in out test_en ref_clk rst_n c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 done vddl vddh 0 spals
+cload out 0 {load}
+
+.nodeset v(xdut.xcore.x)={{vddh}} v(xdut.xcore.xb)=0
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+save v(out)
+tran 5p {stop}
+wrdata transistor_ring.dat v(out)
+.endc
+.end
+"""
+
+MODEL_RING = """\
+SPALS model ring: TEST_EN high from {start}, IN low, OUT into 2 pF
+.include "{header}"
+
+{card}
+
+vvddl vddl 0 {{vdd}}
+vvddh vddh 0 {{vddh}}
+vlow  low 0 0
+rsrc  low in 50
+ven   ensrc 0 pwl(0 0 {start} 0 {enabled} {{vdd}})
+ren   ensrc test_en 50
+nring in test_en out clk vddl vddh 0 spals_fitted dnshift_threshold={threshold}
+cload out 0 {load}
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+save v(out)
+tran 5p {stop}
+wrdata model_ring.dat v(out)
+.endc
+.end
+"""
+
 DRIVEN = """\
 SPALS input buffer, loop select and bbm alone, each input from 50 ohm ramping as the block before delivers it
 .include "{header}"
@@ -220,7 +281,7 @@ wrdata driven.dat {saved}
 
 OUTPUT = """\
 SPALS output pair alone, each gate from its own 50 ohm source ramping as the bbm delivers it; the down-shifter
-* on OUT is fitted here, where it sees the output pair's own edges
+* on OUT is fitted here, where it sees the output pair's own edges and drives the test gate with TEST_EN high
 .include "{header}"
 .include "{netlist}"
 
@@ -229,11 +290,14 @@ vvddh vddh 0 {{vddh}}
 {sources}
 xop  op_ng op_pg op_out vddh 0 spals_output
 xopl op_out op_loop vddl 0 spals_dnshift
+xopt 0 vddl op_loop op_sel op_clk vddl 0 spals_testgate
 cop1 op_ng   0 4f
 cop2 op_pg   0 8f
 cop3 op_out  0 {load}
 cop4 op_out  0 5f
 cop5 op_loop 0 10f
+cop6 op_sel  0 0.5f
+cop7 op_clk  0 10f
 
 .control
 set num_threads=1
@@ -293,6 +357,10 @@ RECORD_BITS = 2047
 RECORD_START = 5e-9
 EDGE = 100e-12
 LONGEST_LAG = 10e-9  # an OUT edge later than this has lost its pairing with IN
+RING_START = 1e-9
+RING_PERIODS = 12
+RING_SETTLING = 2  # periods after TEST_EN rises before the period is read
+RING_GUESS = 2.7  # ring period against the mean chain delay, about 2.6 over the corners
 
 
 class Corner:
@@ -496,8 +564,8 @@ def fit(blocks_path, driven_path, output_path, dc_path, vdd, vddh, report):
         measured[f"{name}_slew_{SUFFIX[result.direction]}"] = result.slew
         return result
 
-    def pair(name, result):
-        inner, edge = model_fit.fit_pair(result)
+    def pair(name, result, inner_stages=1):
+        inner, edge = model_fit.fit_pair(result, inner_stages)
         parameters[f"{name}_inner_tau_{SUFFIX[result.direction]}"] = inner
         parameters[f"{name}_edge_tau_{SUFFIX[result.direction]}"] = edge
 
@@ -510,13 +578,12 @@ def fit(blocks_path, driven_path, output_path, dc_path, vdd, vddh, report):
         rising_input = driven_low["ib_a"] if window is FIRST else 1 - driven_low["ib_ab"]
         pair("inbuf", response("inbuf", window, 1 - driven_low["ib_sel"], rising_input, at=driven_time))
         # OUT rises once both turn-on inputs of pg are high, falls once x1 lets ng rise
-        pair("core", response("core", window, low["co_a"], turn_on(high["co_x1"], high["co_xb2"], window)))
+        pair("core", response("core", window, low["co_a"], turn_on(high["co_x1"], high["co_xb2"], window)),
+             model_fit.CORE_INNER_STAGES)
         # the arriving gate: pg for a rising OUT, ng for a falling one
         arriving = 1 - driven_high["bb_pg"] if window is FIRST else 1 - driven_high["bb_ng"]
         pair("bbm", response("bbm", window, turn_on(driven_high["bb_x1"], driven_high["bb_xb2"], window), arriving,
                              at=driven_time))
-        pair("dnshift", response("dnshift", window, output_low["op_out"], output_low["op_loop"], at=output_time,
-                                 reference=vddh / (2 * vdd), threshold=threshold))
         pair("clock", response("clock", window, driven_low["tl_loop"], driven_low["tl_clk"], at=driven_time))
 
     # loop inverter ahead of the fitted select: LOOP rising leads OUT low
@@ -538,6 +605,21 @@ def fit(blocks_path, driven_path, output_path, dc_path, vdd, vddh, report):
         parameters["output_inner_tau_fall"], pulldown = model_fit.fit_output(falling, pullup, LOAD)
     parameters["output_pullup_resistance"] = pullup
     parameters["output_pulldown_resistance"] = pulldown
+
+    # down-shifter on the model's own OUT edge, placed at the pair's 50% time: the model's resistive edge passes
+    # the trip level at another time than the pair's, and the ring needs the delay from OUT's 50% level
+    for result, window in ((rising, SECOND), (falling, FIRST)):
+        edge = SUFFIX[result.direction]
+        model_out = model_fit.output_stage(result, parameters[f"output_inner_tau_{edge}"],
+                                           pullup if result is rising else pulldown,
+                                           pulldown if result is rising else pullup, LOAD)
+        pair_out = np.interp(result.time, output_time, output_high["op_out"])
+        shift = (edges.edge(result.time, pair_out, 0.5, result.direction, *window, "output pair OUT")
+                 - edges.edge(result.time, model_out, 0.5, result.direction, *window, "model OUT"))
+        placed = np.interp(result.time - shift, result.time, model_out)
+        loop = np.interp(result.time, output_time, output_low["op_loop"])
+        pair("dnshift", response("dnshift", window, placed * vddh / vdd, loop, at=result.time,
+                                 reference=vddh / (2 * vdd), threshold=threshold))
 
     for name, value in sorted(measured.items()):
         report.figure(f"block_{name}_ps", lambda value=value: 1e12 * value)
@@ -583,6 +665,16 @@ def records(path, vdd, vddh):
         result[name] = duties(time, columns[f"v({name}_in)"], columns[f"v({name}_out)"], vdd, vddh, period,
                               f"{name} record")
     return result
+
+
+def ring_period(path, vddh):
+    """Mean period of OUT's rising edges after the ring settles."""
+    columns = read(path, ["v(out)"])
+    times, directions = edges.crossings(columns["time"], columns["v(out)"], vddh / 2)
+    rising = times[directions == RISING]
+    if len(rising) < RING_SETTLING + 4:
+        raise MeasureError(f"{path.name}: OUT rises {len(rising)} times, too few for a ring period")
+    return float(np.mean(np.diff(rising[RING_SETTLING:])))
 
 
 UNITS = {"tau": ("ps", 1e12), "resistance": ("ohm", 1.0), "threshold": ("pct", 100.0)}
@@ -649,6 +741,17 @@ def measure(corner, report):
         values = duty[name]
         report.figure(f"duty{label}_pct", lambda values=values: float(values[np.argmax(np.abs(values - 50))]))
         report.figure(f"duty{label}_mean_pct", lambda values=values: float(np.mean(values)))
+
+    # rings, each long enough for about ten periods
+    ring = dict(start=f"{RING_START:.4g}", enabled=f"{RING_START + EDGE:.4g}", load="2p",
+                stop=f"{RING_START + RING_PERIODS * RING_GUESS * np.mean(list(transistor.values())):.4g}")
+    simulate(corner, "transistor_ring", RING.format(**substitutions | ring), ["transistor_ring.dat"])
+    simulate(corner, "model_ring", MODEL_RING.format(**model | ring), ["model_ring.dat"])
+    transistor_period = ring_period(corner.folder / "transistor_ring.dat", corner.vddh)
+    model_period = ring_period(corner.folder / "model_ring.dat", corner.vddh)
+    report.figure("transistor_loop_period_ns", lambda: 1e9 * transistor_period)
+    report.figure("loop_period_ns", lambda: 1e9 * model_period)
+    report.figure("loop_period_error_pct", lambda: 100 * abs(model_period / transistor_period - 1))
 
 
 def main(argv=None):

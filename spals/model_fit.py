@@ -12,6 +12,7 @@ THRESHOLD_WIDTH = 0.02
 STEP = 1e-12
 SHORTEST = 0.1e-12  # s, floor of a fitted time constant
 TOLERANCE = 0.01  # largest miss of a fitted figure, share of the figure
+CORE_INNER_STAGES = 3  # model/spals.va has as many core inner nodes
 
 
 def step(x, width=THRESHOLD_WIDTH):
@@ -108,11 +109,12 @@ def solve(response, simulate, guess, highest=(1e-6, 1e-6)):
     return tuple(float(value) for value in np.exp(result.x))
 
 
-def fit_pair(response):
-    """Inner and edge time constants of a two-stage block."""
+def fit_pair(response, inner_stages=1):
+    """Inner and edge time constants of a block of equal inner stages and one edge stage."""
     edge = response.slew / math.log(9)
-    inner = max(response.delay - math.log(2) * edge, 0.1 * edge) / math.log(2)
-    return solve(response, lambda first, second: stages(response, (first, second)), (inner, edge))
+    inner = max(response.delay - math.log(2) * edge, 0.1 * edge) / (math.log(2) * inner_stages)
+    return solve(response, lambda first, second: stages(response, (first,) * inner_stages + (second,)),
+                 (inner, edge))
 
 
 def fit_output(response, other_resistance, load):

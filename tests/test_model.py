@@ -53,6 +53,30 @@ def test_threshold_off_centre():
     assert got == pytest.approx((200e-12, 50e-12), rel=0.02)
 
 
+def core_stages(inner, last, rising=True):
+    """Three equal inner stages and an edge stage, as the model's core."""
+    time = np.arange(0, 5e-9, 0.5e-12)
+
+    def slopes(t, state):
+        target = model_fit.step(float(np.interp(t, time, ramp(time, 0.5e-9, rising))) - 0.5)
+        result = []
+        for level, tau in zip(state, (inner, inner, inner, last)):
+            result.append((target - level) / tau)
+            target = model_fit.step(level - 0.5)
+        return result
+
+    start = 0.0 if rising else 1.0
+    solution = solve_ivp(slopes, (time[0], time[-1]), [start] * 4, t_eval=time, max_step=0.5e-12, rtol=1e-8)
+    return time, ramp(time, 0.5e-9, rising), solution.y[3]
+
+
+@pytest.mark.parametrize("rising", [True, False])
+def test_core_stages_come_back(rising):
+    time, drive, output = core_stages(220e-12, 60e-12, rising)
+    got = model_fit.fit_pair(model_fit.Response(time, drive, output), model_fit.CORE_INNER_STAGES)
+    assert got == pytest.approx((220e-12, 60e-12), rel=0.02)
+
+
 def test_falling_edge():
     got = fitted(250e-12, 70e-12, rising=False)
     assert got == pytest.approx((250e-12, 70e-12), rel=0.02)
@@ -146,3 +170,22 @@ def test_duty_lost_pulse_fails():
     time, signal, out = record(lose=True)
     with pytest.raises(MeasureError):
         model.duties(time, signal, out, 1.2, 3.3, 2.5e-9, "record")
+
+
+def ring(path, period, cycles):
+    time = np.arange(0, cycles * period, 5e-12)
+    out = 3.3 * (np.sin(2 * np.pi * time / period) > 0)
+    lines = ["time v(out)"] + [f"{t:.6e} {v:.4f}" for t, v in zip(time, out)]
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def test_ring_period(tmp_path):
+    path = ring(tmp_path / "ring.dat", 2.857e-9, 12)
+    assert model.ring_period(path, 3.3) == pytest.approx(2.857e-9, rel=1e-3)
+
+
+def test_short_ring_fails(tmp_path):
+    path = ring(tmp_path / "ring.dat", 2.857e-9, 4)
+    with pytest.raises(MeasureError, match="too few"):
+        model.ring_period(path, 3.3)
