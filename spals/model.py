@@ -360,7 +360,7 @@ LONGEST_LAG = 10e-9  # an OUT edge later than this has lost its pairing with IN
 RING_START = 1e-9
 RING_PERIODS = 12
 RING_SETTLING = 2  # periods after TEST_EN rises before the period is read
-RING_GUESS = 2.7  # ring period against the mean chain delay, about 2.6 over the corners
+RING_GUESS = 2.7  # ring period against the mean chain delay, 2.5 to 2.7 over the corners
 
 
 class Corner:
@@ -759,7 +759,8 @@ def main(argv=None):
         prog="python3 -m spals.model",
         description="Simulates each block alone at the corner of $SIGNOFF_CORNER, fits the Verilog-A model, "
                     "and compares the model chain with the transistor chain; prints delay error, delay and "
-                    "duty of PRBS-11 records at 200 MHz and 100 MHz.")
+                    "duty of PRBS-11 records at 200 MHz and 100 MHz, and the model's ring period against the "
+                    "transistor ring's.")
     command.parse_args(argv)
     report = Report()
     try:

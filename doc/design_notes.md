@@ -232,24 +232,26 @@ We checked the bench's step against accuracy once: a tt run with a 5 ps step cap
 `model/spals.va` (module `spals_model`, ports IN, TEST_EN, OUT, LOOP_CLK, VDDL, VDDH, VSS; `make model` compiles it with OpenVAF to `build/model/spals.osdi`) is the macro from IN and TEST_EN to OUT and the loop. It uses no event functions. ngspice loads it with `osdi build/model/spals.osdi` in `.spiceinit` (the bench writes one into each run folder, after the kit's models) or with `pre_osdi` in the control block. Every internal state is a node that holds a share of its swing, high when it leads OUT high, and relaxes to its target through a first-order stage whose time constant is picked by the sign of the error, so each edge has its own.
 
 - Each block is two stages: an inner one, which follows a tanh threshold of the block's input and carries the delay, and a last one, which follows a threshold of the inner one and carries the edge. One stage alone cannot do both, since its 50% delay is 0.32 of its 10–90% edge.
+- The core carries its delay (about 0.5 ns) in three equal inner stages. Its latch regenerates and has settled well within half a ring period, while one inner stage of 0.6 to 0.7 ns still held a fifth of its swing when the next edge came, and so switched early.
 - The test gate passes IN with TEST_EN low and the inverted loop with TEST_EN high; the loop inverter is one more stage. LOOP_CLK is TEST_EN and LOOP through two stages.
 - The output pair is an inner stage and then separate pull-up and pull-down conductances into the real load on OUT, so a heavier load slows the model as it slows the transistors. Only these two draw supply current.
-- The down-shifter trips when OUT passes `dnshift_threshold` × VDDL (0.51 at tt), read from a DC sweep of the down-shifter, so its delay follows the OUT edge it sees.
+- The down-shifter trips when OUT passes `dnshift_threshold` × VDDL (0.51 at tt), read from a DC sweep of the down-shifter, so its delay follows the OUT edge it sees. Its time constants are fitted on the model's own OUT edge (see Fit).
 - `delay_scale` multiplies every time constant and both output resistances, so the ring period scales with it; a `dnshift_threshold` above VDDH/VDDL leaves LOOP where it is and the ring dead. Both are instance parameters. The defaults are the tt fit below.
 
 ### Fit
 
-The `model` bench (`python3 -m spals.model`) runs five decks at each corner, each with the corner's header and cells (the drawn core extracted, the other blocks schematic) and one ngspice thread. Every block input comes from a 50 ohm source. The first deck uses 100 ps edges; the later ones ramp each input as the block before delivers it in an earlier deck, at its own time against the block's reference input.
+The `model` bench (`python3 -m spals.model`) runs seven decks at each corner, each with the corner's header and cells (the drawn core extracted, the other blocks schematic) and one ngspice thread. Every block input comes from a 50 ohm source. The first deck uses 100 ps edges; the later ones ramp each input as the block before delivers it in an earlier deck, at its own time against the block's reference input.
 
 | Deck | What it holds |
 |---|---|
 | blocks | test gate (LOOP following IN half a period later, as OUT does) into the input buffer; core into the bbm; down-shifter alone; DC sweep of the down-shifter |
 | driven | input buffer into the core (SEL edges of the test gate); loop select with TEST_EN high (LOOP edges of the down-shifter); bbm into the output pair (four inputs at the core's times and edges) |
-| output | output pair into 2 pF and the down-shifter (each gate at the bbm's time and edge); the down-shifter is fitted here, on the output pair's own OUT edges |
+| output | output pair into 2 pF and the down-shifter (each gate at the bbm's time and edge); the down-shifter drives the test gate with TEST_EN high, as LOOP does in the ring, and is fitted here |
 | transistor chain | the top `spals`, IN at 100 MHz from 50 ohm with 100 ps edges, OUT into 2 pF |
 | model chain, records | the model under the same stimulus; PRBS-11 records of 2047 bits at 2.5 ns and 5 ns bits |
+| transistor ring, model ring | the top and the model with IN low from 50 ohm, TEST_EN rising at 1 ns, OUT into 2 pF, for about twelve periods, each guessed as 2.7 times the chain's mean delay; the period is the mean over OUT's rising edges after the first two |
 
-Each block's delay (50% to 50%) and output slew (10–90%) on each edge give its two time constants, solved by least squares against a Python copy of the model's equations driven by the block run's own input waveform; a miss above 1% fails the bench. The core's output is the later of x1 and xb2 for a rising OUT and x1 for a falling one; the bbm's is the arriving gate. The loop inverter is fitted on the LOOP to SEL delay behind the fitted select stages, and the output stage on its delay and edge into 2 pF. No figure of the transistor chain enters the fit. A corner takes about 1 minute 50 seconds of one core.
+Each block's delay (50% to 50%) and output slew (10–90%) on each edge give its two time constants, solved by least squares against a Python copy of the model's equations driven by the block run's own input waveform; a miss above 1% fails the bench. The core's output is the later of x1 and xb2 for a rising OUT and x1 for a falling one; the bbm's is the arriving gate. The loop inverter is fitted on the LOOP to SEL delay behind the fitted select stages, and the output stage on its delay and edge into 2 pF. The down-shifter is fitted last, on the OUT edge of the fitted output stage (its Python copy driven by the same gate waveform), shifted so that its 50% time is the pair's: the model's resistive edge passes the 0.61 V trip level at another time against its 50% time than the pair's edge (fitted on the pair's edge, LOOP came 25 ps late after a rising OUT in the model's ring at tt), and the ring needs the delay from OUT's 50% level. No figure of the transistor chain or of the rings enters the fit. A corner takes about 2 minutes of one core, 21 s of it the transistor ring at tt.
 
 ### Results
 
@@ -257,15 +259,53 @@ One `signoff sim signoff/spals.toml model --corner C -j 1` run at each corner (c
 
 | Corner | transistor rise / fall (ns) | model rise / fall (ns) | error rise / fall (%) | duty 100 MHz worst / mean (%) | duty 200 MHz worst / mean (%) |
 |---|---|---|---|---|---|
-| tt | 1.081 / 1.107 | 1.094 / 1.125 | +1.25 / +1.63 | 50.34 / 50.31 | 50.92 / 50.55 |
-| ss_hot | 1.708 / 1.749 | 1.686 / 1.727 | −1.28 / −1.30 | 50.61 / 50.46 | 53.29 / 50.74 |
-| ff_hot | 1.024 / 1.034 | 1.049 / 1.060 | +2.39 / +2.55 | 50.13 / 50.12 | 50.41 / 50.20 |
-| sf_cold | 1.098 / 1.146 | 1.097 / 1.149 | −0.07 / +0.23 | 50.56 / 50.54 | 51.49 / 51.00 |
-| fs_hot | 1.291 / 1.292 | 1.306 / 1.319 | +1.15 / +2.05 | 50.16 / 50.13 | 50.74 / 50.15 |
+| tt | 1.081 / 1.107 | 1.096 / 1.126 | +1.41 / +1.78 | 50.33 / 50.31 | 50.70 / 50.62 |
+| ss_hot | 1.708 / 1.749 | 1.697 / 1.743 | −0.62 / −0.37 | 50.48 / 50.48 | 50.98 / 50.95 |
+| ff_hot | 1.024 / 1.034 | 1.050 / 1.061 | +2.54 / +2.66 | 50.14 / 50.13 | 50.28 / 50.27 |
+| sf_cold | 1.098 / 1.146 | 1.099 / 1.151 | +0.12 / +0.42 | 50.55 / 50.54 | 51.10 / 51.08 |
+| fs_hot | 1.291 / 1.292 | 1.309 / 1.321 | +1.33 / +2.25 | 50.14 / 50.13 | 50.27 / 50.27 |
 
-- The largest error is the falling OUT edge at ff_hot, 2.5%. Each block still starts from a full-swing straight ramp where the chain gives it a rounded edge, and the core still sees 100 ps edges on a and ab where the input buffer gives 40 to 55 ps; the core's falling edge is 20 ps slow for it at ff_hot.
-- The worst single pulses at 200 MHz are 53.3% at ss_hot: one-bit low pulses after a run of four or five high bits, and long high pulses after a one-bit low. The core's inner stage (1.04 to 1.19 ns at ss_hot) has not settled 2.5 ns after an edge, so an edge that follows a one-bit pulse comes early. The records run on the model only.
-- The model's ring runs fast. With the fitted parameters and TEST_EN high its period is 2.67 ns at tt, 4.12 ns at ss_hot, 2.46 ns at ff_hot, 2.76 ns at sf_cold and 3.04 ns at fs_hot, 5 to 10% under the `testmode` periods in the table above (2.857 ns at tt, 4.566 ns at ss_hot). At tt a transistor ring (the top with TEST_EN high for 30 ns) takes 403 ps from OUT falling to LOOP and 107 ps from OUT rising, against the fitted 355 ps and 75 ps, because the down-shifter trips at 0.61 V, where the model's resistive OUT edge and the output pair's differ most. We have not traced the rest.
+- The largest error is the falling OUT edge at ff_hot, 2.7%. Each block still starts from a full-swing straight ramp where the chain gives it a rounded edge, and the core still sees 100 ps edges on a and ab where the input buffer gives 40 to 55 ps; the core's falling edge is 20 ps slow for it at ff_hot.
+- The worst single pulse at 200 MHz is 51.1% at sf_cold. With one inner stage in the core it was 53.3% at ss_hot: that stage (1.04 to 1.19 ns there) had not settled 2.5 ns after an edge, so an edge that followed a one-bit pulse came early. The records run on the model only.
+
+### Ring
+
+In the same runs, with TEST_EN high and IN low, the model's ring against the transistors':
+
+| Corner | transistor ring (ns) | model ring (ns) | error (%) |
+|---|---|---|---|
+| tt | 2.856 | 2.869 | +0.46 |
+| ss_hot | 4.565 | 4.497 | −1.49 |
+| ff_hot | 2.600 | 2.612 | +0.46 |
+| sf_cold | 3.031 | 3.005 | −0.86 |
+| fs_hot | 3.259 | 3.256 | −0.08 |
+
+The transistor ring agrees with the `testmode` periods (2.857 ns at tt, 4.566 ns at ss_hot). The bench prints the error's magnitude as `loop_period_error_pct`, and the row `model_loop_period` holds it to 5%.
+
+The ring ran 6.3% fast at tt (2.676 ns) while the chain was within 2.6%. We traced it by the 50% times of every block output in both rings at tt against OUT's edge (scratch decks of the two rings with the internal nodes saved):
+
+| Stage, after OUT rising / falling (ps) | transistors | model before | model now |
+|---|---|---|---|
+| OUT to LOOP | 107 / 403 | 99 / 379 | 107 / 391 |
+| LOOP to SEL | 150 / 150 | 142 / 148 | 142 / 149 |
+| SEL to the input buffer's output | 110 / 97 | 110 / 104 | 110 / 104 |
+| core | 510 / 523 | 407 / 475 | 520 / 535 |
+| bbm, to the arriving gate | 239 / 186 | 237 / 191 | 236 / 190 |
+| output pair, to OUT | 188 / 193 | 184 / 200 | 185 / 200 |
+
+- The core was 105 ps and 48 ps fast in the ring, though its block fit matched: its one inner stage (617 and 720 ps) still held about a fifth of its swing from the edge before, 1.15 ns earlier. The transistor core takes the same time in the ring as in the chain. Three equal inner stages of about 220 ps have settled by then.
+- The down-shifter was fitted with 10 fF on LOOP, but in the top LOOP also drives the loop inverter and the clock gate; the output deck now loads it with the test gate. Then it was fitted on the pair's OUT edge, which passes the trip level at another time than the model's; it is now fitted on the model's own edge (see Fit).
+
+### Attempts on the loop period
+
+Attempt 0 is the model at its former defaults, the tt fit, in the scratch ring; each later one is one bench run at tt on top of the one before, the last at all five corners.
+
+| Attempt | Change | Ring error | Cause of what was left |
+|---|---|---|---|
+| 0 | the fit before the rings | −6.3% at tt | the core fast in the ring; LOOP 24 ps early after a falling OUT |
+| 1 | the down-shifter drives the test gate in the output deck | −3.6% at tt | the core 105 ps and 48 ps fast, from its unsettled inner stage |
+| 2 | the core's delay over three equal inner stages | +2.2% at tt | LOOP 25 ps late after a rising OUT and 11 ps after a falling one: the down-shifter fitted on the pair's OUT edge |
+| 3 | the down-shifter fitted on the model's OUT edge, placed at the pair's 50% time | +0.46% at tt, −1.49% at ss_hot | |
 
 ### Attempts on the delay error
 
@@ -278,13 +318,13 @@ Each attempt is one run at the corners named, as above.
 | 3 | output gates ramp as the bbm delivers them | 5.2% at ss_hot, falling | the input buffer saw 100 ps SEL edges (42 ps fast at ss_hot), the bbm 100 ps x1 edges (68 ps fast on the falling OUT edge), and LOOP was held low, which leaves one of the select's parallel pull-ups off (23 ps slow) |
 | 4 | LOOP follows IN; the input buffer and the bbm take the edges of the block before | 3.9% at ff_hot, 0.9% at ss_hot | both output gates moved together, so the n device still conducted while pg fell (output 24 ps slow on the rising edge at ff_hot) |
 | 5 | each output gate at its own time against the arriving gate | 2.5% at ff_hot | the fit of the ring's blocks: the model's ring ran 10% fast at tt |
-| 6 | the down-shifter fitted on the output pair's OUT edges, the loop select on the down-shifter's LOOP edges | 2.5% at ff_hot; ring 6.5% fast at tt | see above |
+| 6 | the down-shifter fitted on the output pair's OUT edges, the loop select on the down-shifter's LOOP edges | 2.5% at ff_hot; ring 6.3% fast at tt | see Ring |
 
-Attempt 6 is the bench as committed; it changed no figure of the chain.
+Attempt 6 changed no figure of the chain. The attempts on the loop period moved the chain's worst error to 2.7%, at ff_hot.
 
 ### Planted fault
 
-`tests/faults/bbm_pg_pulldown_width.patch` types the lower device of pg's turn-on pair 2 um wide in place of 20 um. At ss_hot, on a patched copy (`signoff sim signoff/spals.toml model --corner ss_hot`), the model follows the transistors to 2.3% and reads a delay of 2.653 ns against the 2.0 ns row, and the 100 MHz record's worst pulse reads 40.6%: `model_tpd` and `model_duty_100m` both fail on their values, and the bench runs to the end.
+`tests/faults/bbm_pg_pulldown_width.patch` types the lower device of pg's turn-on pair 2 um wide in place of 20 um. At ss_hot, on a patched copy (`signoff sim signoff/spals.toml model --corner ss_hot`), the model follows the transistors to 2.0% and reads a delay of 2.662 ns against the 2.0 ns row, the 100 MHz record's worst pulse reads 40.8% and the 200 MHz one 30.9%: `model_tpd`, `model_duty_100m` and `duty_200m_model` fail on their values, and the bench runs to the end. Its rings run at 5.457 ns (transistors) and 5.375 ns (model), 1.5% apart, so `model_loop_period` holds.
 
 ## Test logic and flow
 
@@ -309,7 +349,7 @@ The test logic is `spals_testctl` with one two-flop synchroniser module, `spals_
 
 The period of each count is measured from OUT in the same run, after the ring settles. The period targets are scaled from the typical run's own period, since `delay_scale` multiplies every time constant of the model. The range covers the fastest ring (1.946 ns, ff at −40 C) and the slowest corner (4.566 ns, ss_hot) with a step beyond each end. The bench prints `failures` and names each failed check on stderr; a simulation that does not run is a failure and voids the bench.
 
-With the model at its rough defaults (2.452 ns at `delay_scale` 1), all sequences passed: `signoff sim signoff/spals.toml logic -j 1 --out build/logic_sim` gave failures 0 and unknown_outputs 0 in about 65 s. The planted fault `tests/faults/window_nine_cycles.patch` (window open for nine REF_CLK cycles) gave failures 10 on a patched copy: every count except the dead loop's.
+With the model at its rough defaults (2.452 ns at `delay_scale` 1), all sequences passed: `signoff sim signoff/spals.toml logic -j 1 --out build/logic_sim` gave failures 0 and unknown_outputs 0 in about 65 s. With the tt fit as defaults (ring 2.870 ns, count 279 of 278.78 expected), `signoff sim signoff/spals.toml logic -j 1 --out build/logic_check` gave the same. The planted fault `tests/faults/window_nine_cycles.patch` (window open for nine REF_CLK cycles) gave failures 10 on a patched copy: every count except the dead loop's.
 
 ### Flow
 
