@@ -59,3 +59,39 @@ signoff: rtl layout
 		echo "signoff run $$config"; \
 		signoff run $$config || exit 1; \
 	done
+
+# DATASHEET
+# named runs under build/datasheet, then the plots under doc/; the model's plot waits for its bench
+DATASHEET := build/datasheet
+DATASHEET_JOBS ?= 2
+DATASHEET_RUN ?= build/signoff/spals
+DATASHEET_VDDH := 3.0,3.3,3.6
+DATASHEET_TEMP := -40,27,125
+PLOTS := $(PYTHON) -m spals.plots
+datasheet_sim = signoff sim signoff/spals.toml $(2) -j $(DATASHEET_JOBS) --out $(DATASHEET)/$(1) \
+	> $(DATASHEET)/$(1).log 2>&1 || { cat $(DATASHEET)/$(1).log; echo "datasheet: run $(1) failed" >&2; exit 1; }
+
+.PHONY: datasheet datasheet-table
+
+datasheet: rtl layout
+	@mkdir -p $(DATASHEET)
+	@$(call datasheet_sim,chain_tt,chain --corner tt --samples 0)
+	@$(call datasheet_sim,chain_ss_hot,chain --corner ss_hot --samples 0)
+	@$(call datasheet_sim,chain_ff_hot,chain --corner ff_hot --samples 0)
+	@$(call datasheet_sim,chain_vddh,chain --corner tt --samples 0 --at vddh=$(DATASHEET_VDDH))
+	@$(call datasheet_sim,chain_temp,chain --corner tt --samples 0 --at temp=$(DATASHEET_TEMP))
+	@$(call datasheet_sim,chain_mismatch,chain --corner tt --samples 30)
+	$(PLOTS) waveforms $(DATASHEET)/chain_tt $(DATASHEET)/chain_ss_hot $(DATASHEET)/chain_ff_hot --out doc/chain_edges.png
+	$(PLOTS) sweep $(DATASHEET)/chain_vddh $(DATASHEET)/chain_temp --out doc/delay_sweep.png
+	$(PLOTS) duty $(DATASHEET)/chain_mismatch --out doc/duty_mismatch.png
+	$(PLOTS) layout $(CORE_GDS) --out doc/core_layout.png
+	@if grep -q '^name = "model"$$' signoff/spals.toml; then \
+		$(call datasheet_sim,model_tt,model --corner tt) && \
+		$(PLOTS) model $(DATASHEET)/model_tt --out doc/model_edge.png; \
+	else \
+		echo "datasheet: signoff/spals.toml has no model bench yet, so doc/model_edge.png is not made"; \
+	fi
+
+# min, typ and max table of the datasheet from a finished signoff run
+datasheet-table:
+	$(PYTHON) -m spals.datasheet $(DATASHEET_RUN)
