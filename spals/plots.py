@@ -196,8 +196,13 @@ def plot_duty(run_folder, output, row="duty_mismatch"):
 # MODEL AGAINST TRANSISTORS
 
 def edge_delay(waves, skip):
+    # the first rising IN edge after start-up, or the only one of a short record
     time, stimulus, out = waves["time"], waves["v(in)"], waves["v(out)"]
-    start = input_edge(time, stimulus, (stimulus.min() + stimulus.max()) / 2, RISING, skip)
+    times, directions = edges.crossings(time, stimulus, (stimulus.min() + stimulus.max()) / 2)
+    rising = [(k, at) for k, (at, seen) in enumerate(zip(times, directions)) if seen == RISING]
+    if not rising:
+        raise MeasureError("IN has no rising edge")
+    start = next((at for k, at in rising if k >= skip), rising[-1][1])
     swing = out.max() - out.min()
     if swing <= 0:
         raise MeasureError("OUT does not move")
@@ -237,7 +242,8 @@ def plot_model(run_folder, output, skip=2):
         shifted = 1e9 * (time[inside] - start)
         axis.plot(shifted, waves["v(out)"][inside], style, color=colour, linewidth=1.4,
                   label=f"OUT, {name}: {1e9 * delay:.3f} ns")
-        axis.plot(shifted, waves["v(in)"][inside], style, color=colour, linewidth=0.8, alpha=0.6)
+        axis.plot(shifted, waves["v(in)"][inside], style, color=colour, linewidth=0.8, alpha=0.6,
+                  label="IN" if name == "transistors" else None)
     axis.set_xlabel("time from the IN edge (ns)")
     axis.set_ylabel("V")
     axis.set_title(f"IN and OUT on one rising edge; model delay error {error:+.1f}%", fontsize=9)

@@ -52,6 +52,17 @@ def test_model_error_sign(tmp_path):
     assert plots.plot_model(tmp_path, tmp_path / "model.png")[2] == pytest.approx(-9.09, abs=0.3)
 
 
+def test_model_single_edge(tmp_path):
+    time = np.linspace(0, 10e-9, 4001)
+    write(tmp_path / "transistor_chain.dat", {"time": time, "v(in)": square(time, 40e-9, 2e-9, VDDL),
+                                              "v(out)": square(time, 40e-9, 2e-9, VDDH, 1.2e-9)})
+    write(tmp_path / "model_chain.dat", {"time": time, "v(in)": square(time, 40e-9, 2e-9, VDDL),
+                                         "v(out)": square(time, 40e-9, 2e-9, VDDH, 1.26e-9)})
+    transistors, model, error = plots.plot_model(tmp_path, tmp_path / "model.png")
+    assert transistors == pytest.approx(1.2e-9, abs=5e-12)
+    assert error == pytest.approx(5.0, abs=0.5)
+
+
 def test_model_in_signoff_folder(tmp_path):
     folder = tmp_path / "spec" / "model" / "tt"
     deck(folder, 27, VDDL, VDDH)
