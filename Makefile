@@ -94,4 +94,4 @@ datasheet: rtl layout
 
 # min, typ and max table of the datasheet from a finished signoff run
 datasheet-table:
-	$(PYTHON) -m spals.datasheet $(DATASHEET_RUN)
+	$(PYTHON) -m spals.datasheet $(DATASHEET_RUN) --testmode

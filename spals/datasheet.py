@@ -190,11 +190,50 @@ def table(run_folder, config):
     return "\n".join(lines), missing
 
 
+# TEST MODE
+
+CORNER_ORDER = ["tt", "ss_hot", "ff_hot", "sf_cold", "fs_hot"]
+WINDOW_NS = 800.0
+
+
+def printed_figures(log):
+    figures = {}
+    for line in log.read_text(errors="replace").splitlines():
+        name, separator, value = line.partition(" = ")
+        if separator:
+            try:
+                figures[name.strip()] = float(value)
+            except ValueError:
+                raise MeasureError(f"{log}: {line.strip()!r} is not a number") from None
+    return figures
+
+
+def testmode_table(run_folder):
+    """Loop period, count, count error and the loop delay of one count at each corner of the testmode bench."""
+    folders = sorted((Path(run_folder) / "spec" / "testmode").glob("*/post.log"),
+                     key=lambda log: (CORNER_ORDER + [log.parent.name]).index(log.parent.name))
+    if not folders:
+        raise MeasureError(f"{run_folder}: no runs of the testmode bench")
+    lines = ["| Corner | Loop period (ns) | Count | Count error | One count in loop delay (ps) |",
+             "|---|---|---|---|---|"]
+    for log in folders:
+        figures = printed_figures(log)
+        missing = [name for name in ("loop_period_ns", "count", "count_error") if name not in figures]
+        if missing:
+            raise MeasureError(f"{log}: no {', '.join(missing)}")
+        # count = window / (2 x loop delay), so one count moves the loop delay by delay^2 / (window / 2)
+        delay = figures["loop_period_ns"] / 2
+        lines.append(f"| {log.parent.name} | {figures['loop_period_ns']:.3f} | {figures['count']:.0f} | "
+                     f"{figures['count_error']:.3f} | {1e3 * delay ** 2 / (WINDOW_NS / 2):.1f} |")
+    return "\n".join(lines)
+
+
 def main(argv=None):
     command = argparse.ArgumentParser(prog="python3 -m spals.datasheet",
                                       description="Min, typ and max table of the datasheet from a signoff run's spec/values.csv.")
     command.add_argument("run_folder", help="folder of a signoff run or sim (holds spec/values.csv and netlists/)")
     command.add_argument("--config", default="signoff/spals.toml")
+    command.add_argument("--testmode", action="store_true", help="also the test-mode table from the testmode runs")
     arguments = command.parse_args(argv)
     try:
         text, missing = table(arguments.run_folder, arguments.config)
@@ -204,6 +243,12 @@ def main(argv=None):
     print(text)
     if missing:
         print(f"\nRows not in this run: {', '.join(missing)}")
+    if arguments.testmode:
+        try:
+            print("\n" + testmode_table(arguments.run_folder))
+        except MeasureError as error:
+            print(f"spals.datasheet: error: {error}", file=sys.stderr)
+            return 1
     return 0
 
 

@@ -79,3 +79,24 @@ def test_bad_runs(tmp_path, lines, core, message):
 def test_missing_values_fail(tmp_path, capsys):
     assert datasheet.main([str(tmp_path), "--config", str(CONFIG)]) == 1
     assert "values.csv: no such file" in capsys.readouterr().err
+
+
+def add_testmode_run(folder, corner, text):
+    (folder / "spec" / "testmode" / corner).mkdir(parents=True)
+    (folder / "spec" / "testmode" / corner / "post.log").write_text(text)
+
+
+def test_testmode_table(tmp_path):
+    add_testmode_run(tmp_path, "ss_hot", "loop_period_ns = 4.566\nstart_ns = 1.7\ncount = 176\ncount_error = 0.777\n")
+    add_testmode_run(tmp_path, "tt", "loop_period_ns = 2.857\nstart_ns = 1.07\ncount = 280\ncount_error = -0.046\n")
+    lines = datasheet.testmode_table(tmp_path).splitlines()
+    assert lines[2] == "| tt | 2.857 | 280 | -0.046 | 5.1 |"
+    assert lines[3] == "| ss_hot | 4.566 | 176 | 0.777 | 13.0 |"
+
+
+def test_testmode_table_incomplete(tmp_path):
+    with pytest.raises(MeasureError, match="no runs"):
+        datasheet.testmode_table(tmp_path)
+    add_testmode_run(tmp_path, "tt", "loop_period_ns = 2.857\nstart_ns = 1.07\n")
+    with pytest.raises(MeasureError, match="no count, count_error"):
+        datasheet.testmode_table(tmp_path)
