@@ -69,7 +69,7 @@ def load_rows(config):
         with open(path, "rb") as source:
             table = tomllib.load(source)
         for row in table.get("spec", []):
-            rows[row["name"]] = row
+            rows[row["name"]] = dict(row, project=path == config)
         if "include" in table:
             pending.append(Path(table["include"]) if Path(table["include"]).is_absolute()
                            else config.parent.parent / table["include"])
@@ -89,6 +89,8 @@ def limit_text(row):
         text += f" at {', '.join(row['corners'])}"
     if row.get("stretch"):
         text += " (stretch)"
+    if row.get("project"):
+        text += " (project)"
     return text
 
 
@@ -100,7 +102,7 @@ def core_netlist(run_folder):
         return "schematic"
     extracted = netlists / "spals_core.spice"
     if extracted.is_file() and "extracted" in extracted.read_text(errors="replace")[:200].lower():
-        return "extracted core, other blocks schematic"
+        return "extracted core"
     raise MeasureError(f"{netlists}: no netlist of spals_core, so the source of the figures is unknown")
 
 
@@ -156,7 +158,7 @@ def table(run_folder, config):
     values = load_values(run_folder)
     core = core_netlist(run_folder)
 
-    lines = ["| Parameter | Min | Typ | Max | Unit | Over | Specification | Source |",
+    lines = ["| Parameter | Min | Typ | Max | Unit | Over | Limit | Source |",
              "|---|---|---|---|---|---|---|---|"]
     missing = []
     printed = {}

@@ -34,7 +34,7 @@ def test_corners_min_typ_max(tmp_path):
     row = cells(text, "Propagation delay, IN to OUT into 2 pF")
     assert row[1:6] == ["1.034", "1.107", "1.750", "ns", "5 corners"]
     assert row[6] == "at most 2; at most 1.2 at tt (stretch)"
-    assert row[7] == "extracted core, other blocks schematic"
+    assert row[7] == "extracted core"
     assert "model_delay" in missing and "delay" not in missing
 
 
@@ -54,7 +54,7 @@ def test_samples_and_single_corner(tmp_path):
     assert cells(text, "Static current, VDDL and VDDH")[1:6] == ["2.290", "", "2.290", "uA", "ff_hot only"]
     count = cells(text, "Count error")
     assert count[1:4] == ["-0.046", "-0.046", "0.777"]
-    assert count[7] == "extracted core, other blocks schematic, RTL in d_cosim"
+    assert count[7] == "extracted core, RTL in d_cosim"
 
 
 def test_schematic_core(tmp_path):
