@@ -2,6 +2,8 @@
 
 SPALS is a level shifter and gate driver hard macro for the IHP SG13G2 kit. It takes a 1.2 V logic input and drives a 2 pF gate between 0 and 3.3 V in under 2 ns, with rising and falling edges matched. A loop-back test mode closes the chain into a ring and returns its cycle count over 800 ns, so a production tester can screen the delay without fast probing.
 
+The datasheet, [doc/datasheet.md](doc/datasheet.md), is written for the integrator: pins, operating conditions, electrical characteristics over the corners with their plots, power-up, test-mode use and the Verilog-A model. `make datasheet` remakes its plots.
+
 The chain is a core-domain input buffer, a cross-coupled DCVS level shifter with a pull-up assist, a tapered driver with a separate light copy chain for each turn-off device, break-before-make gates with an interlock, and the output pair. The level shifter and the driver's first two stages form the drawn core, with mirrored halves. A down-shifter and a small select close the test loop, and synthesised logic counts it. OUT follows IN.
 
 ```
@@ -79,7 +81,7 @@ With VDDL absent and VDDH present, a detector on VDDH holds the latch toward OUT
 | spals/ | measurements of the bench waveforms (Python, numpy and scipy), and the layout-rules script (KLayout's Python module) |
 | signoff/ | the two sign-off configurations (the macro, kind models; the drawn core, kind analog), their locked limits and the pending list |
 | tests/ | tests of the measurements, the rules script and the counter; planted faults in tests/faults |
-| doc/ | design notes and the design review |
+| doc/ | the datasheet and its plots, design notes and the design review |
 
 ## Set-up and use
 
@@ -92,4 +94,4 @@ git clone <this repository> spals && cd spals
 .ci/run
 ```
 
-`.ci/run` installs the Python packages (numpy, scipy, pytest, klayout) into `build/venv` and runs the test command, `make test`: the Python tests, then the RTL and the core's GDS, then `signoff run` on each configuration in `signoff/`. While designing, `make` simulates the chain at typical and prints its table, and `signoff sim signoff/spals.toml BENCH --corner CORNER` runs one bench at one corner. `make -k -j3 crossings` runs `chain` and `testmode` at the three crossings outside CI; their figures are in the design notes.
+`.ci/run` installs the Python packages (numpy, scipy, pytest, klayout, matplotlib) into `build/venv` and runs the test command, `make test`: the Python tests, then the RTL and the core's GDS, then `signoff run` on each configuration in `signoff/`. While designing, `make` simulates the chain at typical and prints its table, and `signoff sim signoff/spals.toml BENCH --corner CORNER` runs one bench at one corner. `make -k -j3 crossings` runs `chain` and `testmode` at the three crossings outside CI; their figures are in the design notes.

@@ -1,0 +1,215 @@
+# SPALS datasheet
+
+SPALS is a level shifter and gate driver hard macro for IHP SG13G2. It takes a logic input in the 1.2 V core domain and drives a 2 pF gate between VSS and VDDH (3.3 V nominal), with a propagation delay under 2 ns at every corner and matched rising and falling delays. OUT follows IN. A loop-back test mode closes the chain into a ring and returns the number of ring cycles in 800 ns as a 10-bit count, so a production tester can screen the delay at a 10 MHz reference.
+
+## Block diagram
+
+```
+              VDDL domain                       VDDH domain
+ IN ──────►┌──────────┐ sel ┌────────┐ a, ab ┌──────────────────┐ 4 nets  ┌──────┐ ng, pg ┌────────┐
+ TEST_EN ─►│ testgate │────►│ inbuf  │══════►│ core: DCVS latch │════════►│ bbm  │═══════►│ output │──► OUT
+           └──▲────┬──┘     └────────┘       │ assist, stages   │         └──────┘        │ pair   │   2 pF
+              │    │ loop_clk                └──────────────────┘                         └────────┘
+              │    ▼                                              ┌─────────┐                  │
+              │  testctl (RTL) ◄── REF_CLK, RST_N                 │ dnshift │◄─────────────────┘
+              │    └──► COUNT[9:0], DONE                          └────┬────┘
+              └──────────────────── loop ──────────────────────────────┘
+```
+
+- The testgate selects IN, or the inverted loop in test mode, and passes the loop to the counter clock only while TEST_EN is high.
+- The input buffer gives the level shifter complementary inputs a and ab at equal depth.
+- The core is a cross-coupled DCVS level shifter with a pull-up assist on each latch node and a power-up bias, followed by the first two driver stages of both halves. It is the drawn part of the macro (61.5 × 24.0 um).
+- The break-before-make gates drive the output gates ng and pg. Each turn-off has its own light copy chain from the falling latch node, and ng's turn-on waits for pg past mid-supply, so the device that leaves is off before the other one starts.
+- The output pair is 80 um n-channel at L = 0.6 um and 186 um p-channel at L = 0.5 um (sg13_hv).
+- The down-shifter returns OUT to the VDDL domain to close the ring, and the test logic counts it.
+
+## Pins
+
+| Pin | Direction | Supply | Function |
+|---|---|---|---|
+| IN | input | VDDL | logic input; OUT follows it |
+| OUT | output | VDDH | gate drive, VSS to VDDH, into 2 pF |
+| TEST_EN | input | VDDL | high closes the ring and starts one count; low clears the count and returns to normal operation |
+| REF_CLK | input | VDDL | 10 MHz reference for the count window |
+| RST_N | input | VDDL | asynchronous reset of the test logic, active low |
+| COUNT[9:0] | output | VDDL | ring cycles in eight REF_CLK cycles, valid while DONE and TEST_EN are high |
+| DONE | output | VDDL | COUNT is valid |
+| VDDL | supply | | core supply, 1.2 V nominal |
+| VDDH | supply | | driver supply, 3.3 V nominal |
+| VSS | supply | | common ground |
+
+## Absolute maximum ratings
+
+We have not stressed the macro. The ratings below are the edges of the simulated range and of the kit's device ratings, not measured breakdown.
+
+| Parameter | Max | Note |
+|---|---|---|
+| VDDH to VSS | 3.6 V | highest simulated; above 3.3 V the output pair exceeds the kit's stated gate rating for sg13_hv at its lengths (0.6 um n, 0.5 um p) |
+| VDDL to VSS | 1.32 V | highest simulated |
+| IN, TEST_EN, REF_CLK, RST_N | VSS to VDDL | sg13_lv gates |
+| OUT | VSS to VDDH | |
+| Junction temperature | 125 C | highest simulated |
+
+## Recommended operating conditions
+
+| Parameter | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| VDDL | 1.08 | 1.2 | 1.32 | V |
+| VDDH | 3.0 | 3.3 | 3.6 | V |
+| Temperature | −40 | 27 | 125 | C |
+| Load on OUT | | 2 | | pF |
+| IN frequency | | | 100 | MHz |
+| IN edges, 10 to 90% | | 0.1 | | ns |
+| REF_CLK | | 10 | | MHz |
+
+VDDH above 3.3 V exceeds the kit's stated gate rating for sg13_hv at the output pair's lengths. The macro meets every row up to 3.6 V in simulation, but the rating, not the simulation, decides the device's lifetime, so we recommend 3.3 V and no more where reliability matters. Every figure below assumes a source of 50 ohm with 100 ps edges on each input. Other loads have not been characterised.
+
+## Electrical characteristics
+
+Min and max are over the five corners below, and typ is the tt corner. Rows over mismatch give the least, mean and greatest of the 30 fixed-seed samples. A limit marked (project) is a row that we added to the specification's, and is held in sign-off just the same.
+
+| Corner | Process | VDDL (V) | VDDH (V) | Temperature (C) | Purpose |
+|---|---|---|---|---|---|
+| tt | tt | 1.2 | 3.3 | 27 | typical |
+| ss_hot | ss, wcs wires | 1.08 | 3.0 | 125 | slowest driver |
+| ff_hot | ff, bcs wires | 1.32 | 3.6 | 125 | leakage |
+| sf_cold | sf | 1.08 | 3.6 | −40 | level-shifter headroom |
+| fs_hot | fs | 1.32 | 3.0 | 125 | opposite skew |
+
+| Parameter | Min | Typ | Max | Unit | Over | Limit | Source |
+|---|---|---|---|---|---|---|---|
+| Propagation delay, IN to OUT into 2 pF | 1.034 | 1.107 | 1.749 | ns | 5 corners | at most 2; at most 1.2 at tt (stretch) | extracted core |
+| OUT rise time, 10 to 90% | 0.217 | 0.284 | 0.432 | ns | 5 corners | at most 0.8 | extracted core |
+| OUT fall time, 90 to 10% | 0.195 | 0.242 | 0.377 | ns | 5 corners | at most 0.8 | extracted core |
+| Duty cycle at 100 MHz | 50.01 | 50.26 | 50.49 | % | 5 corners | 45 to 55 | extracted core |
+| Duty cycle at 100 MHz | 50.13 | 50.25 | 50.36 | % | 30 samples at tt | 45 to 55 | extracted core |
+| OUT swing at 100 MHz, share of VDDH | 100.0 | 100.0 | 100.0 | % | 5 corners | at least 90 | extracted core |
+| OUT swing at 100 MHz, share of VDDH | 100.0 | 100.0 | 100.0 | % | 30 samples at sf_cold | at least 90 (project) | extracted core |
+| Power at 100 MHz into 2 pF | 4.796 | 4.796 | 4.796 | mW | tt only | at most 7 at tt | extracted core |
+| Static current, VDDL and VDDH | 2.286 |  | 2.286 | uA | ff_hot only | at most 5 at ff_hot | extracted core, logic not included |
+| Dead time at the output gates | 66.58 | 81.55 | 124.0 | ps | 5 corners | at least 50 (project) | extracted core |
+| Dead time at the output gates | 77.73 | 80.93 | 83.88 | ps | 30 samples at tt | at least 50 (project) | extracted core |
+| Dead time at the output gates | 64.41 | 66.56 | 69.31 | ps | 30 samples at sf_cold | at least 50 (project) | extracted core |
+| Crowbar charge per edge, share of 2 pF × VDDH | 3.142 | 3.401 | 4.034 | % | 5 corners | at most 5 (project) | extracted core |
+| Crowbar charge per edge, share of 2 pF × VDDH | 3.370 | 3.407 | 3.459 | % | 30 samples at tt | at most 5 (project) | extracted core |
+| Shoot-through charge per edge, share of 2 pF × VDDH | 2.6e-07 | 1.2e-05 | 6.4e-03 | % | 5 corners | at most 1 (project) | extracted core |
+| Shoot-through charge per edge, share of 2 pF × VDDH | 1.1e-05 | 1.2e-05 | 1.2e-05 | % | 30 samples at tt | at most 1 (project) | extracted core |
+| Rising latch node, 50 to 90% of VDDH | 0.159 | 0.193 | 0.300 | ns | 5 corners | at most 1 (project) | extracted core |
+| OUT during the VDDH ramp, VDDL at 0, share of VDDH | 0.900 | 1.031 | 1.379 | % | 5 corners | at most 10 (project) | extracted core |
+| ng and pg after the VDDH ramp, share of VDDH | 100.0 | 100.0 | 100.0 | % | 5 corners | at least 90 (project) | extracted core |
+| OUT after VDDL is lost, share of VDDH | 3.1e-08 | 6.3e-08 | 1.4e-05 | % | 5 corners | at most 10 (project) | extracted core |
+| ng and pg after VDDL is lost, share of VDDH | 100.0 | 100.0 | 100.0 | % | 5 corners | at least 90 (project) | extracted core |
+| Ring start after TEST_EN | 1.008 | 1.073 | 1.703 | ns | 5 corners | at most 20 | extracted core, RTL in d_cosim |
+| Count error | -0.046 | -0.046 | 0.777 | counts | 5 corners | -1 to 1 | extracted core, RTL in d_cosim |
+
+The source column says which netlist gave each figure. "Extracted core" is the core extracted from its drawn layout (capacitance only) with the other blocks on schematic with estimated wire loads. In the test-mode rows the counter runs as RTL in ngspice through d_cosim, and the static current leaves the logic out, because d_cosim draws no supply current. The table is the output of `python3 -m spals.datasheet build/datasheet/signoff` after the run `signoff run signoff/spals.toml --only spec -j 2 --out build/datasheet/signoff` of this version (the whole specification at every corner and over mismatch, no faults). Each worst figure in it agrees with the README's results from the CI run of the same version within the last printed digit.
+
+The rising and falling delays and the chain's internal segments at each corner are in the design notes, section "Schematic against the extracted core".
+
+### Waveforms
+
+![OUT, ng and pg at tt, ss_hot and ff_hot](chain_edges.png)
+
+OUT and the two output gates on a rising and a falling edge at tt, ss_hot and ff_hot, extracted core. Runs `build/datasheet/chain_tt`, `chain_ss_hot` and `chain_ff_hot` of `make datasheet` (`signoff sim signoff/spals.toml chain --corner C --samples 0`). On the rising edge ng falls before pg, and on the falling edge pg rises before ng, which is the dead time of the table.
+
+### Delay against supply and temperature
+
+![Propagation delay against VDDH and temperature](delay_sweep.png)
+
+Mean propagation delay of each OUT edge at tt, extracted core, against VDDH at 27 C and against temperature at VDDH 3.3 V. Runs `build/datasheet/chain_vddh` (`--at vddh=3.0,3.3,3.6`) and `build/datasheet/chain_temp` (`--at temp=-40,27,125`) of `make datasheet`. Temperature moves the delay about three times as much as VDDH does over its range.
+
+### Duty cycle over mismatch
+
+![Duty cycle over 30 mismatch samples](duty_mismatch.png)
+
+Duty cycle at 100 MHz of each of the 30 fixed-seed mismatch samples at tt, extracted core, run `build/datasheet/chain_mismatch` of `make datasheet` (`--corner tt --samples 30`). Each figure is the cycle furthest from 50%.
+
+## Power-up and loss of VDDL
+
+VDDH may come up before VDDL. While VDDL is absent, a detector on VDDH holds the latch toward OUT low, so ng and pg both sit at VDDH: the n-channel output device holds OUT low and the p-channel device stays off. When VDDL is lost with OUT high and VDDH present, the same detector drives OUT low. In both cases the macro follows IN again once VDDL returns.
+
+The `powerup` bench ramps VDDH in 1 us with VDDL at 0, then brings VDDL up, drives OUT high and removes VDDL. The rows are in the table above (OUT during the ramp, ng and pg after the ramp and after the loss). We have not simulated VDDL rising before VDDH, nor a ramp faster than 1 us.
+
+## Test mode
+
+In test mode the select closes a ring through the whole chain and the down-shifter, and the test logic counts its cycles over eight REF_CLK cycles. The sequence on the tester:
+
+1. Hold RST_N high and run REF_CLK at 10 MHz, with TEST_EN low.
+2. Raise TEST_EN. The ring starts within a few nanoseconds. The logic synchronises TEST_EN, lets the ring settle for one REF_CLK cycle, counts for eight cycles (800 ns) and raises DONE one cycle later, about 1.25 us after TEST_EN.
+3. Read COUNT[9:0] while DONE is high. TEST_EN must stay high until COUNT has been read.
+4. Lower TEST_EN. This clears COUNT, DONE and the sequencer and returns the macro to normal operation. The next count needs no RST_N.
+
+IN is ignored while TEST_EN is high, and OUT toggles at the ring frequency (about 350 MHz at tt) into its load. The power stage that OUT drives must therefore be held off by other means during the test. A dead ring reads 0.
+
+The count converts to delay as
+
+count ≈ 800 ns / loop period, loop period = 2 × loop delay,
+
+so the loop delay is about 400 ns / count. The loop delay is one trip around the ring, from the select through the chain to OUT and back through the down-shifter, so it is longer than the propagation delay from IN to OUT by the down-shifter and the select (about 0.3 ns at tt). The count agrees with 800 ns over the loop period within ±1 count at every corner. One count is worth a loop delay of about (loop delay)² / 400 ns, so the resolution is finer on a fast part.
+
+| Corner | Loop period (ns) | Count | Count error | One count in loop delay (ps) |
+|---|---|---|---|---|
+| tt | 2.857 | 280 | -0.046 | 5.1 |
+| ss_hot | 4.566 | 176 | 0.777 | 13.0 |
+| ff_hot | 2.601 | 308 | 0.391 | 4.2 |
+| sf_cold | 3.031 | 264 | 0.076 | 5.7 |
+| fs_hot | 3.260 | 246 | 0.574 | 6.6 |
+
+Loop period, count and count error from the `testmode` runs of the same run, `build/datasheet/signoff`, with the extracted core and the RTL in d_cosim (`python3 -m spals.datasheet build/datasheet/signoff --testmode`).
+
+## Verilog-A model
+
+The model `model/spals.va` (module `spals_model`) stands in for the whole macro in system simulations and in the long pseudo-random duty-cycle records. It uses no event functions. Each block is a short chain of first-order stages, and the output stage is a resistance into the real load. `make model` compiles it with OpenVAF to `build/model/spals.osdi`.
+
+| Port | Direction | Function |
+|---|---|---|
+| IN | input | logic input |
+| TEST_EN | input | closes the ring |
+| OUT | output | gate drive into the external load |
+| LOOP_CLK | output | the ring as the counter clock, in test mode |
+| VDDL, VDDH, VSS | supply | as on the macro |
+
+| Parameter | Default | Meaning |
+|---|---|---|
+| delay_scale | 1.0 | multiplies every time constant of the model, the output resistance included, so the ring period scales with it |
+| dnshift_threshold | tt fit | share of VDDL at which the down-shifter's input trips; above VDDH/VDDL (for example 4) OUT never trips it, so the ring is dead |
+
+Every fitted parameter defaults to its tt fit. In ngspice the compiled model must be loaded before the netlist is parsed, so a deck loads it with `pre_osdi` (a relative path is taken from the deck's folder) and instantiates it through a model card. OSDI instances start with N.
+
+```
+.control
+pre_osdi ../build/model/spals.osdi
+.endc
+.model spals_va spals_model
+nspals in test_en out loop_clk vddl vddh 0 spals_va delay_scale=1.0
+cload out 0 2p
+```
+
+The line `osdi build/model/spals.osdi` in `.spiceinit` does the same for every deck run from the project's root.
+
+To come: the plot of model against transistors on one edge (`doc/model_edge.png`, from `build/datasheet/model_tt` of `make datasheet`, `signoff sim signoff/spals.toml model --corner tt`), the model's delay error against transistors at each corner (row model_delay, at most 10%), and the duty cycle at 200 MHz on the model (stretch row duty_200m_model, 45 to 55%).
+
+## Layout
+
+![The drawn core](core_layout.png)
+
+The drawn core, `build/layout/spals_core.gds` from `make layout`, rendered by `python3 -m spals.plots layout` with the kit's layer colours. The n-channel row runs along the VSS rail and its substrate ties (bottom), the p-channel row sits in one n-well under the VDDH rail (top), and the two pull-downs form the interdigitated array on the centre line. The core is 61.5 × 24.0 um. Its CI run gives zero DRC errors in the kit's deck, an LVS match, and zero LU.b and wide-metal violations in the project's own rules script. The rest of the macro is not drawn yet.
+
+## Open rows
+
+These rows of the specification have no figure yet. They stand in `signoff/pending`.
+
+| Row | Limit | Best figure so far |
+|---|---|---|
+| Model delay error against transistors (model_delay) | at most 10% | to come |
+| Duty cycle at 200 MHz on the model (duty_200m_model, stretch) | 45 to 55% | to come |
+| Failures of the logic's bench around the model (logic_bench) | 0 | to come; a first counter bench around a behavioural ring passes in the Python tests |
+| Outputs unknown after reset in Icarus (logic_reset) | 0 | to come |
+| Setup and hold slack of the routed logic (setup_slack, hold_slack) | at least 0 ns | to come; the fastest ring, 1.946 ns at ff and −40 C, sets the counter's clock |
+| Routing violations of the logic (route_violations) | 0 | to come |
+
+The stretch row for delay at typical (at most 1.2 ns) is met with 1.107 ns.
+
+## Making the figures
+
+`make datasheet` runs the named chain runs into `build/datasheet/` and writes the PNG files under `doc/`. It takes about 40 chain runs (30 of them mismatch samples). Once `signoff/spals.toml` has a `model` bench, it also runs that bench at tt and writes `doc/model_edge.png`. `make datasheet-table DATASHEET_RUN=FOLDER` prints the table of electrical characteristics and the test-mode table from a finished `signoff run` (default `build/signoff/spals`, the folder of CI's run) and lists the rows that the run lacks, so both tables can be refreshed from a new CI run by pasting them in.
