@@ -145,7 +145,7 @@ The count converts to delay as
 
 count ≈ 800 ns / loop period, loop period = 2 × loop delay,
 
-so the loop delay is about 400 ns / count. The loop delay is one trip around the ring, from the select through the chain to OUT and back through the down-shifter, so it is longer than the propagation delay from IN to OUT by the down-shifter and the select (about 0.3 ns at tt). The count agrees with 800 ns over the loop period within ±1 count at every corner. One count is worth a loop delay of about (loop delay)² / 400 ns, so the resolution is finer on a fast part.
+so the loop delay is about 400 ns / count. The loop delay is one trip around the ring, from the select through the chain to OUT and back through the down-shifter, so it is longer than the propagation delay from IN to OUT by the down-shifter and the select (about 0.3 ns at tt). The count agrees with 800 ns over the loop period within ±1 count at every corner. One count is worth a loop delay of about (loop delay)² / 400 ns, so the ±1 count error is worth 4 to 13 ps of loop delay over the corners, finer on a fast part.
 
 | Corner | Loop period (ns) | Count | Count error | One count in loop delay (ps) |
 |---|---|---|---|---|
@@ -205,7 +205,7 @@ These rows of the specification have no figure yet. They stand in `signoff/pendi
 | Duty cycle at 200 MHz on the model (duty_200m_model, stretch) | 45 to 55% | to come |
 | Failures of the logic's bench around the model (logic_bench) | 0 | to come; a first counter bench around a behavioural ring passes in the Python tests |
 | Outputs unknown after reset in Icarus (logic_reset) | 0 | to come |
-| Setup and hold slack of the routed logic (setup_slack, hold_slack) | at least 0 ns | to come; the fastest ring, 1.946 ns at ff and −40 C, sets the counter's clock |
+| Setup and hold slack of the routed logic (setup_slack, hold_slack) | at least 0 ns | to come; the fastest ring, 1.946 ns at ff and −40 C (crossings in the design notes), sets the counter's clock |
 | Routing violations of the logic (route_violations) | 0 | to come |
 
 The stretch row for delay at typical (at most 1.2 ns) is met with 1.107 ns.
