@@ -139,7 +139,7 @@ In test mode the select closes a ring through the whole chain and the down-shift
 3. Read COUNT[9:0] while DONE is high. TEST_EN must stay high until COUNT has been read.
 4. Lower TEST_EN. This clears COUNT, DONE and the sequencer and returns the macro to normal operation. The next count needs no RST_N.
 
-IN is ignored while TEST_EN is high, and OUT toggles at the ring frequency (about 350 MHz at tt) into its load. The power stage that OUT drives must therefore be held off by other means during the test. A dead ring reads 0.
+IN is ignored while TEST_EN is high, and OUT toggles at the ring frequency (about 350 MHz at tt) into its load. The power stage that OUT drives must therefore be held off by other means during the test. We have not simulated the supply current in test mode. A dead ring reads 0.
 
 The count converts to delay as
 
