@@ -82,7 +82,7 @@ signoff: rtl layout model
 	done
 
 # DATASHEET
-# named runs under build/datasheet, then the plots under doc/; the model's plot waits for its bench
+# named runs under build/datasheet, then the plots under doc/
 DATASHEET := build/datasheet
 DATASHEET_JOBS ?= 2
 DATASHEET_RUN ?= build/signoff/spals
@@ -94,7 +94,7 @@ datasheet_sim = signoff sim signoff/spals.toml $(2) -j $(DATASHEET_JOBS) --out $
 
 .PHONY: datasheet datasheet-table
 
-datasheet: rtl layout
+datasheet: rtl layout model
 	@mkdir -p $(DATASHEET)
 	@$(call datasheet_sim,chain_tt,chain --corner tt --samples 0)
 	@$(call datasheet_sim,chain_ss_hot,chain --corner ss_hot --samples 0)
@@ -106,12 +106,8 @@ datasheet: rtl layout
 	$(PLOTS) sweep $(DATASHEET)/chain_vddh $(DATASHEET)/chain_temp --out doc/delay_sweep.png
 	$(PLOTS) duty $(DATASHEET)/chain_mismatch --out doc/duty_mismatch.png
 	$(PLOTS) layout $(CORE_GDS) --out doc/core_layout.png
-	@if grep -q '^name = "model"$$' signoff/spals.toml; then \
-		$(call datasheet_sim,model_tt,model --corner tt) && \
-		$(PLOTS) model $(DATASHEET)/model_tt --out doc/model_edge.png; \
-	else \
-		echo "datasheet: signoff/spals.toml has no model bench yet, so doc/model_edge.png is not made"; \
-	fi
+	@$(call datasheet_sim,model_tt,model --corner tt)
+	$(PLOTS) model $(DATASHEET)/model_tt --out doc/model_edge.png
 
 # min, typ and max table of the datasheet from a finished signoff run
 datasheet-table:

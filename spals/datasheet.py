@@ -37,21 +37,26 @@ PARAMETERS = {
     "loop_start": "Ring start after TEST_EN",
     "count_error": "Count error",
     "model_delay": "Model delay error against transistors",
-    "duty_200m_model": "Duty cycle at 200 MHz",
+    "duty_200m_model": "Duty cycle at 200 MHz, worst pulse of a PRBS-11 record",
+    "model_duty_100m": "Duty cycle at 100 MHz, worst pulse of a PRBS-11 record",
+    "model_tpd": "Propagation delay of the model",
+    "model_loop_period": "Model ring period against transistors",
     "logic_bench": "Failures of the logic bench",
     "logic_reset": "Outputs unknown after reset",
     "setup_slack": "Setup slack of the routed logic",
     "hold_slack": "Hold slack of the routed logic",
     "route_violations": "Routing violations of the logic",
+    "netlist_unknown_outputs": "Outputs unknown after reset, routed netlist",
+    "netlist_drift": "Cells differing from the committed netlist",
 }
 
 SOURCES = {
     "chain": "{core}",
-    "idle": "{core}, logic not included",
+    "idle": "{core}, logic as the kit's cells from the flow's netlist",
     "powerup": "{core}",
     "testmode": "{core}, RTL in d_cosim",
     "model": "model",
-    "logic": "RTL in Icarus",
+    "logic": "RTL in Icarus and in d_cosim around the model",
     "flow": "routed logic",
 }
 

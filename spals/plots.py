@@ -26,7 +26,9 @@ CONDITION_TEXT = {"vdd": "VDDL {:g} V", "vddh": "VDDH {:g} V", "temp": "{:g} C"}
 
 def bench_folders(run_folder, bench):
     folder = Path(run_folder) / "spec" / bench
-    found = sorted(path for path in folder.glob("*") if (path / "run.sp").is_file())
+    # a deck bench leaves run.sp in each run, a command bench command.log
+    found = sorted(path for path in folder.glob("*")
+                   if (path / "run.sp").is_file() or (path / "command.log").is_file())
     if not found:
         raise MeasureError(f"{folder}: no runs of the {bench} bench")
     return found

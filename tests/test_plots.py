@@ -71,6 +71,16 @@ def test_model_in_signoff_folder(tmp_path):
     assert plots.plot_model(tmp_path, tmp_path / "model.png")[2] == pytest.approx(-50.0, abs=0.3)
 
 
+def test_model_in_command_bench_folder(tmp_path):
+    # a command bench leaves command.log, not run.sp
+    folder = tmp_path / "spec" / "model" / "tt"
+    folder.mkdir(parents=True)
+    (folder / "command.log").write_text("delay_error_pct = 1\n")
+    write(folder / "transistor_chain.dat", record(1.0e-9))
+    write(folder / "model_chain.dat", record(1.0e-9))
+    assert plots.plot_model(tmp_path, tmp_path / "model.png")[2] == pytest.approx(0.0, abs=0.3)
+
+
 def test_model_inverted_output_fails(tmp_path):
     write(tmp_path / "transistor_chain.dat", record(1.0e-9))
     write(tmp_path / "model_chain.dat", record(1.0e-9, invert=True))
