@@ -149,7 +149,7 @@ The first cut was read from its netlists and from the waveforms of ``chain`` at 
      - One first-order stage per block cannot match both delay and edge in the model.
      - blocks the model row
      - Each block is two first-order stages, an inner one for its delay and a last one for its edge, each with its own rise and fall time constants; the output pair is a resistance into the real 2 pF. Fitting every block from 100 ps source edges still missed the 5% budget (10.6%, then 5.2% at ss_hot), because the model is blind to input slew, so the input buffer, the bbm, the output pair and the down-shifter are fed the edges that the block before delivered in its own run.
-     - ``model`` at every corner: rows model_delay, model_tpd, model_duty_100m and duty_200m_model; the fit's tests in ``tests/test_model.py``; the planted output-gate fault
+     - ``model`` at every corner: rows model_delay, model_tpd, model_duty_100m and duty_200m_model; the fit's tests in ``tests/test_model.py``; the planted fault in the output pair
    * - R18
      - The static row leaves out the leakage of the synthesised logic, which d_cosim does not draw.
      - incomplete figure

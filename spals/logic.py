@@ -16,6 +16,7 @@ from spals.testmode import read_count, rising_crossings, settle
 ROOT = Path(__file__).resolve().parents[1]
 MODEL = ROOT / "build/model/spals.osdi"
 TESTCTL = ROOT / "build/rtl/spals_testctl.vvp"
+LOCAL_IMAGE = "spals_testctl.vvp"
 WRAPPER = ROOT / "cells/spals_testctl.sp"
 
 VDDL = 1.2
@@ -93,7 +94,10 @@ def steps(changes, stop):
 
 
 def deck(sequence, model):
-    wrapper = WRAPPER.read_text().replace("$ROOT", str(ROOT))
+    # ngspice lowercases the d_cosim path, so the image is copied beside the deck
+    wrapper = WRAPPER.read_text().replace("$ROOT/build/rtl/spals_testctl.vvp", f"./{LOCAL_IMAGE}")
+    if "$ROOT" in wrapper:
+        raise MeasureError(f"{WRAPPER}: a path other than the RTL image names $ROOT")
     parameters = f"delay_scale={sequence.delay_scale:.6g}"
     if sequence.threshold is not None:
         parameters += f" dnshift_threshold={sequence.threshold:.6g}"
@@ -114,6 +118,8 @@ def simulate(sequence, folder, model):
     (folder / f"{sequence.name}.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0:
         raise MeasureError(f"ngspice exited with {result.returncode}; see {folder / sequence.name}.log")
+    if "mismatched XSPICE/co-simulator" in result.stdout + result.stderr:
+        raise MeasureError(f"d_cosim found no ports in the RTL image; see {folder / sequence.name}.log")
     columns = read(data, list(COLUMNS.values()))
     if columns["time"][-1] < 0.999 * sequence.stop:
         raise MeasureError(f"the transient stops at {columns['time'][-1] * 1e9:.1f} ns")
@@ -278,6 +284,7 @@ def main(argv=None):
         broken = True
     else:
         model = arguments.model.resolve()
+        shutil.copyfile(TESTCTL, folder / LOCAL_IMAGE)
         first, *others = sequences()
         with ThreadPoolExecutor(max_workers=max(1, arguments.jobs)) as pool:
             typical = pool.submit(run_sequence, *first, folder, model)

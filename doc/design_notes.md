@@ -147,6 +147,8 @@ The first wide-metal check used KLayout's default shielded spacing check and fou
 - A milder slip, the x assist gated from x2 (its own node's second copy), was tried once with `signoff sim signoff/spals.toml chain` at the five corners on the extracted core. Every chain row still held: the window then closes two stages after x rises, and the 12 um assist has finished the rise by then. It is not a planted fault.
 - The first `core` bench listed the input buffer, the bbm and the output pair as cells of the core's configuration with no layout, and signoff judged `core_function` unmeasured for want of their layouts. The bench now includes their schematics, and only the core is a cell there.
 - signoff refuses a command bench that never reads `$SIGNOFF_NETLIST`. The rules script therefore takes `--netlist` and measures the one subcircuit of that netlist that the GDS draws, and its two rows sit at tt only, since no corner changes geometry.
+- `signoff sim` takes the cells from the last commit, not from the working tree: a patched copy ran with the clean output pair until the patch was committed there. A fault is therefore tried on a scratch clone with the patch committed.
+- ngspice lowercases the path of a d_cosim image. In CI's clone, whose folder name holds capitals, every sequence of the `logic` bench ran with a counter that had no ports ("mismatched XSPICE/co-simulator input counts: 4/0"), so DONE never rose. The bench now copies the image beside its decks and names it by a relative path, and treats that warning as a void run. signoff's own decks were not hit, because signoff copies the image into each run folder.
 
 ## Failures met
 
@@ -185,6 +187,10 @@ The first sign-off run lost the testmode figures at sf_cold and fs_hot: the read
 ### Counter bench left unknown at power-on
 
 The first counter bench held RST_N and TEST_EN low from their declarations, so the asynchronous clear never saw an edge and COUNT stayed unknown until the first count. The bench now drives both inputs from unknown at 1 ns, as at power-on. Icarus 13 also returned "unknown" from `$isunknown` on a fully known concatenation, so the bench tests for unknown bits with a reduction XOR.
+
+### A stale compiled model
+
+After the model's core went from one inner stage to three, a model run at tt read a delay error of 29% and a ring 21% off. The bench had loaded the compiled model of the earlier source, while the fitted parameters were the new source's; the earlier model took the three-stage core time constants for one stage. `make model` rebuilds `build/model/spals.osdi` from `model/spals.va`, and `make test` runs it before sign-off; run it before `signoff sim` of the model or logic bench too. After the rebuild the same run gave 1.78% and 0.46%.
 
 ## Test loop
 
@@ -324,7 +330,9 @@ Attempt 6 changed no figure of the chain. The attempts on the loop period moved 
 
 ### Planted fault
 
-`tests/faults/bbm_pg_pulldown_width.patch` types the lower device of pg's turn-on pair 2 um wide in place of 20 um. At ss_hot, on a patched copy (`signoff sim signoff/spals.toml model --corner ss_hot`), the model follows the transistors to 2.0% and reads a delay of 2.662 ns against the 2.0 ns row, the 100 MHz record's worst pulse reads 40.8% and the 200 MHz one 30.9%: `model_tpd`, `model_duty_100m` and `duty_200m_model` fail on their values, and the bench runs to the end. Its rings run at 5.457 ns (transistors) and 5.375 ns (model), 1.5% apart, so `model_loop_period` holds.
+`tests/faults/output_pullup_width.patch` types the output pair's p-channel device 18.6 um wide in place of 186 um. On a patched copy (`signoff sim signoff/spals.toml model --corner C` at each corner) the model follows the transistors to 0.6 to 3.6% and every corner runs to the end. The 100 MHz record's worst pulse reads 36.5% (ss_hot) to 44.1% (sf_cold), so `model_duty_100m` fails at all five corners; `model_tpd` fails at ss_hot (2.98 ns) and fs_hot (2.50 ns) only.
+
+The first planted fault typed the lower device of pg's turn-on pair 2 um wide in place of 20 um. It failed `model_tpd` at ss_hot (2.662 ns), but at ff_hot and one more corner the output block's fit could not be formed (a gate edge that slow gives OUT a 720 ps edge with only 144 ps of delay, which a resistance switched into 2 pF cannot make), so the bench exited 1 there. CI's fault check counts a void run as no catch, and the fault was replaced by one that the model fits at every corner.
 
 ## Test logic and flow
 
