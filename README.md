@@ -20,7 +20,11 @@ The chain is a core-domain input buffer, a cross-coupled DCVS level shifter with
 
 ## Results
 
-Figures from the `signoff run signoff/spals.toml` of the CI run of this version, at the five corners (tt, ss_hot, ff_hot, sf_cold, fs_hot), with 30 fixed-seed mismatch samples at tt and, for the sf_cold rows, at sf_cold. Every row runs the core extracted from its drawn layout (capacitance only), with the other blocks on schematic with estimated wire loads; signoff's own status column says "met on the schematic" for that reason. The test-mode rows run the RTL in ngspice through d_cosim.
+Figures from the `signoff run signoff/spals.toml` of the CI run (`.ci/run` in a fresh clone with an empty HOME, commit 369886b), at the five corners (tt, ss_hot, ff_hot, sf_cold, fs_hot), with 30 fixed-seed mismatch samples at tt and, for the sf_cold rows, at sf_cold. The Netlist column says what each row simulated:
+
+- "extracted core": the core extracted from its drawn layout (capacitance only), with the other blocks on schematic with estimated wire loads; signoff's own status column says "met on the schematic" for that reason. The test-mode rows run the RTL in ngspice through d_cosim with it.
+- "model": the Verilog-A model, fitted at the same corner from runs of each block alone, and compared with the whole chain on the extracted core.
+- "RTL" and "routed logic": the counter in Icarus, in d_cosim around the model, or as the stock flow's routed netlist at the kit's slow and fast libraries. These rows run once, with no process corner.
 
 | Row | Limit | Worst figure | Where | Netlist | Status |
 |---|---|---|---|---|---|
@@ -29,7 +33,7 @@ Figures from the `signoff run signoff/spals.toml` of the CI run of this version,
 | Duty cycle, 30 mismatch samples | 45 to 55% | 50.36% | tt | extracted core | met |
 | OUT rise time, 10 to 90% | at most 0.8 ns | 0.432 ns | ss_hot | extracted core | met |
 | OUT fall time, 90 to 10% | at most 0.8 ns | 0.377 ns | ss_hot | extracted core | met |
-| Static current | at most 5 uA | 2.29 uA | ff_hot | extracted core, logic not included | met |
+| Static current | at most 5 uA | 4.906 uA | ff_hot | extracted core, logic as the kit's cells from the flow's netlist | met, 94 nA to spare |
 | Power at 100 MHz into 2 pF | at most 7 mW | 4.80 mW | tt | extracted core | met |
 | Ring start after TEST_EN | at most 20 ns | 1.70 ns | ss_hot | extracted core with the RTL | met |
 | Count error | within ±1 count | 0.78 | ss_hot | extracted core with the RTL | met |
@@ -44,16 +48,27 @@ Figures from the `signoff run signoff/spals.toml` of the CI run of this version,
 | Rising latch node, 50 to 90% of VDDH | at most 1 ns | 0.300 ns | ss_hot | extracted core | met (project row) |
 | OUT swing, 30 mismatch samples at sf_cold | at least 90% | 100% | sf_cold | extracted core | met (project row) |
 | Delay at typical (stretch) | at most 1.2 ns | 1.107 ns | tt | extracted core | met |
-| Model delay error, logic bench, reset test, slack, routing, duty at 200 MHz | | | | | not built yet |
+| Model delay error against transistors | at most 10% | 2.66% | ff_hot | model against extracted core | met |
+| Model's propagation delay | at most 2.0 ns | 1.743 ns | ss_hot | model | met (project row) |
+| Model's duty at 100 MHz, worst pulse of a PRBS-11 record | 45 to 55% | 50.55% | sf_cold | model | met (project row) |
+| Model's ring period against transistors | at most 5% | 1.49% | ss_hot | model against extracted core | met (project row) |
+| Duty at 200 MHz on the model (stretch) | 45 to 55% | 51.10% | sf_cold | model | met |
+| Logic bench failures | 0 | 0 | one run | RTL in d_cosim around the model | met |
+| Outputs unknown after reset | 0 | 0 | one run | RTL in Icarus | met |
+| Outputs unknown after reset, routed netlist | 0 | 0 | one run | routed logic with the kit's cell Verilog | met (project row) |
+| Setup slack of the logic, slow and fast library, 5% derate | at least 0 | 0.031 ns | slow library | routed logic, flow's parasitics | met |
+| Hold slack of the logic, same | at least 0 | 0.115 ns | fast library | routed logic, flow's parasitics | met |
+| Routing violations of the logic | 0 | 0 | one run | routed logic | met |
+| Cells differing from the committed logic netlist | 0 | 0 | one run | routed logic | met (project row) |
 
 The drawn core has a configuration of its own, `signoff/spals_core.toml`. Its CI run gives DRC zero errors in the kit's deck, an LVS match, and the core fed from the input buffer and loaded by the break-before-make gates at 99.997% of full swing or more at every corner (`core_function`). The project's own rules script counts 0 LU.b and 0 wide-metal violations on the GDS. The core is 61.5 × 24.0 um.
 
 | Configuration | Last line of its CI run |
 |---|---|
-| signoff/spals.toml | SIGNOFF OPEN: only the items in `signoff/pending` fail |
-| signoff/spals_core.toml | SIGNOFF PASS |
+| signoff/spals.toml | SIGNOFF PASS (spec 35 of 35 items, faults 3 of 3) |
+| signoff/spals_core.toml | SIGNOFF PASS (DRC, LVS, spec 4 of 4, fault 1 of 1) |
 
-The rows still open, with their reasons, are listed in `signoff/pending`; crossings outside CI and the segment delays of schematic and extracted core are in the design notes.
+That CI run took 1579 s on eight cores. `signoff/pending` is empty. Two margins are thin: the static current at ff_hot (94 nA under 5 uA; the logic leaks about 2.6 uA of the 4.9 uA) and the counter's setup slack (31 ps at a 1.25 ns clock). Crossings outside CI, the segment delays of schematic and extracted core, the model's fit and the flow's settings are in the design notes.
 
 ## Ports
 
@@ -74,18 +89,20 @@ With VDDL absent and VDDH present, a detector on VDDH holds the latch toward OUT
 
 | Path | Contents |
 |---|---|
-| cells/ | one hand-written SPICE subcircuit per block, and the top `spals` with its wire loads |
+| cells/ | one hand-written SPICE subcircuit per block, the top `spals` with its wire loads, the d_cosim wrapper of the logic, and the logic as the kit's cells (generated from the flow's netlist by `make logic-netlist`) |
 | layout/ | the Magic Tcl script that draws the core; `make layout` writes build/layout/spals_core.gds |
-| rtl/ | the test counter in SystemVerilog and its self-checking bench |
+| rtl/ | the test counter in SystemVerilog, its synchroniser, its counter bench and its reset test |
+| model/ | the Verilog-A model of the macro; `make model` compiles it with OpenVAF |
+| flow/ | the stock OpenROAD flow settings, constraints and script for the test logic; `make flow` |
 | benches/ | ngspice decks: chain, idle, powerup, testmode, and core for the drawn core |
-| spals/ | measurements of the bench waveforms (Python, numpy and scipy), and the layout-rules script (KLayout's Python module) |
+| spals/ | measurements of the bench waveforms (Python, numpy and scipy), the model's fit and bench, the logic and flow benches, the layout-rules script (KLayout's Python module), and the datasheet's plots and tables |
 | signoff/ | the two sign-off configurations (the macro, kind models; the drawn core, kind analog), their locked limits and the pending list |
-| tests/ | tests of the measurements, the rules script and the counter; planted faults in tests/faults |
+| tests/ | tests of the measurements, the fit, the parsers, the rules script and the counter; planted faults in tests/faults |
 | doc/ | the datasheet and its plots, design notes and the design review |
 
 ## Set-up and use
 
-The project needs the `signoff` command, ngspice with its `d_cosim` Icarus libraries, Icarus Verilog, Magic and the IHP SG13G2 kit under `$PDK_ROOT` (default /opt/pdk). `signoff` is the project's sign-off: only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+The project needs the `signoff` command, ngspice with its `d_cosim` Icarus libraries, Icarus Verilog, Magic, OpenVAF, the stock OpenROAD flow under `$FLOW_HOME` (default /opt/orfs/flow) with OpenROAD, Yosys and OpenSTA, and the IHP SG13G2 kit under `$PDK_ROOT` (default /opt/pdk). `signoff` is the project's sign-off: only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
 From a fresh machine with those tools:
 
@@ -94,4 +111,4 @@ git clone <this repository> spals && cd spals
 .ci/run
 ```
 
-`.ci/run` installs the Python packages (numpy, scipy, pytest, klayout, matplotlib) into `build/venv` and runs the test command, `make test`: the Python tests, then the RTL and the core's GDS, then `signoff run` on each configuration in `signoff/`. While designing, `make` simulates the chain at typical and prints its table, and `signoff sim signoff/spals.toml BENCH --corner CORNER` runs one bench at one corner. `make -k -j3 crossings` runs `chain` and `testmode` at the three crossings outside CI; their figures are in the design notes.
+`.ci/run` installs the Python packages (numpy, scipy, pytest, klayout, matplotlib) into `build/venv` and runs the test command, `make test`: the Python tests, then the RTL, the core's GDS and the compiled model, then `signoff run` on each configuration in `signoff/` (the `flow` bench runs the stock flow inside it). While designing, `make` simulates the chain at typical and prints its table, and `signoff sim signoff/spals.toml BENCH --corner CORNER` runs one bench at one corner. `make -k -j3 crossings` runs `chain` and `testmode` at the three crossings outside CI; their figures are in the design notes. `make datasheet` makes the datasheet's runs and plots, and `make datasheet-table` prints its tables from a finished sign-off run. After a change to the logic or the flow, `make flow logic-netlist` renews the committed netlist that `idle` simulates; the `flow` bench's netlist_drift row fails until it is renewed. Run `make model` before a `signoff sim` of the model or logic bench.

@@ -62,7 +62,7 @@ We have not stressed the macro. The ratings below are the edges of the simulated
 | IN edges, 10 to 90% | | 0.1 | | ns |
 | REF_CLK | | 10 | | MHz |
 
-VDDH above 3.3 V exceeds the kit's stated gate rating for sg13_hv at the output pair's lengths. The macro meets every row up to 3.6 V in simulation, but the rating, not the simulation, decides the device's lifetime, so we recommend 3.3 V and no more where reliability matters. Every figure below assumes a source of 50 ohm with 100 ps edges on each input. Other loads have not been characterised.
+VDDH above 3.3 V exceeds the kit's stated gate rating for sg13_hv at the output pair's lengths. The core and the bbm use sg13_hv at L = 0.45 um with VDDH on their gates, as the kit's own level-up cells do; we have no rating of our own for them. The macro meets every row up to 3.6 V in simulation, but the rating, not the simulation, decides the device's lifetime, so we recommend 3.3 V and no more where reliability matters. Every figure below assumes a source of 50 ohm with 100 ps edges on each input. Other loads have not been characterised.
 
 ## Electrical characteristics
 
@@ -86,7 +86,7 @@ Min and max are over the five corners below, and typ is the tt corner. Rows over
 | OUT swing at 100 MHz, share of VDDH | 100.0 | 100.0 | 100.0 | % | 5 corners | at least 90 | extracted core |
 | OUT swing at 100 MHz, share of VDDH | 100.0 | 100.0 | 100.0 | % | 30 samples at sf_cold | at least 90 (project) | extracted core |
 | Power at 100 MHz into 2 pF | 4.796 | 4.796 | 4.796 | mW | tt only | at most 7 at tt | extracted core |
-| Static current, VDDL and VDDH | 2.286 |  | 2.286 | uA | ff_hot only | at most 5 at ff_hot | extracted core, logic not included |
+| Static current, VDDL and VDDH | 4.906 |  | 4.906 | uA | ff_hot only | at most 5 at ff_hot | extracted core, logic as the kit's cells from the flow's netlist |
 | Dead time at the output gates | 66.58 | 81.55 | 124.0 | ps | 5 corners | at least 50 (project) | extracted core |
 | Dead time at the output gates | 77.73 | 80.93 | 83.88 | ps | 30 samples at tt | at least 50 (project) | extracted core |
 | Dead time at the output gates | 64.41 | 66.56 | 69.31 | ps | 30 samples at sf_cold | at least 50 (project) | extracted core |
@@ -101,8 +101,20 @@ Min and max are over the five corners below, and typ is the tt corner. Rows over
 | ng and pg after VDDL is lost, share of VDDH | 100.0 | 100.0 | 100.0 | % | 5 corners | at least 90 (project) | extracted core |
 | Ring start after TEST_EN | 1.008 | 1.073 | 1.703 | ns | 5 corners | at most 20 | extracted core, RTL in d_cosim |
 | Count error | -0.046 | -0.046 | 0.777 | counts | 5 corners | -1 to 1 | extracted core, RTL in d_cosim |
+| Model delay error against transistors | 0.422 | 1.778 | 2.658 | % | 5 corners | at most 10 | model |
+| Duty cycle at 200 MHz, worst pulse of a PRBS-11 record | 50.27 | 50.70 | 51.10 | % | 5 corners | 45 to 55 (stretch) | model |
+| Duty cycle at 100 MHz, worst pulse of a PRBS-11 record | 50.14 | 50.33 | 50.55 | % | 5 corners | 45 to 55 (project) | model |
+| Propagation delay of the model | 1.061 | 1.126 | 1.743 | ns | 5 corners | at most 2 (project) | model |
+| Model ring period against transistors | 0.082 | 0.458 | 1.495 | % | 5 corners | at most 5 (project) | model |
+| Failures of the logic bench | 0.000 | 0.000 | 0.000 | failures | tt only | at most 0 at tt | RTL in Icarus and in d_cosim around the model |
+| Outputs unknown after reset | 0.000 | 0.000 | 0.000 | outputs | tt only | at most 0 at tt | RTL in Icarus and in d_cosim around the model |
+| Setup slack of the routed logic | 0.031 | 0.031 | 0.031 | ns | tt only | at least 0 at tt | routed logic |
+| Hold slack of the routed logic | 0.115 | 0.115 | 0.115 | ns | tt only | at least 0 at tt | routed logic |
+| Routing violations of the logic | 0.000 | 0.000 | 0.000 | violations | tt only | at most 0 at tt | routed logic |
+| Outputs unknown after reset, routed netlist | 0.000 | 0.000 | 0.000 | outputs | tt only | at most 0 at tt (project) | routed logic |
+| Cells differing from the committed netlist | 0.000 | 0.000 | 0.000 | cells | tt only | at most 0 at tt (project) | routed logic |
 
-The source column says which netlist gave each figure. "Extracted core" is the core extracted from its drawn layout (capacitance only) with the other blocks on schematic with estimated wire loads. In the test-mode rows the counter runs as RTL in ngspice through d_cosim, and the static current leaves the logic out, because d_cosim draws no supply current. The table is the output of `python3 -m spals.datasheet build/datasheet/signoff` after the run `signoff run signoff/spals.toml --only spec -j 2 --out build/datasheet/signoff` of this version (the whole specification at every corner and over mismatch, no faults). Each worst figure in it agrees with the README's results from the CI run of the same version within the last printed digit.
+The source column says which netlist gave each figure. "Extracted core" is the core extracted from its drawn layout (capacitance only) with the other blocks on schematic with estimated wire loads. In the test-mode rows the counter runs as RTL in ngspice through d_cosim. The static current takes the logic as the kit's transistor-level cells from the flow's final netlist, because d_cosim draws no supply current; of its 4.906 uA, about 2.6 uA is the logic's leakage. "Model" rows run the Verilog-A model fitted at the same corner, "RTL" rows the counter in Icarus or d_cosim around the model, and "routed logic" rows the stock flow's result at its slow and fast libraries. The table is the output of `python3 -m spals.datasheet` on the sign-off run of CI (`.ci/run` in a fresh clone at commit 369886b, `signoff run signoff/spals.toml`, every corner, the mismatch samples and the faults).
 
 The rising and falling delays and the chain's internal segments at each corner are in the design notes, section "Schematic against the extracted core".
 
@@ -155,11 +167,28 @@ so the loop delay is about 400 ns / count. The loop delay is one trip around the
 | sf_cold | 3.031 | 264 | 0.076 | 5.7 |
 | fs_hot | 3.260 | 246 | 0.574 | 6.6 |
 
-Loop period, count and count error from the `testmode` runs of the same run, `build/datasheet/signoff`, with the extracted core and the RTL in d_cosim (`python3 -m spals.datasheet build/datasheet/signoff --testmode`).
+Loop period, count and count error from the `testmode` runs of the same CI run, with the extracted core and the RTL in d_cosim (`python3 -m spals.datasheet RUN --testmode`).
+
+### Test logic
+
+The counter (`rtl/spals_testctl.sv` with `rtl/spals_synchroniser.sv`) is hardened by the kit's stock OpenROAD flow with `make flow`; the settings are in `flow/spals_testctl/`. Figures from the `flow` and `logic` benches of the same CI run:
+
+| Figure | Value | Note |
+|---|---|---|
+| Cells | 73, 21 of them flip-flops | no port buffers, for the static current |
+| Block | 104.5 um square | mostly the stock flow's core margin for its power rings; not yet placed in a macro floorplan |
+| loop_clk constraint | 1.25 ns | the fastest ring, ff at −40 C, runs at 1.946 ns |
+| Setup slack, worse of the slow and fast library with a 5% derate | 0.031 ns | the counter's high section at the slow library |
+| Hold slack, same | 0.115 ns | fast library |
+| Routing violations | 0 | |
+| Outputs unknown after reset, RTL and routed netlist | 0 | clocks running and stopped |
+| Failures of the logic bench around the model | 0 | repeated counts, an aborted count, a dead ring, a reset inside a count, and ring periods of 1.5 to 6.0 ns |
+
+The flow's own `make lvs` fails as installed, so the routed logic has no LVS of its own here.
 
 ## Verilog-A model
 
-The model `model/spals.va` (module `spals_model`) stands in for the whole macro in system simulations and in the long pseudo-random duty-cycle records. It uses no event functions. Each block is a short chain of first-order stages, and the output stage is a resistance into the real load. `make model` compiles it with OpenVAF to `build/model/spals.osdi`.
+The model `model/spals.va` (module `spals_model`) stands in for the whole macro in system simulations and in long pseudo-random records. It uses no event functions. Each block is a short chain of first-order stages, each with its own rise and fall time constants: the inner stages carry the block's delay and the last one its edge. The output stage is a pull-up and a pull-down resistance into the real load on OUT, so a heavier load slows the model as it slows the transistors. `make model` compiles it with OpenVAF to `build/model/spals.osdi`.
 
 | Port | Direction | Function |
 |---|---|---|
@@ -171,10 +200,12 @@ The model `model/spals.va` (module `spals_model`) stands in for the whole macro 
 
 | Parameter | Default | Meaning |
 |---|---|---|
-| delay_scale | 1.0 | multiplies every time constant of the model, the output resistance included, so the ring period scales with it |
-| dnshift_threshold | tt fit | share of VDDL at which the down-shifter's input trips; above VDDH/VDDL (for example 4) OUT never trips it, so the ring is dead |
+| delay_scale | 1.0 | multiplies every time constant of the model, the output resistances included, so the ring period scales with it |
+| dnshift_threshold | 0.509 | share of VDDL at which the down-shifter's input trips; above VDDH/VDDL (for example 4) OUT never trips it, so the ring is dead |
+| *_tau_rise, *_tau_fall (s) | tt fit | time constants of each block's stages, named by block and stage |
+| output_pullup_resistance, output_pulldown_resistance (ohm) | tt fit | the output pair |
 
-Every fitted parameter defaults to its tt fit. In ngspice the compiled model must be loaded before the netlist is parsed, so a deck loads it with `pre_osdi` (a relative path is taken from the deck's folder) and instantiates it through a model card. OSDI instances start with N.
+Every fitted parameter defaults to its tt fit. The `model` bench prints each corner's fitted parameters under the same names (in ps, ohm and %); set them on the model card to simulate another corner. In ngspice the compiled model must be loaded before the netlist is parsed, so a deck loads it with `pre_osdi` (a relative path is taken from the deck's folder) and instantiates it through a model card. OSDI instances start with N.
 
 ```
 .control
@@ -187,7 +218,29 @@ cload out 0 2p
 
 The line `osdi build/model/spals.osdi` in `.spiceinit` does the same for every deck run from the project's root.
 
-To come: the plot of model against transistors on one edge (`doc/model_edge.png`, from `build/datasheet/model_tt` of `make datasheet`, `signoff sim signoff/spals.toml model --corner tt`), the model's delay error against transistors at each corner (row model_delay, at most 10%), and the duty cycle at 200 MHz on the model (stretch row duty_200m_model, 45 to 55%).
+### Accuracy
+
+The `model` bench fits the parameters at each corner from runs of each block alone, then runs the whole transistor chain (extracted core) and the model under the same stimulus, IN at 100 MHz from 50 ohm with 100 ps edges and OUT into 2 pF. Figures from the model bench of the CI run at commit 369886b:
+
+| Corner | Transistors rise / fall (ns) | Model rise / fall (ns) | Error rise / fall (%) | Duty 100 MHz, worst pulse (%) | Duty 200 MHz, worst pulse (%) | Ring, transistors / model (ns) |
+|---|---|---|---|---|---|---|
+| tt | 1.081 / 1.107 | 1.096 / 1.126 | +1.41 / +1.78 | 50.33 | 50.70 | 2.856 / 2.869 |
+| ss_hot | 1.708 / 1.749 | 1.697 / 1.743 | −0.62 / −0.37 | 50.48 | 50.98 | 4.565 / 4.497 |
+| ff_hot | 1.024 / 1.034 | 1.050 / 1.061 | +2.54 / +2.66 | 50.14 | 50.28 | 2.600 / 2.612 |
+| sf_cold | 1.098 / 1.146 | 1.099 / 1.151 | +0.12 / +0.42 | 50.55 | 51.10 | 3.031 / 3.005 |
+| fs_hot | 1.291 / 1.292 | 1.309 / 1.321 | +1.33 / +2.25 | 50.14 | 50.27 | 3.259 / 3.256 |
+
+The duty figures come from PRBS-11 records of 2047 bits on the model alone, at 5 ns and 2.5 ns bits, and give the worst single pulse of each record.
+
+![Model against transistors on one edge](model_edge.png)
+
+IN and OUT on one rising edge at tt, transistors (extracted core) against the model. Run `build/datasheet/model_tt` of `make datasheet` (`signoff sim signoff/spals.toml model --corner tt`).
+
+Limits of the model:
+
+- It is fitted with the edges that each block sees in the macro; it does not follow other input edges on IN than about 100 ps, nor a slow edge inside the chain.
+- Only the output stage draws supply current; the model gives no power of the VDDL blocks, the core or the bbm.
+- The fit takes the 2 pF load of the specification. Other loads follow from the output resistances alone and have not been compared with transistors.
 
 ## Layout
 
@@ -195,21 +248,15 @@ To come: the plot of model against transistors on one edge (`doc/model_edge.png`
 
 The drawn core, `build/layout/spals_core.gds` from `make layout`, rendered by `python3 -m spals.plots layout` with the kit's layer colours. The n-channel row runs along the VSS rail and its substrate ties (bottom), the p-channel row sits in one n-well under the VDDH rail (top), and the two pull-downs form the interdigitated array on the centre line. The core is 61.5 × 24.0 um. Its CI run gives zero DRC errors in the kit's deck, an LVS match, and zero LU.b and wide-metal violations in the project's own rules script. The rest of the macro is not drawn yet.
 
-## Open rows
+## Open rows and margins
 
-These rows of the specification have no figure yet. They stand in `signoff/pending`.
+Every row of the specification and of the project is met in the CI run, and `signoff/pending` is empty. Two margins are thin:
 
-| Row | Limit | Best figure so far |
-|---|---|---|
-| Model delay error against transistors (model_delay) | at most 10% | to come |
-| Duty cycle at 200 MHz on the model (duty_200m_model, stretch) | 45 to 55% | to come |
-| Failures of the logic's bench around the model (logic_bench) | 0 | to come; a first counter bench around a behavioural ring passes in the Python tests |
-| Outputs unknown after reset in Icarus (logic_reset) | 0 | to come |
-| Setup and hold slack of the routed logic (setup_slack, hold_slack) | at least 0 ns | to come; the fastest ring, 1.946 ns at ff and −40 C (crossings in the design notes), sets the counter's clock |
-| Routing violations of the logic (route_violations) | 0 | to come |
+- Static current at ff_hot is 4.906 uA against 5 uA, 94 nA to spare. The logic leaks about 2.6 uA of it, against 1.5 uA in the plan's budget.
+- Setup slack of the counter is 31 ps at the slow library with a 5% derate, at a 1.25 ns clock, which is itself 36% under the fastest ring's period.
 
-The stretch row for delay at typical (at most 1.2 ns) is met with 1.107 ns.
+The stretch rows are met: delay at typical 1.107 ns (at most 1.2 ns) and the model's duty at 200 MHz 50.27 to 51.10% (45 to 55%).
 
 ## Making the figures
 
-`make datasheet` runs the named chain runs into `build/datasheet/` and writes the PNG files under `doc/`. It takes about 40 chain runs (30 of them mismatch samples). Once `signoff/spals.toml` has a `model` bench, it also runs that bench at tt and writes `doc/model_edge.png`. `make datasheet-table DATASHEET_RUN=FOLDER` prints the table of electrical characteristics and the test-mode table from a finished `signoff run` (default `build/signoff/spals`, the folder of CI's run) and lists the rows that the run lacks, so both tables can be refreshed from a new CI run by pasting them in.
+`make datasheet` runs the named chain runs into `build/datasheet/` and writes the PNG files under `doc/`. It takes about 40 chain runs (30 of them mismatch samples) and one model run at tt. `make datasheet-table DATASHEET_RUN=FOLDER` prints the table of electrical characteristics and the test-mode table from a finished `signoff run` (default `build/signoff/spals`, the folder of CI's run) and lists the rows that the run lacks, so both tables can be refreshed from a new CI run by pasting them in.
