@@ -93,11 +93,23 @@ def steps(changes, stop):
     return " ".join(f"{time:.6g} {value:.6g}" for time, value in points)
 
 
-def deck(sequence, model):
-    # ngspice lowercases the d_cosim path, so the image is copied beside the deck
+# ngspice lowercases the d_cosim image's path, so each deck names a copy in its own folder
+def counter_wrapper():
+    """The counter's d_cosim wrapper, naming the RTL image beside the deck."""
     wrapper = WRAPPER.read_text().replace("$ROOT/build/rtl/spals_testctl.vvp", f"./{LOCAL_IMAGE}")
     if "$ROOT" in wrapper:
         raise MeasureError(f"{WRAPPER}: a path other than the RTL image names $ROOT")
+    return wrapper
+
+
+def copy_counter_image(folder):
+    if not TESTCTL.is_file():
+        raise MeasureError(f"{TESTCTL}: no such file; run make rtl")
+    shutil.copyfile(TESTCTL, Path(folder) / LOCAL_IMAGE)
+
+
+def deck(sequence, model):
+    wrapper = counter_wrapper()
     parameters = f"delay_scale={sequence.delay_scale:.6g}"
     if sequence.threshold is not None:
         parameters += f" dnshift_threshold={sequence.threshold:.6g}"
@@ -209,10 +221,6 @@ def check_reset(checks):
     checks.full_count("count after RST_N", rise, checks.sequence.stop)
 
 
-def check_period(checks):
-    checks.full_count("count", 20e-9, checks.sequence.stop)
-
-
 def sequences():
     enable = 20e-9
     low = 200e-9
@@ -284,7 +292,7 @@ def main(argv=None):
         broken = True
     else:
         model = arguments.model.resolve()
-        shutil.copyfile(TESTCTL, folder / LOCAL_IMAGE)
+        copy_counter_image(folder)
         first, *others = sequences()
         with ThreadPoolExecutor(max_workers=max(1, arguments.jobs)) as pool:
             typical = pool.submit(run_sequence, *first, folder, model)
@@ -296,7 +304,7 @@ def main(argv=None):
                 for target in PERIODS:
                     sequence = Sequence(f"period_{target * 1e12:.0f}ps", [(20e-9, True)],
                                         delay_scale=target / typical_period, stop=20e-9 + COUNT_TIME)
-                    started.append(pool.submit(run_sequence, sequence, check_period, folder, model))
+                    started.append(pool.submit(run_sequence, sequence, check_typical, folder, model))
             else:
                 failed.append("periods: no typical period to scale from")
             outcomes += [future.result()[1:] for future in started]

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from spals import edges, model_fit
+from spals import edges, logic, model_fit
 from spals.data import MeasureError, read
 from spals.edges import FALLING, RISING
 from spals.report import Report
@@ -78,18 +78,6 @@ cdc  dc_loop 0 10f
 * IN starts low, so both latches hold x high
 .nodeset v(xco.x)={{vddh}} v(xco.xb)=0
 
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-option numdgt=7
-dc vdc 0 {vdd_sweep} 2m
-wrdata dnshift_dc.dat v(dc_loop)
-save {saved}
-tran 2p 12n
-wrdata blocks.dat {saved}
-.endc
-.end
 """
 
 CHAIN = """\
@@ -115,16 +103,6 @@ cload out 0 {load}
 
 .nodeset v(xdut.xcore.x)={{vddh}} v(xdut.xcore.xb)=0
 
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-option numdgt=7
-save v(in) v(out)
-tran 5p {stop}
-wrdata transistor_chain.dat v(in) v(out)
-.endc
-.end
 """
 
 MODEL_CHAIN = """\
@@ -144,16 +122,6 @@ ren   low test_en 50
 nchain in test_en out clk vddl vddh 0 spals_fitted dnshift_threshold={threshold}
 cload out 0 {load}
 
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-option numdgt=7
-save v(in) v(out)
-tran 5p {stop}
-wrdata model_chain.dat v(in) v(out)
-.endc
-.end
 """
 
 RING = """\
@@ -178,16 +146,6 @@ cload out 0 {load}
 
 .nodeset v(xdut.xcore.x)={{vddh}} v(xdut.xcore.xb)=0
 
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-option numdgt=7
-save v(out)
-tran 5p {stop}
-wrdata transistor_ring.dat v(out)
-.endc
-.end
 """
 
 MODEL_RING = """\
@@ -205,16 +163,6 @@ ren   ensrc test_en 50
 nring in test_en out clk vddl vddh 0 spals_fitted dnshift_threshold={threshold}
 cload out 0 {load}
 
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-option numdgt=7
-save v(out)
-tran 5p {stop}
-wrdata model_ring.dat v(out)
-.endc
-.end
 """
 
 DRIVEN = """\
@@ -267,16 +215,6 @@ cbb8 bb_out   0 5f
 * SEL starts high, so the latch holds x high
 .nodeset v(xibl.x)={{vddh}} v(xibl.xb)=0
 
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-option numdgt=7
-save {saved}
-tran 2p 12n
-wrdata driven.dat {saved}
-.endc
-.end
 """
 
 OUTPUT = """\
@@ -299,16 +237,6 @@ cop5 op_loop 0 10f
 cop6 op_sel  0 0.5f
 cop7 op_clk  0 10f
 
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-option numdgt=7
-save v(op_ng) v(op_pg) v(op_out) v(op_loop)
-tran 2p 12n
-wrdata output.dat v(op_ng) v(op_pg) v(op_out) v(op_loop)
-.endc
-.end
 """
 
 RECORDS = """\
@@ -333,16 +261,6 @@ rsen  low slow_en 50
 nslow slow_in slow_en slow_out slow_clk vddl vddh 0 spals_fitted dnshift_threshold={threshold}
 cslow slow_out 0 {load}
 
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-option numdgt=9
-save v(fast_in) v(fast_out) v(slow_in) v(slow_out)
-tran 10p {stop}
-wrdata records.dat v(fast_in) v(fast_out) v(slow_in) v(slow_out)
-.endc
-.end
 """
 
 BLOCK_COLUMNS = ("tg_in", "tg_sel", "co_a", "co_x1", "co_xb2", "co_ngoff", "co_pgoff", "dn_out", "dn_loop")
@@ -400,6 +318,12 @@ def pwl(bits, period, high, start=RECORD_START, edge=EDGE):
     return "\n+ ".join(f"{time:.6e} {value:.4f}" for time, value in points)
 
 
+def transient(data, saved, step, stop, digits=7, before=""):
+    """Control block: one transient, its saved vectors written to data with their names."""
+    return (f".control\nset wr_singlescale\nset wr_vecnames\noption numdgt={digits}\n{before}"
+            f"save {saved}\ntran {step} {stop}\nwrdata {data} {saved}\n.endc\n.end\n")
+
+
 # SIMULATION
 def spiceinit(corner):
     kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
@@ -426,7 +350,8 @@ def simulate(corner, name, text, outputs):
         raise MeasureError(f"ngspice exited with {done.returncode} on {deck}; see {log}")
     for line in log.read_text().splitlines():
         lowered = line.lower()
-        if lowered.startswith("error") or "simulation(s) aborted" in lowered or "timestep too small" in lowered:
+        if (lowered.startswith("error") or "simulation(s) aborted" in lowered or "timestep too small" in lowered
+                or "mismatched xspice/co-simulator" in lowered):
             raise MeasureError(f"{deck}: {line.strip()}; see {log}")
     for output in outputs:
         if not (corner.folder / output).is_file():
@@ -692,17 +617,20 @@ def measure(corner, report):
     substitutions = dict(header=corner.header, netlist=corner.netlist, root=ROOT, load="2p")
 
     # blocks and fit
-    simulate(corner, "blocks", BLOCKS.format(vdd_sweep=f"{1.1 * corner.vdd:.4g}",
-                                             saved=" ".join(f"v({name})" for name in BLOCK_COLUMNS),
-                                             **substitutions), ["blocks.dat", "dnshift_dc.dat"])
+    sweep = f"dc vdc 0 {1.1 * corner.vdd:.4g} 2m\nwrdata dnshift_dc.dat v(dc_loop)\n"
+    simulate(corner, "blocks", BLOCKS.format(**substitutions)
+             + transient("blocks.dat", " ".join(f"v({name})" for name in BLOCK_COLUMNS), "2p", "12n", before=sweep),
+             ["blocks.dat", "dnshift_dc.dat"])
     blocks = corner.folder / "blocks.dat"
     simulate(corner, "driven", DRIVEN.format(select=select_ramps(blocks, corner.vdd),
                                              loop=loop_ramps(blocks, corner.vdd),
-                                             sources=bbm_sources(blocks, corner.vddh),
-                                             saved=" ".join(f"v({name})" for name in DRIVEN_COLUMNS),
-                                             **substitutions), ["driven.dat"])
+                                             sources=bbm_sources(blocks, corner.vddh), **substitutions)
+             + transient("driven.dat", " ".join(f"v({name})" for name in DRIVEN_COLUMNS), "2p", "12n"),
+             ["driven.dat"])
     simulate(corner, "output", OUTPUT.format(sources=gate_sources(corner.folder / "driven.dat", corner.vddh),
-                                             **substitutions), ["output.dat"])
+                                             **substitutions)
+             + transient("output.dat", " ".join(f"v({name})" for name in OUTPUT_COLUMNS), "2p", "12n"),
+             ["output.dat"])
     parameters = fit(blocks, corner.folder / "driven.dat", corner.folder / "output.dat",
                      corner.folder / "dnshift_dc.dat", corner.vdd, corner.vddh, report)
     for name, value in parameters.items():
@@ -710,20 +638,23 @@ def measure(corner, report):
         report.figure(f"{name}_{unit}", lambda value=value, scale=scale: scale * value)
 
     # transistor chain, the top with its wire loads
-    testctl = (ROOT / "cells" / "spals_testctl.sp").read_text().replace("$ROOT", str(ROOT))
-    (corner.folder / "testctl.sp").write_text(testctl)
-    simulate(corner, "transistor_chain", CHAIN.format(stop=f"{CHAIN_STOP:.4g}", **substitutions),
-             ["transistor_chain.dat"])
+    (corner.folder / "testctl.sp").write_text(logic.counter_wrapper())
+    logic.copy_counter_image(corner.folder)
+    simulate(corner, "transistor_chain", CHAIN.format(**substitutions)
+             + transient("transistor_chain.dat", "v(in) v(out)", "5p", f"{CHAIN_STOP:.4g}"), ["transistor_chain.dat"])
 
     # model chain and records
     model = dict(header=corner.header, card=card(parameters), load="2p",
                  threshold=f"{parameters['dnshift_threshold']:.6g}")
-    simulate(corner, "model_chain", MODEL_CHAIN.format(stop=f"{CHAIN_STOP:.4g}", **model), ["model_chain.dat"])
+    simulate(corner, "model_chain", MODEL_CHAIN.format(**model)
+             + transient("model_chain.dat", "v(in) v(out)", "5p", f"{CHAIN_STOP:.4g}"), ["model_chain.dat"])
     bits = prbs11(RECORD_BITS)
     fast = pwl(bits, 2.5e-9, corner.vdd)
     slow = pwl(bits, 5e-9, corner.vdd)
     stop = RECORD_START + RECORD_BITS * 5e-9 + 5e-9
-    simulate(corner, "records", RECORDS.format(fast=fast, slow=slow, stop=f"{stop:.6g}", **model), ["records.dat"])
+    simulate(corner, "records", RECORDS.format(fast=fast, slow=slow, **model)
+             + transient("records.dat", "v(fast_in) v(fast_out) v(slow_in) v(slow_out)", "10p", f"{stop:.6g}",
+                         digits=9), ["records.dat"])
 
     transistor = chain_delays(corner.folder / "transistor_chain.dat", corner.vdd, corner.vddh)
     fitted = chain_delays(corner.folder / "model_chain.dat", corner.vdd, corner.vddh)
@@ -743,10 +674,12 @@ def measure(corner, report):
         report.figure(f"duty{label}_mean_pct", lambda values=values: float(np.mean(values)))
 
     # rings, each long enough for about ten periods
-    ring = dict(start=f"{RING_START:.4g}", enabled=f"{RING_START + EDGE:.4g}", load="2p",
-                stop=f"{RING_START + RING_PERIODS * RING_GUESS * np.mean(list(transistor.values())):.4g}")
-    simulate(corner, "transistor_ring", RING.format(**substitutions | ring), ["transistor_ring.dat"])
-    simulate(corner, "model_ring", MODEL_RING.format(**model | ring), ["model_ring.dat"])
+    ring = dict(start=f"{RING_START:.4g}", enabled=f"{RING_START + EDGE:.4g}", load="2p")
+    ring_stop = f"{RING_START + RING_PERIODS * RING_GUESS * np.mean(list(transistor.values())):.4g}"
+    simulate(corner, "transistor_ring", RING.format(**substitutions | ring)
+             + transient("transistor_ring.dat", "v(out)", "5p", ring_stop), ["transistor_ring.dat"])
+    simulate(corner, "model_ring", MODEL_RING.format(**model | ring)
+             + transient("model_ring.dat", "v(out)", "5p", ring_stop), ["model_ring.dat"])
     transistor_period = ring_period(corner.folder / "transistor_ring.dat", corner.vddh)
     model_period = ring_period(corner.folder / "model_ring.dat", corner.vddh)
     report.figure("transistor_loop_period_ns", lambda: 1e9 * transistor_period)
