@@ -68,7 +68,7 @@ The drawn core has a configuration of its own, `signoff/spals_core.toml`. Its CI
 | signoff/spals.toml | SIGNOFF PASS (spec 35 of 35 items, faults 3 of 3) |
 | signoff/spals_core.toml | SIGNOFF PASS (DRC, LVS, spec 4 of 4, fault 1 of 1) |
 
-That CI run took 1579 s on eight cores. `signoff/pending` is empty. Two margins are thin: the static current at ff_hot (94 nA under 5 uA; the logic leaks about 2.6 uA of the 4.9 uA) and the counter's setup slack (31 ps at a 1.25 ns clock). Crossings outside CI, the segment delays of schematic and extracted core, the model's fit and the flow's settings are in the design notes.
+That CI run took 1579 s on eight cores. `signoff/pending` is empty. Two margins are thin: the static current at ff_hot (94 nA under 5 uA; the logic leaks about 2.6 uA of the 4.9 uA, against an idle run at ff_hot on the extracted core with the logic left out, in the design notes) and the counter's setup slack (31 ps at a 1.25 ns clock). Crossings outside CI, the segment delays of schematic and extracted core, the model's fit and the flow's settings are in the design notes.
 
 ## Ports
 

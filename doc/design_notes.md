@@ -148,7 +148,7 @@ The first wide-metal check used KLayout's default shielded spacing check and fou
 - The first `core` bench listed the input buffer, the bbm and the output pair as cells of the core's configuration with no layout, and signoff judged `core_function` unmeasured for want of their layouts. The bench now includes their schematics, and only the core is a cell there.
 - signoff refuses a command bench that never reads `$SIGNOFF_NETLIST`. The rules script therefore takes `--netlist` and measures the one subcircuit of that netlist that the GDS draws, and its two rows sit at tt only, since no corner changes geometry.
 - `signoff sim` takes the cells from the last commit, not from the working tree: a patched copy ran with the clean output pair until the patch was committed there. A fault is therefore tried on a scratch clone with the patch committed.
-- ngspice lowercases the path of a d_cosim image. In CI's clone, whose folder name holds capitals, every sequence of the `logic` bench ran with a counter that had no ports ("mismatched XSPICE/co-simulator input counts: 4/0"), so DONE never rose. The bench now copies the image beside its decks and names it by a relative path, and treats that warning as a void run. signoff's own decks were not hit, because signoff copies the image into each run folder.
+- ngspice lowercases the path of a d_cosim image. In CI's clone, whose folder name holds capitals, every sequence of the `logic` bench ran with a counter that had no ports ("mismatched XSPICE/co-simulator input counts: 4/0"), so DONE never rose. The bench now copies the image beside its decks and names it by a relative path, and treats that warning as a void run. signoff's own decks were not hit, because signoff copies the image into each run folder. The model bench's transistor chain and ring carried the same portless counter in that run; its figures do not depend on the counter and came out the same once the model bench took the same local copy.
 
 ## Failures met
 
@@ -191,6 +191,15 @@ The first counter bench held RST_N and TEST_EN low from their declarations, so t
 ### A stale compiled model
 
 After the model's core went from one inner stage to three, a model run at tt read a delay error of 29% and a ring 21% off. The bench had loaded the compiled model of the earlier source, while the fitted parameters were the new source's; the earlier model took the three-stage core time constants for one stage. `make model` rebuilds `build/model/spals.osdi` from `model/spals.va`, and `make test` runs it before sign-off; run it before `signoff sim` of the model or logic bench too. After the rebuild the same run gave 1.78% and 0.46%.
+
+### Smaller failures in the model, logic and datasheet work
+
+- The down-shifter's first fit stopped with a miss of about 1000%: on a slow OUT edge its output crosses before OUT's 50% point, and the measurement searched only after that point. The output's 50% time is now searched over the whole window.
+- The first logic decks stopped on "Undefined parameter [vdd]": the counter wrapper's bridges take their levels from `vdd`. Each logic deck now sets it to VDDL.
+- `delay_scale` on the instance line was refused as an unknown parameter while the model declared it as a model parameter. The logic decks set both parameters on the model card, which takes either kind.
+- A flow run with SETUP_SLACK_MARGIN of 0.2 ns in place of 0.1 ns gave a worse setup slack after sign-off's derate (−0.4 ps against +30.7 ps) and a netlist drift of 3 cells. The margin went back to 0.1 ns, and a rerun gave 0.0307 ns again, so the flow repeats.
+- `make datasheet` passed `--at vddh=3.0,3.3,3.6` through `$(call ...)`, which splits at the commas. The lists now sit in DATASHEET_VDDH and DATASHEET_TEMP.
+- pytest collected a plot helper named `testmode_run` as a test. It is now `add_testmode_run`.
 
 ## Test loop
 
