@@ -20,7 +20,7 @@ The chain is a core-domain input buffer, a cross-coupled DCVS level shifter with
 
 ## Results
 
-Figures from the `signoff run signoff/spals.toml` of the CI run (`.ci/run` in a fresh clone with an empty HOME, commit 369886b), at the five corners (tt, ss_hot, ff_hot, sf_cold, fs_hot), with 30 fixed-seed mismatch samples at tt and, for the sf_cold rows, at sf_cold. The Netlist column says what each row simulated:
+Figures from the `signoff run signoff/spals.toml` of the CI run (`.ci/run` in a fresh clone with an empty HOME, commit 7541b3f), at the five corners (tt, ss_hot, ff_hot, sf_cold, fs_hot), with 30 fixed-seed mismatch samples at tt and, for the sf_cold rows, at sf_cold. The Netlist column says what each row simulated:
 
 - "extracted core": the core extracted from its drawn layout (capacitance only), with the other blocks on schematic with estimated wire loads; signoff's own status column says "met on the schematic" for that reason. The test-mode rows run the RTL in ngspice through d_cosim with it.
 - "model": the Verilog-A model, fitted at the same corner from runs of each block alone, and compared with the whole chain on the extracted core.
@@ -68,7 +68,7 @@ The drawn core has a configuration of its own, `signoff/spals_core.toml`. Its CI
 | signoff/spals.toml | SIGNOFF PASS (spec 35 of 35 items, faults 3 of 3) |
 | signoff/spals_core.toml | SIGNOFF PASS (DRC, LVS, spec 4 of 4, fault 1 of 1) |
 
-That CI run took 1579 s on eight cores. `signoff/pending` is empty. Two margins are thin: the static current at ff_hot (94 nA under 5 uA; the logic leaks about 2.6 uA of the 4.9 uA, against an idle run at ff_hot on the extracted core with the logic left out, in the design notes) and the counter's setup slack (31 ps at a 1.25 ns clock). Crossings outside CI, the segment delays of schematic and extracted core, the model's fit and the flow's settings are in the design notes.
+That CI run took 1390 s on eight cores. `signoff/pending` is empty. Two margins are thin: the static current at ff_hot (94 nA under 5 uA; the logic leaks about 2.6 uA of the 4.9 uA, against an idle run at ff_hot on the extracted core with the logic left out, in the design notes) and the counter's setup slack (31 ps at a 1.25 ns clock). Crossings outside CI, the segment delays of schematic and extracted core, the model's fit and the flow's settings are in the design notes.
 
 ## Ports
 

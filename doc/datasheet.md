@@ -114,7 +114,7 @@ Min and max are over the five corners below, and typ is the tt corner. Rows over
 | Outputs unknown after reset, routed netlist | 0.000 | 0.000 | 0.000 | outputs | tt only | at most 0 at tt (project) | routed logic |
 | Cells differing from the committed netlist | 0.000 | 0.000 | 0.000 | cells | tt only | at most 0 at tt (project) | routed logic |
 
-The source column says which netlist gave each figure. "Extracted core" is the core extracted from its drawn layout (capacitance only) with the other blocks on schematic with estimated wire loads. In the test-mode rows the counter runs as RTL in ngspice through d_cosim. The static current takes the logic as the kit's transistor-level cells from the flow's final netlist, because d_cosim draws no supply current; of its 4.906 uA, about 2.6 uA is the logic's leakage (against 2.286 uA with the logic in d_cosim, from `signoff sim signoff/spals.toml idle --corner ff_hot` on the extracted core, in the design notes, section Logic in idle). "Model" rows run the Verilog-A model fitted at the same corner, "RTL" rows the counter in Icarus or d_cosim around the model, and "routed logic" rows the stock flow's result at its slow and fast libraries. The table is the output of `python3 -m spals.datasheet` on the sign-off run of CI (`.ci/run` in a fresh clone at commit 369886b, `signoff run signoff/spals.toml`, every corner, the mismatch samples and the faults).
+The source column says which netlist gave each figure. "Extracted core" is the core extracted from its drawn layout (capacitance only) with the other blocks on schematic with estimated wire loads. In the test-mode rows the counter runs as RTL in ngspice through d_cosim. The static current takes the logic as the kit's transistor-level cells from the flow's final netlist, because d_cosim draws no supply current; of its 4.906 uA, about 2.6 uA is the logic's leakage (against 2.286 uA with the logic in d_cosim, from `signoff sim signoff/spals.toml idle --corner ff_hot` on the extracted core, in the design notes, section Logic in idle). "Model" rows run the Verilog-A model fitted at the same corner, "RTL" rows the counter in Icarus or d_cosim around the model, and "routed logic" rows the stock flow's result at its slow and fast libraries. The table is the output of `python3 -m spals.datasheet` on the sign-off run of CI (`.ci/run` in a fresh clone at commit 7541b3f, `signoff run signoff/spals.toml`, every corner, the mismatch samples and the faults).
 
 The rising and falling delays and the chain's internal segments at each corner are in the design notes, section "Schematic against the extracted core".
 
@@ -220,7 +220,7 @@ The line `osdi build/model/spals.osdi` in `.spiceinit` does the same for every d
 
 ### Accuracy
 
-The `model` bench fits the parameters at each corner from runs of each block alone, then runs the whole transistor chain (extracted core) and the model under the same stimulus, IN at 100 MHz from 50 ohm with 100 ps edges and OUT into 2 pF. Figures from the model bench of the CI run at commit 369886b:
+The `model` bench fits the parameters at each corner from runs of each block alone, then runs the whole transistor chain (extracted core) and the model under the same stimulus, IN at 100 MHz from 50 ohm with 100 ps edges and OUT into 2 pF. Figures from the model bench of the CI run at commit 7541b3f:
 
 | Corner | Transistors rise / fall (ns) | Model rise / fall (ns) | Error rise / fall (%) | Duty 100 MHz, worst pulse (%) | Duty 200 MHz, worst pulse (%) | Ring, transistors / model (ns) |
 |---|---|---|---|---|---|---|
