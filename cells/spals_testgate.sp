@@ -1,6 +1,6 @@
 * IN and the inverted loop share one AOI22, so sel is !IN in normal mode and the
 * ring gets its odd inversion from loopinv in test mode.
-.subckt spals_testgate IN TEST_EN LOOP SEL LOOP_CLK VDDL VSS
+.subckt spals_testgate IN TEST_EN LOGIC_EN LOOP SEL LOOP_CLK VDDL VSS
 
 * ENABLE AND LOOP INVERTERS
 xenn  ENB TEST_EN VSS  VSS  sg13_lv_nmos w=0.5u l=0.13u  ; minimum useful, drives two gates
@@ -21,9 +21,10 @@ xsp3  SEL   LOOPN   sp   VDDL sg13_lv_pmos w=12u l=0.13u ng=2
 xsp4  SEL   TEST_EN sp   VDDL sg13_lv_pmos w=12u l=0.13u ng=2
 
 * LOOP CLOCK GATE
-xcn1  lcn  TEST_EN cn1 VSS  sg13_lv_nmos w=1u l=0.13u    ; NAND2, unit n 0.5 um
+* LOGIC_EN, not TEST_EN: the clock stays off until the logic's rail has settled
+xcn1  lcn  LOGIC_EN cn1 VSS  sg13_lv_nmos w=1u l=0.13u   ; NAND2, unit n 0.5 um
 xcn2  cn1  LOOP    VSS VSS  sg13_lv_nmos w=1u l=0.13u
-xcp1  lcn  TEST_EN VDDL VDDL sg13_lv_pmos w=1u l=0.13u
+xcp1  lcn  LOGIC_EN VDDL VDDL sg13_lv_pmos w=1u l=0.13u
 xcp2  lcn  LOOP    VDDL VDDL sg13_lv_pmos w=1u l=0.13u
 xckn  LOOP_CLK lcn VSS  VSS  sg13_lv_nmos w=1u l=0.13u   ; drives the counter clock tree input
 xckp  LOOP_CLK lcn VDDL VDDL sg13_lv_pmos w=2u l=0.13u

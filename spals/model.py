@@ -39,7 +39,7 @@ vdc    dcsrc 0 0
 vloop loopsrc 0 pulse(0 {{vdd}} 4.5n 100p 100p 4.9n 10n)
 rtg  lsrc tg_in 50
 rtgl loopsrc tg_loop 50
-xtg  tg_in low tg_loop tg_sel tg_clk vddl 0 spals_testgate
+xtg  tg_in low low tg_loop tg_sel tg_clk vddl 0 spals_testgate
 xtgl tg_sel tg_a tg_ab vddl 0 spals_inbuf
 ctg1 tg_in  0 2f
 ctg2 tg_sel 0 0.5f
@@ -65,7 +65,7 @@ cco8 co_pg    0 8f
 * DOWN-SHIFTER INTO THE TEST GATE
 rdn  hsrc dn_out 50
 xdn  dn_out dn_loop vddl 0 spals_dnshift
-xdnl low low dn_loop dn_sel dn_clk vddl 0 spals_testgate
+xdnl low low low dn_loop dn_sel dn_clk vddl 0 spals_testgate
 cdn1 dn_out  0 5f
 cdn2 dn_loop 0 10f
 cdn3 dn_sel  0 0.5f
@@ -190,7 +190,7 @@ cib7 ib_pgoff 0 1.5f
 vloop loop_src 0 pwl({loop})
 rtll loop_src tl_loop 50
 rtle vddl tl_en 50
-xtl  0 tl_en tl_loop tl_sel tl_clk vddl 0 spals_testgate
+xtl  0 tl_en tl_en tl_loop tl_sel tl_clk vddl 0 spals_testgate
 xtll tl_sel tl_a tl_ab vddl 0 spals_inbuf
 ctl1 tl_loop 0 10f
 ctl2 tl_sel  0 0.5f
@@ -228,7 +228,7 @@ vvddh vddh 0 {{vddh}}
 {sources}
 xop  op_ng op_pg op_out vddh 0 spals_output
 xopl op_out op_loop vddl 0 spals_dnshift
-xopt 0 vddl op_loop op_sel op_clk vddl 0 spals_testgate
+xopt 0 vddl vddl op_loop op_sel op_clk vddl 0 spals_testgate
 cop1 op_ng   0 4f
 cop2 op_pg   0 8f
 cop3 op_out  0 {load}

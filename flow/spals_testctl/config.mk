@@ -23,10 +23,6 @@ export HOLD_SLACK_MARGIN = 0.1
 export CORE_UTILIZATION = 30
 export PLACE_DENSITY = 0.6
 
-# the ports reach only the macro's own pins; port buffers would add
-# leakage to idle's static current at ff_hot
-export DONT_BUFFER_PORTS = 1
-
 # CLOCK TREE
 # the Liberty fanout limit of 8 binds the tree too
 export CTS_CLUSTER_SIZE = 8

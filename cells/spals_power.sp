@@ -1,0 +1,53 @@
+* Always-on power switch of the test logic. TEST_EN closes the header at once;
+* LOGIC_EN follows only once the switched rail VDDL_LOGIC has passed the sense
+* gate's threshold and the delay stage has run out, so the logic's clear, the
+* COUNT and DONE clamps and the loop clock gate hold while the rail rises.
+* LOGIC_EN falls one gate after TEST_EN, before the rail starts to sag.
+.subckt spals_power TEST_EN LOGIC_EN VDDL_LOGIC COUNT0 COUNT1 COUNT2 COUNT3 COUNT4
++ COUNT5 COUNT6 COUNT7 COUNT8 COUNT9 DONE VDDL VSS
+
+* HEADER
+* thick oxide: 0.11 nA/um off at ff_hot against 15 nA/um for sg13_lv
+xswn  switch_n TEST_EN VSS  VSS  sg13_lv_nmos w=3u l=0.13u   ; turns the header on in about 0.3 ns at tt
+xswp  switch_n TEST_EN VDDL VDDL sg13_lv_pmos w=2u l=0.13u   ; turn-off is not timed
+xsw   VDDL_LOGIC switch_n VDDL VDDL sg13_hv_pmos w=200u l=0.45u ng=20  ; 125 ohm at ss_hot, 22 nA off at ff_hot
+
+* RAIL DECOUPLING
+* the counter's clock edges draw up to 3.3 mA, which the rail's own 1.2 pF
+* and the header alone let sag by 10%
+xdc   VSS VDDL_LOGIC VSS VSS sg13_lv_nmos w=40u l=5u ng=8        ; about 2 pF
+
+* RAIL SENSE
+* NAND of TEST_EN and the rail; the long pull-down on the rail's input puts
+* the threshold high
+xrdp1 ready_n TEST_EN    VDDL VDDL sg13_lv_pmos w=0.5u l=0.13u
+xrdp2 ready_n VDDL_LOGIC VDDL VDDL sg13_lv_pmos w=1u l=0.13u
+xrdn1 ready_n VDDL_LOGIC rd1  VSS  sg13_lv_nmos w=0.5u l=1u
+xrdn2 rd1     TEST_EN    VSS  VSS  sg13_lv_nmos w=0.5u l=0.13u  ; lets TEST_EN reset the stage at once
+
+* DELAY
+* a starved pull-up charges the load; the pull-down resets it in one gate
+xdlp  delayed ready_n VDDL VDDL sg13_lv_pmos w=0.3u l=2u
+xdln  delayed ready_n VSS  VSS  sg13_lv_nmos w=1u l=0.13u
+xdlc  VSS delayed VSS VSS sg13_lv_nmos w=2u l=2u              ; load, about 50 fF
+
+* OUTPUT
+xenn  logic_en_n delayed VSS  VSS  sg13_lv_nmos w=1u l=0.13u  ; drives the eleven clamps
+xenp  logic_en_n delayed VDDL VDDL sg13_lv_pmos w=2u l=0.13u
+xlgn  LOGIC_EN logic_en_n VSS  VSS  sg13_lv_nmos w=1u l=0.13u  ; logic's enable input and the loop clock gate
+xlgp  LOGIC_EN logic_en_n VDDL VDDL sg13_lv_pmos w=2u l=0.13u
+
+* CLAMPS
+* hold the outputs low while the logic is cleared or unpowered
+xcl0  COUNT0 logic_en_n VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+xcl1  COUNT1 logic_en_n VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+xcl2  COUNT2 logic_en_n VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+xcl3  COUNT3 logic_en_n VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+xcl4  COUNT4 logic_en_n VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+xcl5  COUNT5 logic_en_n VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+xcl6  COUNT6 logic_en_n VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+xcl7  COUNT7 logic_en_n VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+xcl8  COUNT8 logic_en_n VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+xcl9  COUNT9 logic_en_n VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+xcld  DONE   logic_en_n VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+.ends
