@@ -8,9 +8,9 @@ vvddl vddl 0 {vdd}
 vvddh vddh 0 {vddh}
 
 * INPUTS, 50 OHM
-* IN rises once at 40 ns: each state settles within 5 ns, and a run with
-* 150 ns states gave the same figures
-vsrc  src 0 pwl(0 0 40n 0 40.1n {vdd})
+* IN rises once at 20 ns. The low state starts from the operating point;
+* after the rise the VDDH current still decays for about 100 ns.
+vsrc  src 0 pwl(0 0 20n 0 20.1n {vdd})
 rsrc  src in 50
 ven   ensrc 0 0
 ren   ensrc test_en 50
@@ -25,7 +25,7 @@ cload out 0 2p
 .control
 save v(in) v(vddl) v(vddh) i(vvddl) i(vvddh)
 * a 0.5 ns step cap: the currents are averaged over quiet windows only
-tran 500p 80n
+tran 500p 140n
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
