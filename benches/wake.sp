@@ -1,0 +1,116 @@
+SPALS wake: the test logic's rail comes up with every flop preset to 1
+.include "$ROOT/cells/spals.sp"
+* the logic as the kit's transistor-level cells, on its switched rail
+.include "$ROOT/cells/spals_testctl_netlist.sp"
+
+* SUPPLIES
+vvddl vddl 0 {vdd}
+vvddh vddh 0 {vddh}
+
+* INPUTS, 50 OHM AND 100 PS EDGES
+* TEST_EN rises at 5 ns with RST_N high. REF_CLK at 10 MHz rises from 50 ns,
+* so the window opens on its fourth edge, at 350 ns.
+vsrc  src 0 0
+rsrc  src in 50
+vrst  rstsrc 0 {vdd}
+rrst  rstsrc rst_n 50
+ven   ensrc 0 pulse(0 {vdd} 5n 100p 100p 10u 20u)
+ren   ensrc test_en 50
+vref  refsrc 0 pulse(0 {vdd} 50n 100p 100p 49.9n 100n)
+rref  refsrc ref_clk 50
+
+xdut in out test_en ref_clk rst_n c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 done vddl vddh 0 spals
+cload out 0 2p
+
+* PRESET
+* every flop of the logic at 1, with its slave pair (net5, net2), master
+* pair (net4, net6) and output stage (net1, Q) to match; the flop list
+* follows cells/spals_testctl_netlist.sp, and spals.wake checks it
+.ic v(xdut.xtestctl.xcarry__DFF_PN0_.net5)={vdd} v(xdut.xtestctl.xcarry__DFF_PN0_.net2)=0
++ v(xdut.xtestctl.xcarry__DFF_PN0_.net4)={vdd} v(xdut.xtestctl.xcarry__DFF_PN0_.net6)=0
++ v(xdut.xtestctl.xcarry__DFF_PN0_.net1)=0 v(xdut.xtestctl.carry)={vdd}
+.ic v(xdut.xtestctl.xcount_high_0___DFFE_PN0P_.net5)={vdd} v(xdut.xtestctl.xcount_high_0___DFFE_PN0P_.net2)=0
++ v(xdut.xtestctl.xcount_high_0___DFFE_PN0P_.net4)={vdd} v(xdut.xtestctl.xcount_high_0___DFFE_PN0P_.net6)=0
++ v(xdut.xtestctl.xcount_high_0___DFFE_PN0P_.net1)=0 v(xdut.xtestctl.net7)={vdd}
+.ic v(xdut.xtestctl.xcount_high_1___DFFE_PN0P_.net5)={vdd} v(xdut.xtestctl.xcount_high_1___DFFE_PN0P_.net2)=0
++ v(xdut.xtestctl.xcount_high_1___DFFE_PN0P_.net4)={vdd} v(xdut.xtestctl.xcount_high_1___DFFE_PN0P_.net6)=0
++ v(xdut.xtestctl.xcount_high_1___DFFE_PN0P_.net1)=0 v(xdut.xtestctl.net8)={vdd}
+.ic v(xdut.xtestctl.xcount_high_2___DFFE_PN0P_.net5)={vdd} v(xdut.xtestctl.xcount_high_2___DFFE_PN0P_.net2)=0
++ v(xdut.xtestctl.xcount_high_2___DFFE_PN0P_.net4)={vdd} v(xdut.xtestctl.xcount_high_2___DFFE_PN0P_.net6)=0
++ v(xdut.xtestctl.xcount_high_2___DFFE_PN0P_.net1)=0 v(xdut.xtestctl.net9)={vdd}
+.ic v(xdut.xtestctl.xcount_high_3___DFFE_PN0P_.net5)={vdd} v(xdut.xtestctl.xcount_high_3___DFFE_PN0P_.net2)=0
++ v(xdut.xtestctl.xcount_high_3___DFFE_PN0P_.net4)={vdd} v(xdut.xtestctl.xcount_high_3___DFFE_PN0P_.net6)=0
++ v(xdut.xtestctl.xcount_high_3___DFFE_PN0P_.net1)=0 v(xdut.xtestctl.net10)={vdd}
+.ic v(xdut.xtestctl.xcount_high_4___DFFE_PN0P_.net5)={vdd} v(xdut.xtestctl.xcount_high_4___DFFE_PN0P_.net2)=0
++ v(xdut.xtestctl.xcount_high_4___DFFE_PN0P_.net4)={vdd} v(xdut.xtestctl.xcount_high_4___DFFE_PN0P_.net6)=0
++ v(xdut.xtestctl.xcount_high_4___DFFE_PN0P_.net1)=0 v(xdut.xtestctl.net11)={vdd}
+.ic v(xdut.xtestctl.xcount_high_5___DFFE_PN0P_.net5)={vdd} v(xdut.xtestctl.xcount_high_5___DFFE_PN0P_.net2)=0
++ v(xdut.xtestctl.xcount_high_5___DFFE_PN0P_.net4)={vdd} v(xdut.xtestctl.xcount_high_5___DFFE_PN0P_.net6)=0
++ v(xdut.xtestctl.xcount_high_5___DFFE_PN0P_.net1)=0 v(xdut.xtestctl.net12)={vdd}
+.ic v(xdut.xtestctl.xcount_low_0___DFFE_PN0P_.net5)={vdd} v(xdut.xtestctl.xcount_low_0___DFFE_PN0P_.net2)=0
++ v(xdut.xtestctl.xcount_low_0___DFFE_PN0P_.net4)={vdd} v(xdut.xtestctl.xcount_low_0___DFFE_PN0P_.net6)=0
++ v(xdut.xtestctl.xcount_low_0___DFFE_PN0P_.net1)=0 v(xdut.xtestctl.net3)={vdd}
+.ic v(xdut.xtestctl.xcount_low_1___DFFE_PN0P_.net5)={vdd} v(xdut.xtestctl.xcount_low_1___DFFE_PN0P_.net2)=0
++ v(xdut.xtestctl.xcount_low_1___DFFE_PN0P_.net4)={vdd} v(xdut.xtestctl.xcount_low_1___DFFE_PN0P_.net6)=0
++ v(xdut.xtestctl.xcount_low_1___DFFE_PN0P_.net1)=0 v(xdut.xtestctl.net4)={vdd}
+.ic v(xdut.xtestctl.xcount_low_2___DFFE_PN0P_.net5)={vdd} v(xdut.xtestctl.xcount_low_2___DFFE_PN0P_.net2)=0
++ v(xdut.xtestctl.xcount_low_2___DFFE_PN0P_.net4)={vdd} v(xdut.xtestctl.xcount_low_2___DFFE_PN0P_.net6)=0
++ v(xdut.xtestctl.xcount_low_2___DFFE_PN0P_.net1)=0 v(xdut.xtestctl.net5)={vdd}
+.ic v(xdut.xtestctl.xcount_low_3___DFFE_PN0P_.net5)={vdd} v(xdut.xtestctl.xcount_low_3___DFFE_PN0P_.net2)=0
++ v(xdut.xtestctl.xcount_low_3___DFFE_PN0P_.net4)={vdd} v(xdut.xtestctl.xcount_low_3___DFFE_PN0P_.net6)=0
++ v(xdut.xtestctl.xcount_low_3___DFFE_PN0P_.net1)=0 v(xdut.xtestctl.net6)={vdd}
+.ic v(xdut.xtestctl.xdone__DFFE_PN0P_.net5)={vdd} v(xdut.xtestctl.xdone__DFFE_PN0P_.net2)=0
++ v(xdut.xtestctl.xdone__DFFE_PN0P_.net4)={vdd} v(xdut.xtestctl.xdone__DFFE_PN0P_.net6)=0
++ v(xdut.xtestctl.xdone__DFFE_PN0P_.net1)=0 v(xdut.xtestctl.net13)={vdd}
+.ic v(xdut.xtestctl.xenable_synchroniser_first_stage__DFF_PN0_.net5)={vdd} v(xdut.xtestctl.xenable_synchroniser_first_stage__DFF_PN0_.net2)=0
++ v(xdut.xtestctl.xenable_synchroniser_first_stage__DFF_PN0_.net4)={vdd} v(xdut.xtestctl.xenable_synchroniser_first_stage__DFF_PN0_.net6)=0
++ v(xdut.xtestctl.xenable_synchroniser_first_stage__DFF_PN0_.net1)=0 v(xdut.xtestctl.enable_synchroniser_first_stage)={vdd}
+.ic v(xdut.xtestctl.xenable_synchroniser_synchronised__DFF_PN0_.net5)={vdd} v(xdut.xtestctl.xenable_synchroniser_synchronised__DFF_PN0_.net2)=0
++ v(xdut.xtestctl.xenable_synchroniser_synchronised__DFF_PN0_.net4)={vdd} v(xdut.xtestctl.xenable_synchroniser_synchronised__DFF_PN0_.net6)=0
++ v(xdut.xtestctl.xenable_synchroniser_synchronised__DFF_PN0_.net1)=0 v(xdut.xtestctl.enable)={vdd}
+.ic v(xdut.xtestctl.xphase_0___DFFE_PN0P_.net5)={vdd} v(xdut.xtestctl.xphase_0___DFFE_PN0P_.net2)=0
++ v(xdut.xtestctl.xphase_0___DFFE_PN0P_.net4)={vdd} v(xdut.xtestctl.xphase_0___DFFE_PN0P_.net6)=0
++ v(xdut.xtestctl.xphase_0___DFFE_PN0P_.net1)=0 v(xdut.xtestctl.phase_0_)={vdd}
+.ic v(xdut.xtestctl.xphase_1___DFFE_PN0P_.net5)={vdd} v(xdut.xtestctl.xphase_1___DFFE_PN0P_.net2)=0
++ v(xdut.xtestctl.xphase_1___DFFE_PN0P_.net4)={vdd} v(xdut.xtestctl.xphase_1___DFFE_PN0P_.net6)=0
++ v(xdut.xtestctl.xphase_1___DFFE_PN0P_.net1)=0 v(xdut.xtestctl.phase_1_)={vdd}
+.ic v(xdut.xtestctl.xphase_2___DFFE_PN0P_.net5)={vdd} v(xdut.xtestctl.xphase_2___DFFE_PN0P_.net2)=0
++ v(xdut.xtestctl.xphase_2___DFFE_PN0P_.net4)={vdd} v(xdut.xtestctl.xphase_2___DFFE_PN0P_.net6)=0
++ v(xdut.xtestctl.xphase_2___DFFE_PN0P_.net1)=0 v(xdut.xtestctl.phase_2_)={vdd}
+.ic v(xdut.xtestctl.xphase_3___DFFE_PN0P_.net5)={vdd} v(xdut.xtestctl.xphase_3___DFFE_PN0P_.net2)=0
++ v(xdut.xtestctl.xphase_3___DFFE_PN0P_.net4)={vdd} v(xdut.xtestctl.xphase_3___DFFE_PN0P_.net6)=0
++ v(xdut.xtestctl.xphase_3___DFFE_PN0P_.net1)=0 v(xdut.xtestctl.phase_3_)={vdd}
+.ic v(xdut.xtestctl.xwindow__DFFE_PN0P_.net5)={vdd} v(xdut.xtestctl.xwindow__DFFE_PN0P_.net2)=0
++ v(xdut.xtestctl.xwindow__DFFE_PN0P_.net4)={vdd} v(xdut.xtestctl.xwindow__DFFE_PN0P_.net6)=0
++ v(xdut.xtestctl.xwindow__DFFE_PN0P_.net1)=0 v(xdut.xtestctl.window)={vdd}
+.ic v(xdut.xtestctl.xwindow_synchroniser_first_stage__DFF_PN0_.net5)={vdd} v(xdut.xtestctl.xwindow_synchroniser_first_stage__DFF_PN0_.net2)=0
++ v(xdut.xtestctl.xwindow_synchroniser_first_stage__DFF_PN0_.net4)={vdd} v(xdut.xtestctl.xwindow_synchroniser_first_stage__DFF_PN0_.net6)=0
++ v(xdut.xtestctl.xwindow_synchroniser_first_stage__DFF_PN0_.net1)=0 v(xdut.xtestctl.window_synchroniser_first_stage)={vdd}
+.ic v(xdut.xtestctl.xwindow_synchroniser_synchronised__DFF_PN0_.net5)={vdd} v(xdut.xtestctl.xwindow_synchroniser_synchronised__DFF_PN0_.net2)=0
++ v(xdut.xtestctl.xwindow_synchroniser_synchronised__DFF_PN0_.net4)={vdd} v(xdut.xtestctl.xwindow_synchroniser_synchronised__DFF_PN0_.net6)=0
++ v(xdut.xtestctl.xwindow_synchroniser_synchronised__DFF_PN0_.net1)=0 v(xdut.xtestctl.counting)={vdd}
+
+.control
+save v(test_en) v(ref_clk) v(vddl) v(xdut.logic_en) v(xdut.vddl_logic) v(xdut.loop_clk)
++ v(c0) v(c1) v(c2) v(c3) v(c4) v(c5) v(c6) v(c7) v(c8) v(c9) v(done)
+save v(xdut.xtestctl.carry) v(xdut.xtestctl.net7) v(xdut.xtestctl.net8) v(xdut.xtestctl.net9)
++ v(xdut.xtestctl.net10) v(xdut.xtestctl.net11) v(xdut.xtestctl.net12) v(xdut.xtestctl.net3)
++ v(xdut.xtestctl.net4) v(xdut.xtestctl.net5) v(xdut.xtestctl.net6) v(xdut.xtestctl.net13)
++ v(xdut.xtestctl.enable_synchroniser_first_stage) v(xdut.xtestctl.enable) v(xdut.xtestctl.phase_0_)
++ v(xdut.xtestctl.phase_1_) v(xdut.xtestctl.phase_2_) v(xdut.xtestctl.phase_3_)
++ v(xdut.xtestctl.window) v(xdut.xtestctl.window_synchroniser_first_stage) v(xdut.xtestctl.counting)
+* a 100 ps step cap; the figures are logic levels and edge times
+tran 100p 353n
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+wrdata wake.dat v(test_en) v(ref_clk) v(vddl) v(xdut.logic_en) v(xdut.vddl_logic) v(xdut.loop_clk)
++ v(c0) v(c1) v(c2) v(c3) v(c4) v(c5) v(c6) v(c7) v(c8) v(c9) v(done) v(xdut.xtestctl.carry)
++ v(xdut.xtestctl.net7) v(xdut.xtestctl.net8) v(xdut.xtestctl.net9) v(xdut.xtestctl.net10)
++ v(xdut.xtestctl.net11) v(xdut.xtestctl.net12) v(xdut.xtestctl.net3) v(xdut.xtestctl.net4)
++ v(xdut.xtestctl.net5) v(xdut.xtestctl.net6) v(xdut.xtestctl.net13)
++ v(xdut.xtestctl.enable_synchroniser_first_stage) v(xdut.xtestctl.enable) v(xdut.xtestctl.phase_0_)
++ v(xdut.xtestctl.phase_1_) v(xdut.xtestctl.phase_2_) v(xdut.xtestctl.phase_3_)
++ v(xdut.xtestctl.window) v(xdut.xtestctl.window_synchroniser_first_stage) v(xdut.xtestctl.counting)
+.endc
+.end
