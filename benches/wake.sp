@@ -8,13 +8,14 @@ vvddl vddl 0 {vdd}
 vvddh vddh 0 {vddh}
 
 * INPUTS, 50 OHM AND 100 PS EDGES
-* TEST_EN rises at 5 ns with RST_N high. REF_CLK at 10 MHz rises from 50 ns,
-* so the window opens on its fourth edge, at 350 ns.
+* TEST_EN rises at 1 ns with RST_N high, while the preset charge still holds
+* the flops' nodes high. REF_CLK at 10 MHz rises from 50 ns, so the window
+* opens on its fourth edge, at 350 ns.
 vsrc  src 0 0
 rsrc  src in 50
 vrst  rstsrc 0 {vdd}
 rrst  rstsrc rst_n 50
-ven   ensrc 0 pulse(0 {vdd} 5n 100p 100p 10u 20u)
+ven   ensrc 0 pulse(0 {vdd} 1n 100p 100p 10u 20u)
 ren   ensrc test_en 50
 vref  refsrc 0 pulse(0 {vdd} 50n 100p 100p 49.9n 100n)
 rref  refsrc ref_clk 50
@@ -23,9 +24,12 @@ xdut in out test_en ref_clk rst_n c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 done vddl vddh 0
 cload out 0 2p
 
 * PRESET
-* every flop of the logic at 1, with its slave pair (net5, net2), master
-* pair (net4, net6) and output stage (net1, Q) to match; the flop list
-* follows cells/spals_testctl_netlist.sp, and spals.wake checks it
+* The rail starts at 0, as after a long power-down; the operating point
+* finds no solution with the rail left to float. Every flop of the logic is
+* at 1, with its slave pair (net5, net2), master pair (net4, net6) and
+* output stage (net1, Q) to match. The flop list follows
+* cells/spals_testctl_netlist.sp, and spals.wake checks it.
+.ic v(xdut.vddl_logic)=0
 .ic v(xdut.xtestctl.xcarry__DFF_PN0_.net5)={vdd} v(xdut.xtestctl.xcarry__DFF_PN0_.net2)=0
 + v(xdut.xtestctl.xcarry__DFF_PN0_.net4)={vdd} v(xdut.xtestctl.xcarry__DFF_PN0_.net6)=0
 + v(xdut.xtestctl.xcarry__DFF_PN0_.net1)=0 v(xdut.xtestctl.carry)={vdd}

@@ -22,11 +22,33 @@ def kit_ports(text):
     return {name: ports.split() for name, ports in SUBCIRCUIT.findall(text)}
 
 
-def node(net):
+ASSIGN = re.compile(r"\bassign\b(.*?);", re.S)
+ALIAS = re.compile(rf"\s*({NAME})\s*=\s*({NAME})\s*")
+
+
+def node(net, aliases=None):
     net = net.strip().lstrip("\\")
+    net = (aliases or {}).get(net, net)
     if net in PORTS:
         return re.sub(r"\[(\d+)\]", r"\1", net).upper()
     return re.sub(r"[^\w]", "_", net)
+
+
+def aliases(verilog):
+    """Nets joined by assign statements, each mapped to the port among them."""
+    text = re.sub(r"//[^\n]*|/\*.*?\*/", "", verilog, flags=re.S)
+    found = {}
+    for statement in ASSIGN.findall(text):
+        match = ALIAS.fullmatch(statement)
+        if not match:
+            raise MeasureError(f"assign{statement}: only one net to another can be joined")
+        left, right = (name.strip().lstrip("\\") for name in match.groups())
+        if left in PORTS and right in PORTS:
+            raise MeasureError(f"assign {left} = {right} joins two ports")
+        if right in PORTS:
+            left, right = right, left
+        found[right] = found.get(left, left)
+    return found
 
 
 def instances(verilog):
@@ -48,6 +70,7 @@ def subcircuit(verilog, ports, source):
     ]
     names = set()
     unconnected = 0
+    joined = aliases(verilog)
     for cell, name, pins in instances(verilog):
         if cell not in ports:
             raise MeasureError(f"{cell} is not in the kit's cell SPICE")
@@ -62,7 +85,7 @@ def subcircuit(verilog, ports, source):
             elif port == "VSS":
                 nodes.append(GROUND)
             elif pins.get(port):
-                nodes.append(node(pins[port]))
+                nodes.append(node(pins[port], joined))
             else:
                 unconnected += 1
                 nodes.append(f"unconnected_{unconnected}")

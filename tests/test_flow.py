@@ -69,3 +69,19 @@ def test_generator_refuses_a_cell_the_kit_lacks():
     with pytest.raises(MeasureError, match="sg13g2_buf_1"):
         netlist.subcircuit((CASES / "final_netlist.v").read_text(),
                            {key: value for key, value in KIT_PORTS.items() if key != "sg13g2_buf_1"}, "case")
+
+
+def test_generator_joins_assigned_nets():
+    verilog = (CASES / "final_netlist.v").read_text().replace(".X(count[3]));", ".X(count_buffered));")
+    verilog = verilog.replace("endmodule", " assign count[3] = count_buffered;\nendmodule")
+    lines = netlist.subcircuit(verilog, KIT_PORTS, "case").splitlines()
+    assert "xoutput5 COUNT3 phase_1_ VDDL VSS sg13g2_buf_1" in lines
+    reversed_order = verilog.replace("assign count[3] = count_buffered;", "assign count_buffered = count[3];")
+    assert "xoutput5 COUNT3 phase_1_ VDDL VSS sg13g2_buf_1" in netlist.subcircuit(reversed_order, KIT_PORTS, "case").splitlines()
+
+
+@pytest.mark.parametrize("statement", ["assign count[3] = 1'b0;", "assign count[3] = done;"])
+def test_generator_refuses_an_assign_it_cannot_join(statement):
+    verilog = (CASES / "final_netlist.v").read_text().replace("endmodule", f" {statement}\nendmodule")
+    with pytest.raises(MeasureError, match="assign"):
+        netlist.subcircuit(verilog, KIT_PORTS, "case")
