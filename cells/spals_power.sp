@@ -32,22 +32,23 @@ xdln  delayed ready_n VSS  VSS  sg13_lv_nmos w=1u l=0.13u
 xdlc  VSS delayed VSS VSS sg13_lv_nmos w=2u l=2u              ; load, about 50 fF
 
 * OUTPUT
-xenn  logic_en_n delayed VSS  VSS  sg13_lv_nmos w=1u l=0.13u  ; drives the eleven clamps
+xenn  logic_en_n delayed VSS  VSS  sg13_lv_nmos w=1u l=0.13u  ; drives the eleven clamps, about 60 fF
 xenp  logic_en_n delayed VDDL VDDL sg13_lv_pmos w=2u l=0.13u
 xlgn  LOGIC_EN logic_en_n VSS  VSS  sg13_lv_nmos w=1u l=0.13u  ; logic's enable input and the loop clock gate
 xlgp  LOGIC_EN logic_en_n VDDL VDDL sg13_lv_pmos w=2u l=0.13u
 
 * CLAMPS
-* hold the outputs low while the logic is cleared or unpowered
-xcl0  COUNT0 logic_en_n VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-xcl1  COUNT1 logic_en_n VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-xcl2  COUNT2 logic_en_n VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-xcl3  COUNT3 logic_en_n VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-xcl4  COUNT4 logic_en_n VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-xcl5  COUNT5 logic_en_n VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-xcl6  COUNT6 logic_en_n VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-xcl7  COUNT7 logic_en_n VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-xcl8  COUNT8 logic_en_n VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-xcl9  COUNT9 logic_en_n VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-xcld  DONE   logic_en_n VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+* hold the outputs low while the logic is cleared or unpowered; at 0.5 um the
+* port buffers lifted them to 20% of VDDL while the rail rose at ss_hot
+xcl0  COUNT0 logic_en_n VSS VSS sg13_lv_nmos w=2u l=0.13u
+xcl1  COUNT1 logic_en_n VSS VSS sg13_lv_nmos w=2u l=0.13u
+xcl2  COUNT2 logic_en_n VSS VSS sg13_lv_nmos w=2u l=0.13u
+xcl3  COUNT3 logic_en_n VSS VSS sg13_lv_nmos w=2u l=0.13u
+xcl4  COUNT4 logic_en_n VSS VSS sg13_lv_nmos w=2u l=0.13u
+xcl5  COUNT5 logic_en_n VSS VSS sg13_lv_nmos w=2u l=0.13u
+xcl6  COUNT6 logic_en_n VSS VSS sg13_lv_nmos w=2u l=0.13u
+xcl7  COUNT7 logic_en_n VSS VSS sg13_lv_nmos w=2u l=0.13u
+xcl8  COUNT8 logic_en_n VSS VSS sg13_lv_nmos w=2u l=0.13u
+xcl9  COUNT9 logic_en_n VSS VSS sg13_lv_nmos w=2u l=0.13u
+xcld  DONE   logic_en_n VSS VSS sg13_lv_nmos w=2u l=0.13u
 .ends
