@@ -22,6 +22,12 @@ rrst  rstsrc rst_n 50
 xdut in out test_en ref_clk rst_n c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 done vddl vddh 0 spals
 cload out 0 2p
 
+* START STATE
+* IN starts low, so x is high, and the logic's rail sits near 0; guesses
+* only, without which the operating point of one ff_hot mismatch sample
+* failed with every node NaN
+.nodeset v(xdut.xcore.x)={vddh} v(xdut.xcore.xb)=0 v(xdut.vddl_logic)=0
+
 .control
 save v(in) v(vddl) v(vddh) i(vvddl) i(vvddh)
 * a 0.5 ns step cap: the currents are averaged over quiet windows only
