@@ -407,3 +407,135 @@ d_cosim draws no supply current, so `idle` now takes the logic as the kit's tran
 | logic as cells, without port buffers (73 cells) | 4.906 |
 
 The logic leaks about 2.6 uA at ff_hot, more than the rest of the macro. With port buffers the static-current row (at most 5 uA) missed by 0.16 uA, so the flow leaves the ports unbuffered; the row now holds by 94 nA.
+
+## Static current and the logic's power-down
+
+The test logic now sits on its own rail, VDDL_LOGIC, behind a header in the always-on cell `spals_power`, and is off whenever TEST_EN is low. TEST_EN low already clears the logic, so it holds nothing that the power-down loses. The flow's port buffers are back (the "Flow" settings above still list them off; `config.mk` no longer sets DONT_BUFFER_PORTS).
+
+### The always-on cell
+
+`cells/spals_power.sp` holds the header, its driver, the rail's decoupling, a rail sense, a delay stage and the output clamps, all on VDDL.
+
+| Pin | Direction | Function |
+|---|---|---|
+| TEST_EN | input | closes the header at once; resets the sense and the delay in one gate when it falls |
+| LOGIC_EN | output | delayed enable: the logic's TEST_EN input (so its own clear holds) and the loop clock gate of the test gate |
+| VDDL_LOGIC | output | the logic's switched rail |
+| COUNT0 to COUNT9, DONE | clamp | held at 0 while LOGIC_EN is low |
+| VDDL, VSS | supply | |
+
+| Device | Size | Why |
+|---|---|---|
+| header | sg13_hv p-channel, 200/0.45 um in 20 fingers | 123 ohm at ss_hot, 22 nA off at ff_hot (table below) |
+| header driver | sg13_lv n 3 / p 2 um | turns the header on in about 0.3 ns at tt; turn-off is not timed |
+| rail decoupling | sg13_lv n-channel, 40/5 um in 8 fingers, about 2 pF | halves the rail's sag on the counter's clock edges (below) |
+| rail sense | NAND of TEST_EN and the rail: p 0.5 and 1 um, n 0.5/1 um on the rail, 0.5 um on TEST_EN | the long device on the rail puts the threshold above mid-rail |
+| delay stage | p 0.3/2 um pull-up, n 1 um pull-down, 2/2 um gate load (about 50 fF) | rises slowly, falls in one gate |
+| output inverters | n 1 / p 2 um, twice | drive the clamps' gates (about 60 fF), the logic's enable input and the clock gate |
+| clamps | 11 sg13_lv n-channel, 2/0.13 um | hold each output against a port buffer on a rising rail |
+
+We took the header from the thick-oxide family because it leaks two orders less for the same conduction. Single devices, 1 um wide, `op` at each corner:
+
+| Device | off current at ff_hot, Vds = 1.32 V (nA) | on current at ss_hot, Vds = 20 mV (uA) |
+|---|---|---|
+| sg13_lv p, L 0.13 um | 14.9 | 7.05 |
+| sg13_lv p, L 0.3 um | 2.28 | 3.24 |
+| sg13_hv p, L 0.45 um | 0.112 | 0.81 |
+
+For 123 ohm at ss_hot the thin-oxide device at L 0.13 um would be 23 um wide and leak 0.35 uA at ff_hot; the thick-oxide one leaks 22 nA at 200 um.
+
+### Sequence and the choice of a delayed enable
+
+When TEST_EN rises, the select takes the loop at once, so the ring starts as before. The header closes and the rail rises; once the rail passes the sense's threshold, the delay stage charges and LOGIC_EN rises. Only then are the logic's clear released, the clamps opened and the loop clock passed. When TEST_EN falls, the sense resets through its TEST_EN input and LOGIC_EN falls four gates later (0.44 ns at tt and 0.65 ns at ss_hot in the scratch decks below, the logic as cells without the ring), while the rail still holds its charge, so the logic is cleared on a live rail: 3.3 pF against the logic's 2.9 uA at ff_hot sags about 1 mV a nanosecond.
+
+We chose one delayed enable into the logic's own TEST_EN input over a separate clear and clamps. The RTL, its reset test and every bench that runs it stay as they are: the logic's clear is still `rst_n & test_en`, only its `test_en` now arrives when the rail is up, and the same signal orders the clear, the clamps and the loop clock, so they cannot release out of step. The logic's AND gate and clear buffers sit on the switched rail, but their input is held low from the always-on side, so they drive the clear as soon as the rail can drive anything.
+
+The enable's timing, from the `wake` runs below (TEST_EN 50% to LOGIC_EN 50%, and to the rail at 99% of VDDL):
+
+| Corner | rail at 99% (ns) | LOGIC_EN (ns) | rail at LOGIC_EN |
+|---|---|---|---|
+| tt | 2.98 | 6.97 | 100.0% |
+| ss_hot | 4.54 | 11.09 | 100.0% |
+
+In `testmode` the first REF_CLK edge comes 30 ns after TEST_EN, so the enable synchroniser still takes the enable on that edge and DONE rises at 1250 ns as before. The Verilog-A model's LOOP_CLK still follows TEST_EN at once; it does not carry the enable's delay, which the logic bench's counts do not depend on (the window opens three REF_CLK cycles after the enable at the earliest).
+
+### The rail while counting
+
+Scratch decks of the logic as kit cells on the cell, fed a loop clock from an ideal source and REF_CLK at 100 MHz to open the window early, at the fastest ring (ff, −40 C, 1.32 V, 1.946 ns) and at ss_hot (4.566 ns). On an ideal supply the logic draws 0.29 mA on average at the fastest ring, peaks of 3.35 mA and 0.56 pC a loop cycle.
+
+| Rail | lowest / mean, fastest ring (V) | lowest / mean, ss_hot (V) | count against loop edges in the window |
+|---|---|---|---|
+| header alone, 1.2 pF of the logic's own | 1.185 / 1.299 | 0.989 / 1.066 | 41 of 41, 17 of 17 |
+| with 2 pF of decoupling | 1.245 / 1.302 | 1.021 / 1.066 | 41 of 41, 17 of 17 |
+
+Both counted right; we kept the decoupling for the margin, since the counter's setup slack on the slow library is 26 ps. The rail's inrush when TEST_EN rises is 3.9 pC from VDDL, with a peak of 2.3 mA at tt.
+
+### Static current
+
+One `signoff sim signoff/spals.toml idle --corner ff_hot` run each, core extracted, other blocks on schematic, logic as the kit's cells from the flow's netlist:
+
+| Configuration | IN low (uA) | IN high (uA) | istatic (uA) |
+|---|---|---|---|
+| logic on VDDL, no port buffers (the "Logic in idle" table above) | 4.803 | 4.906 | 4.906 |
+| logic powered down, port buffers back | 2.271 | 2.377 | 2.377 |
+| logic in d_cosim, drawing nothing (the "Logic in idle" table above) | | | 2.286 |
+
+An operating point of the cell and the logic alone at ff_hot, TEST_EN low, gives 81 nA from VDDL with the rail at 1.9 mV, against 2.87 uA for the 87-cell logic with port buffers straight on VDDL. The logic's share of the budget, what the header, the cell and the powered-down logic leave, is therefore about 0.09 uA of 1.5 uA; the rest is analog, about 1.48 uA of it the VDDL-loss detector on VDDH.
+
+Over 30 fixed-seed samples at ff_hot, row `static_current_mismatch` (`signoff sim signoff/spals.toml idle --corner ff_hot --samples 30 -j 2 --out build/<name>`):
+
+| Attempt | Deck | Samples measured | istatic (uA) | Worst against the 4.0 uA budget |
+|---|---|---|---|---|
+| 1 | no start-state guess | 29 of 30 | 2.313 to 2.435 | sample 24 void: its operating point failed with every node NaN |
+| 2 | `.nodeset` on the latch (x high, as in `chain`) and the logic's rail (0) | 30 of 30 | 2.313 to 2.435, sigma 0.034 | sample 28, 2.435 uA, 1.565 uA to spare |
+
+Sample 24 gives 2.342 uA once it converges, with either guess alone or both. The run took 3.4 minutes on two cores, about 13 s of CPU a sample.
+
+### A shorter idle transient
+
+The idle deck ran 300 ns with a 50 ps step cap, over a minute of CPU a run with the logic as cells. It now holds IN low for 20 ns and high for 120 ns with a 0.5 ns step cap, and averages each state from its middle to 90% of its length as before. The low state starts from the operating point and is flat from the first step. After IN rises the VDDL current settles within 36 ns, but the VDDH current decays for about 100 ns:
+
+| After IN rises (ns) | 10 | 20 | 36 | 60 | 100 | 140 |
+|---|---|---|---|---|---|---|
+| VDDH current (uA) | 1.589 | 1.523 | 1.496 | 1.484 | 1.477 | 1.475 |
+
+A first cut with 40 ns states read the high state 21 nA high for that reason. The comparison at ff_hot, on the design with 0.5 um clamps (the run folder's deck, rerun with the longer states and step): 300 ns with 50 ps gave 2.2636 and 2.3670 uA, the 140 ns deck 2.2636 and 2.3694 uA. A run takes 15 s of CPU, against 99 s for the 300 ns deck.
+
+### Wake bench
+
+`benches/wake.sp` runs the top `spals` with the logic as the kit's cells from the flow's netlist, at tt and ss_hot. Every flop starts at 1 by `.ic` (its slave and master pairs and output stage), with the rail at 0; RST_N is high, IN low, TEST_EN rises at 1 ns through 50 ohm and REF_CLK at 10 MHz rises from 50 ns, so the ring runs and the window opens on the fourth REF_CLK edge after LOGIC_EN. `python3 -m spals.wake` takes each flop's register from its instance name in `cells/spals_testctl_netlist.sp` and prints `flops_not_cleared`: the flops above 10% of VDDL 1 ns before the REF_CLK edge that opens the window, of those that the RTL holds at 0 then. By the RTL only the enable synchroniser's two stages and phase bit 0 are 1 at that instant; the other 18 of the 21 flops must be 0. The measurement fails when a flop did not start at 1, when a register of the netlist is not one it knows, when the window opens on another REF_CLK edge than the fourth, or when a flop that must be 1 is not. It also prints the enable's timing, the loop clock edges before LOGIC_EN and the highest COUNT or DONE pin before the window opens.
+
+`signoff sim signoff/spals.toml wake --corner tt,ss_hot -j 2 --out build/wake_final`:
+
+| Figure | tt | ss_hot |
+|---|---|---|
+| flops_not_cleared | 0 | 0 |
+| loop clock edges before LOGIC_EN | 0 | 0 |
+| highest COUNT or DONE pin before the window (% of VDDL) | 3.4 | 3.4 |
+| CPU time (min) | 19.0 | 10.8 |
+
+The bench can see the fault it guards against: in a scratch copy of the tt deck with the logic's enable and the clock gate on TEST_EN, the rail powered by TEST_EN as now, 14 of the 21 flops (DONE, the window, its synchroniser and the enable synchroniser among them) sat at 1 at 40 ns, where the real cell leaves none. It is the longest project bench: the window cannot open before 350 ns at 10 MHz, and the ring runs all along.
+
+### Failures met
+
+- The first delay stage (a 0.3/4 um pull-up into 0.2 pF) raised LOGIC_EN 33 ns after TEST_EN at tt, after `testmode`'s first REF_CLK edge. At 0.3/2 um into 50 fF it takes 6.5 ns at tt.
+- The first wake run stopped at the operating point with every node NaN: the preset nodes at VDDL fed a floating, unpowered rail. Holding the rail at 0 by `.ic` lets the operating point converge.
+- The preset drains into the dead rail within 3 ns (each Q from 1.2 to about 0.25 V, the rail to 0.24 V), so TEST_EN rises at 1 ns, while the nodes still lean toward 1.
+- With 0.5 um clamps the port buffers lifted COUNT and DONE to 18% of VDDL at tt and 20% at ss_hot about 3 ns into the rail's rise, before the flops' clear had taken hold. At 2 um they stay under 3.4% at both corners.
+- `python3 -m spals.netlist` ignored `assign` statements. The netlist that the flow wrote without port buffers joined five flop outputs to COUNT0, COUNT1 and COUNT4 to COUNT6 by assign, so the committed SPICE left those five pins unconnected; a scratch count read 8 for 41 loop edges until we read the flops themselves. The generator now joins assigned nets and refuses a constant or a port-to-port assign. With port buffers the flow writes no assign, and the regenerated netlist has all 87 cells.
+
+### Runs after the change
+
+One run each at tt unless named, on this design:
+
+| Bench | Command | Figures |
+|---|---|---|
+| testmode | `signoff sim signoff/spals.toml testmode --corner tt --samples 0 -j 1` | loop start 1.073 ns, count 280, count error −0.045, as before |
+| logic | `signoff sim signoff/spals.toml logic -j 1` | failures 0, unknown outputs 0 |
+| flow | `make flow logic-netlist`, then `signoff sim signoff/spals.toml flow -j 1` | setup slack 0.0259 ns, hold slack 0.1231 ns, route violations 0, unknown outputs 0, drift 0 |
+| model | `signoff sim signoff/spals.toml model --corner tt -j 1` | delay error 1.78%, loop period error 0.47%, model tpd 1.126 ns |
+| chain, powerup | `signoff sim signoff/spals.toml chain --corner tt --samples 0 -j 1`, the same for powerup | every figure equal to a run of the commit before the change |
+| idle | above | 2.377 uA at ff_hot |
+| wake | above | 0 flops at tt and ss_hot |
+
+With the port buffers the setup slack fell from 31 ps to 26 ps at the slow library; the worst path is still the counter's high section (`count_high[0]` to `count_high[4]`). We did not run `testmode`, `chain`, `powerup` or `model` at the other corners, nor the crossings; the power cell is not drawn.
