@@ -418,7 +418,7 @@ The test logic now sits on its own rail, VDDL_LOGIC, behind a header in the alwa
 
 | Pin | Direction | Function |
 |---|---|---|
-| TEST_EN | input | closes the header at once; resets the sense and the delay in one gate when it falls |
+| TEST_EN | input | turns the header on at once; resets the sense and the delay in one gate when it falls |
 | LOGIC_EN | output | delayed enable: the logic's TEST_EN input (so its own clear holds) and the loop clock gate of the test gate |
 | VDDL_LOGIC | output | the logic's switched rail |
 | COUNT0 to COUNT9, DONE | clamp | held at 0 while LOGIC_EN is low |
@@ -429,7 +429,7 @@ The test logic now sits on its own rail, VDDL_LOGIC, behind a header in the alwa
 | header | sg13_hv p-channel, 200/0.45 um in 20 fingers | 123 ohm at ss_hot, 22 nA off at ff_hot (table below) |
 | header driver | sg13_lv n 3 / p 2 um | turns the header on in about 0.3 ns at tt; turn-off is not timed |
 | rail decoupling | sg13_lv n-channel, 40/5 um in 8 fingers, about 2 pF | halves the rail's sag on the counter's clock edges (below) |
-| rail sense | NAND of TEST_EN and the rail: p 0.5 and 1 um, n 0.5/1 um on the rail, 0.5 um on TEST_EN | the long device on the rail puts the threshold above mid-rail |
+| rail sense | NAND of TEST_EN and the rail: p 0.5 and 1 um, n 0.5/1 um on the rail, 0.5 um on TEST_EN | the long device on the rail raises the threshold |
 | delay stage | p 0.3/2 um pull-up, n 1 um pull-down, 2/2 um gate load (about 50 fF) | rises slowly, falls in one gate |
 | output inverters | n 1 / p 2 um, twice | drive the clamps' gates (about 60 fF), the logic's enable input and the clock gate |
 | clamps | 11 sg13_lv n-channel, 2/0.13 um | hold each output against a port buffer on a rising rail |
@@ -446,7 +446,7 @@ For 123 ohm at ss_hot the thin-oxide device at L 0.13 um would be 23 um wide and
 
 ### Sequence and the choice of a delayed enable
 
-When TEST_EN rises, the select takes the loop at once, so the ring starts as before. The header closes and the rail rises; once the rail passes the sense's threshold, the delay stage charges and LOGIC_EN rises. Only then are the logic's clear released, the clamps opened and the loop clock passed. When TEST_EN falls, the sense resets through its TEST_EN input and LOGIC_EN falls four gates later (0.44 ns at tt and 0.65 ns at ss_hot in the scratch decks below, the logic as cells without the ring), while the rail still holds its charge, so the logic is cleared on a live rail: 3.3 pF against the logic's 2.9 uA at ff_hot sags about 1 mV a nanosecond.
+When TEST_EN rises, the select takes the loop at once, so the ring starts as before. The header turns on and the rail rises; once the rail passes the sense's threshold, the delay stage charges and LOGIC_EN rises. Only then are the logic's clear released, the clamps opened and the loop clock passed. When TEST_EN falls, the sense resets through its TEST_EN input and LOGIC_EN falls four gates later (0.44 ns at tt and 0.65 ns at ss_hot, in a scratch deck of the cell and the logic as cells without the ring), while the rail still holds its charge, so the logic is cleared on a live rail: 3.3 pF against the logic's 2.9 uA at ff_hot sags about 1 mV a nanosecond.
 
 We chose one delayed enable into the logic's own TEST_EN input over a separate clear and clamps. The RTL, its reset test and every bench that runs it stay as they are: the logic's clear is still `rst_n & test_en`, only its `test_en` now arrives when the rail is up, and the same signal orders the clear, the clamps and the loop clock, so they cannot release out of step. The logic's AND gate and clear buffers sit on the switched rail, but their input is held low from the always-on side, so they drive the clear as soon as the rail can drive anything.
 
@@ -465,7 +465,7 @@ Scratch decks of the logic as kit cells on the cell, fed a loop clock from an id
 
 | Rail | lowest / mean, fastest ring (V) | lowest / mean, ss_hot (V) | count against loop edges in the window |
 |---|---|---|---|
-| header alone, 1.2 pF of the logic's own | 1.185 / 1.299 | 0.989 / 1.066 | 41 of 41, 17 of 17 |
+| header and the logic's own capacitance, about 1.2 pF | 1.185 / 1.299 | 0.989 / 1.066 | 41 of 41, 17 of 17 |
 | with 2 pF of decoupling | 1.245 / 1.302 | 1.021 / 1.066 | 41 of 41, 17 of 17 |
 
 Both counted right; we kept the decoupling for the margin, since the counter's setup slack on the slow library is 26 ps. The rail's inrush when TEST_EN rises is 3.9 pC from VDDL, with a peak of 2.3 mA at tt.
@@ -476,7 +476,7 @@ One `signoff sim signoff/spals.toml idle --corner ff_hot` run each, core extract
 
 | Configuration | IN low (uA) | IN high (uA) | istatic (uA) |
 |---|---|---|---|
-| logic on VDDL, no port buffers (the "Logic in idle" table above) | 4.803 | 4.906 | 4.906 |
+| logic on VDDL, no port buffers (commit 2a6d4cc, before the change) | 4.803 | 4.906 | 4.906 |
 | logic powered down, port buffers back | 2.271 | 2.377 | 2.377 |
 | logic in d_cosim, drawing nothing (the "Logic in idle" table above) | | | 2.286 |
 
