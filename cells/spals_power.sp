@@ -1,8 +1,8 @@
-* Always-on power switch of the test logic. TEST_EN closes the header at once;
-* LOGIC_EN follows only once the switched rail VDDL_LOGIC has passed the sense
-* gate's threshold and the delay stage has run out, so the logic's clear, the
-* COUNT and DONE clamps and the loop clock gate hold while the rail rises.
-* LOGIC_EN falls one gate after TEST_EN, before the rail starts to sag.
+* Always-on power switch of the test logic. TEST_EN turns the header on at
+* once; LOGIC_EN follows only once the switched rail VDDL_LOGIC has passed the
+* sense gate's threshold and the delay stage has run out, so the logic's clear,
+* the COUNT and DONE clamps and the loop clock gate hold while the rail rises.
+* LOGIC_EN falls four gates after TEST_EN, while the rail still holds.
 .subckt spals_power TEST_EN LOGIC_EN VDDL_LOGIC COUNT0 COUNT1 COUNT2 COUNT3 COUNT4
 + COUNT5 COUNT6 COUNT7 COUNT8 COUNT9 DONE VDDL VSS
 
@@ -10,7 +10,7 @@
 * thick oxide: 0.11 nA/um off at ff_hot against 15 nA/um for sg13_lv
 xswn  switch_n TEST_EN VSS  VSS  sg13_lv_nmos w=3u l=0.13u   ; turns the header on in about 0.3 ns at tt
 xswp  switch_n TEST_EN VDDL VDDL sg13_lv_pmos w=2u l=0.13u   ; turn-off is not timed
-xsw   VDDL_LOGIC switch_n VDDL VDDL sg13_hv_pmos w=200u l=0.45u ng=20  ; 125 ohm at ss_hot, 22 nA off at ff_hot
+xsw   VDDL_LOGIC switch_n VDDL VDDL sg13_hv_pmos w=200u l=0.45u ng=20  ; 123 ohm at ss_hot, 22 nA off at ff_hot
 
 * RAIL DECOUPLING
 * the counter's clock edges draw up to 3.3 mA, which the rail's own 1.2 pF
@@ -18,22 +18,22 @@ xsw   VDDL_LOGIC switch_n VDDL VDDL sg13_hv_pmos w=200u l=0.45u ng=20  ; 125 ohm
 xdc   VSS VDDL_LOGIC VSS VSS sg13_lv_nmos w=40u l=5u ng=8        ; about 2 pF
 
 * RAIL SENSE
-* NAND of TEST_EN and the rail; the long pull-down on the rail's input puts
-* the threshold high
-xrdp1 ready_n TEST_EN    VDDL VDDL sg13_lv_pmos w=0.5u l=0.13u
-xrdp2 ready_n VDDL_LOGIC VDDL VDDL sg13_lv_pmos w=1u l=0.13u
-xrdn1 ready_n VDDL_LOGIC rd1  VSS  sg13_lv_nmos w=0.5u l=1u
-xrdn2 rd1     TEST_EN    VSS  VSS  sg13_lv_nmos w=0.5u l=0.13u  ; lets TEST_EN reset the stage at once
+* NAND of TEST_EN and the rail; the long pull-down on the rail's input
+* raises the threshold
+xrdp1 ready_n TEST_EN    VDDL VDDL sg13_lv_pmos w=0.5u l=0.13u  ; resets the stage as TEST_EN falls
+xrdp2 ready_n VDDL_LOGIC VDDL VDDL sg13_lv_pmos w=1u l=0.13u    ; strong against the long pull-down
+xrdn1 ready_n VDDL_LOGIC rd1  VSS  sg13_lv_nmos w=0.5u l=1u     ; weak, so the rail must rise far
+xrdn2 rd1     TEST_EN    VSS  VSS  sg13_lv_nmos w=0.5u l=0.13u  ; cuts the stack while TEST_EN is low
 
 * DELAY
 * a starved pull-up charges the load; the pull-down resets it in one gate
-xdlp  delayed ready_n VDDL VDDL sg13_lv_pmos w=0.3u l=2u
-xdln  delayed ready_n VSS  VSS  sg13_lv_nmos w=1u l=0.13u
+xdlp  delayed ready_n VDDL VDDL sg13_lv_pmos w=0.3u l=2u        ; sets the delay: 7 ns at tt, 11 ns at ss_hot
+xdln  delayed ready_n VSS  VSS  sg13_lv_nmos w=1u l=0.13u       ; empties the load in about 0.1 ns
 xdlc  VSS delayed VSS VSS sg13_lv_nmos w=2u l=2u              ; load, about 50 fF
 
 * OUTPUT
 xenn  logic_en_n delayed VSS  VSS  sg13_lv_nmos w=1u l=0.13u  ; drives the eleven clamps, about 60 fF
-xenp  logic_en_n delayed VDDL VDDL sg13_lv_pmos w=2u l=0.13u
+xenp  logic_en_n delayed VDDL VDDL sg13_lv_pmos w=2u l=0.13u  ; K'n/K'p = 2.0 for sg13_lv
 xlgn  LOGIC_EN logic_en_n VSS  VSS  sg13_lv_nmos w=1u l=0.13u  ; logic's enable input and the loop clock gate
 xlgp  LOGIC_EN logic_en_n VDDL VDDL sg13_lv_pmos w=2u l=0.13u
 
