@@ -28,7 +28,7 @@ xrdn2 rd1     TEST_EN    VSS  VSS  sg13_lv_nmos w=0.5u l=0.13u  ; cuts the stack
 * DELAY
 * a starved pull-up charges the load; the pull-down resets it in one gate
 xdlp  delayed ready_n VDDL VDDL sg13_lv_pmos w=0.3u l=2u        ; sets the delay: 7 ns at tt, 11 ns at ss_hot
-xdln  delayed ready_n VSS  VSS  sg13_lv_nmos w=1u l=0.13u       ; empties the load in about 0.1 ns
+xdln  delayed ready_n VSS  VSS  sg13_lv_nmos w=1u l=0.13u       ; resets the load at once
 xdlc  VSS delayed VSS VSS sg13_lv_nmos w=2u l=2u              ; load, about 50 fF
 
 * OUTPUT
