@@ -9,15 +9,17 @@ vvddh vddh 0 {vddh}
 
 * INPUTS, 50 OHM AND 100 PS EDGES
 * TEST_EN rises at 1 ns with RST_N high, while the preset charge still holds
-* the flops' nodes high. REF_CLK at 10 MHz rises from 50 ns, so the window
-* opens on its fourth edge, at 350 ns.
+* the flops' nodes high. Run REF_CLK at 50 MHz from 20 ns, so the window opens
+* on its fourth edge at 80 ns: the ring and the counting logic as kit cells
+* make every simulated ns dear, and a faster reference only leaves the rail
+* less time than the 10 MHz tester clock does.
 vsrc  src 0 0
 rsrc  src in 50
 vrst  rstsrc 0 {vdd}
 rrst  rstsrc rst_n 50
 ven   ensrc 0 pulse(0 {vdd} 1n 100p 100p 10u 20u)
 ren   ensrc test_en 50
-vref  refsrc 0 pulse(0 {vdd} 50n 100p 100p 49.9n 100n)
+vref  refsrc 0 pulse(0 {vdd} 20n 100p 100p 9.9n 20n)
 rref  refsrc ref_clk 50
 
 xdut in out test_en ref_clk rst_n c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 done vddl vddh 0 spals
@@ -104,7 +106,7 @@ save v(xdut.xtestctl.carry) v(xdut.xtestctl.net7) v(xdut.xtestctl.net8) v(xdut.x
 + v(xdut.xtestctl.phase_1_) v(xdut.xtestctl.phase_2_) v(xdut.xtestctl.phase_3_)
 + v(xdut.xtestctl.window) v(xdut.xtestctl.window_synchroniser_first_stage) v(xdut.xtestctl.counting)
 * a 100 ps step cap; the figures are logic levels and edge times
-tran 100p 353n
+tran 100p 83n
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
