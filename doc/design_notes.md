@@ -503,18 +503,18 @@ A first cut with 40 ns states read the high state 21 nA high for that reason. Th
 
 ### Wake bench
 
-`benches/wake.sp` runs the top `spals` with the logic as the kit's cells from the flow's netlist, at tt and ss_hot. Every flop starts at 1 by `.ic` (its slave and master pairs and output stage), with the rail at 0; RST_N is high, IN low, TEST_EN rises at 1 ns through 50 ohm and REF_CLK at 10 MHz rises from 50 ns, so the ring runs and the window opens on the fourth REF_CLK edge after LOGIC_EN. `python3 -m spals.wake` takes each flop's register from its instance name in `cells/spals_testctl_netlist.sp` and prints `flops_not_cleared`: the flops above 10% of VDDL 1 ns before the REF_CLK edge that opens the window, of those that the RTL holds at 0 then. By the RTL only the enable synchroniser's two stages and phase bit 0 are 1 at that instant; the other 18 of the 21 flops must be 0. The measurement fails when a flop did not start at 1, when a register of the netlist is not one it knows, when the window opens on another REF_CLK edge than the fourth, or when a flop that must be 1 is not. It also prints the enable's timing, the loop clock edges before LOGIC_EN and the highest COUNT or DONE pin before the window opens.
+`benches/wake.sp` runs the top `spals` with the logic as the kit's cells from the flow's netlist, at tt and ss_hot. Every flop starts at 1 by `.ic` (its slave and master pairs and output stage), with the rail at 0; RST_N is high, IN low, TEST_EN rises at 1 ns through 50 ohm and REF_CLK at 50 MHz rises from 20 ns, so the ring runs and the window opens on the fourth REF_CLK edge after LOGIC_EN, at 80 ns. The faster reference only leaves the rail less time to settle than the tester's 10 MHz does. `python3 -m spals.wake` takes each flop's register from its instance name in `cells/spals_testctl_netlist.sp` and prints `flops_not_cleared`: the flops above 10% of VDDL 1 ns before the REF_CLK edge that opens the window, of those that the RTL holds at 0 then. By the RTL only the enable synchroniser's two stages and phase bit 0 are 1 at that instant; the other 18 of the 21 flops must be 0. The measurement fails when a flop did not start at 1, when a register of the netlist is not one it knows, when the window opens on another REF_CLK edge than the fourth, or when a flop that must be 1 is not. It also prints the enable's timing, the loop clock edges before LOGIC_EN and the highest COUNT or DONE pin before the window opens.
 
-`signoff sim signoff/spals.toml wake --corner tt,ss_hot -j 2 --out build/wake_final`:
+`signoff sim signoff/spals.toml wake --corner tt,ss_hot -j 2 --out build/wake_fast`, REF_CLK at 50 MHz:
 
 | Figure | tt | ss_hot |
 |---|---|---|
 | flops_not_cleared | 0 | 0 |
 | loop clock edges before LOGIC_EN | 0 | 0 |
 | highest COUNT or DONE pin before the window (% of VDDL) | 3.4 | 3.4 |
-| CPU time (min) | 19.0 | 10.8 |
+| CPU time (min) | 4.1 | 2.6 |
 
-The bench can see the fault it guards against: in a scratch copy of the tt deck with the logic's enable and the clock gate on TEST_EN, the rail powered by TEST_EN as now, 14 of the 21 flops (DONE, the window, its synchroniser and the enable synchroniser among them) sat at 1 at 40 ns, where the real cell leaves none. It is the longest project bench: the window cannot open before 350 ns at 10 MHz, and the ring runs all along.
+The bench can see the fault it guards against: in a scratch copy of the tt deck with the logic's enable and the clock gate on TEST_EN, the rail powered by TEST_EN as now, 14 of the 21 flops (DONE, the window, its synchroniser and the enable synchroniser among them) sat at 1 at 40 ns, where the real cell leaves none. The first cut ran REF_CLK at 10 MHz from 50 ns, so the window opened at 350 ns and a run took 19.0 minutes of CPU at tt and 10.8 at ss_hot (`build/wake_final`), with the same figures; the ring and the counting logic run all along, so the bench now opens the window at 80 ns.
 
 ### Failures met
 
