@@ -23,6 +23,14 @@ xasx2  X   XB3 ax   VDDH sg13_hv_pmos w=12u l=0.45u ng=2
 xasb1  axb X   VDDH VDDH sg13_hv_pmos w=12u l=0.45u ng=2
 xasb2  XB  X3  axb  VDDH sg13_hv_pmos w=12u l=0.45u ng=2
 
+* RE-ARM
+* A pulse that reverses a flip before the opposite copy has moved leaves the
+* returning node with its window shut. Beside each window device, a branch
+* gated by the node's own second copy re-opens it once the node has been low
+* for two stages, by which time the pull-down has won its fight.
+xrax   X   X2  ax   VDDH sg13_hv_pmos w=12u l=0.45u ng=2  ; as the window device, so the return is as fast as a flip
+xraxb  XB  XB2 axb  VDDH sg13_hv_pmos w=12u l=0.45u ng=2
+
 * POWER-UP BIAS
 * With VDDL absent the detector node rises and pulls xb low, so x sits high and
 * OUT low. The dummy keeps the two latch nodes equally loaded.
@@ -48,8 +56,8 @@ xs2bn  XB2 XB1 VSS  VSS  sg13_hv_nmos w=5u l=0.45u ng=2       ; fanout 2 into pg
 xs2bp  XB2 XB1 VDDH VDDH sg13_hv_pmos w=13u l=0.45u ng=2
 xcpn   PG_OFF pc1 VSS  VSS  sg13_hv_nmos w=5u l=0.45u ng=2    ; fanout 3.7 into the 70 um pg turn-off device
 xcpp   PG_OFF pc1 VDDH VDDH sg13_hv_pmos w=13u l=0.45u ng=2
-xs2xn  X2  X1  VSS  VSS  sg13_hv_nmos w=1u l=0.45u       ; only times the xb assist
-xs2xp  X2  X1  VDDH VDDH sg13_hv_pmos w=2.6u l=0.45u
+xs2xn  X2  X1  VSS  VSS  sg13_hv_nmos w=2u l=0.45u       ; times the xb assist and drives the x re-arm
+xs2xp  X2  X1  VDDH VDDH sg13_hv_pmos w=5.2u l=0.45u
 
 * ASSIST WINDOW
 * Long channels hold the window open until the node has passed 90% of VDDH at

@@ -17,12 +17,14 @@ set devices {
     {xasb2  p 12   0.45 2 {XB     X3    axb}  xb 1}
     {xasx1  p 12   0.45 2 {ax     XB    VDDH} x  1}
     {xasb1  p 12   0.45 2 {axb    X     VDDH} xb 1}
+    {xrax   p 12   0.45 2 {X      X2    ax}   x  1}
+    {xraxb  p 12   0.45 2 {XB     XB2   axb}  xb 1}
     {xs1xn  n 4    0.45 2 {X1     X     VSS}  x  2}
     {xs1xp  p 10.4 0.45 2 {X1     X     VDDH} x  2}
     {xs1bn  n 4    0.45 2 {XB1    XB    VSS}  xb 2}
     {xs1bp  p 10.4 0.45 2 {XB1    XB    VDDH} xb 2}
-    {xs2xn  n 1    0.45 1 {X2     X1    VSS}  x  3}
-    {xs2xp  p 2.6  0.45 1 {X2     X1    VDDH} x  3}
+    {xs2xn  n 2    0.45 1 {X2     X1    VSS}  x  3}
+    {xs2xp  p 5.2  0.45 1 {X2     X1    VDDH} x  3}
     {xs2bn  n 5    0.45 2 {XB2    XB1   VSS}  xb 3}
     {xs2bp  p 13   0.45 2 {XB2    XB1   VDDH} xb 3}
     {xs3xn  n 0.8  2    1 {X3     X2    VSS}  x  4}

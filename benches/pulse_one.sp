@@ -1,0 +1,36 @@
+SPALS one pulse: a 1 ns IN pulse from 50 ohm, OUT into 2 pF
+.include "$ROOT/cells/spals.sp"
+.include "$ROOT/cells/spals_testctl.sp"
+
+* SUPPLIES
+vvddl vddl 0 {vdd}
+vvddh vddh 0 {vddh}
+
+* IN, 50 OHM AND 100 PS EDGES
+* 50% width = pw + 100 ps
+vsrc  src 0 pulse(0 {vdd} 2.95n 100p 100p 900p 1)
+rsrc  src in 50
+ven   ensrc 0 0
+ren   ensrc test_en 50
+vref  refsrc 0 0
+rref  refsrc ref_clk 50
+vrst  rstsrc 0 {vdd}
+rrst  rstsrc rst_n 50
+
+xdut in out test_en ref_clk rst_n c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 done vddl vddh 0 spals
+cload out 0 2p
+
+* START STATE
+.nodeset v(xdut.xcore.x)={vddh} v(xdut.xcore.xb)=0
+
+.control
+save v(in) v(xdut.ng) v(xdut.pg) v(out) v(vddl) v(vddh)
+tran 5p 8n
+let ng = v(xdut.ng)
+let pg = v(xdut.pg)
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+wrdata pulse_one.dat v(in) ng pg v(out) v(vddl) v(vddh)
+.endc
+.end

@@ -1,0 +1,171 @@
+import sys
+
+import numpy as np
+
+from spals.data import MeasureError, read, supply
+from spals.edges import FALLING, RISING, crossings
+from spals.report import parser, run
+
+COLUMNS = {
+    "in": "v(in)",
+    "ng": "ng",
+    "pg": "pg",
+    "out": "v(out)",
+    "vddl": "v(vddl)",
+    "vddh": "v(vddh)",
+}
+
+OFF_NG = 0.1  # ng below this share of VDDH: the n-channel output device is off
+OFF_PG = 0.9  # pg above it: the p-channel output device is off
+FULL = 0.1  # a pulse passes in full when OUT comes within this share of VDDH of the far rail
+DISTORTION_FROM = 1e-9  # widths judged for distortion
+
+
+# INTERVALS
+# sorted, disjoint (start, stop) pairs in seconds, with crossings interpolated
+
+def below(time, values, level):
+    """Intervals where values lie below level; one still open at the end stops there."""
+    times, directions = crossings(time, values, level)
+    intervals = []
+    start = time[0] if values[0] < level else None
+    for at, direction in zip(times, directions):
+        if direction == FALLING:
+            start = at
+        elif start is not None:
+            intervals.append((start, at))
+            start = None
+    if start is not None:
+        intervals.append((start, time[-1]))
+    return intervals
+
+
+def above(time, values, level):
+    return below(time, -values, -level)
+
+
+def overlap(first, second):
+    result = []
+    i = j = 0
+    while i < len(first) and j < len(second):
+        start = max(first[i][0], second[j][0])
+        stop = min(first[i][1], second[j][1])
+        if stop > start:
+            result.append((start, stop))
+        if first[i][1] < second[j][1]:
+            i += 1
+        else:
+            j += 1
+    return result
+
+
+def longest(intervals):
+    return max((stop - start for start, stop in intervals), default=0.0)
+
+
+def undriven(time, ng, pg, vddh):
+    """Both output devices off: ng below 10% and pg above 90% of VDDH."""
+    return overlap(below(time, ng, OFF_NG * vddh), above(time, pg, OFF_PG * vddh))
+
+
+def transits(time, gate, vddh):
+    """One interval for each excursion of a gate between 10% and 90% of VDDH."""
+    return overlap(above(time, gate, 0.1 * vddh), below(time, gate, 0.9 * vddh))
+
+
+# PULSES
+
+def pulses(time, values, level):
+    """IN pulses as (start, stop, direction): an interval between two crossings that is shorter than the rest before it."""
+    times, directions = crossings(time, values, level)
+    found = []
+    rest = times[0] - time[0] if len(times) else 0.0
+    for k in range(len(times) - 1):
+        length = times[k + 1] - times[k]
+        if length < rest:
+            found.append((float(times[k]), float(times[k + 1]), int(directions[k])))
+            # the rest after a pulse is judged against the rest before it
+            continue
+        rest = length
+    if not found:
+        raise MeasureError(f"IN has {len(times)} crossings of {level:.4g} V and no pulse")
+    return found
+
+
+def windows(found, end):
+    """Each pulse with the time up to the next pulse's start (or the end of the data)."""
+    starts = [start for start, _, _ in found[1:]] + [end]
+    return [(start, stop, direction, until) for (start, stop, direction), until in zip(found, starts)]
+
+
+def passed(time, out, vddh, start, until, direction):
+    inside = (time >= start) & (time <= until)
+    if direction == RISING:
+        return float(out[inside].max()) >= (1 - FULL) * vddh
+    return float(out[inside].min()) <= FULL * vddh
+
+
+def min_pulse(time, out, vddh, found):
+    """Narrowest width from which every pulse of either sign passes in full."""
+    widths = sorted({round(stop - start, 13) for start, stop, _ in found})
+    passes = {}
+    for start, stop, direction, until in windows(found, time[-1]):
+        width = round(stop - start, 13)
+        passes[width] = passes.get(width, True) and passed(time, out, vddh, start, until, direction)
+    if not passes[widths[-1]]:
+        raise MeasureError(f"the widest pulse, {widths[-1] * 1e9:.4g} ns, does not pass in full")
+    narrowest = widths[-1]
+    for width in reversed(widths):
+        if not passes[width]:
+            break
+        narrowest = width
+    return narrowest
+
+
+def out_width(time, out, level, start, until, direction):
+    """OUT's width at level after an IN pulse starting at start: 0 when OUT never leaves, up to until when it never returns."""
+    times, directions = crossings(time, out, level)
+    inside = [(at, seen) for at, seen in zip(times, directions) if start <= at < until]
+    leave = next((k for k, (_, seen) in enumerate(inside) if seen == direction), None)
+    if leave is None:
+        return 0.0
+    back = next((at for at, seen in inside[leave + 1:] if seen != direction), until)
+    return back - inside[leave][0]
+
+
+def distortion(time, out, vddh, found):
+    judged = [window for window in windows(found, time[-1]) if window[1] - window[0] >= DISTORTION_FROM]
+    if not judged:
+        raise MeasureError(f"no pulse of {DISTORTION_FROM * 1e9:.4g} ns or more")
+    return max(abs(out_width(time, out, 0.5 * vddh, start, until, direction) - (stop - start))
+               for start, stop, direction, until in judged)
+
+
+# MEASUREMENT
+
+def load(path):
+    columns = read(path, list(COLUMNS.values()))
+    waves = {key: columns[name] for key, name in COLUMNS.items()}
+    return columns["time"], waves, supply(waves["vddl"], "VDDL"), supply(waves["vddh"], "VDDH")
+
+
+def gate_figures(report, time, waves, vddh):
+    report.figure("undriven_ns", lambda: 1e9 * longest(undriven(time, waves["ng"], waves["pg"], vddh)))
+    report.figure("gate_transit_ns", lambda: 1e9 * max(longest(transits(time, waves[gate], vddh)) for gate in ("ng", "pg")))
+
+
+def measure(path, arguments, report):
+    time, waves, vddl, vddh = load(path)
+    found = pulses(time, waves["in"], vddl / 2)
+    gate_figures(report, time, waves, vddh)
+    report.figure("min_pulse_ns", lambda: 1e9 * min_pulse(time, waves["out"], vddh, found))
+    report.figure("pulse_distortion_ps", lambda: 1e12 * distortion(time, waves["out"], vddh, found))
+
+
+def main(argv=None):
+    command = parser("spals.pulses", "Output gates and OUT for IN pulses of both signs.", "pulses.dat")
+    return run("spals.pulses", command.parse_args(argv), measure)
+
+
+if __name__ == "__main__":
+    sys.exit(main())
