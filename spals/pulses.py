@@ -18,7 +18,7 @@ COLUMNS = {
 OFF_NG = 0.1  # ng below this share of VDDH: the n-channel output device is off
 OFF_PG = 0.9  # pg above it: the p-channel output device is off
 FULL = 0.1  # a pulse passes in full when OUT comes within this share of VDDH of the far rail
-DISTORTION_FROM = 1e-9  # widths judged for distortion
+DISTORTION_FROM = 0.99e-9  # widths judged for distortion: 1 ns and more, less the rounding of the source
 
 
 # INTERVALS
@@ -76,17 +76,12 @@ def transits(time, gate, vddh):
 # PULSES
 
 def pulses(time, values, level):
-    """IN pulses as (start, stop, direction): an interval between two crossings that is shorter than the rest before it."""
+    """IN pulses as (start, stop, direction): an interval between two crossings shorter than both its neighbours."""
     times, directions = crossings(time, values, level)
-    found = []
-    rest = times[0] - time[0] if len(times) else 0.0
-    for k in range(len(times) - 1):
-        length = times[k + 1] - times[k]
-        if length < rest:
-            found.append((float(times[k]), float(times[k + 1]), int(directions[k])))
-            # the rest after a pulse is judged against the rest before it
-            continue
-        rest = length
+    bounds = np.concatenate([[time[0]], times, [time[-1]]])
+    lengths = np.diff(bounds)
+    found = [(float(times[k]), float(times[k + 1]), int(directions[k])) for k in range(len(times) - 1)
+             if lengths[k + 1] < lengths[k] and lengths[k + 1] < lengths[k + 2]]
     if not found:
         raise MeasureError(f"IN has {len(times)} crossings of {level:.4g} V and no pulse")
     return found

@@ -1,0 +1,151 @@
+import functools
+
+import numpy as np
+import pytest
+
+from spals import exits, pulses
+from spals.data import MeasureError
+from spals.pulses import COLUMNS
+
+VDDL, VDDH = 1.2, 3.0
+NS = 1e-9
+
+
+def out_rise(at):
+    """ng off, then pg on, OUT through 50% at at: 60 ps with both gates off."""
+    return {"ng": [(at - 0.2, 1), (at - 0.15, 0)], "pg": [(at - 0.1, 1), (at - 0.05, 0)], "out": [(at - 0.1, 0), (at + 0.1, 1)]}
+
+
+def out_fall(at):
+    return {"pg": [(at - 0.2, 0), (at - 0.15, 1)], "ng": [(at - 0.1, 0), (at - 0.05, 1)], "out": [(at - 0.1, 1), (at + 0.1, 0)]}
+
+
+def build(late=(1.05, 1.42), blocked_gap=0.4, second_gap=0.3, long_transit=("pg", 0.6), other_transit=0.3,
+          pass_widest=True):
+    """Columns of pulses.dat; times in ns, levels as fractions of the supplies.
+
+    IN: a positive 0.3 ns pulse at 2 ns (blocked: ng off for blocked_gap), a positive 1.0 ns pulse at 6 ns
+    (OUT late[0] wide), a step up at 10.5 ns, a negative 0.3 ns pulse at 15 ns (blocked: pg off for
+    second_gap) and a negative 1.5 ns pulse at 18 ns (OUT late[1] wide). Between them one gate holds
+    mid-supply for long_transit and the other for other_transit.
+    """
+    edge = 0.02
+    in_points = [(0, 0)]
+    for start, stop, high in [(2, 2.3, 1), (6, 7, 1), (10.5, None, 1), (15, 15.3, 0), (18, 19.5, 0)]:
+        in_points += [(start - edge / 2, 1 - high), (start + edge / 2, high)]
+        if stop is not None:
+            in_points += [(stop - edge / 2, high), (stop + edge / 2, 1 - high)]
+    in_points.append((23, 1))
+
+    waves = {"ng": [(0, 1)], "pg": [(0, 1)], "out": [(0, 0)]}
+
+    def add(segment):
+        for key, points in segment.items():
+            waves[key] += points
+
+    add({"ng": [(2.5, 1), (2.6, 0), (2.6 + blocked_gap, 0), (2.7 + blocked_gap, 1)]})
+    add(out_rise(7.0))
+    add(out_fall(7.0 + late[0]))
+    gate, hold = long_transit
+    other = "ng" if gate == "pg" else "pg"
+    add({gate: [(8.3, 1), (8.4, 0.5), (8.4 + hold, 0.5), (8.5 + hold, 1)]})
+    add({other: [(9.5, 1), (9.6, 0.5), (9.6 + other_transit, 0.5), (9.7 + other_transit, 1)]})
+    add(out_rise(11.5))
+    add({"pg": [(15.5, 0), (15.6, 1), (15.6 + second_gap, 1), (15.7 + second_gap, 0)]})
+    if pass_widest:
+        add(out_fall(19.0))
+        add(out_rise(19.0 + late[1]))
+    for points in waves.values():
+        points.append((23, points[-1][1]))
+
+    times = np.unique(np.round(np.concatenate([np.linspace(0, 23, 23001), [t for t, _ in in_points]] +
+                                              [[t for t, _ in points] for points in waves.values()]), 9))
+    columns = {"time": times * NS}
+    columns[COLUMNS["in"]] = VDDL * np.interp(times, *zip(*in_points))
+    for key in ("ng", "pg", "out"):
+        ts, vs = zip(*sorted(waves[key], key=lambda p: p[0]))
+        columns[COLUMNS[key]] = VDDH * np.interp(times, ts, vs)
+    columns[COLUMNS["vddl"]] = np.full(times.size, VDDL)
+    columns[COLUMNS["vddh"]] = np.full(times.size, VDDH)
+    return columns
+
+
+@pytest.fixture
+def measure(measure_file):
+    return functools.partial(measure_file, pulses.main, "pulses.dat")
+
+
+def test_nominal(measure):
+    code, figures, errors = measure(build())
+    assert code == 0, errors
+    # ng below 0.3 V from 2.59 to 3.01 ns
+    assert figures["undriven_ns"] == pytest.approx(0.42, abs=2e-3)
+    # pg between 2.7 and 0.3 V from 8.32 to 9.08 ns
+    assert figures["gate_transit_ns"] == pytest.approx(0.76, abs=2e-3)
+    assert figures["min_pulse_ns"] == pytest.approx(1.0, abs=2e-3)
+    assert figures["pulse_distortion_ps"] == pytest.approx(80, abs=2)
+
+
+@pytest.mark.parametrize("late, error", [((1.05, 1.42), 80), ((0.92, 1.47), 80), ((1.0, 1.5), 0)])
+def test_distortion_worst_of_both_signs(measure, late, error):
+    assert measure(build(late=late))[1]["pulse_distortion_ps"] == pytest.approx(error, abs=2)
+
+
+@pytest.mark.parametrize("first, second, worst", [(0.4, 0.3, 0.42), (0.2, 0.6, 0.62)])
+def test_undriven_worst_in_both_orders(measure, first, second, worst):
+    # each blocked pulse holds both gates off for its gap and 20 ps of edges
+    figures = measure(build(blocked_gap=first, second_gap=second))[1]
+    assert figures["undriven_ns"] == pytest.approx(worst, abs=2e-3)
+
+
+@pytest.mark.parametrize("gate", ["ng", "pg"])
+def test_transit_of_either_gate(measure, gate):
+    assert measure(build(long_transit=(gate, 0.8), other_transit=0.2))[1]["gate_transit_ns"] == pytest.approx(0.96, abs=2e-3)
+
+
+def test_missing_output_pulse(measure):
+    code, figures, errors = measure(build(pass_widest=False))
+    assert code == 0
+    assert "min_pulse_ns" not in figures and "widest pulse" in errors
+    # the 1.5 ns pulse never reaches OUT, so its error is its whole width
+    assert figures["pulse_distortion_ps"] == pytest.approx(1500, abs=2)
+
+
+def test_helpers():
+    time = np.array([0.0, 1.0, 2.0, 3.0, 4.0])
+    values = np.array([1.0, 0.0, 1.0, 0.0, 0.0])
+    assert np.allclose(pulses.below(time, values, 0.5), [(0.5, 1.5), (2.5, 4.0)])
+    assert np.allclose(pulses.above(time, values, 0.5), [(0.0, 0.5), (1.5, 2.5)])
+    assert pulses.overlap([(0, 2), (3, 5)], [(1, 4)]) == [(1, 2), (3, 4)]
+    assert pulses.longest([]) == 0.0
+
+
+def test_no_pulse():
+    time = np.linspace(0, 10e-9, 101)
+    with pytest.raises(MeasureError, match="no pulse"):
+        pulses.pulses(time, np.zeros(101), 0.6)
+
+
+def test_missing_file(run, tmp_path):
+    code, figures, errors = run(pulses.main, tmp_path)
+    assert code == 1 and not figures and "no such file" in errors
+
+
+def test_missing_column(measure):
+    columns = build()
+    del columns[COLUMNS["pg"]]
+    code, figures, errors = measure(columns)
+    assert code == 1 and not figures and "no column pg" in errors
+
+
+def test_exits(measure_file):
+    code, figures, errors = measure_file(exits.main, "exits.dat", build())
+    assert code == 0, errors
+    assert figures == {"undriven_ns": pytest.approx(0.42, abs=2e-3), "gate_transit_ns": pytest.approx(0.76, abs=2e-3)}
+
+
+def test_exits_without_ring(measure_file):
+    columns = build()
+    columns[COLUMNS["out"]] = np.zeros(columns["time"].size)
+    code, figures, errors = measure_file(exits.main, "exits.dat", columns)
+    assert code == 1 and "never ran" in errors
