@@ -8,35 +8,35 @@ vvddh vddh 0 {vddh}
 
 * IN, 50 OHM AND 100 PS EDGES
 * One source a pulse, in series. The widths from 0.12 to 0.25 ns bracket the
-* pass-or-block width of the select's lockout at every corner; at least 2.5 ns
-* of settling follows each pulse.
-* positive pulses, IN resting low: 50% width = pw + 100 ps, one every 4.5 ns
+* pass-or-block width of the select's lockout at every corner; 3 ns of settling
+* follows each pulse.
+* positive pulses, IN resting low: 50% width = pw + 100 ps, 3 ns after each
 vp01 p01 0   pulse(0 {vdd} 2.95n 100p 100p 0p 1)
-vp02 p02 p01 pulse(0 {vdd} 7.45n 100p 100p 20p 1)
-vp03 p03 p02 pulse(0 {vdd} 11.95n 100p 100p 50p 1)
-vp04 p04 p03 pulse(0 {vdd} 16.45n 100p 100p 80p 1)
-vp05 p05 p04 pulse(0 {vdd} 20.95n 100p 100p 100p 1)
-vp06 p06 p05 pulse(0 {vdd} 25.45n 100p 100p 150p 1)
-vp07 p07 p06 pulse(0 {vdd} 29.95n 100p 100p 200p 1)
-vp08 p08 p07 pulse(0 {vdd} 34.45n 100p 100p 400p 1)
-vp09 p09 p08 pulse(0 {vdd} 38.95n 100p 100p 600p 1)
-vp10 p10 p09 pulse(0 {vdd} 43.45n 100p 100p 900p 1)
-vp11 p11 p10 pulse(0 {vdd} 47.95n 100p 100p 1400p 1)
-vp12 p12 p11 pulse(0 {vdd} 52.45n 100p 100p 1900p 1)
-* IN steps high at 58 ns, then negative pulses of the same widths
-vstep p13 p12 pwl(0 0 57.95n 0 58.05n {vdd})
-vn01 p14 p13 pulse(0 {-vdd} 61.95n 100p 100p 0p 1)
-vn02 p15 p14 pulse(0 {-vdd} 66.45n 100p 100p 20p 1)
-vn03 p16 p15 pulse(0 {-vdd} 70.95n 100p 100p 50p 1)
-vn04 p17 p16 pulse(0 {-vdd} 75.45n 100p 100p 80p 1)
-vn05 p18 p17 pulse(0 {-vdd} 79.95n 100p 100p 100p 1)
-vn06 p19 p18 pulse(0 {-vdd} 84.45n 100p 100p 150p 1)
-vn07 p20 p19 pulse(0 {-vdd} 88.95n 100p 100p 200p 1)
-vn08 p21 p20 pulse(0 {-vdd} 93.45n 100p 100p 400p 1)
-vn09 p22 p21 pulse(0 {-vdd} 97.95n 100p 100p 600p 1)
-vn10 p23 p22 pulse(0 {-vdd} 102.45n 100p 100p 900p 1)
-vn11 p24 p23 pulse(0 {-vdd} 106.95n 100p 100p 1400p 1)
-vn12 src p24 pulse(0 {-vdd} 111.45n 100p 100p 1900p 1)
+vp02 p02 p01 pulse(0 {vdd} 6.05n 100p 100p 20p 1)
+vp03 p03 p02 pulse(0 {vdd} 9.17n 100p 100p 50p 1)
+vp04 p04 p03 pulse(0 {vdd} 12.32n 100p 100p 80p 1)
+vp05 p05 p04 pulse(0 {vdd} 15.50n 100p 100p 100p 1)
+vp06 p06 p05 pulse(0 {vdd} 18.70n 100p 100p 150p 1)
+vp07 p07 p06 pulse(0 {vdd} 21.95n 100p 100p 200p 1)
+vp08 p08 p07 pulse(0 {vdd} 25.25n 100p 100p 400p 1)
+vp09 p09 p08 pulse(0 {vdd} 28.75n 100p 100p 600p 1)
+vp10 p10 p09 pulse(0 {vdd} 32.45n 100p 100p 900p 1)
+vp11 p11 p10 pulse(0 {vdd} 36.45n 100p 100p 1400p 1)
+vp12 p12 p11 pulse(0 {vdd} 40.95n 100p 100p 1900p 1)
+* IN steps high at 46.00 ns, then negative pulses of the same widths
+vstep p13 p12 pwl(0 0 45.95n 0 46.05n {vdd})
+vn01 p14 p13 pulse(0 {-vdd} 49.95n 100p 100p 0p 1)
+vn02 p15 p14 pulse(0 {-vdd} 53.05n 100p 100p 20p 1)
+vn03 p16 p15 pulse(0 {-vdd} 56.17n 100p 100p 50p 1)
+vn04 p17 p16 pulse(0 {-vdd} 59.32n 100p 100p 80p 1)
+vn05 p18 p17 pulse(0 {-vdd} 62.50n 100p 100p 100p 1)
+vn06 p19 p18 pulse(0 {-vdd} 65.70n 100p 100p 150p 1)
+vn07 p20 p19 pulse(0 {-vdd} 68.95n 100p 100p 200p 1)
+vn08 p21 p20 pulse(0 {-vdd} 72.25n 100p 100p 400p 1)
+vn09 p22 p21 pulse(0 {-vdd} 75.75n 100p 100p 600p 1)
+vn10 p23 p22 pulse(0 {-vdd} 79.45n 100p 100p 900p 1)
+vn11 p24 p23 pulse(0 {-vdd} 83.45n 100p 100p 1400p 1)
+vn12 src p24 pulse(0 {-vdd} 87.95n 100p 100p 1900p 1)
 rsrc  src in 50
 ven   ensrc 0 0
 ren   ensrc test_en 50
@@ -54,7 +54,7 @@ cload out 0 2p
 
 .control
 save v(in) v(xdut.ng) v(xdut.pg) v(out) v(vddl) v(vddh)
-tran 5p 116n
+tran 5p 93.0n
 let ng = v(xdut.ng)
 let pg = v(xdut.pg)
 set wr_singlescale
