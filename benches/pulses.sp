@@ -49,8 +49,9 @@ xdut in out test_en ref_clk rst_n c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 done vddl vddh 0
 cload out 0 2p
 
 * START STATE
-* IN starts low, so OUT is low and x high, as in the chain bench
-.nodeset v(xdut.xcore.x)={vddh} v(xdut.xcore.xb)=0
+* IN starts low, so OUT is low and x high, as in the chain bench; sel and the
+* lockout's hold high, without which the operating point failed at ff_hot
+.nodeset v(xdut.xcore.x)={vddh} v(xdut.xcore.xb)=0 v(xdut.sel)={vdd} v(xdut.xtestgate.hold)={vdd}
 
 .control
 save v(in) v(xdut.ng) v(xdut.pg) v(out) v(vddl) v(vddh)

@@ -33,8 +33,14 @@ xraxb  XB  XB2 axb  VDDH sg13_hv_pmos w=12u l=0.45u ng=2
 
 * POWER-UP BIAS
 * With VDDL absent the detector node rises and pulls xb low, so x sits high and
-* OUT low. The dummy keeps the two latch nodes equally loaded.
-xdetp  det VSS  VDDH VDDH sg13_hv_pmos w=0.3u l=20u  ; 1.5 uA at ff_hot with VDDL present
+* OUT low. The dummy keeps the two latch nodes equally loaded. The pull-up is
+* four 10 um devices in series, the longest the kit's model covers, gated by
+* VDDL so that they conduct least while VDDL is present: 0.26 uA at ff_hot,
+* against 1.47 uA for one 20 um device gated by VSS.
+xdetp1 det1 VDDL VDDH VDDH sg13_hv_pmos w=0.3u l=10u
+xdetp2 det2 VDDL det1 VDDH sg13_hv_pmos w=0.3u l=10u
+xdetp3 det3 VDDL det2 VDDH sg13_hv_pmos w=0.3u l=10u
+xdetp4 det  VDDL det3 VDDH sg13_hv_pmos w=0.3u l=10u
 xdetn  det VDDL VSS  VSS  sg13_hv_nmos w=1u l=0.45u
 xbias  XB  det  VSS  VSS  sg13_hv_nmos w=1u l=0.45u  ; beats the weak latch p-channel
 xdummy X   VSS  VSS  VSS  sg13_hv_nmos w=1u l=0.45u

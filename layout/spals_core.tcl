@@ -10,7 +10,10 @@ set devices {
     {xpdxb  n 28   0.45 4 {XB     AB    VSS}  c  0}
     {xdummy n 1    0.45 1 {X      VSS   VSS}  x  0}
     {xbias  n 1    0.45 1 {XB     det   VSS}  xb 0}
-    {xdetp  p 0.3  20   1 {det    VSS   VDDH} c  0}
+    {xdetp4 p 0.3  10   1 {det    VDDL  det3} x  0}
+    {xdetp3 p 0.3  10   1 {det3   VDDL  det2} x  0}
+    {xdetp2 p 0.3  10   1 {det2   VDDL  det1} xb 0}
+    {xdetp1 p 0.3  10   1 {det1   VDDL  VDDH} xb 0}
     {xlx    p 0.5  1    1 {X      XB    VDDH} x  1}
     {xlxb   p 0.5  1    1 {XB     X     VDDH} xb 1}
     {xasx2  p 12   0.45 2 {X      XB3   ax}   x  1}
@@ -47,8 +50,8 @@ set tracks {
     A
     AB
     VSS
-    {VDDL PG_OFF}
     det
+    {VDDL PG_OFF}
     {NG_OFF pc1}
     {X1 XB1}
     X3
@@ -57,6 +60,8 @@ set tracks {
     XB3
     {X2 XB2}
     {ax axb}
+    {det1 det3}
+    det2
 }
 # mirror pairs: each track segment is widened to its partner's mirror image
 set mirrored {X XB X3 XB3 X1 XB1 X2 XB2 ax axb NG_OFF pc1}
