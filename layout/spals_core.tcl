@@ -10,10 +10,6 @@ set devices {
     {xpdxb  n 28   0.45 4 {XB     AB    VSS}  c  0}
     {xdummy n 1    0.45 1 {X      VSS   VSS}  x  0}
     {xbias  n 1    0.45 1 {XB     det   VSS}  xb 0}
-    {xdetp4 p 0.3  10   1 {det    VDDL  det3} x  0}
-    {xdetp3 p 0.3  10   1 {det3   VDDL  det2} x  0}
-    {xdetp2 p 0.3  10   1 {det2   VDDL  det1} xb 0}
-    {xdetp1 p 0.3  10   1 {det1   VDDL  VDDH} xb 0}
     {xlx    p 0.5  1    1 {X      XB    VDDH} x  1}
     {xlxb   p 0.5  1    1 {XB     X     VDDH} xb 1}
     {xasx2  p 12   0.45 2 {X      XB3   ax}   x  1}
@@ -39,6 +35,10 @@ set devices {
     {xcbn   n 2.5  0.45 1 {pc1    XB    VSS}  xb 5}
     {xcbp   p 6.5  0.45 1 {pc1    XB    VDDH} xb 5}
     {xdetn  n 1    0.45 1 {det    VDDL  VSS}  x  6}
+    {xdetp4 p 0.3  10   1 {det    VDDL  det3} x  7}
+    {xdetp3 p 0.3  10   1 {det3   VDDL  det2} x  7}
+    {xdetp2 p 0.3  10   1 {det2   VDDL  det1} xb 7}
+    {xdetp1 p 0.3  10   1 {det1   VDDL  VDDH} xb 7}
     {xcpn   n 5    0.45 2 {PG_OFF pc1   VSS}  xb 6}
     {xcpp   p 13   0.45 2 {PG_OFF pc1   VDDH} xb 6}
 }
@@ -51,16 +51,16 @@ set tracks {
     AB
     VSS
     det
-    {VDDL PG_OFF}
+    VDDL
+    {PG_OFF det3}
     {NG_OFF pc1}
-    {X1 XB1}
+    {X1 XB1 det1}
     X3
     X
     XB
     XB3
     {X2 XB2}
     {ax axb}
-    {det1 det3}
     det2
 }
 # mirror pairs: each track segment is widened to its partner's mirror image
