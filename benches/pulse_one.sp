@@ -1,4 +1,4 @@
-SPALS one pulse: a 1 ns IN pulse from 50 ohm, OUT into 2 pF
+SPALS one pulse: one IN pulse from 50 ohm, 1 ns positive by default, OUT into 2 pF
 .include "$ROOT/cells/spals.sp"
 .include "$ROOT/cells/spals_testctl.sp"
 
@@ -7,8 +7,10 @@ vvddl vddl 0 {vdd}
 vvddh vddh 0 {vddh}
 
 * IN, 50 OHM AND 100 PS EDGES
-* 50% width = pw + 100 ps
-vsrc  src 0 pulse(0 {vdd} 2.95n 100p 100p 900p 1)
+* width is the 50% width (pw + 100 ps); sign 1 rests low with a high pulse,
+* -1 rests high with a low one. The pulses make target sweeps both.
+.param width=1n sign=1
+vsrc  src 0 pulse({(1-sign)/2*vdd} {(1+sign)/2*vdd} 2.95n 100p 100p {width-100p} 1)
 rsrc  src in 50
 ven   ensrc 0 0
 ren   ensrc test_en 50
@@ -21,9 +23,10 @@ xdut in out test_en ref_clk rst_n c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 done vddl vddh 0
 cload out 0 2p
 
 * START STATE
-* x high and OUT low with IN low; sel and the lockout's hold high, without
-* which the operating point of the pulses deck failed at ff_hot
-.nodeset v(xdut.xcore.x)={vddh} v(xdut.xcore.xb)=0 v(xdut.sel)={vdd} v(xdut.xtestgate.hold)={vdd}
+* x, sel and the lockout's hold at their levels for IN's resting level; without
+* sel and hold the operating point of the pulses deck failed at ff_hot
+.nodeset v(xdut.xcore.x)={(1+sign)/2*vddh} v(xdut.xcore.xb)={(1-sign)/2*vddh}
++ v(xdut.sel)={(1+sign)/2*vdd} v(xdut.xtestgate.hold)={(1+sign)/2*vdd}
 
 .control
 save v(in) v(xdut.ng) v(xdut.pg) v(out) v(vddl) v(vddh)
