@@ -32,10 +32,10 @@ xd1n  SELB  SEL  VSS  VSS  sg13_lv_nmos w=1u l=0.13u     ; at 0.3/0.6 um the ope
 xd1p  SELB  SEL  VDDL VDDL sg13_lv_pmos w=2u l=0.13u
 xkpn  SEL   SELB VSS  VSS  sg13_lv_nmos w=0.3u l=0.13u   ; weak against either stack, holds sel when both are cut
 xkpp  SEL   SELB VDDL VDDL sg13_lv_pmos w=0.6u l=0.13u
-xd2n  SELD  SELB VSS  VSS  sg13_lv_nmos w=0.5u l=0.42u   ; long channels set the lockout time
-xd2p  SELD  SELB VDDL VDDL sg13_lv_pmos w=1u l=0.42u
-xd3n  SELDB SELD VSS  VSS  sg13_lv_nmos w=0.5u l=0.42u
-xd3p  SELDB SELD VDDL VDDL sg13_lv_pmos w=1u l=0.42u
+xd2n  SELD  SELB VSS  VSS  sg13_lv_nmos w=0.5u l=0.5u    ; long channels set the lockout time
+xd2p  SELD  SELB VDDL VDDL sg13_lv_pmos w=1u l=0.5u
+xd3n  SELDB SELD VSS  VSS  sg13_lv_nmos w=0.5u l=0.5u
+xd3p  SELDB SELD VDDL VDDL sg13_lv_pmos w=1u l=0.5u
 xd4n  HOLD  SELDB VSS  VSS  sg13_lv_nmos w=2u l=0.13u    ; drives 72 um of stack gates
 xd4p  HOLD  SELDB VDDL VDDL sg13_lv_pmos w=4u l=0.13u
 
