@@ -6,7 +6,7 @@ TESTCTL_RTL := rtl/spals_synchroniser.sv rtl/spals_testctl.sv
 CORE_GDS := build/layout/spals_core.gds
 PDK_ROOT ?= /opt/pdk
 
-.PHONY: all chain crossings rtl layout model test pytest signoff
+.PHONY: all chain crossings pulses rtl layout model test pytest signoff
 
 all: chain
 
@@ -53,7 +53,7 @@ chain: rtl
 	status=$$?; cat build/chain/spec/table.md; exit $$status
 
 # CROSSINGS, OUTSIDE CI
-# each runs chain and testmode, because only testmode closes the ring; make -k -j3 runs them side by side
+# each runs chain, testmode, pulses and exits, because only testmode closes the ring; make -k -j3 runs them side by side
 CROSSINGS := ss_cold ff_cold ff_hot_low
 crossing_ss_cold   := --corner ss_hot --at temp=-40
 crossing_ff_cold   := --corner ff_hot --at temp=-40
@@ -63,9 +63,18 @@ crossings: $(addprefix crossing-,$(CROSSINGS))
 
 crossing-%: rtl
 	@mkdir -p build/crossings; \
-	signoff sim signoff/spals.toml chain testmode $(crossing_$*) --samples 0 -j 2 --out build/crossings/$* \
+	signoff sim signoff/spals.toml chain testmode pulses exits $(crossing_$*) --samples 0 -j 2 --out build/crossings/$* \
 		> build/crossings/$*.log 2>&1; \
 	status=$$?; echo "crossing $*:"; cat build/crossings/$*.log; exit $$status
+
+# NARROW PULSES, OUTSIDE CI
+# a dense sweep of widths of both signs and the runt band by bisection to 10 ps, at each corner
+PULSE_CORNERS := tt ss_hot ff_hot sf_cold fs_hot
+
+pulses: rtl layout
+	@mkdir -p build/pulse_sweep
+	@$(PYTHON) -m spals.pulse_sweep $(addprefix --corner ,$(PULSE_CORNERS)) -j 2 --out build/pulse_sweep \
+		> build/pulse_sweep/sweep.log; status=$$?; cat build/pulse_sweep/sweep.log; exit $$status
 
 # CI
 test: pytest signoff

@@ -1,4 +1,4 @@
-SPALS one pulse: one IN pulse from 50 ohm, 1 ns positive by default, OUT into 2 pF
+SPALS one pulse: one IN pulse from 50 ohm, 2 ns positive by default, OUT into 2 pF
 .include "$ROOT/cells/spals.sp"
 .include "$ROOT/cells/spals_testctl.sp"
 
@@ -9,7 +9,7 @@ vvddh vddh 0 {vddh}
 * IN, 50 OHM AND 100 PS EDGES
 * width is the 50% width (pw + 100 ps); sign 1 rests low with a high pulse,
 * -1 rests high with a low one. The pulses make target sweeps both.
-.param width=1n sign=1
+.param width=2n sign=1
 vsrc  src 0 pulse({(1-sign)/2*vdd} {(1+sign)/2*vdd} 2.95n 100p 100p {width-100p} 1)
 rsrc  src in 50
 ven   ensrc 0 0
