@@ -69,8 +69,8 @@ xs2xp  X2  X1  VDDH VDDH sg13_hv_pmos w=5.2u l=0.45u
 * Long channels hold the window open until the node has passed 90% of VDDH at
 * every corner, and shut it before a 1 ns pulse returns at ss_hot, so that the
 * returning pull-down does not fight an open assist.
-xs3bn  XB3 XB2 VSS  VSS  sg13_hv_nmos w=0.8u l=0.8u       ; drives one 12 um assist gate, slowly on purpose
-xs3bp  XB3 XB2 VDDH VDDH sg13_hv_pmos w=2.1u l=0.8u       ; at L = 2 um a 1 ns pulse came out 0.24 ns long at ss_hot
-xs3xn  X3  X2  VSS  VSS  sg13_hv_nmos w=0.8u l=0.8u
-xs3xp  X3  X2  VDDH VDDH sg13_hv_pmos w=2.1u l=0.8u
+xs3bn  XB3 XB2 VSS  VSS  sg13_hv_nmos w=0.8u l=1u       ; drives one 12 um assist gate, slowly on purpose
+xs3bp  XB3 XB2 VDDH VDDH sg13_hv_pmos w=2.1u l=1u       ; at L = 2 um a 1 ns pulse came out 0.24 ns long at ss_hot
+xs3xn  X3  X2  VSS  VSS  sg13_hv_nmos w=0.8u l=1u
+xs3xp  X3  X2  VDDH VDDH sg13_hv_pmos w=2.1u l=1u
 .ends

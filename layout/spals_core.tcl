@@ -26,10 +26,10 @@ set devices {
     {xs2xp  p 5.2  0.45 1 {X2     X1    VDDH} x  3}
     {xs2bn  n 5    0.45 2 {XB2    XB1   VSS}  xb 3}
     {xs2bp  p 13   0.45 2 {XB2    XB1   VDDH} xb 3}
-    {xs3xn  n 0.8  0.8  1 {X3     X2    VSS}  x  4}
-    {xs3xp  p 2.1  0.8  1 {X3     X2    VDDH} x  4}
-    {xs3bn  n 0.8  0.8  1 {XB3    XB2   VSS}  xb 4}
-    {xs3bp  p 2.1  0.8  1 {XB3    XB2   VDDH} xb 4}
+    {xs3xn  n 0.8  1    1 {X3     X2    VSS}  x  4}
+    {xs3xp  p 2.1  1    1 {X3     X2    VDDH} x  4}
+    {xs3bn  n 0.8  1    1 {XB3    XB2   VSS}  xb 4}
+    {xs3bp  p 2.1  1    1 {XB3    XB2   VDDH} xb 4}
     {xcxn   n 2.5  0.45 1 {NG_OFF X     VSS}  x  5}
     {xcxp   p 6.5  0.45 1 {NG_OFF X     VDDH} x  5}
     {xcbn   n 2.5  0.45 1 {pc1    XB    VSS}  xb 5}

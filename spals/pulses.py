@@ -76,37 +76,37 @@ def transits(time, gate, vddh):
 # PULSES
 
 def pulses(time, values, level):
-    """IN pulses as (start, stop, direction): an interval between two crossings shorter than both its neighbours."""
+    """IN pulses as (start, stop, direction, until): an interval between two crossings shorter than both its
+    neighbours, with the next crossing after it (or the end of the data), up to which its effect is judged."""
     times, directions = crossings(time, values, level)
     bounds = np.concatenate([[time[0]], times, [time[-1]]])
     lengths = np.diff(bounds)
-    found = [(float(times[k]), float(times[k + 1]), int(directions[k])) for k in range(len(times) - 1)
-             if lengths[k + 1] < lengths[k] and lengths[k + 1] < lengths[k + 2]]
+    found = [(float(times[k]), float(times[k + 1]), int(directions[k]), float(bounds[k + 3]))
+             for k in range(len(times) - 1) if lengths[k + 1] < lengths[k] and lengths[k + 1] < lengths[k + 2]]
     if not found:
         raise MeasureError(f"IN has {len(times)} crossings of {level:.4g} V and no pulse")
     return found
 
 
-def windows(found, end):
-    """Each pulse with the time up to the next pulse's start (or the end of the data)."""
-    starts = [start for start, _, _ in found[1:]] + [end]
-    return [(start, stop, direction, until) for (start, stop, direction), until in zip(found, starts)]
+def reach(time, out, vddh, start, until, direction):
+    """OUT's furthest excursion toward the far rail after an IN pulse, as a share of VDDH."""
+    inside = (time >= start) & (time <= until)
+    if direction == RISING:
+        return float(out[inside].max()) / vddh
+    return 1 - float(out[inside].min()) / vddh
 
 
 def passed(time, out, vddh, start, until, direction):
-    inside = (time >= start) & (time <= until)
-    if direction == RISING:
-        return float(out[inside].max()) >= (1 - FULL) * vddh
-    return float(out[inside].min()) <= FULL * vddh
+    return reach(time, out, vddh, start, until, direction) >= 1 - FULL
 
 
 def min_pulse(time, out, vddh, found):
     """Narrowest width from which every pulse of either sign passes in full."""
-    widths = sorted({round(stop - start, 13) for start, stop, _ in found})
     passes = {}
-    for start, stop, direction, until in windows(found, time[-1]):
+    for start, stop, direction, until in found:
         width = round(stop - start, 13)
         passes[width] = passes.get(width, True) and passed(time, out, vddh, start, until, direction)
+    widths = sorted(passes)
     if not passes[widths[-1]]:
         raise MeasureError(f"the widest pulse, {widths[-1] * 1e9:.4g} ns, does not pass in full")
     narrowest = widths[-1]
@@ -115,6 +115,13 @@ def min_pulse(time, out, vddh, found):
             break
         narrowest = width
     return narrowest
+
+
+def long_swing(time, out, vddh, found):
+    judged = [pulse for pulse in found if pulse[1] - pulse[0] >= DISTORTION_FROM]
+    if not judged:
+        raise MeasureError(f"no pulse of {DISTORTION_FROM * 1e9:.4g} ns or more")
+    return min(reach(time, out, vddh, start, until, direction) for start, _, direction, until in judged)
 
 
 def out_width(time, out, level, start, until, direction):
@@ -129,7 +136,7 @@ def out_width(time, out, level, start, until, direction):
 
 
 def distortion(time, out, vddh, found):
-    judged = [window for window in windows(found, time[-1]) if window[1] - window[0] >= DISTORTION_FROM]
+    judged = [pulse for pulse in found if pulse[1] - pulse[0] >= DISTORTION_FROM]
     if not judged:
         raise MeasureError(f"no pulse of {DISTORTION_FROM * 1e9:.4g} ns or more")
     return max(abs(out_width(time, out, 0.5 * vddh, start, until, direction) - (stop - start))
@@ -155,6 +162,7 @@ def measure(path, arguments, report):
     gate_figures(report, time, waves, vddh)
     report.figure("min_pulse_ns", lambda: 1e9 * min_pulse(time, waves["out"], vddh, found))
     report.figure("pulse_distortion_ps", lambda: 1e12 * distortion(time, waves["out"], vddh, found))
+    report.figure("long_swing_pct", lambda: 100 * long_swing(time, waves["out"], vddh, found))
 
 
 def main(argv=None):

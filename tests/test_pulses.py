@@ -84,6 +84,7 @@ def test_nominal(measure):
     assert figures["gate_transit_ns"] == pytest.approx(0.76, abs=2e-3)
     assert figures["min_pulse_ns"] == pytest.approx(1.0, abs=2e-3)
     assert figures["pulse_distortion_ps"] == pytest.approx(80, abs=2)
+    assert figures["long_swing_pct"] == pytest.approx(100, abs=1e-6)
 
 
 @pytest.mark.parametrize("late, error", [((1.05, 1.42), 80), ((0.92, 1.47), 80), ((1.0, 1.5), 0)])
@@ -109,6 +110,21 @@ def test_missing_output_pulse(measure):
     assert "min_pulse_ns" not in figures and "widest pulse" in errors
     # the 1.5 ns pulse never reaches OUT, so its error is its whole width
     assert figures["pulse_distortion_ps"] == pytest.approx(1500, abs=2)
+    assert figures["long_swing_pct"] == pytest.approx(0, abs=1e-6)
+
+
+@pytest.mark.parametrize("positive, negative", [(0.6, 1.0), (1.0, 0.7)])
+def test_long_swing_worst_of_both_signs(measure, positive, negative):
+    # OUT clipped to a share of VDDH for the 1 ns positive pulse, or held above 1 - share for the 1.5 ns negative one
+    columns = build()
+    time = columns["time"] / NS
+    out = columns[COLUMNS["out"]]
+    rising = (time > 6) & (time < 9)
+    out[rising] = np.minimum(out[rising], positive * VDDH)
+    falling = (time > 18) & (time < 23)
+    out[falling] = np.maximum(out[falling], (1 - negative) * VDDH)
+    figures = measure(columns)[1]
+    assert figures["long_swing_pct"] == pytest.approx(100 * min(positive, negative), abs=0.01)
 
 
 def test_helpers():
