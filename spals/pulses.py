@@ -117,11 +117,19 @@ def min_pulse(time, out, vddh, found):
     return narrowest
 
 
+def excursion(time, out, vddh, start, until, direction):
+    """How far OUT moves toward the far rail from its level at the IN pulse's start, as a share of VDDH."""
+    before = float(np.interp(start, time, out))
+    inside = (time >= start) & (time <= until)
+    moved = out[inside].max() - before if direction == RISING else before - out[inside].min()
+    return float(moved) / vddh
+
+
 def long_swing(time, out, vddh, found):
     judged = [pulse for pulse in found if pulse[1] - pulse[0] >= DISTORTION_FROM]
     if not judged:
         raise MeasureError(f"no pulse of {DISTORTION_FROM * 1e9:.4g} ns or more")
-    return min(reach(time, out, vddh, start, until, direction) for start, _, direction, until in judged)
+    return min(excursion(time, out, vddh, start, until, direction) for start, _, direction, until in judged)
 
 
 def out_width(time, out, level, start, until, direction):

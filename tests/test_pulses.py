@@ -127,6 +127,17 @@ def test_long_swing_worst_of_both_signs(measure, positive, negative):
     assert figures["long_swing_pct"] == pytest.approx(100 * min(positive, negative), abs=0.01)
 
 
+@pytest.mark.parametrize("level", [0.0, 1.0])
+def test_out_stuck(measure, level):
+    # OUT that never moves swings 0% whichever rail it sits at
+    columns = build()
+    columns[COLUMNS["out"]] = np.full(columns["time"].size, level * VDDH)
+    code, figures, errors = measure(columns)
+    assert code == 0, errors
+    assert figures["long_swing_pct"] == pytest.approx(0, abs=1e-6)
+    assert figures["pulse_distortion_ps"] == pytest.approx(1500, abs=2)
+
+
 def test_helpers():
     time = np.array([0.0, 1.0, 2.0, 3.0, 4.0])
     values = np.array([1.0, 0.0, 1.0, 0.0, 0.0])
