@@ -10,20 +10,24 @@ xlpp  LOOPN LOOP VDDL VDDL sg13_lv_pmos w=3u l=0.13u
 
 * INVERTING SELECT WITH LOCKOUT
 * An AOI22 whose two stacks each end in a device gated by hold, a copy of sel
-* delayed by about 0.45 to 0.9 ns over the corners: sel may change only once
+* delayed by about 0.5 to 0.95 ns over the corners: sel may change only once
 * it has held its last level that long, so no pulse shorter than the latch's
 * flip and re-arm reaches it, and the select never cuts a pulse short when it
 * changes source. A pulse too short to flip sel through its keeper is dropped.
+* A small device on selb beside each hold device keeps the stack that holds
+* sel's present level conducting, so sel is driven at DC as in a plain AOI22.
 xsn1  SEL   IN      sn1 VSS sg13_lv_nmos w=8u l=0.13u    ; IN at the output end, fastest input
 xsn2  sn1   ENB     szn VSS sg13_lv_nmos w=8u l=0.13u    ; stacks of three, a third wider than the AOI22 alone
 xsn3  SEL   LOOPN   sn3 VSS sg13_lv_nmos w=8u l=0.13u
 xsn4  sn3   TEST_EN szn VSS sg13_lv_nmos w=8u l=0.13u
 xszn  szn   HOLD    VSS VSS sg13_lv_nmos w=24u l=0.13u ng=4  ; shared by both stacks, three times wider
+xsan  szn   SELB    VSS VSS sg13_lv_nmos w=2u l=0.13u    ; holds a low sel, so that the select is transparent at DC
 xsp1  sp    IN      szp  VDDL sg13_lv_pmos w=18u l=0.13u ng=3
 xsp2  sp    ENB     szp  VDDL sg13_lv_pmos w=18u l=0.13u ng=3
 xsp3  SEL   LOOPN   sp   VDDL sg13_lv_pmos w=18u l=0.13u ng=3
 xsp4  SEL   TEST_EN sp   VDDL sg13_lv_pmos w=18u l=0.13u ng=3
 xszp  szp   HOLD    VDDL VDDL sg13_lv_pmos w=48u l=0.13u ng=8
+xsap  szp   SELB    VDDL VDDL sg13_lv_pmos w=4u l=0.13u  ; holds a high sel
 
 * LOCKOUT KEEPER AND DELAY
 * The keeper holds sel while both stacks are cut, and with the first inverter
