@@ -201,6 +201,113 @@ After the model's core went from one inner stage to three, a model run at tt rea
 - `make datasheet` passed `--at vddh=3.0,3.3,3.6` through `$(call ...)`, which splits at the commas. The lists now sit in DATASHEET_VDDH and DATASHEET_TEMP.
 - pytest collected a plot helper named `testmode_run` as a test. It is now `add_testmode_run`.
 
+## Narrow pulses
+
+A narrow IN pulse, or TEST_EN falling while the ring ran, could leave both latch nodes low with both output devices off (R20 of the design review). We mended it in two places: the latch re-arms the assist of a returning node, and the select holds each new level long enough for the latch to finish. The VDDL-loss detector now draws a fifth of its former current (R21), and three benches cover the pulses (R27, R28).
+
+### What we saw
+
+A deck of our own (the chain without the logic, the extracted core, IN pulses of both signs from 0.1 to 1.5 ns) at tt, with x, xb, x3, xb3, ng, pg and OUT saved: a 0.3 ns pulse left ng below 10% and pg above 90% for 2.66 ns, a 0.5 ns low pulse for 3.30 ns. In the 0.5 ns case xb fell, x rose to 2.9 V and fell again when the pulse ended. x's rise reached x2 but not x3, which had only begun to fall when x came back down, so xb's window device stayed off. xb then climbed on its 0.5/1 um keeper from 0 to 1.8 V in 3 ns, while x1 held ng low and xb2 held pg high.
+
+### Repair
+
+| Block | Change | Sizes |
+|---|---|---|
+| core | re-arm: beside each window device, a p-channel device gated by the node's own second copy (x2 for x, xb2 for xb) | 12 um, L 0.45 um, 2 fingers each |
+| core | x2 inverter, which now also drives the x re-arm | 2/5.2 um (was 1/2.6) |
+| core | assist window inverters (x3, xb3) | 0.8/2.1 um at L = 1 um (was 2 um) |
+| select | AOI22 with a lockout: each stack ends in a device gated by hold, sel delayed by three inverters and a driver; a small device on selb beside each keeps the stack that holds sel's present level on; a weak keeper on sel | stacks n 8 um, p 18 um (were 6 and 12); hold devices n 24 um, p 48 um; selb devices n 2 um, p 4 um; keeper 0.3/0.6 um; selb inverter 1/2 um; delay inverters 0.5/1 um at L = 0.5 um; driver 2/4 um |
+| core | detector pull-up: four p-channel devices in series gated by VDDL (was one 0.3/20 um device gated by VSS) | 0.3/10 um each |
+
+- The re-arm branch conducts only while the opposite node is low (it shares the assist's first device) and the node has been low for two stages. In a normal edge the node's own pull-down has won by then, so the branch never joins the fight of R3. It cost 10 ps of delay at ss_hot in our deck.
+- The lockout holds sel for about 0.5 ns (ff_hot) to 0.95 ns (ss_hot) after each change: the width at the inbuf's output for 0.3 ns pulses, in a deck of the select and inbuf alone before the small selb devices went in. A pulse too short to move sel through its keeper is dropped there, so the pass-or-block decision is made by the keeper and the first delay inverter. Since the lockout sits after the select, a TEST_EN exit can no longer cut a ring pulse short either.
+- Four 10 um devices in series stay inside the kit's model range for the HV p-channel device (L from 0.40 to 10 um); the old 20 um device was outside it. With the gates on VDDL they conduct least while VDDL is present and fully once it is gone.
+- The detector devices sit in their own slot at the outer end of the core, two on each half. Each 10 um gate makes its device about 10.5 um wide, so the core is now 100.3 × 25.0 um (was 61.5 × 24.0). There are two more tracks: one for det2, which crosses the core, and one because VDDL now spans both halves; pg_off shares its track with det3, and det1 shares the x1 track.
+
+### Attempts
+
+The first six lines come from our deck on the extracted core, with the re-arm added to its netlist by hand (widths 0.1 to 1.5 ns, both signs, five corners), the rest from `signoff sim signoff/spals.toml pulses`. Each gives the longest undriven time over the widths and corners and the delay added to the slower edge at ss_hot.
+
+| Attempt | Change | Worst undriven | Added delay at ss_hot |
+|---|---|---|---|
+| 1 | re-arm 6 um, gated by x2 and xb2 | 984 ps (ss_hot, 0.5 ns) | 8 ps |
+| 2 | re-arm 6 um, gated by light copies, an inverter each on ng_off and pc1 | 638 ps (fs_hot) | 35 ps |
+| 3 | as 2 with 12 um | 608 ps | 65 ps |
+| 4 | re-arm 12 um on x2 and xb2 | 822 ps (ss_hot, 0.4 ns) | 10 ps |
+| 5 | as 4, x2 inverter 2/5.2 um | 674 ps | 10 ps |
+| 6 | as 5, with the select's lockout | 460 ps (fs_hot) | 23 ps |
+| 7 | signoff runs of 6 at ss_hot and ff_hot | 0.235 ns; 1 ns pulses 280 ps long at ss_hot | |
+| 8 | window inverters at L = 1 um, five corners | 0.468 ns (fs_hot); distortion 92 ps at ss_hot | |
+| 9 | window inverters at L = 0.8 um, ss_hot and fs_hot | distortion 168 ps at ss_hot | |
+
+- Attempts 2 and 3: the light copies load ng_off and pc1, so the turn-off copies and the falling OUT edge slow down.
+- Attempts 1 to 5 leave a band of widths near the pass-or-block width. There the pulse ends while the opposite node is still rising, its open assist fights its own returning pull-down (the pull-down wins at tt, the two balance at ss_hot), and ng is already off, because ng_off follows x directly. The output then stays off for the pulse width and the recovery together. No change inside the latch closes this, since the decision has to come before ng moves, so attempt 6 adds the lockout ahead of the input buffer.
+- Attempt 7: a 1 ns pulse came out 0.24 to 0.28 ns long at ss_hot. The window at L = 2 um was still open when the pulse ended, and the returning pull-down fought the assist. At L = 1 um the window still holds the node past 90% at every corner (settling 0.26 ns at worst). L = 0.8 um made the 1 ns pulses worse at ss_hot, and we kept 1 um.
+- The detector first went in the centre slot's p-channel row, which lengthened the x and xb tracks to 45 fF and gave 1.823 ns at ss_hot. In the outer slot they are 35.1 and 34.8 fF (0.86% apart), and the delay is 1.796 ns.
+- The operating point failed at ff_hot in the pulses deck and, with the first inverter widened, at ff_hot and fs_hot in `idle`. The original select passed the same decks. In the first lockout a steady sel was held only by its keeper: the hold device cut the stack that drove sel's present level, so sel at DC hung on a high-gain loop through the delay chain. The selb devices keep that stack on, and the select is then a plain AOI22 at DC. 60 operating points then converged: the chain, pulses, pulse_one, exits, powerup and idle decks of the signoff runs at the five corners, each with and without our node guesses for sel and hold. The pulse decks keep those guesses.
+- The faster selb inverter shortened the lockout at fs_hot, and the undriven time there rose to 0.604 ns. With delay inverters at L = 0.5 um (was 0.42) it is 0.42 ns.
+
+### Results
+
+`signoff sim signoff/spals.toml chain pulses exits pulse_one idle --corner tt,ss_hot,ff_hot,sf_cold,fs_hot --samples 0 -j 2`, at commit 983581b, on the extracted core with the other blocks on schematic. No mismatch samples were run.
+
+| Segment (ns) | tt | ss_hot | ff_hot | sf_cold | fs_hot |
+|---|---|---|---|---|---|
+| testgate and inbuf | 0.203 | 0.300 | 0.158 | 0.242 | 0.179 |
+| level shifter | 0.347 | 0.621 | 0.298 | 0.431 | 0.369 |
+| core stages, interlock and bbm gate | 0.405 | 0.596 | 0.419 | 0.375 | 0.515 |
+| output pair to OUT | 0.194 | 0.293 | 0.194 | 0.153 | 0.271 |
+| propagation delay | 1.132 | 1.796 | 1.051 | 1.178 | 1.313 |
+
+| Chain figure | tt | ss_hot | ff_hot | sf_cold | fs_hot |
+|---|---|---|---|---|---|
+| tpLH / tpHL (ns) | 1.079 / 1.132 | 1.724 / 1.796 | 1.019 / 1.051 | 1.121 / 1.178 | 1.275 / 1.313 |
+| duty (%) | 50.53 | 50.72 | 50.33 | 50.57 | 50.38 |
+| rise / fall (ns) | 0.284 / 0.242 | 0.432 / 0.377 | 0.288 / 0.268 | 0.217 / 0.195 | 0.396 / 0.334 |
+| swing (%) | 100 | 100 | 100 | 100 | 100 |
+| power (mW) | 4.85 | 3.93 | 6.00 | 5.86 | 4.05 |
+| dead time (ps) | 81.3 | 123.6 | 77.7 | 56.4 | 106.1 |
+| crowbar (%) | 3.39 | 3.13 | 4.02 | 3.74 | 3.21 |
+| shoot-through (%) | 1.2e-5 | 5.7e-4 | 6.4e-3 | 2.6e-7 | 9.6e-4 |
+| latch settling (ns) | 0.163 | 0.258 | 0.162 | 0.145 | 0.228 |
+
+- The delay at ss_hot grew by 46 ps against 1.750 ns before, inside the 50 ps allowed. In a deck of the select and inbuf alone the lockout's third stack device cost 12 to 19 ps; the rest is the re-arm's drain on x and xb and the load on x2 and xb2.
+- Dead time at sf_cold fell from 66.6 to 56.4 ps on the rising OUT edge. ng_off follows x, whose fall is slower with the re-arm drain on it, while pg's turn-on is not. The 30-sample rows at sf_cold were not run; they had 2.2 ps less than the nominal run before.
+
+| Pulses | tt | ss_hot | ff_hot | sf_cold | fs_hot | row |
+|---|---|---|---|---|---|---|
+| undriven (ns) | 0.199 | 0.281 | 0.225 | 0.074 | 0.421 | at most 0.5 |
+| gate transit (ns) | 0.459 | 0.661 | 0.368 | 0.239 | 0.423 | at most 1 |
+| pulse distortion (ps) | 54.6 | 110.1 | 34.6 | 60.3 | 44.0 | at most 100 |
+| narrowest pulse passed in full (ns) | 1.0 | 1.5 | 1.0 | 0.15 | 1.0 | printed |
+| exits: undriven (ns) | 0.122 | 0.205 | 0.105 | 0.072 | 0.194 | at most 0.5 |
+| exits: gate transit (ns) | 0.304 | 0.432 | 0.520 | 0.238 | 0.495 | at most 1 |
+| one 2 ns pulse: OUT's swing (%) | 106.0 | 105.7 | 106.2 | 106.1 | 105.9 | at least 90 |
+
+- Pulse distortion misses at ss_hot, by 10 ps. A lone edge there already differs by 72 ps between tpLH and tpHL. Moreover ng is turned off by ng_off straight from x, but turned on through pg and the interlock, about 0.6 ns later. A 1 ns negative pulse therefore keeps ng on for only about 0.4 ns, OUT stops short of the low rail, and it rises back through 50% early. The 1 ns pulses also reach only 80% of the swing at ss_hot, which is why the narrowest pulse passed in full is 1.5 ns there. Both come from the turn-on path of the bbm, which is outside the core.
+- Pulses between the lockout's threshold (0.12 to 0.2 ns at the source) and about 0.8 ns are stretched to the lockout time, and at tt, ff_hot and fs_hot some of them leave a partial OUT pulse: the lockout time is shorter than what OUT needs for a full swing there. The band of runt widths is therefore wide, not the narrow band of R28; see the sweep below.
+
+Static current, `idle` at ff_hot in the same run: 3.77 uA with IN low and 3.96 uA with IN high (was 4.906 uA). VDDH carries 0.297 uA in both states, of which the detector draws 0.26 uA (a DC deck of the detector alone: 0.263 uA at ff_hot, 0.25 uA at tt, 0.14 uA at ss_hot, against 1.47 uA for the old device). `powerup` holds OUT at 1.13% of VDDH at worst (ss_hot) during the ramp, and ng and pg at 100% after the ramp and after VDDL is lost, at every corner.
+
+The core's own configuration: `signoff run signoff/spals_core.toml` gives SIGNOFF PASS (DRC, LVS, spec 4 of 4, fault 1 of 1). x and xb carry 35.13 and 34.82 fF in the extracted netlist (0.86% apart). The rules script counts 0 LU.b and 0 wide-metal violations.
+
+### Benches and their cost
+
+| Bench | Deck | What it prints | CPU of one tt run |
+|---|---|---|---|
+| pulses | 24 pulses, 0.1 to 2 ns, both signs, 3 ns after each, 93 ns | undriven_ns, gate_transit_ns, min_pulse_ns, pulse_distortion_ps, long_swing_pct | 27.5 s |
+| exits | TEST_EN high for 3 to 7.5 ns in 0.5 ns steps, low for 3 ns between, IN low, 91 ns | undriven_ns, gate_transit_ns | 33.5 s |
+| pulse_one | one pulse, 2 ns high by default (width and sign are parameters) | the same as pulses | 4.6 s |
+
+The CPU times are the user time of `signoff sim signoff/spals.toml BENCH --corner tt --samples 0 -j 1` on this machine, where `chain` took 21.2 s. The pulses rows with 30 samples add 30 pulses runs at tt, about 14 CPU minutes.
+
+- `spals.pulses` finds the pulses in IN itself, as intervals between two crossings that are shorter than both neighbours, and judges each up to IN's next crossing. A pulse whose OUT never crosses 50% counts its whole width as error. So a chain that does not follow IN still prints every figure, and its planted fault is never a void run.
+- The one-pulse row `one_pulse_swing` measures how far OUT moves from its level at the pulse, so an OUT stuck at either rail reads 0%.
+
+### Planted fault
+
+`tests/faults/lockout_hold_copy.patch` feeds the lockout's driver from seld, one inversion early, so hold is the inverse of sel's delayed level and each stack is cut in the direction sel must go next. On a scratch clone with the patch committed, `signoff sim signoff/spals.toml pulse_one` gave OUT's swing at 0.0002% or less at every corner, against 105.7 to 106.2% without it, and printed every figure. The existing assist fault (`assist_own_node.patch`) now fails `function` at sf_cold only (swing 0%). At the other corners the re-arm finishes x's rise, and the delay row misses at ss_hot (3.19 ns).
+
 ## Test loop
 
 In the first cut the ring ran at 3.061 ns at tt, 4.891 ns at ss_hot and 2.747 ns at ff_hot (`signoff sim signoff/spals.toml testmode --corner C --samples 0`, schematic with the RTL in d_cosim). A tt run takes about 230 s and a chain run about 11 s on one core.
