@@ -32,7 +32,7 @@ xsap  szp   SELB    VDDL VDDL sg13_lv_pmos w=4u l=0.13u  ; holds a high sel
 * LOCKOUT KEEPER AND DELAY
 * The keeper holds sel while both stacks are cut, and with the first inverter
 * forms the regenerative stage that passes or drops a pulse.
-xd1n  SELB  SEL  VSS  VSS  sg13_lv_nmos w=1u l=0.13u     ; at 0.3/0.6 um the operating point failed at fs_hot
+xd1n  SELB  SEL  VSS  VSS  sg13_lv_nmos w=1u l=0.13u     ; drives the keeper, the delay and both selb devices
 xd1p  SELB  SEL  VDDL VDDL sg13_lv_pmos w=2u l=0.13u
 xkpn  SEL   SELB VSS  VSS  sg13_lv_nmos w=0.3u l=0.13u   ; weak against either stack, holds sel when both are cut
 xkpp  SEL   SELB VDDL VDDL sg13_lv_pmos w=0.6u l=0.13u
