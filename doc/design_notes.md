@@ -249,7 +249,7 @@ The first six lines come from our deck on the extracted core, with the re-arm ad
 
 ### Results
 
-`signoff sim signoff/spals.toml chain pulses exits pulse_one idle --corner tt,ss_hot,ff_hot,sf_cold,fs_hot --samples 0 -j 2`, at commit 983581b, on the extracted core with the other blocks on schematic. No mismatch samples were run.
+`signoff sim signoff/spals.toml chain pulses exits pulse_one idle --corner tt,ss_hot,ff_hot,sf_cold,fs_hot --samples 0 -j 2`, at commit 983581b, on the extracted core with the other blocks on schematic, nominal samples.
 
 | Segment (ns) | tt | ss_hot | ff_hot | sf_cold | fs_hot |
 |---|---|---|---|---|---|
@@ -272,7 +272,7 @@ The first six lines come from our deck on the extracted core, with the re-arm ad
 | latch settling (ns) | 0.163 | 0.258 | 0.162 | 0.145 | 0.228 |
 
 - The delay at ss_hot grew by 46 ps against 1.750 ns before, inside the 50 ps allowed. In a deck of the select and inbuf alone the lockout's third stack device cost 12 to 19 ps; the rest is the re-arm's drain on x and xb and the load on x2 and xb2.
-- Dead time at sf_cold fell from 66.6 to 56.4 ps on the rising OUT edge. ng_off follows x, whose fall is slower with the re-arm drain on it, while pg's turn-on is not. The 30-sample rows at sf_cold were not run; they had 2.2 ps less than the nominal run before.
+- Dead time at sf_cold fell from 66.6 to 56.4 ps on the rising OUT edge. ng_off follows x, whose fall is slower with the re-arm drain on it, while pg's turn-on is not. Four mismatch samples at sf_cold (`signoff sim signoff/spals.toml chain --corner sf_cold --samples 4`) gave 56.1 to 58.2 ps; the 30-sample rows were not run, and they had 2.2 ps less than the nominal run before.
 
 | Pulses | tt | ss_hot | ff_hot | sf_cold | fs_hot | row |
 |---|---|---|---|---|---|---|
@@ -284,12 +284,32 @@ The first six lines come from our deck on the extracted core, with the re-arm ad
 | exits: gate transit (ns) | 0.304 | 0.432 | 0.520 | 0.238 | 0.495 | at most 1 |
 | one 2 ns pulse: OUT's swing (%) | 106.0 | 105.7 | 106.2 | 106.1 | 105.9 | at least 90 |
 
+- Four mismatch samples at tt (`signoff sim signoff/spals.toml pulses --corner tt --samples 4`) gave undriven 0.199 to 0.201 ns, gate transit 0.366 to 0.463 ns and distortion 46.9 to 58.2 ps. The 30-sample rows were not run.
 - Pulse distortion misses at ss_hot, by 10 ps. A lone edge there already differs by 72 ps between tpLH and tpHL. Moreover ng is turned off by ng_off straight from x, but turned on through pg and the interlock, about 0.6 ns later. A 1 ns negative pulse therefore keeps ng on for only about 0.4 ns, OUT stops short of the low rail, and it rises back through 50% early. The 1 ns pulses also reach only 80% of the swing at ss_hot, which is why the narrowest pulse passed in full is 1.5 ns there. Both come from the turn-on path of the bbm, which is outside the core.
 - Pulses between the lockout's threshold (0.12 to 0.2 ns at the source) and about 0.8 ns are stretched to the lockout time, and at tt, ff_hot and fs_hot some of them leave a partial OUT pulse: the lockout time is shorter than what OUT needs for a full swing there. The band of runt widths is therefore wide, not the narrow band of R28; see the sweep below.
 
 Static current, `idle` at ff_hot in the same run: 3.77 uA with IN low and 3.96 uA with IN high (was 4.906 uA). VDDH carries 0.297 uA in both states, of which the detector draws 0.26 uA (a DC deck of the detector alone: 0.263 uA at ff_hot, 0.25 uA at tt, 0.14 uA at ss_hot, against 1.47 uA for the old device). `powerup` holds OUT at 1.13% of VDDH at worst (ss_hot) during the ramp, and ng and pg at 100% after the ramp and after VDDL is lost, at every corner.
 
 The core's own configuration: `signoff run signoff/spals_core.toml` gives SIGNOFF PASS (DRC, LVS, spec 4 of 4, fault 1 of 1). x and xb carry 35.13 and 34.82 fF in the extracted netlist (0.86% apart). The rules script counts 0 LU.b and 0 wide-metal violations.
+
+### Dense sweep and runt band
+
+`make pulses` (commit 5f2c5d7, 9 min 47 s on two cores) runs `pulse_one` through `signoff sim` at widths from 0.1 to 2 ns (0.02 ns steps to 0.3 ns, then 0.1 and 0.25 ns steps) of both signs at each corner, then bisects to 10 ps for the widths where OUT first passes 10% and 90% of its swing toward the far rail. Extracted core, other blocks on schematic, no mismatch.
+
+| Corner | Sign | Passes 10% from (ns) | Passes 90% from (ns) | Runt band (ps) |
+|---|---|---|---|---|
+| tt | positive | 0.150 | 0.155 | 15 |
+| tt | negative | 0.135 | 0.719 | 589 |
+| ss_hot | positive | 0.220 | 0.220 | 5 |
+| ss_hot | negative | 0.190 | 1.086 | 901 |
+| ff_hot | positive | 0.130 | 0.160 | 35 |
+| ff_hot | negative | 0.110 | 0.719 | 619 |
+| sf_cold | positive | 0.200 | 0.200 | 5 |
+| sf_cold | negative | 0.150 | 0.150 | 10 |
+| fs_hot | positive | 0.150 | 0.769 | 629 |
+| fs_hot | negative | 0.706 | 0.975 | 275 |
+
+The band is the distance from the last width under 10% to the first over 90%, each to 10 ps. The lockout decides sharply. At sf_cold, and for positive pulses at ss_hot, every pulse it passes reaches the far rail, and the band is within the 10 ps of R28. Elsewhere a passed pulse is stretched only to the lockout time, and for one sign or both that is shorter than what OUT needs for a full swing. Such pulses come out at 15 to 75% of the swing over a wide range of widths: negative pulses at tt, ss_hot and ff_hot, and both signs at fs_hot, where negative pulses stay at 1% up to 0.6 ns. These partial pulses keep the undriven time and the gate transit inside their rows, but R28's budget of 10 ps is missed by 5 to 891 ps. The cure would be a lockout time that tracks what the output needs (longer at ff_hot and fs_hot than the LV delay chain gives, while staying under 1 ns at ss_hot), or a turn-on path of the bbm that does not wait for the interlock on short pulses. We have tried neither.
 
 ### Benches and their cost
 
