@@ -7,10 +7,11 @@ vvddl vddl 0 {vdd}
 vvddh vddh 0 {vddh}
 
 * IN, 50 OHM AND 100 PS EDGES
-* width is the 50% width (pw + 100 ps); sign 1 rests low with a high pulse,
+* width is the 50% width (pw + 100 ps, pw at least 1 ps, since ngspice reads
+* pw = 0 as the whole run); sign 1 rests low with a high pulse,
 * -1 rests high with a low one. The pulses make target sweeps both.
 .param width=2n sign=1
-vsrc  src 0 pulse({(1-sign)/2*vdd} {(1+sign)/2*vdd} 2.95n 100p 100p {width-100p} 1)
+vsrc  src 0 pulse({(1-sign)/2*vdd} {(1+sign)/2*vdd} 2.95n 100p 100p {max(width-100p, 1p)} 1)
 rsrc  src in 50
 ven   ensrc 0 0
 ren   ensrc test_en 50

@@ -10,8 +10,9 @@ vvddh vddh 0 {vddh}
 * One source a pulse, in series. The widths from 0.12 to 0.25 ns bracket the
 * pass-or-block width of the select's lockout at every corner; 3 ns of settling
 * follows each pulse.
-* positive pulses, IN resting low: 50% width = pw + 100 ps, 3 ns after each
-vp01 p01 0   pulse(0 {vdd} 2.95n 100p 100p 0p 1)
+* positive pulses, IN resting low: 50% width = pw + 100 ps, 3 ns after each;
+* the 0.1 ns pulse has pw = 1 ps, since ngspice reads pw = 0 as the whole run
+vp01 p01 0   pulse(0 {vdd} 2.95n 100p 100p 1p 1)
 vp02 p02 p01 pulse(0 {vdd} 6.05n 100p 100p 20p 1)
 vp03 p03 p02 pulse(0 {vdd} 9.17n 100p 100p 50p 1)
 vp04 p04 p03 pulse(0 {vdd} 12.32n 100p 100p 80p 1)
@@ -25,7 +26,7 @@ vp11 p11 p10 pulse(0 {vdd} 36.45n 100p 100p 1400p 1)
 vp12 p12 p11 pulse(0 {vdd} 40.95n 100p 100p 1900p 1)
 * IN steps high at 46.00 ns, then negative pulses of the same widths
 vstep p13 p12 pwl(0 0 45.95n 0 46.05n {vdd})
-vn01 p14 p13 pulse(0 {-vdd} 49.95n 100p 100p 0p 1)
+vn01 p14 p13 pulse(0 {-vdd} 49.95n 100p 100p 1p 1)
 vn02 p15 p14 pulse(0 {-vdd} 53.05n 100p 100p 20p 1)
 vn03 p16 p15 pulse(0 {-vdd} 56.17n 100p 100p 50p 1)
 vn04 p17 p16 pulse(0 {-vdd} 59.32n 100p 100p 80p 1)
