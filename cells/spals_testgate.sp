@@ -22,10 +22,10 @@ xsn3  SEL   LOOPN   sn3 VSS sg13_lv_nmos w=8u l=0.13u
 xsn4  sn3   TEST_EN szn VSS sg13_lv_nmos w=8u l=0.13u
 xszn  szn   HOLD    VSS VSS sg13_lv_nmos w=24u l=0.13u ng=4  ; shared by both stacks, three times wider
 xsan  szn   SELB    VSS VSS sg13_lv_nmos w=2u l=0.13u    ; holds a low sel, so that the select is transparent at DC
-xsp1  sp    IN      szp  VDDL sg13_lv_pmos w=18u l=0.13u ng=3
-xsp2  sp    ENB     szp  VDDL sg13_lv_pmos w=18u l=0.13u ng=3
-xsp3  SEL   LOOPN   sp   VDDL sg13_lv_pmos w=18u l=0.13u ng=3
-xsp4  SEL   TEST_EN sp   VDDL sg13_lv_pmos w=18u l=0.13u ng=3
+xsp1  sp    IN      szp  VDDL sg13_lv_pmos w=24u l=0.13u ng=4
+xsp2  sp    ENB     szp  VDDL sg13_lv_pmos w=24u l=0.13u ng=4
+xsp3  SEL   LOOPN   sp   VDDL sg13_lv_pmos w=24u l=0.13u ng=4
+xsp4  SEL   TEST_EN sp   VDDL sg13_lv_pmos w=24u l=0.13u ng=4
 xszp  szp   HOLD    VDDL VDDL sg13_lv_pmos w=48u l=0.13u ng=8
 xsap  szp   SELB    VDDL VDDL sg13_lv_pmos w=4u l=0.13u  ; holds a high sel
 
