@@ -16,13 +16,13 @@ xlpp  LOOPN LOOP VDDL VDDL sg13_lv_pmos w=3u l=0.13u
 * changes source. A pulse too short to flip sel through its keeper is dropped.
 * A small device on selb beside each hold device keeps the stack that holds
 * sel's present level conducting, so sel is driven at DC as in a plain AOI22.
-xsn1  SEL   IN      sn1 VSS sg13_lv_nmos w=10u l=0.13u    ; IN at the output end, fastest input
-xsn2  sn1   ENB     szn VSS sg13_lv_nmos w=10u l=0.13u    ; stacks of three, a third wider than the AOI22 alone
-xsn3  SEL   LOOPN   sn3 VSS sg13_lv_nmos w=10u l=0.13u
-xsn4  sn3   TEST_EN szn VSS sg13_lv_nmos w=10u l=0.13u
+xsn1  SEL   IN      sn1 VSS sg13_lv_nmos w=8u l=0.13u    ; IN at the output end, fastest input
+xsn2  sn1   ENB     szn VSS sg13_lv_nmos w=8u l=0.13u    ; stacks of three, wider than the AOI22 alone
+xsn3  SEL   LOOPN   sn3 VSS sg13_lv_nmos w=8u l=0.13u
+xsn4  sn3   TEST_EN szn VSS sg13_lv_nmos w=8u l=0.13u
 xszn  szn   HOLD    VSS VSS sg13_lv_nmos w=24u l=0.13u ng=4  ; shared by both stacks, three times wider
 xsan  szn   SELB    VSS VSS sg13_lv_nmos w=2u l=0.13u    ; holds a low sel, so that the select is transparent at DC
-xsp1  sp    IN      szp  VDDL sg13_lv_pmos w=24u l=0.13u ng=4
+xsp1  sp    IN      szp  VDDL sg13_lv_pmos w=24u l=0.13u ng=4  ; twice the n width, which evens the edges at ss_hot
 xsp2  sp    ENB     szp  VDDL sg13_lv_pmos w=24u l=0.13u ng=4
 xsp3  SEL   LOOPN   sp   VDDL sg13_lv_pmos w=24u l=0.13u ng=4
 xsp4  SEL   TEST_EN sp   VDDL sg13_lv_pmos w=24u l=0.13u ng=4
