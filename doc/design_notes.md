@@ -216,7 +216,7 @@ A deck of our own (the chain without the logic, the extracted core, IN pulses of
 | core | re-arm: beside each window device, a p-channel device gated by the node's own second copy (x2 for x, xb2 for xb) | 12 um, L 0.45 um, 2 fingers each |
 | core | x2 inverter, which now also drives the x re-arm | 2/5.2 um (was 1/2.6) |
 | core | assist window inverters (x3, xb3) | 0.8/2.1 um at L = 1 um (was 2 um) |
-| select | AOI22 with a lockout: each stack ends in a device gated by hold, sel delayed by three inverters and a driver; a small device on selb beside each keeps the stack that holds sel's present level on; a weak keeper on sel | stacks n 8 um, p 18 um (were 6 and 12); hold devices n 24 um, p 48 um; selb devices n 2 um, p 4 um; keeper 0.3/0.6 um; selb inverter 1/2 um; delay inverters 0.5/1 um at L = 0.5 um; driver 2/4 um |
+| select | AOI22 with a lockout: each stack ends in a device gated by hold, sel delayed by three inverters and a driver; a small device on selb beside each keeps the stack that holds sel's present level on; a weak keeper on sel | stacks n 8 um, p 24 um (were 6 and 12); hold devices n 24 um, p 48 um; selb devices n 2 um, p 4 um; keeper 0.3/0.6 um; selb inverter 1/2 um; delay inverters 0.5/1 um at L = 0.5 um; driver 2/4 um |
 | core | detector pull-up: four p-channel devices in series gated by VDDL (was one 0.3/20 um device gated by VSS) | 0.3/10 um each |
 
 - The re-arm branch conducts only while the opposite node is low (it shares the assist's first device) and the node has been low for two stages. In a normal edge the node's own pull-down has won by then, so the branch never joins the fight of R3. It cost 10 ps of delay at ss_hot in our deck.
@@ -246,49 +246,52 @@ The first six lines come from our deck on the extracted core, with the re-arm ad
 - The detector first went in the centre slot's p-channel row, which lengthened the x and xb tracks to 45 fF and gave 1.823 ns at ss_hot. In the outer slot they are 35.1 and 34.8 fF (0.86% apart), and the delay is 1.796 ns.
 - The operating point failed at ff_hot in the pulses deck and, with the first inverter widened, at ff_hot and fs_hot in `idle`. The original select passed the same decks. In the first lockout a steady sel was held only by its keeper: the hold device cut the stack that drove sel's present level, so sel at DC hung on a high-gain loop through the delay chain. The selb devices keep that stack on, and the select is then a plain AOI22 at DC. 60 operating points then converged: the chain, pulses, pulse_one, exits, powerup and idle decks of the signoff runs at the five corners, each with and without our node guesses for sel and hold. The pulse decks keep those guesses.
 - The faster selb inverter shortened the lockout at fs_hot, and the undriven time there rose to 0.604 ns. With delay inverters at L = 0.5 um (was 0.42) it is 0.42 ns.
+- The 1 ns pulses were first run only with negative sign: ngspice reads pw = 0 as the whole run, so the 0.1 ns positive pulse of the pulses deck (pw = 0) turned into a step, and every later positive pulse rode on a high IN. The 0.1 ns pulses now have pw = 1 ps. The positive 1 ns pulse then came out 157 ps long at ss_hot.
+- The select's edges differed by 30 ps more than before the lockout at ss_hot (tpHL minus tpLH 72 ps, was 42 ps), because sel rises through three p-channel devices. With the p-channel stack at 24 um they differ by 37 ps and the positive 1 ns pulse comes out 135 ps long. An n-channel stack at 10 um as well brought the difference back to 73 ps and the undriven time at ss_hot to 0.618 ns, and was dropped.
 
 ### Results
 
-`signoff sim signoff/spals.toml chain pulses exits pulse_one idle --corner tt,ss_hot,ff_hot,sf_cold,fs_hot --samples 0 -j 2`, at commit 983581b, on the extracted core with the other blocks on schematic, nominal samples.
+`signoff sim signoff/spals.toml chain pulses exits pulse_one --corner tt,ss_hot,ff_hot,sf_cold,fs_hot --samples 0 -j 2`, at commit 33ef804, on the extracted core with the other blocks on schematic, nominal samples. `idle` comes from the same command at commit 983581b, before the select's p-channel stack went from 18 to 24 um.
 
 | Segment (ns) | tt | ss_hot | ff_hot | sf_cold | fs_hot |
 |---|---|---|---|---|---|
-| testgate and inbuf | 0.203 | 0.300 | 0.158 | 0.242 | 0.179 |
-| level shifter | 0.347 | 0.621 | 0.298 | 0.431 | 0.369 |
+| testgate and inbuf | 0.204 | 0.306 | 0.169 | 0.259 | 0.187 |
+| level shifter | 0.347 | 0.621 | 0.298 | 0.432 | 0.369 |
 | core stages, interlock and bbm gate | 0.405 | 0.596 | 0.419 | 0.375 | 0.515 |
 | output pair to OUT | 0.194 | 0.293 | 0.194 | 0.153 | 0.271 |
-| propagation delay | 1.132 | 1.796 | 1.051 | 1.178 | 1.313 |
+| propagation delay | 1.122 | 1.780 | 1.044 | 1.166 | 1.304 |
 
 | Chain figure | tt | ss_hot | ff_hot | sf_cold | fs_hot |
 |---|---|---|---|---|---|
-| tpLH / tpHL (ns) | 1.079 / 1.132 | 1.724 / 1.796 | 1.019 / 1.051 | 1.121 / 1.178 | 1.275 / 1.313 |
-| duty (%) | 50.53 | 50.72 | 50.33 | 50.57 | 50.38 |
+| tpLH / tpHL (ns) | 1.092 / 1.122 | 1.743 / 1.780 | 1.030 / 1.044 | 1.138 / 1.166 | 1.287 / 1.304 |
+| duty (%) | 50.30 | 50.37 | 50.14 | 50.28 | 50.17 |
 | rise / fall (ns) | 0.284 / 0.242 | 0.432 / 0.377 | 0.288 / 0.268 | 0.217 / 0.195 | 0.396 / 0.334 |
 | swing (%) | 100 | 100 | 100 | 100 | 100 |
-| power (mW) | 4.85 | 3.93 | 6.00 | 5.86 | 4.05 |
+| power (mW) | 4.86 | 3.94 | 6.01 | 5.86 | 4.05 |
 | dead time (ps) | 81.3 | 123.6 | 77.7 | 56.4 | 106.1 |
 | crowbar (%) | 3.39 | 3.13 | 4.02 | 3.74 | 3.21 |
 | shoot-through (%) | 1.2e-5 | 5.7e-4 | 6.4e-3 | 2.6e-7 | 9.6e-4 |
 | latch settling (ns) | 0.163 | 0.258 | 0.162 | 0.145 | 0.228 |
 
-- The delay at ss_hot grew by 46 ps against 1.750 ns before, inside the 50 ps allowed. In a deck of the select and inbuf alone the lockout's third stack device cost 12 to 19 ps; the rest is the re-arm's drain on x and xb and the load on x2 and xb2.
+- The delay at ss_hot grew by 30 ps against 1.750 ns before, inside the 50 ps allowed (46 ps with the p-channel stack at 18 um). In a deck of the select and inbuf alone the lockout's third stack device cost 12 to 19 ps; the rest is the re-arm's drain on x and xb and the load on x2 and xb2.
 - Dead time at sf_cold fell from 66.6 to 56.4 ps on the rising OUT edge. ng_off follows x, whose fall is slower with the re-arm drain on it, while pg's turn-on is not. Four mismatch samples at sf_cold (`signoff sim signoff/spals.toml chain --corner sf_cold --samples 4`) gave 56.1 to 58.2 ps; the 30-sample rows were not run, and they had 2.2 ps less than the nominal run before.
 
 | Pulses | tt | ss_hot | ff_hot | sf_cold | fs_hot | row |
 |---|---|---|---|---|---|---|
-| undriven (ns) | 0.199 | 0.281 | 0.225 | 0.074 | 0.421 | at most 0.5 |
-| gate transit (ns) | 0.459 | 0.661 | 0.368 | 0.239 | 0.423 | at most 1 |
-| pulse distortion (ps) | 54.6 | 110.1 | 34.6 | 60.3 | 44.0 | at most 100 |
-| narrowest pulse passed in full (ns) | 1.0 | 1.5 | 1.0 | 0.15 | 1.0 | printed |
+| undriven (ns) | 0.196 | 0.281 | 0.222 | 0.072 | 0.415 | at most 0.5 |
+| gate transit (ns) | 0.401 | 0.659 | 0.500 | 0.238 | 0.543 | at most 1 |
+| pulse distortion (ps) | 41.1 | 135.5 | 19.7 | 44.3 | 23.7 | at most 100 |
+| narrowest pulse passed in full (ns) | 0.7 | 1.5 | 0.7 | 0.2 | 1.0 | printed |
+| smallest swing of the 1 to 2 ns pulses (%) | 103.4 | 86.5 | 103.4 | 103.1 | 98.0 | printed |
 | exits: undriven (ns) | 0.122 | 0.205 | 0.105 | 0.072 | 0.194 | at most 0.5 |
-| exits: gate transit (ns) | 0.304 | 0.432 | 0.520 | 0.238 | 0.495 | at most 1 |
+| exits: gate transit (ns) | 0.305 | 0.433 | 0.520 | 0.238 | 0.471 | at most 1 |
 | one 2 ns pulse: OUT's swing (%) | 106.0 | 105.7 | 106.2 | 106.1 | 105.9 | at least 90 |
 
-- Four mismatch samples at tt (`signoff sim signoff/spals.toml pulses --corner tt --samples 4`) gave undriven 0.199 to 0.201 ns, gate transit 0.366 to 0.463 ns and distortion 46.9 to 58.2 ps. The 30-sample rows were not run.
-- Pulse distortion misses at ss_hot, by 10 ps. A lone edge there already differs by 72 ps between tpLH and tpHL. Moreover ng is turned off by ng_off straight from x, but turned on through pg and the interlock, about 0.6 ns later. A 1 ns negative pulse therefore keeps ng on for only about 0.4 ns, OUT stops short of the low rail, and it rises back through 50% early. The 1 ns pulses also reach only 80% of the swing at ss_hot, which is why the narrowest pulse passed in full is 1.5 ns there. Both come from the turn-on path of the bbm, which is outside the core.
+- Four mismatch samples at tt (`signoff sim signoff/spals.toml pulses --corner tt --samples 4`, at commit 5f2c5d7, before the pw fix and the 24 um p-channel stack) gave undriven 0.199 to 0.201 ns, gate transit 0.366 to 0.463 ns and distortion 46.9 to 58.2 ps. The 30-sample rows were not run.
+- Pulse distortion misses at ss_hot, by 35 ps, on the positive 1 ns pulse alone (135 ps long); the other pulses of 1 ns and more are within 66 ps. Two causes add up. The lone edges differ by 37 ps there. And a 1 ns pulse at ss_hot returns while the assist of the node it raised is still open, so the returning pull-down fights it, as it did at L = 2 um, only shorter. A negative 1 ns pulse has the opposite trouble: ng is turned off by ng_off straight from x, but turned on through pg and the interlock about 0.6 ns later. ng is then on for only about 0.4 ns and OUT stops at 86% of the swing, which is why the narrowest pulse passed in full at ss_hot is 1.5 ns. The shorter window at L = 0.8 um made the positive pulse worse, not better, and we have not found why.
 - Pulses between the lockout's threshold (0.12 to 0.2 ns at the source) and about 0.8 ns are stretched to the lockout time, and at tt, ff_hot and fs_hot some of them leave a partial OUT pulse: the lockout time is shorter than what OUT needs for a full swing there. The band of runt widths is therefore wide, not the narrow band of R28; see the sweep below.
 
-Static current, `idle` at ff_hot in the same run: 3.77 uA with IN low and 3.96 uA with IN high (was 4.906 uA). VDDH carries 0.297 uA in both states, of which the detector draws 0.26 uA (a DC deck of the detector alone: 0.263 uA at ff_hot, 0.25 uA at tt, 0.14 uA at ss_hot, against 1.47 uA for the old device). `powerup` holds OUT at 1.13% of VDDH at worst (ss_hot) during the ramp, and ng and pg at 100% after the ramp and after VDDL is lost, at every corner.
+Static current, `idle` at ff_hot: 3.77 uA with IN low and 3.96 uA with IN high (was 4.906 uA). VDDH carries 0.297 uA in both states, of which the detector draws 0.26 uA (a DC deck of the detector alone: 0.263 uA at ff_hot, 0.25 uA at tt, 0.14 uA at ss_hot, against 1.47 uA for the old device). `powerup` holds OUT at 1.13% of VDDH at worst (ss_hot) during the ramp, and ng and pg at 100% after the ramp and after VDDL is lost, at every corner.
 
 The core's own configuration: `signoff run signoff/spals_core.toml` gives SIGNOFF PASS (DRC, LVS, spec 4 of 4, fault 1 of 1). x and xb carry 35.13 and 34.82 fF in the extracted netlist (0.86% apart). The rules script counts 0 LU.b and 0 wide-metal violations.
 
