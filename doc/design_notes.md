@@ -246,8 +246,8 @@ The first six lines come from our deck on the extracted core, with the re-arm ad
 - The detector first went in the centre slot's p-channel row, which lengthened the x and xb tracks to 45 fF and gave 1.823 ns at ss_hot. In the outer slot they are 35.1 and 34.8 fF (0.86% apart), and the delay is 1.796 ns.
 - The operating point failed at ff_hot in the pulses deck and, with the first inverter widened, at ff_hot and fs_hot in `idle`. The original select passed the same decks. In the first lockout a steady sel was held only by its keeper: the hold device cut the stack that drove sel's present level, so sel at DC hung on a high-gain loop through the delay chain. The selb devices keep that stack on, and the select is then a plain AOI22 at DC. 60 operating points then converged: the chain, pulses, pulse_one, exits, powerup and idle decks of the signoff runs at the five corners, each with and without our node guesses for sel and hold. The pulse decks keep those guesses.
 - The faster selb inverter shortened the lockout at fs_hot, and the undriven time there rose to 0.604 ns. With delay inverters at L = 0.5 um (was 0.42) it is 0.42 ns.
-- The 1 ns pulses were first run only with negative sign: ngspice reads pw = 0 as the whole run, so the 0.1 ns positive pulse of the pulses deck (pw = 0) turned into a step, and every later positive pulse rode on a high IN. The 0.1 ns pulses now have pw = 1 ps. The positive 1 ns pulse then came out 157 ps long at ss_hot.
-- The select's edges differed by 30 ps more than before the lockout at ss_hot (tpHL minus tpLH 72 ps, was 42 ps), because sel rises through three p-channel devices. With the p-channel stack at 24 um they differ by 37 ps and the positive 1 ns pulse comes out 135 ps long. An n-channel stack at 10 um as well brought the difference back to 73 ps and the undriven time at ss_hot to 0.618 ns, and was dropped.
+- Until then the pulses deck tested negative pulses only: ngspice reads pw = 0 as the whole run, so the 0.1 ns positive pulse of the pulses deck (pw = 0) turned into a step, and every later positive pulse rode on a high IN. The 0.1 ns pulses now have pw = 1 ps. The positive 1 ns pulse then came out 157 ps long at ss_hot.
+- A lone edge's tpHL exceeded its tpLH at ss_hot by 72 ps, against 42 ps before the lockout, because sel rises through three p-channel devices. With the p-channel stack at 24 um they differ by 37 ps and the positive 1 ns pulse comes out 135 ps long. An n-channel stack at 10 um as well brought the difference back to 73 ps and the undriven time at ss_hot to 0.618 ns, and was dropped.
 
 ### Results
 
@@ -291,9 +291,9 @@ The first six lines come from our deck on the extracted core, with the re-arm ad
 - Pulse distortion misses at ss_hot, by 35 ps, on the positive 1 ns pulse alone (135 ps long); the other pulses of 1 ns and more are within 66 ps. Two causes add up. The lone edges differ by 37 ps there. And a 1 ns pulse at ss_hot returns while the assist of the node it raised is still open, so the returning pull-down fights it, as it did at L = 2 um, only shorter. A negative 1 ns pulse has the opposite trouble: ng is turned off by ng_off straight from x, but turned on through pg and the interlock about 0.6 ns later. ng is then on for only about 0.4 ns and OUT stops at 86% of the swing, which is why the narrowest pulse passed in full at ss_hot is 1.5 ns. The shorter window at L = 0.8 um made the positive pulse worse, not better, and we have not found why.
 - Pulses between the lockout's threshold (0.12 to 0.2 ns at the source) and about 0.8 ns are stretched to the lockout time, and at tt, ff_hot and fs_hot some of them leave a partial OUT pulse: the lockout time is shorter than what OUT needs for a full swing there. The band of runt widths is therefore wide, not the narrow band of R28; see the sweep below.
 
-Static current, `idle` at ff_hot: 3.77 uA with IN low and 3.96 uA with IN high (was 4.906 uA). VDDH carries 0.297 uA in both states, of which the detector draws 0.26 uA (a DC deck of the detector alone: 0.263 uA at ff_hot, 0.25 uA at tt, 0.14 uA at ss_hot, against 1.47 uA for the old device). `powerup` holds OUT at 1.13% of VDDH at worst (ss_hot) during the ramp, and ng and pg at 100% after the ramp and after VDDL is lost, at every corner.
+Static current, `idle` at ff_hot: 3.77 uA with IN low and 3.96 uA with IN high (was 4.906 uA). VDDH carries 0.297 uA in both states, of which the detector draws 0.26 uA (a DC deck of the detector alone: 0.263 uA at ff_hot, 0.25 uA at tt, 0.14 uA at ss_hot, against 1.47 uA for the old device). `powerup` (the same command at commit 1b63619, with the new detector) holds OUT at 1.13% of VDDH at worst (ss_hot) during the ramp, and ng and pg at 100% after the ramp and after VDDL is lost, at every corner.
 
-The core's own configuration: `signoff run signoff/spals_core.toml` gives SIGNOFF PASS (DRC, LVS, spec 4 of 4, fault 1 of 1). x and xb carry 35.13 and 34.82 fF in the extracted netlist (0.86% apart). The rules script counts 0 LU.b and 0 wide-metal violations.
+The core's own configuration, at commit 983581b (the core has not changed since): `signoff run signoff/spals_core.toml` gives SIGNOFF PASS (DRC, LVS, spec 4 of 4, fault 1 of 1). x and xb carry 35.13 and 34.82 fF in the extracted netlist (0.86% apart). The rules script counts 0 LU.b and 0 wide-metal violations.
 
 ### Dense sweep and runt band
 
