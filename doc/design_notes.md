@@ -289,7 +289,7 @@ The first six lines come from our deck on the extracted core, with the re-arm ad
 
 - Four mismatch samples at tt (`signoff sim signoff/spals.toml pulses --corner tt --samples 4`, at commit 5f2c5d7, before the pw fix and the 24 um p-channel stack) gave undriven 0.199 to 0.201 ns, gate transit 0.366 to 0.463 ns and distortion 46.9 to 58.2 ps. The 30-sample rows were not run.
 - Pulse distortion misses at ss_hot, by 35 ps, on the positive 1 ns pulse alone (135 ps long); the other pulses of 1 ns and more are within 66 ps. Two causes add up. The lone edges differ by 37 ps there. And a 1 ns pulse at ss_hot returns while the assist of the node it raised is still open, so the returning pull-down fights it, as it did at L = 2 um, only shorter. A negative 1 ns pulse has the opposite trouble: ng is turned off by ng_off straight from x, but turned on through pg and the interlock about 0.6 ns later. ng is then on for only about 0.4 ns and OUT stops at 86% of the swing, which is why the narrowest pulse passed in full at ss_hot is 1.5 ns. The shorter window at L = 0.8 um made the positive pulse worse, not better, and we have not found why.
-- Pulses between the lockout's threshold (0.12 to 0.2 ns at the source) and about 0.8 ns are stretched to the lockout time, and at tt, ff_hot and fs_hot some of them leave a partial OUT pulse: the lockout time is shorter than what OUT needs for a full swing there. The band of runt widths is therefore wide, not the narrow band of R28; see the sweep below.
+- Pulses between the lockout's threshold (0.12 to 0.24 ns at the source) and about 0.8 ns are stretched to the lockout time, and at tt, ff_hot and fs_hot some of them leave a partial OUT pulse: the lockout time is shorter than what OUT needs for a full swing there. The band of runt widths is therefore wide, not the narrow band of R28; see the sweep below.
 
 Static current, `idle` at ff_hot: 3.77 uA with IN low and 3.96 uA with IN high (was 4.906 uA). VDDH carries 0.297 uA in both states, of which the detector draws 0.26 uA (a DC deck of the detector alone: 0.263 uA at ff_hot, 0.25 uA at tt, 0.14 uA at ss_hot, against 1.47 uA for the old device). `powerup` (the same command at commit 1b63619, with the new detector) holds OUT at 1.13% of VDDH at worst (ss_hot) during the ramp, and ng and pg at 100% after the ramp and after VDDL is lost, at every corner.
 
@@ -297,22 +297,22 @@ The core's own configuration, at commit 983581b (the core has not changed since)
 
 ### Dense sweep and runt band
 
-`make pulses` (commit 5f2c5d7, 9 min 47 s on two cores) runs `pulse_one` through `signoff sim` at widths from 0.1 to 2 ns (0.02 ns steps to 0.3 ns, then 0.1 and 0.25 ns steps) of both signs at each corner, then bisects to 10 ps for the widths where OUT first passes 10% and 90% of its swing toward the far rail. Extracted core, other blocks on schematic, no mismatch.
+`make pulses` (cells of commit 33ef804; 9 min 25 s on two cores) runs `pulse_one` through `signoff sim` at widths from 0.1 to 2 ns (0.02 ns steps to 0.3 ns, then 0.1 and 0.25 ns steps) of both signs at each corner, then bisects to 10 ps for the widths where OUT first passes 10% and 90% of its swing toward the far rail. Extracted core, other blocks on schematic, no mismatch.
 
 | Corner | Sign | Passes 10% from (ns) | Passes 90% from (ns) | Runt band (ps) |
 |---|---|---|---|---|
-| tt | positive | 0.150 | 0.155 | 15 |
-| tt | negative | 0.135 | 0.719 | 589 |
-| ss_hot | positive | 0.220 | 0.220 | 5 |
-| ss_hot | negative | 0.190 | 1.086 | 901 |
-| ff_hot | positive | 0.130 | 0.160 | 35 |
-| ff_hot | negative | 0.110 | 0.719 | 619 |
-| sf_cold | positive | 0.200 | 0.200 | 5 |
-| sf_cold | negative | 0.150 | 0.150 | 10 |
-| fs_hot | positive | 0.150 | 0.769 | 629 |
-| fs_hot | negative | 0.706 | 0.975 | 275 |
+| tt | positive | 0.165 | 0.170 | 10 |
+| tt | negative | 0.125 | 0.694 | 574 |
+| ss_hot | positive | 0.240 | 0.240 | 10 |
+| ss_hot | negative | 0.170 | 1.047 | 882 |
+| ff_hot | positive | 0.140 | 0.180 | 45 |
+| ff_hot | negative | below 0.1 (17% at 0.1 ns) | 0.7 (sweep only) | not bisected |
+| sf_cold | positive | 0.215 | 0.215 | 5 |
+| sf_cold | negative | 0.140 | 0.140 | 5 |
+| fs_hot | positive | 0.155 | 0.800 | 650 |
+| fs_hot | negative | 0.681 | 0.950 | 275 |
 
-The band is the distance from the last width under 10% to the first over 90%, each to 10 ps. The lockout decides sharply. At sf_cold, and for positive pulses at ss_hot, every pulse it passes reaches the far rail, and the band is within the 10 ps of R28. Elsewhere a passed pulse is stretched only to the lockout time, and for one sign or both that is shorter than what OUT needs for a full swing. Such pulses come out at 15 to 75% of the swing over a wide range of widths: negative pulses at tt, ss_hot and ff_hot, and both signs at fs_hot, where negative pulses stay at 1% up to 0.6 ns. These partial pulses keep the undriven time and the gate transit inside their rows, but R28's budget of 10 ps is missed by 5 to 891 ps. The cure would be a lockout time that tracks what the output needs (longer at ff_hot and fs_hot than the LV delay chain gives, while staying under 1 ns at ss_hot), or a turn-on path of the bbm that does not wait for the interlock on short pulses. We have tried neither.
+The band is the distance from the last width under 10% to the first over 90%, each to 10 ps. At ff_hot a negative 0.1 ns pulse already moves OUT by 17%, so the script found no width under 10% and printed that instead of a band: a miss of the sweep's range, not a figure. The lockout decides sharply. At sf_cold, and for positive pulses at tt and ss_hot, every pulse it passes reaches the far rail, and the band is within the 10 ps of R28. Elsewhere a passed pulse is stretched only to the lockout time, and for one sign or both that is shorter than what OUT needs for a full swing. Such pulses come out at 17 to 79% of the swing over a wide range of widths: negative pulses at tt, ss_hot and ff_hot, and both signs at fs_hot, where negative pulses stay at 2% or less up to 0.6 ns. These partial pulses keep the undriven time and the gate transit inside their rows, but R28's budget of 10 ps is missed by 35 to 872 ps. The cure would be a lockout time that tracks what the output needs (longer at ff_hot and fs_hot than the LV delay chain gives, while staying under 1 ns at ss_hot), or a turn-on path of the bbm that does not wait for the interlock on short pulses. We have tried neither.
 
 ### Benches and their cost
 
