@@ -329,7 +329,7 @@ The CPU times are the user time of `signoff sim signoff/spals.toml BENCH --corne
 
 ### Planted fault
 
-`tests/faults/lockout_hold_copy.patch` feeds the lockout's driver from seld, one inversion early, so hold is the inverse of sel's delayed level and each stack is cut in the direction sel must go next. On a scratch clone of commit f56cf09 with the patch committed, `signoff sim signoff/spals.toml pulse_one --corner tt,ss_hot,ff_hot,sf_cold,fs_hot` gave OUT's swing at 0.0002% or less at every corner, against 105.7 to 106.2% without it, and printed every figure. The existing assist fault (`assist_own_node.patch`, renewed context, chain at the five corners on a scratch clone of commit 1b63619) now fails `function` at sf_cold only (swing 0%). At the other corners the re-arm finishes x's rise, and the delay row misses at ss_hot (3.19 ns).
+`tests/faults/lockout_hold_copy.patch` feeds the lockout's driver from seld, one inversion early, so hold is the inverse of sel's delayed level and each stack is cut in the direction sel must go next. On scratch clones of commits f56cf09 and 252afa0 with the patch committed, `signoff sim signoff/spals.toml pulse_one --corner tt,ss_hot,ff_hot,sf_cold,fs_hot` gave OUT's swing at 0.0002% or less at every corner, against 105.7 to 106.2% without it, and printed every figure. The existing assist fault (`assist_own_node.patch`, renewed context, chain at the five corners on a scratch clone of commit 1b63619) now fails `function` at sf_cold only (swing 0%). At the other corners the re-arm finishes x's rise, and the delay row misses at ss_hot (3.19 ns).
 
 ## Test loop
 
