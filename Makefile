@@ -1,14 +1,29 @@
-PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TESTCTL := build/rtl/spals_testctl.vvp
 MODEL := build/model/spals.osdi
 TESTCTL_RTL := rtl/spals_synchroniser.sv rtl/spals_testctl.sv
 CORE_GDS := build/layout/spals_core.gds
 PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
 
-.PHONY: all chain crossings rtl layout model test pytest signoff
+# PYTHON ENVIRONMENT
+# the benches' post scripts run python3 -m spals..., so the venv leads the PATH of every recipe;
+# it is made from the system interpreter, because the pyenv shims need a HOME of their own
+VENV := build/venv
+VENV_READY := $(VENV)/installed
+PYTHON := $(VENV)/bin/python
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+
+.PHONY: all chain crossings venv rtl layout model test pytest signoff
 
 all: chain
+
+venv: $(VENV_READY)
+
+$(VENV_READY): requirements.txt
+	/usr/bin/python3 -m venv $(VENV)
+	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
+	touch $@
 
 rtl: $(TESTCTL)
 
@@ -43,12 +58,12 @@ flow:
 
 # the logic as kit cells for idle; committed, remade after make flow
 .PHONY: logic-netlist
-logic-netlist:
+logic-netlist: venv
 	$(PYTHON) -m spals.netlist build/flow/results/ihp-sg13g2/spals_testctl/base/6_final.v -o cells/spals_testctl_netlist.sp
 
 # CHAIN AT TYPICAL
 # print the table even when a row misses, and keep the simulator's status
-chain: rtl
+chain: venv rtl layout model
 	@signoff sim signoff/spals.toml chain --corner tt --samples 0 -j 1 --out build/chain; \
 	status=$$?; cat build/chain/spec/table.md; exit $$status
 
@@ -61,7 +76,7 @@ crossing_ff_hot_low := --corner ff_hot --at vdd=1.08 --at vddh=3.0
 
 crossings: $(addprefix crossing-,$(CROSSINGS))
 
-crossing-%: rtl
+crossing-%: venv rtl layout model
 	@mkdir -p build/crossings; \
 	signoff sim signoff/spals.toml chain testmode $(crossing_$*) --samples 0 -j 2 --out build/crossings/$* \
 		> build/crossings/$*.log 2>&1; \
@@ -70,10 +85,10 @@ crossing-%: rtl
 # CI
 test: pytest signoff
 
-pytest:
+pytest: venv
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl layout model
+signoff: venv rtl layout model
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
 	@for config in $(CONFIGS); do \
