@@ -50,6 +50,26 @@ $(MODEL): model/spals.va
 	mkdir -p $(@D)
 	openvaf $< -o $@
 
+# MODEL CARDS
+# one card a corner from the model bench's fit, committed under model/
+MODEL_CORNERS := tt ss_hot ff_hot sf_cold fs_hot
+MODEL_CARDS := build/model_cards
+MODEL_CARDS_JOBS ?= 1
+empty :=
+comma := ,
+.PHONY: model-cards
+
+model-cards: venv rtl layout model
+	@mkdir -p $(MODEL_CARDS)
+	signoff sim signoff/spals.toml model --corner $(subst $(empty) $(empty),$(comma),$(MODEL_CORNERS)) \
+		-j $(MODEL_CARDS_JOBS) --out $(MODEL_CARDS) > $(MODEL_CARDS).log 2>&1 \
+		|| { cat $(MODEL_CARDS).log; echo "model-cards: the model bench failed" >&2; exit 1; }
+	@for corner in $(MODEL_CORNERS); do \
+		card=$(MODEL_CARDS)/spec/model/$$corner/spals_card.mod; \
+		test -s $$card || { echo "model-cards: $$card was not written" >&2; exit 1; }; \
+		cp $$card model/spals_$$corner.mod; echo "model/spals_$$corner.mod"; \
+	done
+
 # TEST LOGIC FLOW
 # the stock OpenROAD flow, from scratch, under build/flow
 .PHONY: flow
