@@ -1,0 +1,33 @@
+SPALS test-mode current: ring running and the logic counting, OUT into 2 pF
+.include "$ROOT/cells/spals.sp"
+* the logic as the kit's transistor-level cells, since d_cosim draws no supply current
+.include "$ROOT/cells/spals_testctl_netlist.sp"
+
+* SUPPLIES
+vvddl vddl 0 {vdd}
+vvddh vddh 0 {vddh}
+
+* INPUTS, 50 OHM AND 100 PS EDGES
+* TEST_EN rises at 5 ns and REF_CLK at 10 ns, so the window opens on the fourth REF_CLK edge, at 310 ns
+vsrc  src 0 0
+rsrc  src in 50
+vrst  rstsrc 0 {vdd}
+rrst  rstsrc rst_n 50
+ven   ensrc 0 pwl(0 0 5n 0 5.1n {vdd})
+ren   ensrc test_en 50
+vref  refsrc 0 pulse(0 {vdd} 10n 100p 100p 49.9n 100n)
+rref  refsrc ref_clk 50
+
+xdut in out test_en ref_clk rst_n count0 count1 count2 count3 count4 count5 count6 count7 count8 count9
++ done vddl vddh 0 spals
+cload out 0 2p
+
+.control
+save v(out) v(count0) v(vddl) v(vddh) i(vvddl) i(vvddh)
+tran 50p 430n
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+wrdata testcurrent.dat v(out) v(count0) v(vddl) v(vddh) i(vvddl) i(vvddh)
+.endc
+.end
