@@ -1,7 +1,7 @@
 SPALS design review
 ===================
 
-The plan was reviewed twice before and during the first cut. Each finding below names the failing case, its severity, the fix carried by the design and the test or run that covers it. Where nothing covers a finding yet, the row says so and why.
+The plan was reviewed before any design work, and the design again on its first cut, on the revised plan, on the built macro and on the plan that followed it. Each finding below names the failing case, its severity, the fix carried by the design and the test or run that covers it. Where nothing covers a finding yet, the row says so and why.
 
 Findings on the plan
 --------------------
@@ -29,12 +29,12 @@ Findings on the plan
      - An assist gated by its own node's copy could turn on at sf_cold before the opposite node had risen and fight a pull-down with 0.24 V of overdrive.
      - degrades margin
      - Each assist pair is gated by the opposite node and that node's third inverted copy only.
-     - ``chain`` at sf_cold and fs_hot and the 30-sample mismatch run; the planted fault that gates an assist from its own node is not built yet
+     - ``chain`` at sf_cold and fs_hot and the 30-sample mismatch run; the planted fault ``tests/faults/assist_own_node.patch`` gates the x assist from x3 and fails the row function at every corner
    * - R4
      - a and ab came one inverter apart, so one latch half always started 55 to 95 ps late.
      - degrades margin
      - a passes an always-on transmission gate and one inverter, ab two inverters, so both are two stages deep.
-     - ``chain`` prints skew_ps (28 ps at tt, 37 ps at ss_hot against a 20 ps budget); duty row at every corner
+     - ``chain`` prints skew_ps (12.7 ps at ss_hot and 20.7 ps at the slow cold crossing, against a 20 ps budget); duty row at every corner
    * - R5
      - Gate senses at 0.2 and 0.8 VDDH cannot be built at 3.0 V and report "off" with about 1 mA still flowing.
      - degrades margin
@@ -59,7 +59,7 @@ Findings on the plan
      - sg13_hv is rated for 3.3 V on the gate only at L of 0.6 um (n) and 0.5 um (p), and 7 mA left a thin fall-time margin.
      - reliability risk
      - Output pair 80 um at 0.6 um and 186 um at 0.5 um.
-     - rise_time and fall_time rows at ss_hot and fs_hot; the fall at ss_hot (0.468 ns) moves 0.8 × 2 pF × 3.0 V at 10.3 mA on average
+     - rise_time and fall_time rows at ss_hot and fs_hot; the fall at ss_hot (0.377 ns on the extracted core) moves 0.8 × 2 pF × 3.0 V at 12.7 mA on average
    * - R10
      - The pull-down Cgd sees a Miller factor of 1 + VDDH/VDDL, up to 4.3, and its displacement current could sag a and ab.
      - degrades margin
@@ -89,7 +89,7 @@ These cases were found by reading the plan and the specification. Each held for 
      - Nothing cleared the counter between counts while loop_clk was stopped, so a second count without RST_N could report the previous result, and a count aborted inside the window left the window synchroniser high.
      - test escape
      - TEST_EN low clears the counter, both synchronisers, the sequencer and DONE asynchronously. COUNT is read before TEST_EN falls.
-     - the counter bench (repeated, aborted, dead-loop and reset-during-count cases) in the Python tests; the ``logic`` bench around the model is not built yet
+     - the counter bench (repeated, aborted, dead-loop and reset-during-count cases) in the Python tests; the ``logic`` bench around the model with the same sequences, row logic_bench, and its planted fault ``tests/faults/window_nine_cycles.patch``
    * - S3
      - Dead time and crowbar charge had no limit, and the only row that reacts (power, at tt) leaves room for 60% of the load charge as shoot-through.
      - hazard outside the rows
@@ -153,10 +153,70 @@ The first cut was read from its netlists and from the waveforms of ``chain`` at 
    * - R18
      - The static row leaves out the leakage of the synthesised logic, which d_cosim does not draw.
      - incomplete figure
-     - ``idle`` simulates the flow's final netlist as the kit's transistor-level cells, in both states. The logic leaks about 2.6 uA at ff_hot, against 1.5 uA in the budget, so the flow keeps no port buffers (13 cells, 0.25 uA).
+     - ``idle`` simulates the flow's final netlist as the kit's transistor-level cells, in both states. The logic leaks about 2.6 uA at ff_hot, against 1.5 uA in the budget, so the flow keeps no port buffers (14 cells, 0.25 uA).
      - ``static_current`` at ff_hot with the logic as transistors; ``netlist_drift`` in ``flow`` keeps the committed netlist equal to the fresh one
    * - R19
      - The crossings ran only ``chain``, which never closes the ring, so the select, the down-shifter and the clock gate went unexercised and the counter's clock had no source.
      - no source for the clock constraint
      - Each crossing runs ``chain`` and ``testmode`` and records loop period, start time and count error.
      - ``make crossings``, figures in the design notes
+
+Findings on the built macro and the plan that followed
+------------------------------------------------------
+
+The built macro was read with its netlists and with short decks around the extracted core (pulse trains, TEST_EN exits and mismatch samples that no bench ran then), and the project was tried as a new user would try it (R20 to R23). The plan that answers them was then read once more before work began (R24 to R28).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 25 23
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R20
+     - A narrow IN pulse, or TEST_EN falling mid-ring, left both latch nodes low and OUT undriven: the assist window is a one-shot from the opposite node, so a flip reversed before that copy had fallen left the returning node on its keeper. A 0.5 ns low pulse at tt left OUT at 46% of VDDH for 2.9 ns; one TEST_EN exit in twelve did the same.
+     - hazard outside the rows
+     - Every IN pulse and every mode change ends with both output gates at a rail within one edge time: a pulse is passed in full or not at all, and the select changes source only where it cannot cut a pulse short. A lone edge's delay grows by at most 50 ps at ss_hot.
+     - ``pulses`` bench (IN pulses of both signs at every corner and over the tt samples) and ``exits`` bench (TEST_EN falling at steps through the ring phase): rows undriven, undriven_mismatch, gate_transit, gate_transit_mismatch, pulse_distortion, pulse_distortion_mismatch, exit_undriven and exit_gate_transit; a planted fault that undoes the repair
+   * - R21
+     - Static current exceeded 5 uA on two of eight mismatch samples at ff_hot (up to 5.037 uA, IN high). The test logic leaked about 2.6 uA of it, and CI judged the nominal sample only.
+     - blocks a row on a share of parts
+     - The test logic is powered down while TEST_EN is low, with COUNT and DONE held low and the flow's port buffers back, and the VDDL-loss detector takes a small share of the analog budget. Budget: 4.0 uA in the worst of 30 samples at ff_hot.
+     - rows static_current and static_current_mismatch (``idle`` over 30 samples at ff_hot); the logic's power-down in ``testmode``, rows loop_start and count_error
+   * - R22
+     - The datasheet's min and max spanned the five corners only, while its operating range includes fast at −40 C: the fast-cold crossing gave 0.770 ns, 0.200 and 0.171 ns edges and 5.86 mW, outside every printed column. Power was printed at tt only, and the test-mode current had never been simulated.
+     - wrong statement in the datasheet
+     - The table runs over the five corners and the three crossings, and each minimum and maximum names its run. Power is given at the fast-cold crossing, the test-mode current is simulated at tt and at that crossing, and the datasheet gives the count that corresponds to 2.0 ns of delay as a screening limit.
+     - the datasheet's table from the CI run and ``make crossings`` (``make datasheet-table``); the ``testcurrent`` bench
+   * - R23
+     - On a fresh clone ``make`` ran the chain without the drawn core, so every row read "not measured", and the benches' scripts needed a venv on the PATH that only ``.ci/run`` made. ``make datasheet-table`` exited 2 after printing. The model bench printed its parameters under other names and units than the card's (a threshold in percent), and no corner's card was published.
+     - set-up
+     - ``make`` builds the venv, the RTL, the core's GDS and the model before it simulates, and puts the venv first on the PATH of every recipe. ``make datasheet-table`` exits 0 on a run that holds what it prints and names what is missing otherwise. The model bench writes a card of its corner in the model's own names and units, and ``make model-cards`` commits one for each corner.
+     - the README's two commands (``make``, ``make test``) on a fresh clone with an empty HOME, the second in CI through ``.ci/run``; the card's tests in ``tests/test_model.py``
+   * - R24
+     - The assembled macro's LVS cannot pass against ``cells/spals.sp``: the top holds 14 wire-load capacitors with no kit model, and the d_cosim wrapper of the logic holds XSPICE elements.
+     - makes CI red
+     - The top holds block instances only, the inter-block wire loads move to one file of capacitors on the instance's inner nets that every bench includes, and the macro's configuration takes the logic from its kit-cell netlist.
+     - not built yet: the LVS of the assembled macro's configuration, with every row of ``signoff/spals.toml`` unchanged by the move
+   * - R25
+     - If TEST_EN powers the test logic up, its clear is already released while the switched rail rises, so every flop can wake in an arbitrary state and the count carries a random offset. No bench saw it: ``testmode`` cleared the RTL with RST_N, and ``idle`` keeps TEST_EN low.
+     - hazard outside the rows
+     - The clear and the COUNT and DONE clamps come from the always-on domain and hold until the switched rail has settled at ss_hot, and LOOP_CLK stays off until then.
+     - ``wake`` bench (the logic as kit cells, the power switch as a transistor, every flop preset to 1), row wake_clear
+   * - R26
+     - The routed logic cannot fit the floorplan: the stock flow's die is 104.5 um square against a macro at most 100 um tall, and on a clean clone the macro's GDS would need ``build/flow`` before the ``flow`` bench makes it.
+     - the macro cannot be assembled
+     - The logic's die is set in its flow configuration for a macro, without the ring margin, the flow is re-timed, and the macro's layout target depends on the flow.
+     - not built yet: setup_slack and hold_slack of the re-timed flow, and the assembled macro's DRC
+   * - R27
+     - A dense pulse sweep over the corners and samples, the TEST_EN exits, 30 ``idle`` samples and the new configurations came to about three times what is left of a 30-minute CI.
+     - CI misses its aim
+     - CI runs a coarse grid of widths with a few near each corner's pass-or-block boundary, the dense sweep is a make target whose results are recorded, and faults aim at a one-width deck.
+     - the CI time printed by ``.ci/run``; ``make pulses`` outside CI
+   * - R28
+     - A row of at most zero runt pulses cannot hold: OUT's peak is continuous in the pulse width, so some band of widths leaves a runt on every part, and where a sweep lands in it is luck. At that width both output gates can be part on, which the undriven time does not count.
+     - the row is flaky or unmeetable
+     - One regenerative stage makes the pass-or-block decision, so the band is narrow (budget 10 ps), and the rows are the undriven time and the longest time either output gate spends between 10% and 90% of VDDH in one excursion.
+     - rows gate_transit and gate_transit_mismatch; the runt band printed by ``make pulses``
