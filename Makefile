@@ -102,6 +102,23 @@ crossing-%: venv rtl layout model
 		> build/crossings/$*.log 2>&1; \
 	status=$$?; echo "crossing $*:"; cat build/crossings/$*.log; exit $$status
 
+# TEST-MODE CURRENT, OUTSIDE CI
+# the ring with the logic counting as the kit's cells, at tt and at the fast cold crossing
+TESTCURRENT := build/testcurrent
+TESTCURRENT_CONFIG ?= signoff/spals.toml
+TESTCURRENT_RUNS := tt ff_cold
+testcurrent_tt := --corner tt
+testcurrent_ff_cold := $(crossing_ff_cold)
+.PHONY: testcurrent
+
+testcurrent: $(addprefix testcurrent-,$(TESTCURRENT_RUNS))
+
+testcurrent-%: venv rtl layout model
+	@mkdir -p $(TESTCURRENT); \
+	signoff sim $(TESTCURRENT_CONFIG) testcurrent $(testcurrent_$*) -j 1 --out $(TESTCURRENT)/$* \
+		> $(TESTCURRENT)/$*.log 2>&1; \
+	status=$$?; echo "testcurrent $*:"; cat $(TESTCURRENT)/$*.log; exit $$status
+
 # CI
 test: pytest signoff
 
@@ -144,6 +161,6 @@ datasheet: rtl layout model
 	@$(call datasheet_sim,model_tt,model --corner tt)
 	$(PLOTS) model $(DATASHEET)/model_tt --out doc/model_edge.png
 
-# min, typ and max table of the datasheet from a finished signoff run
-datasheet-table:
-	$(PYTHON) -m spals.datasheet $(DATASHEET_RUN) --testmode
+# tables of the datasheet from CI's signoff run, make crossings and make testcurrent
+datasheet-table: venv
+	$(PYTHON) -m spals.datasheet $(DATASHEET_RUN) --crossings build/crossings --testcurrent $(TESTCURRENT)
