@@ -101,8 +101,9 @@ def load_rows(config):
         for row in table.get("spec", []):
             rows[row["name"]] = dict(row, project=path == config)
         if "include" in table:
+            # each configuration sits in signoff/ of its project, whose root its paths start from
             pending.append(Path(table["include"]) if Path(table["include"]).is_absolute()
-                           else config.parent.parent / table["include"])
+                           else path.parent.parent / table["include"])
     return rows
 
 

@@ -1,3 +1,4 @@
+import shutil
 from pathlib import Path
 
 import pytest
@@ -6,97 +7,195 @@ from spals import datasheet
 from spals.data import MeasureError
 
 ROOT = Path(__file__).resolve().parents[1]
-CONFIG = ROOT / "signoff" / "spals.toml"
-EXTRACTED = "* spals_core, extracted by Magic\n.subckt spals_core A AB\n.ends\n"
+CASES = ROOT / "tests" / "cases" / "datasheet"
+CONFIG = CASES / "signoff" / "spals.toml"
+RUN = CASES / "signoff_run"
+CROSSINGS = CASES / "crossings"
+TESTCURRENT = CASES / "testcurrent"
 
 
-def run_folder(tmp_path, lines, core=EXTRACTED):
-    (tmp_path / "spec").mkdir()
-    (tmp_path / "spec" / "values.csv").write_text("row,where,value,unit,netlist\n" + "".join(f"{line}\n" for line in lines))
-    if core is not None:
-        (tmp_path / "netlists").mkdir()
-        (tmp_path / "netlists" / "spals_core.spice").write_text(core)
-    return tmp_path
+@pytest.fixture
+def cases(tmp_path):
+    """A copy of the made-up runs that a test may change; the configuration stays the original."""
+    shutil.copytree(CASES, tmp_path / "cases")
+    return tmp_path / "cases"
 
 
-def cells(text, label):
-    found = [line for line in text.splitlines() if line.startswith(f"| {label} |")]
+def arguments(folder=CASES):
+    return [str(folder / "signoff_run"), "--crossings", str(folder / "crossings"),
+            "--testcurrent", str(folder / "testcurrent"), "--config", str(CONFIG)]
+
+
+def cells(text, label, over=None):
+    found = [line for line in text.splitlines() if line.startswith(f"| {label} |") and (over is None or over in line)]
     assert len(found) == 1, text
     return [cell.strip() for cell in found[0].strip("|").split("|")]
 
 
-DELAYS = ["delay,ss_hot,1.75,ns,schematic", "delay,tt,1.107,ns,schematic", "delay,ff_hot,1.034,ns,schematic",
-          "delay,sf_cold,1.147,ns,schematic", "delay,fs_hot,1.292,ns,schematic", "delay_stretch,tt,1.107,ns,schematic"]
+def full_table(folder=CASES):
+    runs = datasheet.Runs(folder / "signoff_run", folder / "crossings")
+    return datasheet.table(runs, CONFIG)
 
 
-def test_corners_min_typ_max(tmp_path):
-    text, missing = datasheet.table(run_folder(tmp_path, DELAYS), CONFIG)
+def test_complete_runs_exit_zero(capsys):
+    assert datasheet.main(arguments()) == 0
+    captured = capsys.readouterr()
+    assert captured.err == ""
+    assert "| ff_cold | 1.946 | 411 | -0.193 | 2.4 |" in captured.out
+    assert "| ff_cold | 1.951 | 0.803 | 9.874 | 36.61 | 0.577 |" in captured.out
+
+
+def test_corners_and_crossings():
+    text, missing = full_table()
+    assert missing == []
     row = cells(text, "Propagation delay, IN to OUT into 2 pF")
-    assert row[1:6] == ["1.034", "1.107", "1.750", "ns", "5 corners"]
+    assert row[1:6] == ["0.770 (ff_cold)", "1.107", "1.750 (ss_hot)", "ns", "5 corners, 3 crossings"]
     assert row[6] == "at most 2; at most 1.2 at tt (stretch)"
     assert row[7] == "extracted core"
-    assert "model_delay" in missing and "delay" not in missing
+    assert cells(text, "Dead time at the output gates", "crossings")[1] == "57.77 (ff_cold)"
 
 
-def test_order_does_not_matter(tmp_path):
-    text, _ = datasheet.table(run_folder(tmp_path, list(reversed(DELAYS))), CONFIG)
-    assert cells(text, "Propagation delay, IN to OUT into 2 pF")[1:4] == ["1.034", "1.107", "1.750"]
+def test_power_at_the_crossings():
+    text, _ = full_table()
+    row = cells(text, "Power at 100 MHz into 2 pF")
+    assert row[1:7] == ["3.840 (ss_cold)", "4.796", "5.855 (ff_cold)", "mW", "tt, 3 crossings", "at most 7 at tt"]
 
 
-def test_samples_and_single_corner(tmp_path):
-    lines = ["duty_mismatch,tt,50.26,%,schematic", "duty_mismatch,tt sample 1,50.1,%,schematic",
-             "duty_mismatch,tt sample 2,50.4,%,schematic", "duty_mismatch,tt sample 3,50.3,%,schematic",
-             "static_current,ff_hot,2.29,uA,schematic", "count_error,ss_hot,0.777,counts,schematic",
-             "count_error,tt,-0.046,counts,schematic"]
-    text, _ = datasheet.table(run_folder(tmp_path, lines), CONFIG)
-    duty = [line for line in text.splitlines() if "3 samples at tt" in line]
-    assert len(duty) == 1 and "| 50.10 | 50.27 | 50.40 |" in duty[0]
-    assert cells(text, "Static current, VDDL and VDDH")[1:6] == ["2.290", "", "2.290", "uA", "ff_hot only"]
-    count = cells(text, "Count error")
-    assert count[1:4] == ["-0.046", "-0.046", "0.777"]
-    assert count[7] == "extracted core, RTL in d_cosim"
+def test_samples_name_their_sample():
+    text, _ = full_table()
+    row = cells(text, "Static current, VDDL and VDDH", "samples")
+    assert row[1:6] == ["3.588 (ff_hot sample 3)", "3.741", "3.934 (ff_hot sample 2)", "uA", "3 samples at ff_hot"]
+    assert cells(text, "Static current, VDDL and VDDH", "ff_hot only")[1:4] == ["3.612 (ff_hot)", "", "3.612 (ff_hot)"]
 
 
-def test_schematic_core(tmp_path):
-    folder = run_folder(tmp_path, DELAYS, core=None)
-    (folder / "netlists").mkdir()
-    (folder / "netlists" / "spals_core.schematic.spice").write_text(".subckt spals_core A AB\n.ends\n")
-    text, _ = datasheet.table(folder, CONFIG)
+def test_printed_figure_leaves_samples_out():
+    text, _ = full_table()
+    row = cells(text, "Narrowest IN pulse passed in full")
+    assert row[1:7] == ["0.280 (ff_hot)", "0.350", "0.520 (ss_hot)", "ns", "5 corners", "none, printed by pulses"]
+
+
+def test_order_does_not_matter(cases):
+    table = cases / "signoff_run" / "spec" / "values.csv"
+    lines = table.read_text().splitlines()
+    table.write_text("\n".join([lines[0], *reversed(lines[1:])]) + "\n")
+    text, _ = full_table(cases)
+    assert cells(text, "Propagation delay, IN to OUT into 2 pF")[1:4] == ["0.770 (ff_cold)", "1.107", "1.750 (ss_hot)"]
+    assert cells(text, "Model delay error against transistors")[1:4] == ["0.422 (sf_cold)", "1.778", "2.658 (ff_hot)"]
+
+
+def test_screening_count():
+    runs = datasheet.Runs(RUN, CROSSINGS)
+    text, limit = datasheet.screening(datasheet.testmode_points(runs))
+    # least ratio 2.601 / 1.034 at ff_hot: 800.08 / (2.5155 x 2.0) + 1 = 160.03
+    assert "2.515 (ff_hot) to 2.729 (ss_cold) over 8 runs" in text
+    assert limit == 161
+    assert "| 10 MHz -100 ppm | 800.08 | 159.03 | 146.60 |" in text
+
+
+def test_screening_follows_the_fastest_ratio():
+    # ratios 2.0 and 4.0: a part at 2.0 ns reads at most 800.08 / 4.0 + 1 = 201.02 counts
+    points = [("tt", 2.8, 280, 0.0, 1.4), ("ss_hot", 4.0, 200, 0.0, 1.0)]
+    assert datasheet.screening(points)[1] == datasheet.screening(list(reversed(points)))[1] == 202
+    with pytest.raises(MeasureError, match="no runs"):
+        datasheet.screening([])
+
+
+def test_schematic_core(cases):
+    netlists = cases / "signoff_run" / "netlists"
+    (netlists / "spals_core.spice").unlink()
+    (netlists / "spals_core.schematic.spice").write_text(".subckt spals_core A AB\n.ends\n")
+    text, _ = full_table(cases)
     assert cells(text, "Propagation delay, IN to OUT into 2 pF")[7] == "schematic"
 
 
-@pytest.mark.parametrize("lines, core, message", [
-    (DELAYS, None, "source of the figures is unknown"),
-    (["delay,tt,fast,ns,schematic"], EXTRACTED, "not a number"),
-    (["delay,tt,1.1,ns,schematic", "new_row,tt,1,ns,schematic"], EXTRACTED, "new_row"),
-    ([], EXTRACTED, "no values"),
+def test_missing_crossing_is_named(cases, capsys):
+    shutil.rmtree(cases / "crossings" / "ff_cold")
+    assert datasheet.main(arguments(cases)) == 1
+    captured = capsys.readouterr()
+    assert "missing: crossing ff_cold" in captured.err
+    assert "| Propagation delay, IN to OUT into 2 pF | 0.770" not in captured.out
+    assert "2 crossings" in captured.out
+
+
+def test_missing_row_is_named(cases, capsys):
+    table = cases / "signoff_run" / "spec" / "values.csv"
+    table.write_text("".join(line for line in table.read_text().splitlines(keepends=True)
+                             if not line.startswith("hold_slack,")))
+    assert datasheet.main(arguments(cases)) == 1
+    assert "missing: hold_slack: not in" in capsys.readouterr().err
+
+
+def test_row_missing_at_a_crossing_is_named(cases):
+    table = cases / "crossings" / "ss_cold" / "spec" / "values.csv"
+    table.write_text("".join(line for line in table.read_text().splitlines(keepends=True)
+                             if not line.startswith("power,")))
+    _, missing = full_table(cases)
+    assert len(missing) == 1 and missing[0].startswith("power: not in crossing ss_cold")
+
+
+def test_missing_testcurrent_and_pulses_are_named(cases, capsys):
+    shutil.rmtree(cases / "testcurrent" / "ff_cold")
+    shutil.rmtree(cases / "signoff_run" / "spec" / "pulses")
+    assert datasheet.main(arguments(cases)) == 1
+    error = capsys.readouterr().err
+    assert "missing: testcurrent ff_cold" in error
+    assert "missing: min_pulse_ns: no runs of the pulses bench" in error
+
+
+def test_row_absent_from_the_configuration_is_named(capsys):
+    options = arguments()
+    options[-1] = str(ROOT / "signoff" / "spals.toml")
+    code = datasheet.main(options)
+    error = capsys.readouterr().err
+    if "undriven: no such row" in error:
+        assert code == 1
+    else:
+        assert code == 0, error
+
+
+@pytest.mark.parametrize("line, message", [
+    ("delay,tt,fast,ns,schematic", "not a number"),
+    ("delay,tt,nan,ns,schematic", "not finite"),
+    ("new_row,tt,1,ns,schematic", "new_row"),
 ])
-def test_bad_runs(tmp_path, lines, core, message):
-    with pytest.raises(MeasureError, match=message):
-        datasheet.table(run_folder(tmp_path, lines, core), CONFIG)
+def test_bad_values_fail(cases, capsys, line, message):
+    table = cases / "signoff_run" / "spec" / "values.csv"
+    table.write_text(table.read_text() + line + "\n")
+    assert datasheet.main(arguments(cases)) == 1
+    assert message in capsys.readouterr().err
 
 
-def test_missing_values_fail(tmp_path, capsys):
-    assert datasheet.main([str(tmp_path), "--config", str(CONFIG)]) == 1
+def test_sample_at_a_crossing_fails(cases):
+    table = cases / "crossings" / "ss_cold" / "spec" / "values.csv"
+    table.write_text(table.read_text() + "duty_mismatch,ss_hot temp=-40.0 sample 1,50.1,%,schematic\n")
+    runs = datasheet.Runs(cases / "signoff_run", cases / "crossings")
+    assert any("a crossing runs no mismatch samples" in item for item in runs.missing)
+
+
+def test_empty_and_missing_runs_fail(cases, capsys):
+    table = cases / "signoff_run" / "spec" / "values.csv"
+    table.write_text("row,where,value,unit,netlist\n")
+    assert datasheet.main(arguments(cases)) == 1
+    assert "no values" in capsys.readouterr().err
+    table.unlink()
+    assert datasheet.main(arguments(cases)) == 1
     assert "values.csv: no such file" in capsys.readouterr().err
 
 
-def add_testmode_run(folder, corner, text):
-    (folder / "spec" / "testmode" / corner).mkdir(parents=True)
-    (folder / "spec" / "testmode" / corner / "post.log").write_text(text)
+def test_no_core_netlist_fails(cases):
+    (cases / "signoff_run" / "netlists" / "spals_core.spice").unlink()
+    with pytest.raises(MeasureError, match="source of the figures is unknown"):
+        datasheet.Runs(cases / "signoff_run")
 
 
-def test_testmode_table(tmp_path):
-    add_testmode_run(tmp_path, "ss_hot", "loop_period_ns = 4.566\nstart_ns = 1.7\ncount = 176\ncount_error = 0.777\n")
-    add_testmode_run(tmp_path, "tt", "loop_period_ns = 2.857\nstart_ns = 1.07\ncount = 280\ncount_error = -0.046\n")
-    lines = datasheet.testmode_table(tmp_path).splitlines()
-    assert lines[2] == "| tt | 2.857 | 280 | -0.046 | 5.1 |"
-    assert lines[3] == "| ss_hot | 4.566 | 176 | 0.777 | 13.0 |"
-
-
-def test_testmode_table_incomplete(tmp_path):
-    with pytest.raises(MeasureError, match="no runs"):
-        datasheet.testmode_table(tmp_path)
-    add_testmode_run(tmp_path, "tt", "loop_period_ns = 2.857\nstart_ns = 1.07\n")
+def test_testmode_log_without_count_fails(cases):
+    log = cases / "signoff_run" / "spec" / "testmode" / "ss_hot" / "post.log"
+    log.write_text("loop_period_ns = 4.566\nstart_ns = 1.7\n")
     with pytest.raises(MeasureError, match="no count, count_error"):
-        datasheet.testmode_table(tmp_path)
+        datasheet.testmode_points(datasheet.Runs(cases / "signoff_run", cases / "crossings"))
+
+
+def test_garbled_printed_figure_fails(cases):
+    (cases / "signoff_run" / "spec" / "pulses" / "tt" / "post.log").write_text("min_pulse_ns = wide\n")
+    with pytest.raises(MeasureError, match="is not a number"):
+        full_table(cases)
