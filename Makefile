@@ -4,7 +4,8 @@ MODEL := build/model/spals.osdi
 TESTCTL_RTL := rtl/spals_synchroniser.sv rtl/spals_testctl.sv
 CORE_GDS := build/layout/spals_core.gds
 PDK_ROOT ?= /opt/pdk
-export PDK_ROOT
+FLOW_HOME ?= /opt/orfs/flow
+export PDK_ROOT FLOW_HOME
 
 # PYTHON ENVIRONMENT
 # the benches' post scripts run python3 -m spals..., so the venv leads the PATH of every recipe;

@@ -102,13 +102,25 @@ With VDDL absent and VDDH present, a detector on VDDH holds the latch toward OUT
 
 ## Set-up and use
 
-The project needs the `signoff` command, ngspice with its `d_cosim` Icarus libraries, Icarus Verilog, Magic, OpenVAF, the stock OpenROAD flow under `$FLOW_HOME` (default /opt/orfs/flow) with OpenROAD, Yosys and OpenSTA, and the IHP SG13G2 kit under `$PDK_ROOT` (default /opt/pdk). `signoff` is the project's sign-off: only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+The project needs the `signoff` command, ngspice with its `d_cosim` Icarus libraries, Icarus Verilog, Magic, OpenVAF, the stock OpenROAD flow under `$FLOW_HOME` (default /opt/orfs/flow) with OpenROAD, Yosys and OpenSTA, the IHP SG13G2 kit under `$PDK_ROOT` (default /opt/pdk), and `/usr/bin/python3` with its venv module. `signoff` is the project's sign-off: only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
 From a fresh machine with those tools:
 
 ```
 git clone <this repository> spals && cd spals
-.ci/run
+make
+make test
 ```
 
-`.ci/run` installs the Python packages (numpy, scipy, pytest, klayout, matplotlib) into `build/venv` and runs the test command, `make test`: the Python tests, then the RTL, the core's GDS and the compiled model, then `signoff run` on each configuration in `signoff/` (the `flow` bench runs the stock flow inside it). While designing, `make` simulates the chain at typical and prints its table, and `signoff sim signoff/spals.toml BENCH --corner CORNER` runs one bench at one corner. `make -k -j3 crossings` runs `chain` and `testmode` at the three crossings outside CI; their figures are in the design notes. `make datasheet` makes the datasheet's runs and plots, and `make datasheet-table` prints its tables from a finished sign-off run. After a change to the logic or the flow, `make flow logic-netlist` renews the committed netlist that `idle` simulates; the `flow` bench's netlist_drift row fails until it is renewed. Run `make model` before a `signoff sim` of the model or logic bench.
+`make` creates the Python environment `build/venv` from `requirements.txt` (numpy, scipy, pytest, klayout, matplotlib) with `/usr/bin/python3`, builds the RTL, the drawn core's GDS and the compiled model, then simulates the chain at typical and prints its table. Every make target puts `build/venv/bin` first on the PATH, since the benches' scripts run `python3 -m spals...`. `make test` is the test command: the Python tests (`make pytest` alone), then `signoff run` on each configuration in `signoff/`, about 25 minutes on eight cores (the `flow` bench runs the stock flow inside it). `.ci/run` installs make and python3-venv where they are missing, checks the tools, and runs `make test`.
+
+While designing, `signoff sim signoff/spals.toml BENCH --corner CORNER` runs one bench at one corner; run it from a shell with `build/venv/bin` first on the PATH, and after a change to the RTL, the core's script or the model run `make rtl layout model` first, since signoff simulates what they built. Other targets:
+
+| Target | What it does |
+|---|---|
+| `make -k -j3 crossings` | `chain` and `testmode` at the three crossings outside CI, into `build/crossings/NAME` |
+| `make -j2 testcurrent` | the `testcurrent` bench at tt and at the fast cold crossing, into `build/testcurrent/NAME` |
+| `make model-cards` | the `model` bench at each corner, and its parameter cards copied to `model/spals_CORNER.mod` |
+| `make datasheet` | the datasheet's runs under `build/datasheet/` and its plots under `doc/` |
+| `make datasheet-table` | the datasheet's tables from CI's run (`DATASHEET_RUN`, default `build/signoff/spals`), the crossings and the test-mode current; names what is missing and exits 1 if anything is |
+| `make flow logic-netlist` | the stock flow, then the committed netlist that `idle` simulates; the `flow` bench's netlist_drift row fails until it is renewed |
