@@ -205,18 +205,30 @@ The model `model/spals.va` (module `spals_model`) stands in for the whole macro 
 | *_tau_rise, *_tau_fall (s) | tt fit | time constants of each block's stages, named by block and stage |
 | output_pullup_resistance, output_pulldown_resistance (ohm) | tt fit | the output pair |
 
-Every fitted parameter defaults to its tt fit. The `model` bench prints each corner's fitted parameters under the same names (in ps, ohm and %); set them on the model card to simulate another corner. In ngspice the compiled model must be loaded before the netlist is parsed, so a deck loads it with `pre_osdi` (a relative path is taken from the deck's folder) and instantiates it through a model card. OSDI instances start with N.
+Every fitted parameter defaults to its tt fit. For the other corners we publish one parameter card each, `model/spals_CORNER.mod` with the model name `spals_CORNER` (tt, ss_hot, ff_hot, sf_cold, fs_hot). The `model` bench writes each card from its own fit at that corner, and `make model-cards` runs the bench at the five corners and copies the cards into `model/`. The cards use the model's own names and units: time constants in seconds, resistances in ohm, and `dnshift_threshold` as a share of VDDL. The bench prints its fitted parameters under the same names and in the same units.
+
+In ngspice the compiled model must be loaded before the netlist is parsed, so a deck loads it with `pre_osdi` (a relative path is taken from the deck's folder) and instantiates it through a card. OSDI instances start with N. A deck in a folder beside `model/` and `build/` that runs the macro at ss_hot:
 
 ```
+SPALS model at ss_hot, IN at 100 MHz from 50 ohm, OUT into 2 pF
+.include ../model/spals_ss_hot.mod
 .control
 pre_osdi ../build/model/spals.osdi
 .endc
-.model spals_va spals_model
-nspals in test_en out loop_clk vddl vddh 0 spals_va delay_scale=1.0
+
+vvddl vddl 0 1.08
+vvddh vddh 0 3.0
+vin   src 0 pulse(0 1.08 1n 100p 100p 4.9n 10n)
+rin   src in 50
+rtest 0 test_en 50
+nspals in test_en out loop_clk vddl vddh 0 spals_ss_hot
 cload out 0 2p
+
+.tran 5p 30n
+.end
 ```
 
-The line `osdi build/model/spals.osdi` in `.spiceinit` does the same for every deck run from the project's root.
+Its OUT follows IN by 1.70 ns rising and 1.74 ns falling, the model's figures at ss_hot below. The supplies and the temperature of the deck do not move the model's timing: each card holds the timing of its own corner. `delay_scale` and `dnshift_threshold` can also be set on the instance line. The line `osdi build/model/spals.osdi` in `.spiceinit` loads the model for every deck run from the project's root. `tests/test_model_cards.py` runs this deck with the ss_hot and tt cards.
 
 ### Accuracy
 
