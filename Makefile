@@ -147,8 +147,10 @@ datasheet_sim = signoff sim signoff/spals.toml $(2) -j $(DATASHEET_JOBS) --out $
 
 .PHONY: datasheet datasheet-table
 
-datasheet: rtl layout model
+# every plot comes from this one run; the commit it simulated is recorded beside the runs
+datasheet: venv rtl layout model
 	@mkdir -p $(DATASHEET)
+	@git describe --always --dirty > $(DATASHEET)/commit
 	@$(call datasheet_sim,chain_tt,chain --corner tt --samples 0)
 	@$(call datasheet_sim,chain_ss_hot,chain --corner ss_hot --samples 0)
 	@$(call datasheet_sim,chain_ff_hot,chain --corner ff_hot --samples 0)
@@ -161,6 +163,7 @@ datasheet: rtl layout model
 	$(PLOTS) layout $(CORE_GDS) --out doc/core_layout.png
 	@$(call datasheet_sim,model_tt,model --corner tt)
 	$(PLOTS) model $(DATASHEET)/model_tt --out doc/model_edge.png
+	@echo "datasheet: plots from the runs of commit $$(cat $(DATASHEET)/commit) under $(DATASHEET)"
 
 # tables of the datasheet from CI's signoff run, make crossings and make testcurrent
 datasheet-table: venv

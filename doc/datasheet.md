@@ -146,28 +146,42 @@ The `powerup` bench ramps VDDH in 1 us with VDDL at 0, then brings VDDL up, driv
 
 In test mode the select closes a ring through the whole chain and the down-shifter, and the test logic counts its cycles over eight REF_CLK cycles. The sequence on the tester:
 
-1. Hold RST_N high and run REF_CLK at 10 MHz, with TEST_EN low.
+1. Run REF_CLK at 10 MHz with TEST_EN low and RST_N high.
 2. Raise TEST_EN. The ring starts within a few nanoseconds. The logic synchronises TEST_EN, lets the ring settle for one REF_CLK cycle, counts for eight cycles (800 ns) and raises DONE one cycle later, about 1.25 us after TEST_EN.
 3. Read COUNT[9:0] while DONE is high. TEST_EN must stay high until COUNT has been read.
 4. Lower TEST_EN. This clears COUNT, DONE and the sequencer and returns the macro to normal operation. The next count needs no RST_N.
 
-IN is ignored while TEST_EN is high, and OUT toggles at the ring frequency (about 350 MHz at tt) into its load. The power stage that OUT drives must therefore be held off by other means during the test. We have not simulated the supply current in test mode. A dead ring reads 0.
+RST_N need not be pulsed after power-up. Every flop of the logic is cleared asynchronously by RST_N low or by TEST_EN low (`clear_n = rst_n & test_en` in `rtl/spals_testctl.sv`), so TEST_EN held low while the supplies come up, or lowered once before the first count, leaves COUNT and DONE at 0. The third case of the reset test (`rtl/tb/spals_testctl_reset_tb.sv`) does exactly this: its inputs come up from unknown with RST_N high, TEST_EN low clears the logic, and a full count through DONE follows with no unknown output, in the RTL and in the routed netlist. RST_N is needed only to abort a count while TEST_EN stays high.
+
+IN is ignored while TEST_EN is high, and OUT toggles at the ring frequency into its load, about 350 MHz at tt and 514 MHz at the fast cold crossing. The power stage that OUT drives must therefore be held off by other means during the test. A dead ring reads 0.
+
+### Count and delay
 
 The count converts to delay as
 
 count ≈ 800 ns / loop period, loop period = 2 × loop delay,
 
-so the loop delay is about 400 ns / count. The loop delay is one trip around the ring, from the select through the chain to OUT and back through the down-shifter, so it is longer than the propagation delay from IN to OUT by the down-shifter and the select (about 0.3 ns at tt). The count agrees with 800 ns over the loop period within ±1 count at every corner. One count is worth a loop delay of about (loop delay)² / 400 ns, so the ±1 count error is worth 4 to 13 ps of loop delay over the corners, finer on a fast part.
+so the loop delay is about 400 ns / count. The loop delay is one trip around the ring, from the select through the chain to OUT and back through the down-shifter, so it is longer than the propagation delay from IN to OUT by the down-shifter and the select (about 0.3 ns at tt). The count agrees with 800 ns over the loop period within ±1 count at every corner and crossing. One count is worth a loop delay of about (loop delay)² / 400 ns, so the ±1 count error is worth 2 to 13 ps of loop delay, finer on a fast part.
 
-| Corner | Loop period (ns) | Count | Count error | One count in loop delay (ps) |
-|---|---|---|---|---|
-| tt | 2.857 | 280 | -0.046 | 5.1 |
-| ss_hot | 4.566 | 176 | 0.777 | 13.0 |
-| ff_hot | 2.601 | 308 | 0.391 | 4.2 |
-| sf_cold | 3.031 | 264 | 0.076 | 5.7 |
-| fs_hot | 3.260 | 246 | 0.574 | 6.6 |
+TESTMODE_TABLE
 
-Loop period, count and count error from the `testmode` runs of the same CI run, with the extracted core and the RTL in d_cosim (`python3 -m spals.datasheet RUN --testmode`).
+Corners from the `testmode` runs of the CI run at commit 7541b3f, crossings from `make crossings` at commit CROSSING_COMMIT (build/crossings/NAME), all with the extracted core and the RTL in d_cosim.
+
+### Screening the delay limit
+
+A tester sees only the count, so the delay limit of 2.0 ns becomes a least count. We relate the two through the ratio of the loop period to the chain's propagation delay (tpd_ns of `chain`) in the same run. Over the five corners and the three crossings it lies between RATIO_LEAST and RATIO_MOST. A part at 2.0 ns therefore rings with a period of at least LEAST_PERIOD ns. With REF_CLK at 10 MHz − 100 ppm the window is longest, 800.08 ns, and the count reads at most one more than the window over the period:
+
+SCREEN_TABLE
+
+A part at 2.0 ns reads at most HIGHEST counts, so a screen that passes COUNT of SCREEN_LIMIT or more rejects every part at or above the limit. REF_CLK's ±100 ppm moves the count by less than 0.02. The slowest simulated part, ss_hot at 1.750 ns, reads 176, 15 counts above the screen. The ratio comes from runs without mismatch; its spread over mismatch has not been simulated.
+
+### Supply current in test mode
+
+The `testcurrent` bench runs the ring with TEST_EN high, IN low, OUT into 2 pF and the logic as the kit's transistor-level cells from the flow's netlist, so that the counter draws its own current. TEST_EN rises at 5 ns and REF_CLK at 10 ns, and the window opens at 310 ns. The currents are averaged over whole ring periods from 320 to 430 ns, while COUNT0 toggles; the last column is VDDL before the window opens, with the counter held.
+
+TESTCURRENT_TABLE
+
+Runs `build/testcurrent/tt` and `build/testcurrent/ff_cold` of `make testcurrent` at commit TESTCURRENT_COMMIT (`signoff sim signoff/spals.toml testcurrent --corner tt`, and `--corner ff_hot --at temp=-40`), extracted core. OUT's 2 pF load takes most of the VDDH current.
 
 ### Test logic
 
