@@ -380,7 +380,7 @@ def screening(points, limit_ns=DELAY_LIMIT_NS):
     limit = math.floor(highest) + 1
     text = (f"Loop period against propagation delay: {least:.3f} ({least_at}) to {most:.3f} ({most_at}) "
             f"over {len(points)} runs.\n\n" + "\n".join(lines)
-            + f"\n\nA part at {limit_ns:g} ns reads at most {highest:.2f} counts with the ±1 count error, "
+            + f"\n\nA part at {limit_ns:.1f} ns reads at most {highest:.2f} counts with the ±1 count error, "
               f"so a screen that passes COUNT of {limit} or more rejects it.")
     return text, limit
 

@@ -66,7 +66,7 @@ VDDH above 3.3 V exceeds the kit's stated gate rating for sg13_hv at the output 
 
 ## Electrical characteristics
 
-Min and max are over the five corners below, and typ is the tt corner. Rows over mismatch give the least, mean and greatest of the 30 fixed-seed samples. A limit marked (project) is a row that we added to the specification's, and is held in sign-off just the same.
+Min and max are over the five corners and the three crossings below, each with the run that gave it, and typ is the tt corner. Rows over mismatch give the least, mean and greatest of the 30 fixed-seed samples. A limit marked (project) is a row that we added to the specification's, and is held in sign-off just the same.
 
 | Corner | Process | VDDL (V) | VDDH (V) | Temperature (C) | Purpose |
 |---|---|---|---|---|---|
@@ -75,6 +75,11 @@ Min and max are over the five corners below, and typ is the tt corner. Rows over
 | ff_hot | ff, bcs wires | 1.32 | 3.6 | 125 | leakage |
 | sf_cold | sf | 1.08 | 3.6 | −40 | level-shifter headroom |
 | fs_hot | fs | 1.32 | 3.0 | 125 | opposite skew |
+| ss_cold (crossing) | ss, wcs wires | 1.08 | 3.0 | −40 | slow and cold |
+| ff_cold (crossing) | ff, bcs wires | 1.32 | 3.6 | −40 | fastest ring, most power |
+| ff_hot_low (crossing) | ff, bcs wires | 1.08 | 3.0 | 125 | fast and hot at the lowest supplies |
+
+The crossings run only `chain` and `testmode` (`make -k -j3 crossings`), so the rows of the other benches span the five corners, and a row that the specification states at one corner (power at tt) also spans the crossings.
 
 | Parameter | Min | Typ | Max | Unit | Over | Limit | Source |
 |---|---|---|---|---|---|---|---|
@@ -285,4 +290,6 @@ The stretch rows are met: delay at typical 1.107 ns (at most 1.2 ns) and the mod
 
 ## Making the figures
 
-`make datasheet` runs the named chain runs into `build/datasheet/` and writes the PNG files under `doc/`. It takes about 40 chain runs (30 of them mismatch samples) and one model run at tt. `make datasheet-table DATASHEET_RUN=FOLDER` prints the table of electrical characteristics and the test-mode table from a finished `signoff run` (default `build/signoff/spals`, the folder of CI's run) and lists the rows that the run lacks, so both tables can be refreshed from a new CI run by pasting them in.
+`make datasheet` runs the named chain runs and one model run at tt into `build/datasheet/`, writes every plot of this datasheet under `doc/` from them, and records the commit that they simulated in `build/datasheet/commit`. It takes about 40 chain runs (30 of them mismatch samples). The plots above come from one such run, at commit PLOT_COMMIT.
+
+`make datasheet-table` prints the tables of electrical characteristics, test mode, screening and test-mode current from three sources: CI's `signoff run` (`DATASHEET_RUN`, default `build/signoff/spals`), `make -k -j3 crossings` (`build/crossings/NAME`) and `make testcurrent` (`build/testcurrent/NAME`). It exits 0 only when every row, crossing and run that the tables hold is there, and otherwise names each one that is missing and exits 1. The tables can then be pasted in as they are.
