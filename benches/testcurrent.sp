@@ -23,11 +23,11 @@ xdut in out test_en ref_clk rst_n count0 count1 count2 count3 count4 count5 coun
 cload out 0 2p
 
 .control
-save v(out) v(count0) v(vddl) v(vddh) i(vvddl) i(vvddh)
+save v(out) v(count2) v(vddl) v(vddh) i(vvddl) i(vvddh)
 tran 50p 430n
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-wrdata testcurrent.dat v(out) v(count0) v(vddl) v(vddh) i(vvddl) i(vvddh)
+wrdata testcurrent.dat v(out) v(count2) v(vddl) v(vddh) i(vvddl) i(vvddh)
 .endc
 .end

@@ -9,7 +9,7 @@ from spals.report import parser, run
 
 COLUMNS = {
     "out": "v(out)",
-    "count0": "v(count0)",
+    "count2": "v(count2)",
     "vddl": "v(vddl)",
     "vddh": "v(vddh)",
     "vddl_current": "i(vvddl)",
@@ -50,11 +50,11 @@ def measure(path, arguments, report):
     start, stop, periods = whole_periods(time, out, vddh, COUNT_SPAN)
     report.figure("loop_period_ns", lambda: 1e9 * (stop - start) / periods)
 
-    # COUNT0 toggles on every second loop_clk edge while the counter counts
-    toggles, _ = edges.crossings(time, columns[COLUMNS["count0"]], vdd / 2)
+    # COUNT2 toggles every fourth ring period while the counter counts
+    toggles, _ = edges.crossings(time, columns[COLUMNS["count2"]], vdd / 2)
     toggles = toggles[(toggles >= start) & (toggles <= stop)]
-    if len(toggles) < periods - 2:
-        raise MeasureError(f"COUNT0 toggles {len(toggles)} times over {periods} ring periods, so the logic does "
+    if len(toggles) < periods // 4 - 1:
+        raise MeasureError(f"COUNT2 toggles {len(toggles)} times over {periods} ring periods, so the logic does "
                            "not count")
 
     vddl_current = report.figure("vddl_ma", lambda: 1e3 * drawn(time, columns[COLUMNS["vddl_current"]], start, stop,

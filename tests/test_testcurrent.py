@@ -10,7 +10,7 @@ STEP = 10e-12
 
 def columns(vddl_ring=0.3e-3, vddl_counting=0.5e-3, vddh_peak=20e-3, counting=True, stop=430e-9):
     """A ring whose OUT is a square wave; VDDH delivers a charge pulse at each rising OUT edge, and VDDL a steady
-    current that rises once the window opens. COUNT0 toggles on every period while counting."""
+    current that rises once the window opens. COUNT2 toggles every fourth period while counting."""
     time = np.arange(0, stop, STEP)
     phase = np.mod(time - 20e-9, PERIOD) / PERIOD
     running = time >= 20e-9
@@ -21,8 +21,8 @@ def columns(vddl_ring=0.3e-3, vddl_counting=0.5e-3, vddh_peak=20e-3, counting=Tr
     open_window = time >= 312e-9
     vddl_current = -np.where(open_window, vddl_counting, vddl_ring)
     cycles = np.floor((time - 20e-9) / PERIOD)
-    count0 = np.where(open_window & counting & (np.mod(cycles, 2) == 1), VDDL, 0.0)
-    return {"time": time, "v(out)": out, "v(count0)": count0, "v(vddl)": np.full_like(time, VDDL),
+    count2 = np.where(open_window & counting & (np.mod(cycles, 8) >= 4), VDDL, 0.0)
+    return {"time": time, "v(out)": out, "v(count2)": count2, "v(vddl)": np.full_like(time, VDDL),
             "v(vddh)": np.full_like(time, VDDH), "i(vvddl)": vddl_current, "i(vvddh)": vddh_current}
 
 
