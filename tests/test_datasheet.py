@@ -142,15 +142,10 @@ def test_missing_testcurrent_and_pulses_are_named(cases, capsys):
     assert "missing: min_pulse_ns: no runs of the pulses bench" in error
 
 
-def test_row_absent_from_the_configuration_is_named(capsys):
-    options = arguments()
-    options[-1] = str(ROOT / "signoff" / "spals.toml")
-    code = datasheet.main(options)
-    error = capsys.readouterr().err
-    if "undriven: no such row" in error:
-        assert code == 1
-    else:
-        assert code == 0, error
+def test_row_absent_from_the_configuration_is_named(monkeypatch, capsys):
+    monkeypatch.setitem(datasheet.PARAMETERS, "made_up_row", "A row that no configuration has")
+    assert datasheet.main(arguments()) == 1
+    assert "missing: made_up_row: no such row in" in capsys.readouterr().err
 
 
 @pytest.mark.parametrize("line, message", [
