@@ -16,14 +16,16 @@ COLUMNS = {
     "vddh_current": "i(vvddh)",
 }
 
-# ring alone before the window opens at 310 ns, counting from two loop_clk edges after it
-RING_SPAN = (100e-9, 300e-9)
-COUNT_SPAN = (320e-9, 430e-9)
+# ring alone before the window opens at 70 ns, counting from a few loop_clk edges after it
+RING_SPAN = (20e-9, 68e-9)
+COUNT_SPAN = (80e-9, 190e-9)
 FEWEST_PERIODS = 10
 
 
 def whole_periods(time, out, vddh, span):
     """First and last rising OUT edge inside span, so the average covers whole ring periods."""
+    if time[-1] < span[1] * (1 - 1e-6):
+        raise MeasureError(f"the run ends at {time[-1] * 1e9:g} ns, before {span[1] * 1e9:g} ns")
     times, directions = edges.crossings(time, out, vddh / 2)
     rising = times[(directions == RISING) & (times >= span[0]) & (times <= span[1])]
     if len(rising) < FEWEST_PERIODS + 1:
