@@ -182,7 +182,7 @@ A part at 2.0 ns reads at most HIGHEST counts, so a screen that passes COUNT of 
 
 ### Supply current in test mode
 
-The `testcurrent` bench runs the ring with TEST_EN high, IN low, OUT into 2 pF and the logic as the kit's transistor-level cells from the flow's netlist, so that the counter draws its own current. TEST_EN rises at 5 ns and REF_CLK at 10 ns, and the window opens at 310 ns. The currents are averaged over whole ring periods from 320 to 430 ns, while COUNT2 toggles; the last column is VDDL before the window opens, with the counter held.
+The `testcurrent` bench runs the ring with TEST_EN high, IN low, OUT into 2 pF and the logic as the kit's transistor-level cells from the flow's netlist, so that the counter draws its own current. TEST_EN rises at 5 ns, and REF_CLK's first four edges come 20 ns apart, so the window opens at 70 ns; from there REF_CLK runs at 10 MHz. The currents are averaged over whole ring periods from 80 to 190 ns, while COUNT2 toggles. The last column is VDDL from 20 to 68 ns, with the ring running and the counter held.
 
 TESTCURRENT_TABLE
 
