@@ -184,9 +184,12 @@ A part at 2.0 ns reads at most HIGHEST counts, so a screen that passes COUNT of 
 
 The `testcurrent` bench runs the ring with TEST_EN high, IN low, OUT into 2 pF and the logic as the kit's transistor-level cells from the flow's netlist, so that the counter draws its own current. TEST_EN rises at 5 ns, and REF_CLK's first four edges come 20 ns apart, so the window opens at 70 ns; from there REF_CLK runs at 10 MHz. The currents are averaged over whole ring periods from 80 to 190 ns, while COUNT2 toggles. The last column is VDDL from 20 to 68 ns, with the ring running and the counter held.
 
-TESTCURRENT_TABLE
+| Run | Loop period (ns) | VDDL (mA) | VDDH (mA) | Power (mW) | VDDL before the window (mA) |
+|---|---|---|---|---|---|
+| tt | 2.859 | 0.357 | 5.003 | 16.94 | 0.331 |
+| ff_cold | 1.947 | 0.610 | 8.218 | 30.39 | 0.562 |
 
-Runs `build/testcurrent/tt` and `build/testcurrent/ff_cold` of `make testcurrent` at commit TESTCURRENT_COMMIT (`signoff sim signoff/spals.toml testcurrent --corner tt`, and `--corner ff_hot --at temp=-40`), extracted core. OUT's 2 pF load takes most of the VDDH current.
+Runs `build/testcurrent/tt` and `build/testcurrent/ff_cold` of `make testcurrent` at commit 5e3e8d2 (`signoff sim signoff/spals.toml testcurrent --corner tt`, and `--corner ff_hot --at temp=-40`), extracted core, each with one ngspice thread (about 10 and 17 minutes). Test mode takes about 17 mW at tt and 30 mW at the fast cold crossing, 3.5 and 5.2 times the power at 100 MHz there, since the ring runs at 350 and 514 MHz into the same 2 pF, which takes most of the VDDH current. The counter adds about 26 uA at tt and 48 uA at the fast cold crossing to VDDL (against the column before the window, which also holds REF_CLK's faster first edges).
 
 ### Test logic
 
