@@ -119,7 +119,9 @@ The crossings run only `chain` and `testmode` (`make -k -j3 crossings`), so the 
 | Outputs unknown after reset, routed netlist | 0.000 | 0.000 | 0.000 | outputs | tt only | at most 0 at tt (project) | routed logic |
 | Cells differing from the committed netlist | 0.000 | 0.000 | 0.000 | cells | tt only | at most 0 at tt (project) | routed logic |
 
-The source column says which netlist gave each figure. "Extracted core" is the core extracted from its drawn layout (capacitance only) with the other blocks on schematic with estimated wire loads. In the test-mode rows the counter runs as RTL in ngspice through d_cosim. The static current takes the logic as the kit's transistor-level cells from the flow's final netlist, because d_cosim draws no supply current; of its 4.906 uA, about 2.6 uA is the logic's leakage (against 2.286 uA with the logic in d_cosim, from `signoff sim signoff/spals.toml idle --corner ff_hot` on the extracted core, in the design notes, section Logic in idle). "Model" rows run the Verilog-A model fitted at the same corner, "RTL" rows the counter in Icarus or d_cosim around the model, and "routed logic" rows the stock flow's result at its slow and fast libraries. The table is the output of `python3 -m spals.datasheet` on the sign-off run of CI (`.ci/run` in a fresh clone at commit 7541b3f, `signoff run signoff/spals.toml`, every corner, the mismatch samples and the faults).
+The source column says which netlist gave each figure. "Extracted core" is the core extracted from its drawn layout (capacitance only) with the other blocks on schematic with estimated wire loads. In the test-mode rows the counter runs as RTL in ngspice through d_cosim. The static current takes the logic as the kit's transistor-level cells from the flow's final netlist, because d_cosim draws no supply current; of its 4.906 uA, about 2.6 uA is the logic's leakage (against 2.286 uA with the logic in d_cosim, from `signoff sim signoff/spals.toml idle --corner ff_hot` on the extracted core, in the design notes, section Logic in idle). "Model" rows run the Verilog-A model fitted at the same corner, "RTL" rows the counter in Icarus or d_cosim around the model, and "routed logic" rows the stock flow's result at its slow and fast libraries. Each minimum and maximum names the corner, crossing or mismatch sample that gave it.
+
+The table is the output of `make datasheet-table` (`python3 -m spals.datasheet`) on two sets of runs of the circuits of CI's run at commit 7541b3f, unchanged since: `signoff sim signoff/spals.toml chain idle powerup testmode model -j 2` at commit e589d93 (every row's corners and its 30 mismatch samples) for the five corners, and `make -k -j3 crossings` for the crossings. The logic and flow rows, which that simulation left out, are from CI's run at 7541b3f. The rows of the pulse, exit and wake benches, the 30 idle samples at ff_hot and the narrowest pulse passed are not in the table yet, since those benches are not in this design; `make datasheet-table` names them as missing until CI's run holds them.
 
 The rising and falling delays and the chain's internal segments at each corner are in the design notes, section "Schematic against the extracted core".
 
@@ -170,7 +172,7 @@ so the loop delay is about 400 ns / count. The loop delay is one trip around the
 
 TESTMODE_TABLE
 
-Corners from the `testmode` runs of the CI run at commit 7541b3f, crossings from `make crossings` at commit CROSSING_COMMIT (build/crossings/NAME), all with the extracted core and the RTL in d_cosim.
+Corners and crossings from the same runs as the table of electrical characteristics, with the extracted core and the RTL in d_cosim.
 
 ### Screening the delay limit
 
@@ -293,6 +295,6 @@ The stretch rows are met: delay at typical 1.107 ns (at most 1.2 ns) and the mod
 
 ## Making the figures
 
-`make datasheet` runs the named chain runs and one model run at tt into `build/datasheet/`, writes every plot of this datasheet under `doc/` from them, and records the commit that they simulated in `build/datasheet/commit`. It takes about 40 chain runs (30 of them mismatch samples). The plots above come from one such run, at commit PLOT_COMMIT.
+`make datasheet` runs the named chain runs and one model run at tt into `build/datasheet/`, writes every plot of this datasheet under `doc/` from them, and records the commit that they simulated in `build/datasheet/commit`. It takes about 40 chain runs (30 of them mismatch samples). The plots above come from such runs at commits ef646de (chain and layout) and ef9f82b (model), whose circuits and model are today's; the next `make datasheet` makes them all from one run and names its commit.
 
 `make datasheet-table` prints the tables of electrical characteristics, test mode, screening and test-mode current from three sources: CI's `signoff run` (`DATASHEET_RUN`, default `build/signoff/spals`), `make -k -j3 crossings` (`build/crossings/NAME`) and `make testcurrent` (`build/testcurrent/NAME`). It exits 0 only when every row, crossing and run that the tables hold is there, and otherwise names each one that is missing and exits 1. The tables can then be pasted in as they are.
