@@ -83,41 +83,41 @@ The crossings run only `chain` and `testmode` (`make -k -j3 crossings`), so the 
 
 | Parameter | Min | Typ | Max | Unit | Over | Limit | Source |
 |---|---|---|---|---|---|---|---|
-| Propagation delay, IN to OUT into 2 pF | 1.034 | 1.107 | 1.749 | ns | 5 corners | at most 2; at most 1.2 at tt (stretch) | extracted core |
-| OUT rise time, 10 to 90% | 0.217 | 0.284 | 0.432 | ns | 5 corners | at most 0.8 | extracted core |
-| OUT fall time, 90 to 10% | 0.195 | 0.242 | 0.377 | ns | 5 corners | at most 0.8 | extracted core |
-| Duty cycle at 100 MHz | 50.01 | 50.26 | 50.49 | % | 5 corners | 45 to 55 | extracted core |
-| Duty cycle at 100 MHz | 50.13 | 50.25 | 50.36 | % | 30 samples at tt | 45 to 55 | extracted core |
-| OUT swing at 100 MHz, share of VDDH | 100.0 | 100.0 | 100.0 | % | 5 corners | at least 90 | extracted core |
-| OUT swing at 100 MHz, share of VDDH | 100.0 | 100.0 | 100.0 | % | 30 samples at sf_cold | at least 90 (project) | extracted core |
-| Power at 100 MHz into 2 pF | 4.796 | 4.796 | 4.796 | mW | tt only | at most 7 at tt | extracted core |
-| Static current, VDDL and VDDH | 4.906 |  | 4.906 | uA | ff_hot only | at most 5 at ff_hot | extracted core, logic as the kit's cells from the flow's netlist |
-| Dead time at the output gates | 66.58 | 81.55 | 124.0 | ps | 5 corners | at least 50 (project) | extracted core |
-| Dead time at the output gates | 77.73 | 80.93 | 83.88 | ps | 30 samples at tt | at least 50 (project) | extracted core |
-| Dead time at the output gates | 64.41 | 66.56 | 69.31 | ps | 30 samples at sf_cold | at least 50 (project) | extracted core |
-| Crowbar charge per edge, share of 2 pF × VDDH | 3.142 | 3.401 | 4.034 | % | 5 corners | at most 5 (project) | extracted core |
-| Crowbar charge per edge, share of 2 pF × VDDH | 3.370 | 3.407 | 3.459 | % | 30 samples at tt | at most 5 (project) | extracted core |
-| Shoot-through charge per edge, share of 2 pF × VDDH | 2.6e-07 | 1.2e-05 | 6.4e-03 | % | 5 corners | at most 1 (project) | extracted core |
-| Shoot-through charge per edge, share of 2 pF × VDDH | 1.1e-05 | 1.2e-05 | 1.2e-05 | % | 30 samples at tt | at most 1 (project) | extracted core |
-| Rising latch node, 50 to 90% of VDDH | 0.159 | 0.193 | 0.300 | ns | 5 corners | at most 1 (project) | extracted core |
-| OUT during the VDDH ramp, VDDL at 0, share of VDDH | 0.900 | 1.031 | 1.379 | % | 5 corners | at most 10 (project) | extracted core |
-| ng and pg after the VDDH ramp, share of VDDH | 100.0 | 100.0 | 100.0 | % | 5 corners | at least 90 (project) | extracted core |
-| OUT after VDDL is lost, share of VDDH | 3.1e-08 | 6.3e-08 | 1.4e-05 | % | 5 corners | at most 10 (project) | extracted core |
-| ng and pg after VDDL is lost, share of VDDH | 100.0 | 100.0 | 100.0 | % | 5 corners | at least 90 (project) | extracted core |
-| Ring start after TEST_EN | 1.008 | 1.073 | 1.703 | ns | 5 corners | at most 20 | extracted core, RTL in d_cosim |
-| Count error | -0.046 | -0.046 | 0.777 | counts | 5 corners | -1 to 1 | extracted core, RTL in d_cosim |
-| Model delay error against transistors | 0.422 | 1.778 | 2.658 | % | 5 corners | at most 10 | model |
-| Duty cycle at 200 MHz, worst pulse of a PRBS-11 record | 50.27 | 50.70 | 51.10 | % | 5 corners | 45 to 55 (stretch) | model |
-| Duty cycle at 100 MHz, worst pulse of a PRBS-11 record | 50.14 | 50.33 | 50.55 | % | 5 corners | 45 to 55 (project) | model |
-| Propagation delay of the model | 1.061 | 1.126 | 1.743 | ns | 5 corners | at most 2 (project) | model |
-| Model ring period against transistors | 0.082 | 0.458 | 1.495 | % | 5 corners | at most 5 (project) | model |
-| Failures of the logic bench | 0.000 | 0.000 | 0.000 | failures | tt only | at most 0 at tt | RTL in Icarus and in d_cosim around the model |
-| Outputs unknown after reset | 0.000 | 0.000 | 0.000 | outputs | tt only | at most 0 at tt | RTL in Icarus and in d_cosim around the model |
-| Setup slack of the routed logic | 0.031 | 0.031 | 0.031 | ns | tt only | at least 0 at tt | routed logic |
-| Hold slack of the routed logic | 0.115 | 0.115 | 0.115 | ns | tt only | at least 0 at tt | routed logic |
-| Routing violations of the logic | 0.000 | 0.000 | 0.000 | violations | tt only | at most 0 at tt | routed logic |
-| Outputs unknown after reset, routed netlist | 0.000 | 0.000 | 0.000 | outputs | tt only | at most 0 at tt (project) | routed logic |
-| Cells differing from the committed netlist | 0.000 | 0.000 | 0.000 | cells | tt only | at most 0 at tt (project) | routed logic |
+| Propagation delay, IN to OUT into 2 pF | 0.770 (ff_cold) | 1.107 | 1.749 (ss_hot) | ns | 5 corners, 3 crossings | at most 2; at most 1.2 at tt (stretch) | extracted core |
+| OUT rise time, 10 to 90% | 0.200 (ff_cold) | 0.284 | 0.432 (ss_hot) | ns | 5 corners, 3 crossings | at most 0.8 | extracted core |
+| OUT fall time, 90 to 10% | 0.171 (ff_cold) | 0.242 | 0.377 (ss_hot) | ns | 5 corners, 3 crossings | at most 0.8 | extracted core |
+| Duty cycle at 100 MHz | 50.01 (fs_hot) | 50.26 | 50.49 (sf_cold) | % | 5 corners, 3 crossings | 45 to 55 | extracted core |
+| Duty cycle at 100 MHz | 50.13 (tt sample 19) | 50.25 | 50.36 (tt sample 22) | % | 30 samples at tt | 45 to 55 | extracted core |
+| OUT swing at 100 MHz, share of VDDH | 100.0 (tt) | 100.0 | 100.0 (tt) | % | 5 corners, 3 crossings | at least 90 | extracted core |
+| OUT swing at 100 MHz, share of VDDH | 100.0 (sf_cold sample 1) | 100.0 | 100.0 (sf_cold sample 1) | % | 30 samples at sf_cold | at least 90 (project) | extracted core |
+| Power at 100 MHz into 2 pF | 3.845 (ss_cold) | 4.796 | 5.855 (ff_cold) | mW | tt, 3 crossings | at most 7 at tt | extracted core |
+| Static current, VDDL and VDDH | 4.906 (ff_hot) |  | 4.906 (ff_hot) | uA | ff_hot only | at most 5 at ff_hot | extracted core, logic as the kit's cells from the flow's netlist |
+| Dead time at the output gates | 57.77 (ff_cold) | 81.55 | 124.0 (ss_hot) | ps | 5 corners, 3 crossings | at least 50 (project) | extracted core |
+| Dead time at the output gates | 77.73 (tt sample 17) | 80.93 | 83.88 (tt sample 22) | ps | 30 samples at tt | at least 50 (project) | extracted core |
+| Dead time at the output gates | 64.41 (sf_cold sample 2) | 66.56 | 69.31 (sf_cold sample 23) | ps | 30 samples at sf_cold | at least 50 (project) | extracted core |
+| Crowbar charge per edge, share of 2 pF × VDDH | 2.896 (ss_cold) | 3.401 | 4.034 (ff_hot) | % | 5 corners, 3 crossings | at most 5 (project) | extracted core |
+| Crowbar charge per edge, share of 2 pF × VDDH | 3.370 (tt sample 13) | 3.407 | 3.459 (tt sample 17) | % | 30 samples at tt | at most 5 (project) | extracted core |
+| Shoot-through charge per edge, share of 2 pF × VDDH | 5.9e-09 (ss_cold) | 1.2e-05 | 6.4e-03 (ff_hot) | % | 5 corners, 3 crossings | at most 1 (project) | extracted core |
+| Shoot-through charge per edge, share of 2 pF × VDDH | 1.1e-05 (tt sample 4) | 1.2e-05 | 1.2e-05 (tt sample 23) | % | 30 samples at tt | at most 1 (project) | extracted core |
+| Rising latch node, 50 to 90% of VDDH | 0.135 (ff_cold) | 0.193 | 0.300 (ss_hot) | ns | 5 corners, 3 crossings | at most 1 (project) | extracted core |
+| OUT during the VDDH ramp, VDDL at 0, share of VDDH | 0.900 (ff_hot) | 1.031 | 1.379 (ss_hot) | % | 5 corners | at most 10 (project) | extracted core |
+| ng and pg after the VDDH ramp, share of VDDH | 100.0 (tt) | 100.0 | 100.0 (tt) | % | 5 corners | at least 90 (project) | extracted core |
+| OUT after VDDL is lost, share of VDDH | 3.1e-08 (sf_cold) | 6.3e-08 | 1.4e-05 (ff_hot) | % | 5 corners | at most 10 (project) | extracted core |
+| ng and pg after VDDL is lost, share of VDDH | 100.0 (tt) | 100.0 | 100.0 (tt) | % | 5 corners | at least 90 (project) | extracted core |
+| Ring start after TEST_EN | 0.747 (ff_cold) | 1.073 | 1.703 (ss_hot) | ns | 5 corners, 3 crossings | at most 20 | extracted core, RTL in d_cosim |
+| Count error | -0.253 (ss_cold) | -0.046 | 0.777 (ss_hot) | counts | 5 corners, 3 crossings | -1 to 1 | extracted core, RTL in d_cosim |
+| Model delay error against transistors | 0.422 (sf_cold) | 1.778 | 2.658 (ff_hot) | % | 5 corners | at most 10 | model |
+| Duty cycle at 200 MHz, worst pulse of a PRBS-11 record | 50.27 (fs_hot) | 50.70 | 51.10 (sf_cold) | % | 5 corners | 45 to 55 (stretch) | model |
+| Duty cycle at 100 MHz, worst pulse of a PRBS-11 record | 50.14 (fs_hot) | 50.33 | 50.55 (sf_cold) | % | 5 corners | 45 to 55 (project) | model |
+| Propagation delay of the model | 1.061 (ff_hot) | 1.126 | 1.743 (ss_hot) | ns | 5 corners | at most 2 (project) | model |
+| Model ring period against transistors | 0.082 (fs_hot) | 0.458 | 1.495 (ss_hot) | % | 5 corners | at most 5 (project) | model |
+| Failures of the logic bench | 0.000 (tt) | 0.000 | 0.000 (tt) | failures | tt only | at most 0 at tt | RTL in Icarus and in d_cosim around the model |
+| Outputs unknown after reset | 0.000 (tt) | 0.000 | 0.000 (tt) | outputs | tt only | at most 0 at tt | RTL in Icarus and in d_cosim around the model |
+| Setup slack of the routed logic | 0.031 (tt) | 0.031 | 0.031 (tt) | ns | tt only | at least 0 at tt | routed logic |
+| Hold slack of the routed logic | 0.115 (tt) | 0.115 | 0.115 (tt) | ns | tt only | at least 0 at tt | routed logic |
+| Routing violations of the logic | 0.000 (tt) | 0.000 | 0.000 (tt) | violations | tt only | at most 0 at tt | routed logic |
+| Outputs unknown after reset, routed netlist | 0.000 (tt) | 0.000 | 0.000 (tt) | outputs | tt only | at most 0 at tt (project) | routed logic |
+| Cells differing from the committed netlist | 0.000 (tt) | 0.000 | 0.000 (tt) | cells | tt only | at most 0 at tt (project) | routed logic |
 
 The source column says which netlist gave each figure. "Extracted core" is the core extracted from its drawn layout (capacitance only) with the other blocks on schematic with estimated wire loads. In the test-mode rows the counter runs as RTL in ngspice through d_cosim. The static current takes the logic as the kit's transistor-level cells from the flow's final netlist, because d_cosim draws no supply current; of its 4.906 uA, about 2.6 uA is the logic's leakage (against 2.286 uA with the logic in d_cosim, from `signoff sim signoff/spals.toml idle --corner ff_hot` on the extracted core, in the design notes, section Logic in idle). "Model" rows run the Verilog-A model fitted at the same corner, "RTL" rows the counter in Icarus or d_cosim around the model, and "routed logic" rows the stock flow's result at its slow and fast libraries. Each minimum and maximum names the corner, crossing or mismatch sample that gave it.
 
@@ -170,17 +170,30 @@ count ≈ 800 ns / loop period, loop period = 2 × loop delay,
 
 so the loop delay is about 400 ns / count. The loop delay is one trip around the ring, from the select through the chain to OUT and back through the down-shifter, so it is longer than the propagation delay from IN to OUT by the down-shifter and the select (about 0.3 ns at tt). The count agrees with 800 ns over the loop period within ±1 count at every corner and crossing. One count is worth a loop delay of about (loop delay)² / 400 ns, so the ±1 count error is worth 2 to 13 ps of loop delay, finer on a fast part.
 
-TESTMODE_TABLE
+| Run | Loop period (ns) | Count | Count error | One count in loop delay (ps) |
+|---|---|---|---|---|
+| tt | 2.857 | 280 | -0.046 | 5.1 |
+| ss_hot | 4.566 | 176 | 0.777 | 13.0 |
+| ff_hot | 2.601 | 308 | 0.391 | 4.2 |
+| sf_cold | 3.031 | 264 | 0.076 | 5.7 |
+| fs_hot | 3.260 | 246 | 0.574 | 6.6 |
+| ss_cold | 3.841 | 208 | -0.253 | 9.2 |
+| ff_cold | 1.946 | 411 | -0.193 | 2.4 |
+| ff_hot_low | 3.327 | 241 | 0.555 | 6.9 |
 
 Corners and crossings from the same runs as the table of electrical characteristics, with the extracted core and the RTL in d_cosim.
 
 ### Screening the delay limit
 
-A tester sees only the count, so the delay limit of 2.0 ns becomes a least count. We relate the two through the ratio of the loop period to the chain's propagation delay (tpd_ns of `chain`) in the same run. Over the five corners and the three crossings it lies between RATIO_LEAST and RATIO_MOST. A part at 2.0 ns therefore rings with a period of at least LEAST_PERIOD ns. With REF_CLK at 10 MHz − 100 ppm the window is longest, 800.08 ns, and the count reads at most one more than the window over the period:
+A tester sees only the count, so the delay limit of 2.0 ns becomes a least count. We relate the two through the ratio of the loop period to the chain's propagation delay (tpd_ns of `chain`) in the same run. Over the five corners and the three crossings it lies between 2.516 (ff_hot) and 2.728 (ss_cold). A part at 2.0 ns therefore rings with a period of at least 5.032 ns. With REF_CLK at 10 MHz − 100 ppm the window is longest, 800.08 ns, and the count reads at most one more than the window over the period:
 
-SCREEN_TABLE
+| REF_CLK | Window (ns) | Count at 2.0 ns, least ratio | Count at 2.0 ns, greatest ratio |
+|---|---|---|---|
+| 10 MHz −100 ppm | 800.08 | 158.99 | 146.64 |
+| 10 MHz nominal | 800.00 | 158.97 | 146.62 |
+| 10 MHz +100 ppm | 799.92 | 158.96 | 146.61 |
 
-A part at 2.0 ns reads at most HIGHEST counts, so a screen that passes COUNT of SCREEN_LIMIT or more rejects every part at or above the limit. REF_CLK's ±100 ppm moves the count by less than 0.02. The slowest simulated part, ss_hot at 1.750 ns, reads 176, 15 counts above the screen. The ratio comes from runs without mismatch; its spread over mismatch has not been simulated.
+A part at 2.0 ns reads at most 159.99 counts, so at most 159, and a screen that passes COUNT of 160 or more rejects every part at or above the limit. The screen has no guard band of its own, since 159.99 lies 0.01 count under 160; a tester that wants one takes a higher count. REF_CLK's ±100 ppm moves the count by less than 0.02. The slowest simulated part, ss_hot at 1.749 ns, reads 176, 16 counts above the screen. The ratio comes from runs without mismatch; its spread over mismatch has not been simulated.
 
 ### Supply current in test mode
 
