@@ -1,14 +1,30 @@
-PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TESTCTL := build/rtl/spals_testctl.vvp
 MODEL := build/model/spals.osdi
 TESTCTL_RTL := rtl/spals_synchroniser.sv rtl/spals_testctl.sv
 CORE_GDS := build/layout/spals_core.gds
 PDK_ROOT ?= /opt/pdk
+FLOW_HOME ?= /opt/orfs/flow
+export PDK_ROOT FLOW_HOME
 
-.PHONY: all chain crossings pulses rtl layout model test pytest signoff
+# PYTHON ENVIRONMENT
+# the benches' post scripts run python3 -m spals..., so the venv leads the PATH of every recipe;
+# it is made from the system interpreter, because the pyenv shims need a HOME of their own
+VENV := build/venv
+VENV_READY := $(VENV)/installed
+PYTHON := $(VENV)/bin/python
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+
+.PHONY: all chain crossings pulses venv rtl layout model test pytest signoff
 
 all: chain
+
+venv: $(VENV_READY)
+
+$(VENV_READY): requirements.txt
+	/usr/bin/python3 -m venv $(VENV)
+	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
+	touch $@
 
 rtl: $(TESTCTL)
 
@@ -35,6 +51,26 @@ $(MODEL): model/spals.va
 	mkdir -p $(@D)
 	openvaf $< -o $@
 
+# MODEL CARDS
+# one card a corner from the model bench's fit, committed under model/
+MODEL_CORNERS := tt ss_hot ff_hot sf_cold fs_hot
+MODEL_CARDS := build/model_cards
+MODEL_CARDS_JOBS ?= 1
+empty :=
+comma := ,
+.PHONY: model-cards
+
+model-cards: venv rtl layout model
+	@mkdir -p $(MODEL_CARDS)
+	signoff sim signoff/spals.toml model --corner $(subst $(empty) $(empty),$(comma),$(MODEL_CORNERS)) \
+		-j $(MODEL_CARDS_JOBS) --out $(MODEL_CARDS) > $(MODEL_CARDS).log 2>&1 \
+		|| { cat $(MODEL_CARDS).log; echo "model-cards: the model bench failed" >&2; exit 1; }
+	@for corner in $(MODEL_CORNERS); do \
+		card=$(MODEL_CARDS)/spec/model/$$corner/spals_card.mod; \
+		test -s $$card || { echo "model-cards: $$card was not written" >&2; exit 1; }; \
+		cp $$card model/spals_$$corner.mod; echo "model/spals_$$corner.mod"; \
+	done
+
 # TEST LOGIC FLOW
 # the stock OpenROAD flow, from scratch, under build/flow
 .PHONY: flow
@@ -43,12 +79,12 @@ flow:
 
 # the logic as kit cells for idle; committed, remade after make flow
 .PHONY: logic-netlist
-logic-netlist:
+logic-netlist: venv
 	$(PYTHON) -m spals.netlist build/flow/results/ihp-sg13g2/spals_testctl/base/6_final.v -o cells/spals_testctl_netlist.sp
 
 # CHAIN AT TYPICAL
 # print the table even when a row misses, and keep the simulator's status
-chain: rtl
+chain: venv rtl layout model
 	@signoff sim signoff/spals.toml chain --corner tt --samples 0 -j 1 --out build/chain; \
 	status=$$?; cat build/chain/spec/table.md; exit $$status
 
@@ -61,7 +97,7 @@ crossing_ff_hot_low := --corner ff_hot --at vdd=1.08 --at vddh=3.0
 
 crossings: $(addprefix crossing-,$(CROSSINGS))
 
-crossing-%: rtl
+crossing-%: venv rtl layout model
 	@mkdir -p build/crossings; \
 	signoff sim signoff/spals.toml chain testmode pulses exits $(crossing_$*) --samples 0 -j 2 --out build/crossings/$* \
 		> build/crossings/$*.log 2>&1; \
@@ -71,18 +107,35 @@ crossing-%: rtl
 # a dense sweep of widths of both signs and the runt band by bisection to 10 ps, at each corner
 PULSE_CORNERS := tt ss_hot ff_hot sf_cold fs_hot
 
-pulses: rtl layout
+pulses: venv rtl layout
 	@mkdir -p build/pulse_sweep
 	@$(PYTHON) -m spals.pulse_sweep $(addprefix --corner ,$(PULSE_CORNERS)) -j 2 --out build/pulse_sweep \
 		> build/pulse_sweep/sweep.log; status=$$?; cat build/pulse_sweep/sweep.log; exit $$status
 
+# TEST-MODE CURRENT, OUTSIDE CI
+# the ring with the logic counting as the kit's cells, at tt and at the fast cold crossing
+TESTCURRENT := build/testcurrent
+TESTCURRENT_CONFIG ?= signoff/spals.toml
+TESTCURRENT_RUNS := tt ff_cold
+testcurrent_tt := --corner tt
+testcurrent_ff_cold := $(crossing_ff_cold)
+.PHONY: testcurrent
+
+testcurrent: $(addprefix testcurrent-,$(TESTCURRENT_RUNS))
+
+testcurrent-%: venv rtl layout model
+	@mkdir -p $(TESTCURRENT); \
+	signoff sim $(TESTCURRENT_CONFIG) testcurrent $(testcurrent_$*) -j 1 --out $(TESTCURRENT)/$* \
+		> $(TESTCURRENT)/$*.log 2>&1; \
+	status=$$?; echo "testcurrent $*:"; cat $(TESTCURRENT)/$*.log; exit $$status
+
 # CI
 test: pytest signoff
 
-pytest:
+pytest: venv
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl layout model
+signoff: venv rtl layout model
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
 	@for config in $(CONFIGS); do \
@@ -103,8 +156,10 @@ datasheet_sim = signoff sim signoff/spals.toml $(2) -j $(DATASHEET_JOBS) --out $
 
 .PHONY: datasheet datasheet-table
 
-datasheet: rtl layout model
+# every plot comes from this one run; the commit it simulated is recorded beside the runs
+datasheet: venv rtl layout model
 	@mkdir -p $(DATASHEET)
+	@git describe --always --dirty > $(DATASHEET)/commit
 	@$(call datasheet_sim,chain_tt,chain --corner tt --samples 0)
 	@$(call datasheet_sim,chain_ss_hot,chain --corner ss_hot --samples 0)
 	@$(call datasheet_sim,chain_ff_hot,chain --corner ff_hot --samples 0)
@@ -117,7 +172,8 @@ datasheet: rtl layout model
 	$(PLOTS) layout $(CORE_GDS) --out doc/core_layout.png
 	@$(call datasheet_sim,model_tt,model --corner tt)
 	$(PLOTS) model $(DATASHEET)/model_tt --out doc/model_edge.png
+	@echo "datasheet: plots from the runs of commit $$(cat $(DATASHEET)/commit) under $(DATASHEET)"
 
-# min, typ and max table of the datasheet from a finished signoff run
-datasheet-table:
-	$(PYTHON) -m spals.datasheet $(DATASHEET_RUN) --testmode
+# tables of the datasheet from CI's signoff run, make crossings and make testcurrent
+datasheet-table: venv
+	$(PYTHON) -m spals.datasheet $(DATASHEET_RUN) --crossings build/crossings --testcurrent $(TESTCURRENT)

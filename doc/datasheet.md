@@ -66,7 +66,7 @@ VDDH above 3.3 V exceeds the kit's stated gate rating for sg13_hv at the output 
 
 ## Electrical characteristics
 
-Min and max are over the five corners below, and typ is the tt corner. Rows over mismatch give the least, mean and greatest of the 30 fixed-seed samples. A limit marked (project) is a row that we added to the specification's, and is held in sign-off just the same.
+Min and max are over the five corners and the three crossings below, each with the run that gave it, and typ is the tt corner. Rows over mismatch give the least, mean and greatest of the 30 fixed-seed samples. A limit marked (project) is a row that we added to the specification's, and is held in sign-off just the same.
 
 | Corner | Process | VDDL (V) | VDDH (V) | Temperature (C) | Purpose |
 |---|---|---|---|---|---|
@@ -75,46 +75,53 @@ Min and max are over the five corners below, and typ is the tt corner. Rows over
 | ff_hot | ff, bcs wires | 1.32 | 3.6 | 125 | leakage |
 | sf_cold | sf | 1.08 | 3.6 | −40 | level-shifter headroom |
 | fs_hot | fs | 1.32 | 3.0 | 125 | opposite skew |
+| ss_cold (crossing) | ss, wcs wires | 1.08 | 3.0 | −40 | slow and cold |
+| ff_cold (crossing) | ff, bcs wires | 1.32 | 3.6 | −40 | fastest ring, most power |
+| ff_hot_low (crossing) | ff, bcs wires | 1.08 | 3.0 | 125 | fast and hot at the lowest supplies |
+
+The crossings run only `chain` and `testmode` (`make -k -j3 crossings`), so the rows of the other benches span the five corners, and a row that the specification states at one corner (power at tt) also spans the crossings.
 
 | Parameter | Min | Typ | Max | Unit | Over | Limit | Source |
 |---|---|---|---|---|---|---|---|
-| Propagation delay, IN to OUT into 2 pF | 1.034 | 1.107 | 1.749 | ns | 5 corners | at most 2; at most 1.2 at tt (stretch) | extracted core |
-| OUT rise time, 10 to 90% | 0.217 | 0.284 | 0.432 | ns | 5 corners | at most 0.8 | extracted core |
-| OUT fall time, 90 to 10% | 0.195 | 0.242 | 0.377 | ns | 5 corners | at most 0.8 | extracted core |
-| Duty cycle at 100 MHz | 50.01 | 50.26 | 50.49 | % | 5 corners | 45 to 55 | extracted core |
-| Duty cycle at 100 MHz | 50.13 | 50.25 | 50.36 | % | 30 samples at tt | 45 to 55 | extracted core |
-| OUT swing at 100 MHz, share of VDDH | 100.0 | 100.0 | 100.0 | % | 5 corners | at least 90 | extracted core |
-| OUT swing at 100 MHz, share of VDDH | 100.0 | 100.0 | 100.0 | % | 30 samples at sf_cold | at least 90 (project) | extracted core |
-| Power at 100 MHz into 2 pF | 4.796 | 4.796 | 4.796 | mW | tt only | at most 7 at tt | extracted core |
-| Static current, VDDL and VDDH | 4.906 |  | 4.906 | uA | ff_hot only | at most 5 at ff_hot | extracted core, logic as the kit's cells from the flow's netlist |
-| Dead time at the output gates | 66.58 | 81.55 | 124.0 | ps | 5 corners | at least 50 (project) | extracted core |
-| Dead time at the output gates | 77.73 | 80.93 | 83.88 | ps | 30 samples at tt | at least 50 (project) | extracted core |
-| Dead time at the output gates | 64.41 | 66.56 | 69.31 | ps | 30 samples at sf_cold | at least 50 (project) | extracted core |
-| Crowbar charge per edge, share of 2 pF × VDDH | 3.142 | 3.401 | 4.034 | % | 5 corners | at most 5 (project) | extracted core |
-| Crowbar charge per edge, share of 2 pF × VDDH | 3.370 | 3.407 | 3.459 | % | 30 samples at tt | at most 5 (project) | extracted core |
-| Shoot-through charge per edge, share of 2 pF × VDDH | 2.6e-07 | 1.2e-05 | 6.4e-03 | % | 5 corners | at most 1 (project) | extracted core |
-| Shoot-through charge per edge, share of 2 pF × VDDH | 1.1e-05 | 1.2e-05 | 1.2e-05 | % | 30 samples at tt | at most 1 (project) | extracted core |
-| Rising latch node, 50 to 90% of VDDH | 0.159 | 0.193 | 0.300 | ns | 5 corners | at most 1 (project) | extracted core |
-| OUT during the VDDH ramp, VDDL at 0, share of VDDH | 0.900 | 1.031 | 1.379 | % | 5 corners | at most 10 (project) | extracted core |
-| ng and pg after the VDDH ramp, share of VDDH | 100.0 | 100.0 | 100.0 | % | 5 corners | at least 90 (project) | extracted core |
-| OUT after VDDL is lost, share of VDDH | 3.1e-08 | 6.3e-08 | 1.4e-05 | % | 5 corners | at most 10 (project) | extracted core |
-| ng and pg after VDDL is lost, share of VDDH | 100.0 | 100.0 | 100.0 | % | 5 corners | at least 90 (project) | extracted core |
-| Ring start after TEST_EN | 1.008 | 1.073 | 1.703 | ns | 5 corners | at most 20 | extracted core, RTL in d_cosim |
-| Count error | -0.046 | -0.046 | 0.777 | counts | 5 corners | -1 to 1 | extracted core, RTL in d_cosim |
-| Model delay error against transistors | 0.422 | 1.778 | 2.658 | % | 5 corners | at most 10 | model |
-| Duty cycle at 200 MHz, worst pulse of a PRBS-11 record | 50.27 | 50.70 | 51.10 | % | 5 corners | 45 to 55 (stretch) | model |
-| Duty cycle at 100 MHz, worst pulse of a PRBS-11 record | 50.14 | 50.33 | 50.55 | % | 5 corners | 45 to 55 (project) | model |
-| Propagation delay of the model | 1.061 | 1.126 | 1.743 | ns | 5 corners | at most 2 (project) | model |
-| Model ring period against transistors | 0.082 | 0.458 | 1.495 | % | 5 corners | at most 5 (project) | model |
-| Failures of the logic bench | 0.000 | 0.000 | 0.000 | failures | tt only | at most 0 at tt | RTL in Icarus and in d_cosim around the model |
-| Outputs unknown after reset | 0.000 | 0.000 | 0.000 | outputs | tt only | at most 0 at tt | RTL in Icarus and in d_cosim around the model |
-| Setup slack of the routed logic | 0.031 | 0.031 | 0.031 | ns | tt only | at least 0 at tt | routed logic |
-| Hold slack of the routed logic | 0.115 | 0.115 | 0.115 | ns | tt only | at least 0 at tt | routed logic |
-| Routing violations of the logic | 0.000 | 0.000 | 0.000 | violations | tt only | at most 0 at tt | routed logic |
-| Outputs unknown after reset, routed netlist | 0.000 | 0.000 | 0.000 | outputs | tt only | at most 0 at tt (project) | routed logic |
-| Cells differing from the committed netlist | 0.000 | 0.000 | 0.000 | cells | tt only | at most 0 at tt (project) | routed logic |
+| Propagation delay, IN to OUT into 2 pF | 0.770 (ff_cold) | 1.107 | 1.749 (ss_hot) | ns | 5 corners, 3 crossings | at most 2; at most 1.2 at tt (stretch) | extracted core |
+| OUT rise time, 10 to 90% | 0.200 (ff_cold) | 0.284 | 0.432 (ss_hot) | ns | 5 corners, 3 crossings | at most 0.8 | extracted core |
+| OUT fall time, 90 to 10% | 0.171 (ff_cold) | 0.242 | 0.377 (ss_hot) | ns | 5 corners, 3 crossings | at most 0.8 | extracted core |
+| Duty cycle at 100 MHz | 50.01 (fs_hot) | 50.26 | 50.49 (sf_cold) | % | 5 corners, 3 crossings | 45 to 55 | extracted core |
+| Duty cycle at 100 MHz | 50.13 (tt sample 19) | 50.25 | 50.36 (tt sample 22) | % | 30 samples at tt | 45 to 55 | extracted core |
+| OUT swing at 100 MHz, share of VDDH | 100.0 (tt) | 100.0 | 100.0 (tt) | % | 5 corners, 3 crossings | at least 90 | extracted core |
+| OUT swing at 100 MHz, share of VDDH | 100.0 (sf_cold sample 1) | 100.0 | 100.0 (sf_cold sample 1) | % | 30 samples at sf_cold | at least 90 (project) | extracted core |
+| Power at 100 MHz into 2 pF | 3.845 (ss_cold) | 4.796 | 5.855 (ff_cold) | mW | tt, 3 crossings | at most 7 at tt | extracted core |
+| Static current, VDDL and VDDH | 4.906 (ff_hot) |  | 4.906 (ff_hot) | uA | ff_hot only | at most 5 at ff_hot | extracted core, logic as the kit's cells from the flow's netlist |
+| Dead time at the output gates | 57.77 (ff_cold) | 81.55 | 124.0 (ss_hot) | ps | 5 corners, 3 crossings | at least 50 (project) | extracted core |
+| Dead time at the output gates | 77.73 (tt sample 17) | 80.93 | 83.88 (tt sample 22) | ps | 30 samples at tt | at least 50 (project) | extracted core |
+| Dead time at the output gates | 64.41 (sf_cold sample 2) | 66.56 | 69.31 (sf_cold sample 23) | ps | 30 samples at sf_cold | at least 50 (project) | extracted core |
+| Crowbar charge per edge, share of 2 pF × VDDH | 2.896 (ss_cold) | 3.401 | 4.034 (ff_hot) | % | 5 corners, 3 crossings | at most 5 (project) | extracted core |
+| Crowbar charge per edge, share of 2 pF × VDDH | 3.370 (tt sample 13) | 3.407 | 3.459 (tt sample 17) | % | 30 samples at tt | at most 5 (project) | extracted core |
+| Shoot-through charge per edge, share of 2 pF × VDDH | 5.9e-09 (ss_cold) | 1.2e-05 | 6.4e-03 (ff_hot) | % | 5 corners, 3 crossings | at most 1 (project) | extracted core |
+| Shoot-through charge per edge, share of 2 pF × VDDH | 1.1e-05 (tt sample 4) | 1.2e-05 | 1.2e-05 (tt sample 23) | % | 30 samples at tt | at most 1 (project) | extracted core |
+| Rising latch node, 50 to 90% of VDDH | 0.135 (ff_cold) | 0.193 | 0.300 (ss_hot) | ns | 5 corners, 3 crossings | at most 1 (project) | extracted core |
+| OUT during the VDDH ramp, VDDL at 0, share of VDDH | 0.900 (ff_hot) | 1.031 | 1.379 (ss_hot) | % | 5 corners | at most 10 (project) | extracted core |
+| ng and pg after the VDDH ramp, share of VDDH | 100.0 (tt) | 100.0 | 100.0 (tt) | % | 5 corners | at least 90 (project) | extracted core |
+| OUT after VDDL is lost, share of VDDH | 3.1e-08 (sf_cold) | 6.3e-08 | 1.4e-05 (ff_hot) | % | 5 corners | at most 10 (project) | extracted core |
+| ng and pg after VDDL is lost, share of VDDH | 100.0 (tt) | 100.0 | 100.0 (tt) | % | 5 corners | at least 90 (project) | extracted core |
+| Ring start after TEST_EN | 0.747 (ff_cold) | 1.073 | 1.703 (ss_hot) | ns | 5 corners, 3 crossings | at most 20 | extracted core, RTL in d_cosim |
+| Count error | -0.253 (ss_cold) | -0.046 | 0.777 (ss_hot) | counts | 5 corners, 3 crossings | -1 to 1 | extracted core, RTL in d_cosim |
+| Model delay error against transistors | 0.422 (sf_cold) | 1.778 | 2.658 (ff_hot) | % | 5 corners | at most 10 | model |
+| Duty cycle at 200 MHz, worst pulse of a PRBS-11 record | 50.27 (fs_hot) | 50.70 | 51.10 (sf_cold) | % | 5 corners | 45 to 55 (stretch) | model |
+| Duty cycle at 100 MHz, worst pulse of a PRBS-11 record | 50.14 (fs_hot) | 50.33 | 50.55 (sf_cold) | % | 5 corners | 45 to 55 (project) | model |
+| Propagation delay of the model | 1.061 (ff_hot) | 1.126 | 1.743 (ss_hot) | ns | 5 corners | at most 2 (project) | model |
+| Model ring period against transistors | 0.082 (fs_hot) | 0.458 | 1.495 (ss_hot) | % | 5 corners | at most 5 (project) | model |
+| Failures of the logic bench | 0.000 (tt) | 0.000 | 0.000 (tt) | failures | tt only | at most 0 at tt | RTL in Icarus and in d_cosim around the model |
+| Outputs unknown after reset | 0.000 (tt) | 0.000 | 0.000 (tt) | outputs | tt only | at most 0 at tt | RTL in Icarus and in d_cosim around the model |
+| Setup slack of the routed logic | 0.031 (tt) | 0.031 | 0.031 (tt) | ns | tt only | at least 0 at tt | routed logic |
+| Hold slack of the routed logic | 0.115 (tt) | 0.115 | 0.115 (tt) | ns | tt only | at least 0 at tt | routed logic |
+| Routing violations of the logic | 0.000 (tt) | 0.000 | 0.000 (tt) | violations | tt only | at most 0 at tt | routed logic |
+| Outputs unknown after reset, routed netlist | 0.000 (tt) | 0.000 | 0.000 (tt) | outputs | tt only | at most 0 at tt (project) | routed logic |
+| Cells differing from the committed netlist | 0.000 (tt) | 0.000 | 0.000 (tt) | cells | tt only | at most 0 at tt (project) | routed logic |
 
-The source column says which netlist gave each figure. "Extracted core" is the core extracted from its drawn layout (capacitance only) with the other blocks on schematic with estimated wire loads. In the test-mode rows the counter runs as RTL in ngspice through d_cosim. The static current takes the logic as the kit's transistor-level cells from the flow's final netlist, because d_cosim draws no supply current; of its 4.906 uA, about 2.6 uA is the logic's leakage (against 2.286 uA with the logic in d_cosim, from `signoff sim signoff/spals.toml idle --corner ff_hot` on the extracted core, in the design notes, section Logic in idle). "Model" rows run the Verilog-A model fitted at the same corner, "RTL" rows the counter in Icarus or d_cosim around the model, and "routed logic" rows the stock flow's result at its slow and fast libraries. The table is the output of `python3 -m spals.datasheet` on the sign-off run of CI (`.ci/run` in a fresh clone at commit 7541b3f, `signoff run signoff/spals.toml`, every corner, the mismatch samples and the faults).
+The source column says which netlist gave each figure. "Extracted core" is the core extracted from its drawn layout (capacitance only) with the other blocks on schematic with estimated wire loads. In the test-mode rows the counter runs as RTL in ngspice through d_cosim. The static current takes the logic as the kit's transistor-level cells from the flow's final netlist, because d_cosim draws no supply current; of its 4.906 uA, about 2.6 uA is the logic's leakage (against 2.286 uA with the logic in d_cosim, from `signoff sim signoff/spals.toml idle --corner ff_hot` on the extracted core, in the design notes, section Logic in idle). "Model" rows run the Verilog-A model fitted at the same corner, "RTL" rows the counter in Icarus or d_cosim around the model, and "routed logic" rows the stock flow's result at its slow and fast libraries. Each minimum and maximum names the corner, crossing or mismatch sample that gave it.
+
+The table is the output of `make datasheet-table` (`python3 -m spals.datasheet`) on two sets of runs of the circuits of CI's run at commit 7541b3f, unchanged since: `signoff sim signoff/spals.toml chain idle powerup testmode model -j 2` at commit e589d93 (every row's corners and its 30 mismatch samples) for the five corners, and `make -k -j3 crossings` for the crossings. The logic and flow rows, which that simulation left out, are from CI's run at 7541b3f. The rows of the pulse, exit and wake benches, the 30 idle samples at ff_hot and the narrowest pulse passed are not in the table yet, since those benches are not in this design; `make datasheet-table` names them as missing until CI's run holds them.
 
 The rising and falling delays and the chain's internal segments at each corner are in the design notes, section "Schematic against the extracted core".
 
@@ -146,28 +153,58 @@ The `powerup` bench ramps VDDH in 1 us with VDDL at 0, then brings VDDL up, driv
 
 In test mode the select closes a ring through the whole chain and the down-shifter, and the test logic counts its cycles over eight REF_CLK cycles. The sequence on the tester:
 
-1. Hold RST_N high and run REF_CLK at 10 MHz, with TEST_EN low.
+1. Run REF_CLK at 10 MHz with TEST_EN low and RST_N high.
 2. Raise TEST_EN. The ring starts within a few nanoseconds. The logic synchronises TEST_EN, lets the ring settle for one REF_CLK cycle, counts for eight cycles (800 ns) and raises DONE one cycle later, about 1.25 us after TEST_EN.
 3. Read COUNT[9:0] while DONE is high. TEST_EN must stay high until COUNT has been read.
 4. Lower TEST_EN. This clears COUNT, DONE and the sequencer and returns the macro to normal operation. The next count needs no RST_N.
 
-IN is ignored while TEST_EN is high, and OUT toggles at the ring frequency (about 350 MHz at tt) into its load. The power stage that OUT drives must therefore be held off by other means during the test. We have not simulated the supply current in test mode. A dead ring reads 0.
+RST_N need not be pulsed after power-up. Every flop of the logic is cleared asynchronously by RST_N low or by TEST_EN low (`clear_n = rst_n & test_en` in `rtl/spals_testctl.sv`), so TEST_EN held low while the supplies come up, or lowered once before the first count, leaves COUNT and DONE at 0. The third case of the reset test (`rtl/tb/spals_testctl_reset_tb.sv`) does exactly this: its inputs come up from unknown with RST_N high, TEST_EN low clears the logic, and a full count through DONE follows with no unknown output, in the RTL and in the routed netlist. RST_N is needed only to abort a count while TEST_EN stays high.
+
+IN is ignored while TEST_EN is high, and OUT toggles at the ring frequency into its load, about 350 MHz at tt and 514 MHz at the fast cold crossing. The power stage that OUT drives must therefore be held off by other means during the test. A dead ring reads 0.
+
+### Count and delay
 
 The count converts to delay as
 
 count ≈ 800 ns / loop period, loop period = 2 × loop delay,
 
-so the loop delay is about 400 ns / count. The loop delay is one trip around the ring, from the select through the chain to OUT and back through the down-shifter, so it is longer than the propagation delay from IN to OUT by the down-shifter and the select (about 0.3 ns at tt). The count agrees with 800 ns over the loop period within ±1 count at every corner. One count is worth a loop delay of about (loop delay)² / 400 ns, so the ±1 count error is worth 4 to 13 ps of loop delay over the corners, finer on a fast part.
+so the loop delay is about 400 ns / count. The loop delay is one trip around the ring, from the select through the chain to OUT and back through the down-shifter, so it is longer than the propagation delay from IN to OUT by the down-shifter and the select (about 0.3 ns at tt). The count agrees with 800 ns over the loop period within ±1 count at every corner and crossing. One count is worth a loop delay of about (loop delay)² / 400 ns, so the ±1 count error is worth 2 to 13 ps of loop delay, finer on a fast part.
 
-| Corner | Loop period (ns) | Count | Count error | One count in loop delay (ps) |
+| Run | Loop period (ns) | Count | Count error | One count in loop delay (ps) |
 |---|---|---|---|---|
 | tt | 2.857 | 280 | -0.046 | 5.1 |
 | ss_hot | 4.566 | 176 | 0.777 | 13.0 |
 | ff_hot | 2.601 | 308 | 0.391 | 4.2 |
 | sf_cold | 3.031 | 264 | 0.076 | 5.7 |
 | fs_hot | 3.260 | 246 | 0.574 | 6.6 |
+| ss_cold | 3.841 | 208 | -0.253 | 9.2 |
+| ff_cold | 1.946 | 411 | -0.193 | 2.4 |
+| ff_hot_low | 3.327 | 241 | 0.555 | 6.9 |
 
-Loop period, count and count error from the `testmode` runs of the same CI run, with the extracted core and the RTL in d_cosim (`python3 -m spals.datasheet RUN --testmode`).
+Corners and crossings from the same runs as the table of electrical characteristics, with the extracted core and the RTL in d_cosim.
+
+### Screening the delay limit
+
+A tester sees only the count, so the delay limit of 2.0 ns becomes a least count. We relate the two through the ratio of the loop period to the chain's propagation delay (tpd_ns of `chain`) in the same run. Over the five corners and the three crossings it lies between 2.516 (ff_hot) and 2.728 (ss_cold). A part at 2.0 ns therefore rings with a period of at least 5.032 ns. With REF_CLK at 10 MHz − 100 ppm the window is longest, 800.08 ns, and the count reads at most one more than the window over the period:
+
+| REF_CLK | Window (ns) | Count at 2.0 ns, least ratio | Count at 2.0 ns, greatest ratio |
+|---|---|---|---|
+| 10 MHz −100 ppm | 800.08 | 158.99 | 146.64 |
+| 10 MHz nominal | 800.00 | 158.97 | 146.62 |
+| 10 MHz +100 ppm | 799.92 | 158.96 | 146.61 |
+
+A part at 2.0 ns reads at most 159.99 counts, so at most 159, and a screen that passes COUNT of 160 or more rejects every part at or above the limit. The screen has no guard band of its own, since 159.99 lies 0.01 count under 160; a tester that wants one takes a higher count. REF_CLK's ±100 ppm moves the count by less than 0.02. The slowest simulated part, ss_hot at 1.749 ns, reads 176, 16 counts above the screen. The ratio comes from runs without mismatch; its spread over mismatch has not been simulated.
+
+### Supply current in test mode
+
+The `testcurrent` bench runs the ring with TEST_EN high, IN low, OUT into 2 pF and the logic as the kit's transistor-level cells from the flow's netlist, so that the counter draws its own current. TEST_EN rises at 5 ns, and REF_CLK's first four edges come 20 ns apart, so the window opens at 70 ns; from there REF_CLK runs at 10 MHz. The currents are averaged over whole ring periods from 80 to 190 ns, while COUNT2 toggles. The last column is VDDL from 20 to 68 ns, with the ring running and the counter held.
+
+| Run | Loop period (ns) | VDDL (mA) | VDDH (mA) | Power (mW) | VDDL before the window (mA) |
+|---|---|---|---|---|---|
+| tt | 2.859 | 0.357 | 5.003 | 16.94 | 0.331 |
+| ff_cold | 1.947 | 0.610 | 8.218 | 30.39 | 0.562 |
+
+Runs `build/testcurrent/tt` and `build/testcurrent/ff_cold` of `make testcurrent` at commit 5e3e8d2 (`signoff sim signoff/spals.toml testcurrent --corner tt`, and `--corner ff_hot --at temp=-40`), extracted core, each with one ngspice thread (about 10 and 17 minutes). Test mode takes about 17 mW at tt and 30 mW at the fast cold crossing, 3.5 and 5.2 times the power at 100 MHz there, since the ring runs at 350 and 514 MHz into the same 2 pF, which takes most of the VDDH current. The counter adds about 26 uA at tt and 48 uA at the fast cold crossing to VDDL (against the column before the window, which also holds REF_CLK's faster first edges).
 
 ### Test logic
 
@@ -205,18 +242,30 @@ The model `model/spals.va` (module `spals_model`) stands in for the whole macro 
 | *_tau_rise, *_tau_fall (s) | tt fit | time constants of each block's stages, named by block and stage |
 | output_pullup_resistance, output_pulldown_resistance (ohm) | tt fit | the output pair |
 
-Every fitted parameter defaults to its tt fit. The `model` bench prints each corner's fitted parameters under the same names (in ps, ohm and %); set them on the model card to simulate another corner. In ngspice the compiled model must be loaded before the netlist is parsed, so a deck loads it with `pre_osdi` (a relative path is taken from the deck's folder) and instantiates it through a model card. OSDI instances start with N.
+Every fitted parameter defaults to its tt fit. For the other corners we publish one parameter card each, `model/spals_CORNER.mod` with the model name `spals_CORNER` (tt, ss_hot, ff_hot, sf_cold, fs_hot). The `model` bench writes each card from its own fit at that corner, and `make model-cards` runs the bench at the five corners and copies the cards into `model/`. The cards use the model's own names and units: time constants in seconds, resistances in ohm, and `dnshift_threshold` as a share of VDDL. The bench prints its fitted parameters under the same names and in the same units.
+
+In ngspice the compiled model must be loaded before the netlist is parsed, so a deck loads it with `pre_osdi` (a relative path is taken from the deck's folder) and instantiates it through a card. OSDI instances start with N. A deck in a folder beside `model/` and `build/` that runs the macro at ss_hot:
 
 ```
+SPALS model at ss_hot, IN at 100 MHz from 50 ohm, OUT into 2 pF
+.include ../model/spals_ss_hot.mod
 .control
 pre_osdi ../build/model/spals.osdi
 .endc
-.model spals_va spals_model
-nspals in test_en out loop_clk vddl vddh 0 spals_va delay_scale=1.0
+
+vvddl vddl 0 1.08
+vvddh vddh 0 3.0
+vin   src 0 pulse(0 1.08 1n 100p 100p 4.9n 10n)
+rin   src in 50
+rtest 0 test_en 50
+nspals in test_en out loop_clk vddl vddh 0 spals_ss_hot
 cload out 0 2p
+
+.tran 5p 30n
+.end
 ```
 
-The line `osdi build/model/spals.osdi` in `.spiceinit` does the same for every deck run from the project's root.
+Its OUT follows IN by 1.70 ns rising and 1.74 ns falling, the model's figures at ss_hot below. The supplies and the temperature of the deck do not move the model's timing: each card holds the timing of its own corner. `delay_scale` and `dnshift_threshold` can also be set on the instance line. The line `osdi build/model/spals.osdi` in `.spiceinit` loads the model for every deck run from the project's root. `tests/test_model_cards.py` runs this deck with the ss_hot and tt cards.
 
 ### Accuracy
 
@@ -259,4 +308,6 @@ The stretch rows are met: delay at typical 1.107 ns (at most 1.2 ns) and the mod
 
 ## Making the figures
 
-`make datasheet` runs the named chain runs into `build/datasheet/` and writes the PNG files under `doc/`. It takes about 40 chain runs (30 of them mismatch samples) and one model run at tt. `make datasheet-table DATASHEET_RUN=FOLDER` prints the table of electrical characteristics and the test-mode table from a finished `signoff run` (default `build/signoff/spals`, the folder of CI's run) and lists the rows that the run lacks, so both tables can be refreshed from a new CI run by pasting them in.
+`make datasheet` runs the named chain runs and one model run at tt into `build/datasheet/`, writes every plot of this datasheet under `doc/` from them, and records the commit that they simulated in `build/datasheet/commit`. It takes about 40 chain runs (30 of them mismatch samples). The plots above come from such runs at commits ef646de (chain and layout) and ef9f82b (model), whose circuits and model are today's; the next `make datasheet` makes them all from one run and names its commit.
+
+`make datasheet-table` prints the tables of electrical characteristics, test mode, screening and test-mode current from three sources: CI's `signoff run` (`DATASHEET_RUN`, default `build/signoff/spals`), `make -k -j3 crossings` (`build/crossings/NAME`) and `make testcurrent` (`build/testcurrent/NAME`). It exits 0 only when every row, crossing and run that the tables hold is there, and otherwise names each one that is missing and exits 1. The tables can then be pasted in as they are.
