@@ -13,7 +13,7 @@ CORNER_ORDER = ["tt", "ss_hot", "ff_hot", "sf_cold", "fs_hot"]
 
 # make crossings writes build/crossings/NAME, each a chain and testmode run at one crossing
 CROSSINGS = ("ss_cold", "ff_cold", "ff_hot_low")
-CROSSING_BENCHES = ("chain", "testmode")
+CROSSING_BENCHES = ("chain", "testmode", "pulses", "exits")
 
 # make testcurrent writes build/testcurrent/NAME
 TESTCURRENT_RUNS = ("tt", "ff_cold")
@@ -48,6 +48,7 @@ PARAMETERS = {
     "pulse_distortion_mismatch": "Width change of IN pulses from 1 ns",
     "exit_undriven": "Both output devices off after TEST_EN falls",
     "exit_gate_transit": "Output gate between 10 and 90% of VDDH after TEST_EN falls",
+    "one_pulse_swing": "OUT swing for one 2 ns IN pulse, share of VDDH",
     "powerup_out": "OUT during the VDDH ramp, VDDL at 0, share of VDDH",
     "powerup_gates": "ng and pg after the VDDH ramp, share of VDDH",
     "vddl_loss_out": "OUT after VDDL is lost, share of VDDH",
@@ -78,6 +79,7 @@ SOURCES = {
     "powerup": "{core}",
     "pulses": "{core}",
     "exits": "{core}",
+    "pulse_one": "{core}",
     "testmode": "{core}, RTL in d_cosim",
     "wake": "logic as the kit's cells from the flow's netlist, power switch as a transistor",
     "model": "model",
