@@ -669,3 +669,15 @@ One run each at tt unless named, on this design:
 | wake | above | 0 flops at tt and ss_hot |
 
 With the port buffers the setup slack fell from 31 ps to 26 ps at the slow library; the worst path is still the counter's high section (`count_high[0]` to `count_high[4]`). We did not run `testmode`, `chain`, `powerup` or `model` at the other corners, nor the crossings; the power cell is not drawn.
+
+## Datasheet and set-up
+
+### Test-mode supply current
+
+`benches/testcurrent.sp` runs the top with TEST_EN high, IN low and the logic counting as the kit's cells from the flow's netlist, and `python3 -m spals.testcurrent` averages each supply over whole ring periods from 80 to 190 ns, after the window has opened. REF_CLK's first edges come 20 ns apart, so the window opens at 70 ns. It is outside CI (`make testcurrent`, at tt and at the fast cold crossing), since a run takes about 10 minutes of one core at tt and 17 at the crossing.
+
+### Failures met
+
+- The first testcurrent deck ran 430 ns and was stopped at the fast cold crossing by signoff's 30-minute limit for a run. The deck now opens the window early and runs 190 ns, and the bench sets `minutes = 60`.
+- The first testcurrent runs were started without build/venv on the PATH, so every post script stopped on a missing scipy and the runs gave nothing: the hazard of a fresh clone. The Makefile now makes the venv and puts it first on the PATH of every recipe, so `make` and `make test` work from a fresh clone with an empty HOME.
+- Probing COUNT0 in the testcurrent deck read a constant: the kit-cell netlist of that time left COUNT0, COUNT1 and COUNT4 to COUNT6 unconnected (see the netlist generator's `assign` failure above). The deck probes COUNT2.
