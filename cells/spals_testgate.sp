@@ -36,8 +36,8 @@ xd1n  SELB  SEL  VSS  VSS  sg13_lv_nmos w=1u l=0.13u     ; drives the keeper, th
 xd1p  SELB  SEL  VDDL VDDL sg13_lv_pmos w=2u l=0.13u
 xkpn  SEL   SELB VSS  VSS  sg13_lv_nmos w=0.3u l=0.13u   ; weak against either stack, holds sel when both are cut
 xkpp  SEL   SELB VDDL VDDL sg13_lv_pmos w=0.6u l=0.13u
-xd2n  SELD  SELB VSS  VSS  sg13_lv_nmos w=0.5u l=1.5u    ; long channels set the lockout time; this one after a falling sel
-xd2p  SELD  SELB VDDL VDDL sg13_lv_pmos w=1u l=0.8u     ; after a rising sel; shorter, since the chain's p-channel devices add more there
+xd2n  SELD  SELB VSS  VSS  sg13_lv_nmos w=0.3u l=0.9u    ; long channels set the lockout time; this one after a falling sel
+xd2p  SELD  SELB VDDL VDDL sg13_lv_pmos w=0.6u l=0.5u   ; after a rising sel; narrow, so as not to slow selb
 xd3n  SELDB SELD VSS  VSS  sg13_lv_nmos w=1u l=0.13u    ; short channels from here on sharpen hold's edge
 xd3p  SELDB SELD VDDL VDDL sg13_lv_pmos w=2u l=0.13u
 xd4n  HOLD  SELDB VSS  VSS  sg13_lv_nmos w=4u l=0.13u    ; drives 72 um of stack gates
