@@ -22,10 +22,10 @@ xsn3  SEL   LOOPN   sn3 VSS sg13_lv_nmos w=8u l=0.13u
 xsn4  sn3   TEST_EN szn VSS sg13_lv_nmos w=8u l=0.13u
 xszn  szn   HOLD    VSS VSS sg13_lv_nmos w=24u l=0.13u ng=4  ; shared by both stacks, three times wider
 xsan  szn   SELB    VSS VSS sg13_lv_nmos w=2u l=0.13u    ; holds a low sel, so that the select is transparent at DC
-xsp1  sp    IN      szp  VDDL sg13_lv_pmos w=32u l=0.13u ng=4  ; four times the n width, which evens the edges at ss_hot
-xsp2  sp    ENB     szp  VDDL sg13_lv_pmos w=32u l=0.13u ng=4
-xsp3  SEL   LOOPN   sp   VDDL sg13_lv_pmos w=32u l=0.13u ng=4
-xsp4  SEL   TEST_EN sp   VDDL sg13_lv_pmos w=32u l=0.13u ng=4
+xsp1  sp    IN      szp  VDDL sg13_lv_pmos w=24u l=0.13u ng=4  ; twice the n width, which evens the edges at ss_hot
+xsp2  sp    ENB     szp  VDDL sg13_lv_pmos w=24u l=0.13u ng=4
+xsp3  SEL   LOOPN   sp   VDDL sg13_lv_pmos w=24u l=0.13u ng=4
+xsp4  SEL   TEST_EN sp   VDDL sg13_lv_pmos w=24u l=0.13u ng=4
 xszp  szp   HOLD    VDDL VDDL sg13_lv_pmos w=48u l=0.13u ng=8
 xsap  szp   SELB    VDDL VDDL sg13_lv_pmos w=4u l=0.13u  ; holds a high sel
 
@@ -36,12 +36,12 @@ xd1n  SELB  SEL  VSS  VSS  sg13_lv_nmos w=1u l=0.13u     ; drives the keeper, th
 xd1p  SELB  SEL  VDDL VDDL sg13_lv_pmos w=2u l=0.13u
 xkpn  SEL   SELB VSS  VSS  sg13_lv_nmos w=0.3u l=0.13u   ; weak against either stack, holds sel when both are cut
 xkpp  SEL   SELB VDDL VDDL sg13_lv_pmos w=0.6u l=0.13u
-xd2n  SELD  SELB VSS  VSS  sg13_lv_nmos w=0.3u l=0.9u    ; long channels set the lockout time; this one after a falling sel
-xd2p  SELD  SELB VDDL VDDL sg13_lv_pmos w=0.6u l=0.5u   ; after a rising sel; narrow, so as not to slow selb
-xd3n  SELDB SELD VSS  VSS  sg13_lv_nmos w=1u l=0.13u    ; short channels from here on sharpen hold's edge
-xd3p  SELDB SELD VDDL VDDL sg13_lv_pmos w=2u l=0.13u
-xd4n  HOLD  SELDB VSS  VSS  sg13_lv_nmos w=4u l=0.13u    ; drives 72 um of stack gates
-xd4p  HOLD  SELDB VDDL VDDL sg13_lv_pmos w=8u l=0.13u
+xd2n  SELD  SELB VSS  VSS  sg13_lv_nmos w=0.5u l=0.5u    ; long channels set the lockout time
+xd2p  SELD  SELB VDDL VDDL sg13_lv_pmos w=1u l=0.5u
+xd3n  SELDB SELD VSS  VSS  sg13_lv_nmos w=0.5u l=0.5u
+xd3p  SELDB SELD VDDL VDDL sg13_lv_pmos w=1u l=0.5u
+xd4n  HOLD  SELDB VSS  VSS  sg13_lv_nmos w=2u l=0.13u    ; drives 72 um of stack gates
+xd4p  HOLD  SELDB VDDL VDDL sg13_lv_pmos w=4u l=0.13u
 
 * LOOP CLOCK GATE
 xcn1  lcn  TEST_EN cn1 VSS  sg13_lv_nmos w=1u l=0.13u    ; NAND2, unit n 0.5 um
