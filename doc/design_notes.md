@@ -239,7 +239,11 @@ The first six lines come from our deck on the extracted core, with the re-arm ad
 | 7 | signoff runs of 6 at ss_hot and ff_hot | 0.235 ns; 1 ns pulses 280 ps long at ss_hot | |
 | 8 | window inverters at L = 1 um, five corners | 0.468 ns (fs_hot); distortion 92 ps at ss_hot | |
 | 9 | window inverters at L = 0.8 um, ss_hot and fs_hot | distortion 168 ps at ss_hot | |
+| 10 | sharper hold (last two lockout stages 1/2 and 4/8 um at L = 0.13 um), second stage 0.5/1 um at L = 1.25 um (n) and 0.8 um (p), p-channel stack 32 um; five corners, commit 3fab053 | 0.399 ns (fs_hot); distortion 69.2 ps at ss_hot; gate transit 1.094 ns at tt, exits 0.535 ns at fs_hot | delay 1.775 ns at ss_hot |
+| 11 | as 10, n-channel device of the second stage at L = 1.5 um; tt, ss_hot, fs_hot, commit 197fb80 | 0.380 ns (tt); distortion 93.1 ps at ss_hot; gate transit 0.583 ns; exits 0.534 ns at fs_hot | |
+| 12 | as 11, second stage 0.3/0.6 um at L = 0.9/0.5 um; tt, ss_hot, fs_hot, commit b977c19 | 0.634 ns (fs_hot); distortion 70.2 ps at ss_hot; exits 0.620 ns at fs_hot | |
 
+- Attempts 10 to 12 each missed a row that the select of commit 33ef804 meets, and the select is back at that commit (0659334, `signoff sim signoff/spals.toml pulses --corner ss_hot`: distortion 135.5 ps, undriven 0.281 ns). See "Pulse distortion at ss_hot" below.
 - Attempts 2 and 3: the light copies load ng_off and pc1, so the turn-off copies and the falling OUT edge slow down.
 - Attempts 1 to 5 leave a band of widths near the pass-or-block width. There the pulse ends while the opposite node is still rising, its open assist fights its own returning pull-down (the pull-down wins at tt, the two balance at ss_hot), and ng is already off, because ng_off follows x directly. The output then stays off for the pulse width and the recovery together. No change inside the latch closes this, since the decision has to come before ng moves, so attempt 6 adds the lockout ahead of the input buffer.
 - Attempt 7: a 1 ns pulse came out 0.24 to 0.28 ns long at ss_hot. The window at L = 2 um was still open when the pulse ended, and the returning pull-down fought the assist. At L = 1 um the window still holds the node past 90% at every corner (settling 0.26 ns at worst). L = 0.8 um made the 1 ns pulses worse at ss_hot, and we kept 1 um.
@@ -288,12 +292,44 @@ The first six lines come from our deck on the extracted core, with the re-arm ad
 | one 2 ns pulse: OUT's swing (%) | 106.0 | 105.7 | 106.2 | 106.1 | 105.9 | at least 90 |
 
 - Four mismatch samples at tt (`signoff sim signoff/spals.toml pulses --corner tt --samples 4`, at commit 5f2c5d7, before the pw fix and the 24 um p-channel stack) gave undriven 0.199 to 0.201 ns, gate transit 0.366 to 0.463 ns and distortion 46.9 to 58.2 ps. The 30-sample rows were not run.
-- Pulse distortion misses at ss_hot, by 35 ps, on the positive 1 ns pulse alone (135 ps long); the other pulses of 1 ns and more are within 66 ps. Two causes add up. The lone edges differ by 37 ps there. And a 1 ns pulse at ss_hot returns while the assist of the node it raised is still open, so the returning pull-down fights it, as it did at L = 2 um, only shorter. A negative 1 ns pulse has the opposite trouble: ng is turned off by ng_off straight from x, but turned on through pg and the interlock about 0.6 ns later. ng is then on for only about 0.4 ns and OUT stops at 86% of the swing, which is why the narrowest pulse passed in full at ss_hot is 1.5 ns. The shorter window at L = 0.8 um made the positive pulse worse, not better, and we have not found why.
+- Pulse distortion misses at ss_hot, by 35 ps, on the positive 1 ns pulse alone (135 ps long); the other pulses of 1 ns and more are within 66 ps. Three causes add up; see "Pulse distortion at ss_hot" below. A negative 1 ns pulse has the opposite trouble: ng is turned off by ng_off straight from x, but turned on through pg and the interlock about 0.6 ns later. ng is then on for only about 0.4 ns and OUT stops at 86% of the swing, which is why the narrowest pulse passed in full at ss_hot is 1.5 ns. The shorter window at L = 0.8 um made the positive pulse worse, not better: it advances the window's closing by less than it advances x3's partly-on phase, in which the fight below is longest (not checked in a deck).
 - Pulses between the lockout's threshold (0.12 to 0.24 ns at the source) and about 0.8 ns are stretched to the lockout time, and at tt, ff_hot and fs_hot some of them leave a partial OUT pulse: the lockout time is shorter than what OUT needs for a full swing there. The band of runt widths is therefore wide, not the narrow band of R28; see the sweep below.
 
 Static current, `idle` at ff_hot: 3.77 uA with IN low and 3.96 uA with IN high (was 4.906 uA). VDDH carries 0.297 uA in both states, of which the detector draws 0.26 uA (a DC deck of the detector alone: 0.263 uA at ff_hot, 0.25 uA at tt, 0.14 uA at ss_hot, against 1.47 uA for the old device). `powerup` (the same command at commit 1b63619, with the new detector) holds OUT at 1.13% of VDDH at worst (ss_hot) during the ramp, and ng and pg at 100% after the ramp and after VDDL is lost, at every corner.
 
 The core's own configuration, at commit 983581b (the core has not changed since): `signoff run signoff/spals_core.toml` gives SIGNOFF PASS (DRC, LVS, spec 4 of 4, fault 1 of 1). x and xb carry 35.13 and 34.82 fF in the extracted netlist (0.86% apart). The rules script counts 0 LU.b and 0 wide-metal violations.
+
+### Pulse distortion at ss_hot
+
+We copied the ss_hot and fs_hot decks of `signoff sim signoff/spals.toml pulses` (cells of commit 33ef804, extracted core) and saved sel, hold, a, ab, x, xb, x3, xb3, ng, pg and OUT. The positive 1 ns pulse comes out 1.135 ns long, as in the signoff run. Against the 2 ns pulse, whose edges are as lone as this deck has, its trailing edge is late at every node from sel on, and its leading edge is 21 ps late at OUT:
+
+| Delay from IN's falling edge (ns) | sel | a | xb | x | pg | ng | OUT |
+|---|---|---|---|---|---|---|---|
+| 1 ns pulse | 0.166 | 0.354 | 0.704 | 1.023 | 1.235 | 1.615 | 1.900 |
+| 2 ns pulse | 0.125 | 0.315 | 0.587 | 0.921 | 1.135 | 1.518 | 1.809 |
+| added | 41 ps | 39 ps | 117 ps | 102 ps | 100 ps | 97 ps | 91 ps |
+
+The 135 ps are then 65 ps between the lone edges in this deck (OUT rises 1.744 ns and falls 1.809 ns after IN), 91 ps on the trailing edge and −21 ps on the leading edge.
+
+- In the select (41 ps): hold passes 50% 11 ps after IN's falling edge and 10% 0.20 ns after it, so sel rises through a p-channel stack that is still only part on.
+- In the latch (the other 78 ps, from ab to xb): when ab rises, x is still low and x3 has risen only to about 25% of VDDH, so xb's assist (the devices gated by x and x3) is still part open and fights xb's pull-down until x3 is through. For the 1.5 ns pulse x3 has passed 50% before ab moves, and its trailing edge is not late.
+
+Deck trials, each a change of the select in the copied netlist, with the positive 1 ns pulse at ss_hot and the longest undriven time at fs_hot:
+
+| Trial | +1 ns pulse at ss_hot | undriven at fs_hot (ns) |
+|---|---|---|
+| none | 135 ps | 0.415 |
+| last stage 4/8 um | 246 ps (hold 0.15 ns later, the third stage is slower) | not run |
+| second stage n 1 um, last stage n 4 um | 108 ps (sel on time, all 78 ps in the latch) | 0.593 |
+| p-channel stack 32 um / 40 um | 126 / 123 ps (the leading edge slows by 35 / 71 ps) | not run |
+| sharper hold, second stage at L = 1.0 / 1.5 um | 106 / 188 ps | 0.523 / 0.192 |
+| sharper hold, p-channel stack 32 um, second stage at L = 1.25 um | 89 ps, but 267 ps for the negative 1 ns pulse | 0.297 |
+| as above, p-channel device of the second stage at L = 0.8 um (attempt 10) | 69 ps, negative 4 ps | 0.399 |
+
+- The lockout after a falling sel (sel to hold at 50%) is 1.51 to 1.56 times longer at ss_hot than at fs_hot in every trial; the make-up of the chain does not change that. A hold released early enough for the 1 ns pulse at ss_hot leaves the pass-or-block band of the narrow positive pulses at fs_hot and tt, unless hold's edge is sharp, since a sharp edge turns the stack on later in its fall.
+- With sel on time the latch still adds 78 to 90 ps, and the row is met only with the lone edges brought together as well, by the wider p-channel stack.
+- Attempt 10 met distortion at every corner (11.6 to 69.2 ps) and kept every chain row (delay 1.775 ns at ss_hot, duty 49.93 to 50.07%), but missed two rows. At tt a narrow positive pulse stretched to the shorter lockout left ng between 10% and 90% for 1.094 ns; a longer lockout after a falling sel (attempt 11) mended that. At fs_hot one TEST_EN exit, 0.12 ns after the ring had pulled sel down, left a 0.16 ns sel runt that a passed and the lockout did not (hold never moved; the old select held sel low for 0.24 ns and let hold run), and ng was off for 0.535 ns with pg off (the waveforms come from a copy of the exits deck with attempt 11's cells). We think the wider stack's drains slow sel's fall and the longer second stage loads selb, so the keeper decides later; we did not check that in a deck, and a narrower second stage (attempt 12) made it worse.
+- What is left is the latch's open assist and the pass-or-block decision at an exit, neither of which the lockout's timing alone moves enough. A lockout that passes a pulse and then ends early at ss_hot only, or an assist window that closes before a 1 ns pulse returns, would be needed; the second is in the core.
 
 ### Dense sweep and runt band
 
