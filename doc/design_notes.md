@@ -320,13 +320,13 @@ Deck trials, each a change of the select in the copied netlist, with the positiv
 |---|---|---|
 | none | 135 ps | 0.415 |
 | last stage 4/8 um | 246 ps (hold 0.15 ns later, the third stage is slower) | not run |
-| second stage n 1 um, last stage n 4 um | 108 ps (sel on time, all 78 ps in the latch) | 0.593 |
+| second stage n 1 um, last stage n 4 um | 108 ps (sel on time; the latch adds 90 ps) | 0.593 |
 | p-channel stack 32 um / 40 um | 126 / 123 ps (the leading edge slows by 35 / 71 ps) | not run |
 | sharper hold, second stage at L = 1.0 / 1.5 um | 106 / 188 ps | 0.523 / 0.192 |
 | sharper hold, p-channel stack 32 um, second stage at L = 1.25 um | 89 ps, but 267 ps for the negative 1 ns pulse | 0.297 |
 | as above, p-channel device of the second stage at L = 0.8 um (attempt 10) | 69 ps, negative 4 ps | 0.399 |
 
-- The lockout after a falling sel (sel to hold at 50%) is 1.51 to 1.56 times longer at ss_hot than at fs_hot in every trial; the make-up of the chain does not change that. A hold released early enough for the 1 ns pulse at ss_hot leaves the pass-or-block band of the narrow positive pulses at fs_hot and tt, unless hold's edge is sharp, since a sharp edge turns the stack on later in its fall.
+- The lockout after a falling sel (sel to hold at 50%) is 1.51 to 1.56 times longer at ss_hot than at fs_hot in every trial; the make-up of the chain does not change that. A hold released early enough for the 1 ns pulse at ss_hot cuts the narrow positive pulses at fs_hot and tt short enough to leave runts (ng off with pg off, or ng stalled), unless hold's edge is sharp, since a sharp edge turns the stack on later in its fall.
 - With sel on time the latch still adds 78 to 90 ps, and the row is met only with the lone edges brought together as well, by the wider p-channel stack.
 - Attempt 10 met distortion at every corner (11.6 to 69.2 ps) and kept every chain row (delay 1.775 ns at ss_hot, duty 49.93 to 50.07%), but missed two rows. At tt a narrow positive pulse stretched to the shorter lockout left ng between 10% and 90% for 1.094 ns; a longer lockout after a falling sel (attempt 11) mended that. At fs_hot one TEST_EN exit, 0.12 ns after the ring had pulled sel down, left a 0.16 ns sel runt that a passed and the lockout did not (hold never moved; the old select held sel low for 0.24 ns and let hold run), and ng was off for 0.535 ns with pg off (the waveforms come from a copy of the exits deck with attempt 11's cells). We think the wider stack's drains slow sel's fall and the longer second stage loads selb, so the keeper decides later; we did not check that in a deck, and a narrower second stage (attempt 12) made it worse.
 - What is left is the latch's open assist and the pass-or-block decision at an exit, neither of which the lockout's timing alone moves enough. A lockout that passes a pulse and then ends early at ss_hot only, or an assist window that closes before a 1 ns pulse returns, would be needed; the second is in the core.
