@@ -178,12 +178,12 @@ The built macro was read with its netlists and with short decks around the extra
    * - R20
      - A narrow IN pulse, or TEST_EN falling mid-ring, left both latch nodes low and OUT undriven: the assist window is a one-shot from the opposite node, so a flip reversed before that copy had fallen left the returning node on its keeper. A 0.5 ns low pulse at tt left OUT at 46% of VDDH for 2.9 ns; one TEST_EN exit in twelve did the same.
      - hazard outside the rows
-     - Every IN pulse and every mode change ends with both output gates at a rail within one edge time: a pulse is passed in full or not at all, and the select changes source only where it cannot cut a pulse short. A lone edge's delay grows by at most 50 ps at ss_hot.
-     - ``pulses`` bench (IN pulses of both signs at every corner and over the tt samples) and ``exits`` bench (TEST_EN falling at steps through the ring phase): rows undriven, undriven_mismatch, gate_transit, gate_transit_mismatch, pulse_distortion, pulse_distortion_mismatch, exit_undriven and exit_gate_transit; a planted fault that undoes the repair
+     - Each assist gets a re-arm branch gated by its own node's second copy, so a node that has been low for two stages while the opposite node is low is pulled up; the windows close sooner (L = 1 um). The select is an AOI22 with a lockout: each new level of SEL is held for 0.5 to 0.95 ns over the corners, and a keeper with the first delay inverter passes or drops a pulse. The lockout sits after the select, so a TEST_EN exit cannot cut a ring pulse short either. A lone edge's delay grew by 30 ps at ss_hot (1.780 ns). Pulse distortion still misses at ss_hot (135.5 ps against 100 ps) and stands on the pending list with its attempts.
+     - ``pulses`` bench (IN pulses of both signs at every corner and over the tt samples) and ``exits`` bench (TEST_EN falling at steps through the ring phase): rows undriven, undriven_mismatch, gate_transit, gate_transit_mismatch, pulse_distortion, pulse_distortion_mismatch, exit_undriven and exit_gate_transit; the planted fault ``lockout_hold_copy`` (the lockout's hold from the wrong copy), caught by row one_pulse_swing on the one-pulse deck
    * - R21
      - Static current exceeded 5 uA on two of eight mismatch samples at ff_hot (up to 5.037 uA, IN high). The test logic leaked about 2.6 uA of it, and CI judged the nominal sample only.
      - blocks a row on a share of parts
-     - The test logic is powered down while TEST_EN is low, with COUNT and DONE held low and the flow's port buffers back, and the VDDL-loss detector takes a small share of the analog budget. Budget: 4.0 uA in the worst of 30 samples at ff_hot.
+     - The test logic sits on a rail switched by a thick-oxide header in an always-on cell (``spals_power``) and is off while TEST_EN is low, with COUNT and DONE clamped low and the flow's port buffers back. The VDDL-loss detector's pull-up is four 0.3/10 um devices in series gated by VDDL, about 0.26 uA at ff_hot in place of 1.48 uA. Budget: 4.0 uA in the worst of 30 samples at ff_hot.
      - rows static_current and static_current_mismatch (``idle`` over 30 samples at ff_hot); the logic's power-down in ``testmode``, rows loop_start and count_error
    * - R22
      - The datasheet's min and max spanned the five corners only, while its operating range includes fast at −40 C: the fast-cold crossing gave 0.770 ns, 0.200 and 0.171 ns edges and 5.86 mW, outside every printed column. Power was printed at tt only, and the test-mode current had never been simulated.
@@ -203,7 +203,7 @@ The built macro was read with its netlists and with short decks around the extra
    * - R25
      - If TEST_EN powers the test logic up, its clear is already released while the switched rail rises, so every flop can wake in an arbitrary state and the count carries a random offset. No bench saw it: ``testmode`` cleared the RTL with RST_N, and ``idle`` keeps TEST_EN low.
      - hazard outside the rows
-     - The clear and the COUNT and DONE clamps come from the always-on domain and hold until the switched rail has settled at ss_hot, and LOOP_CLK stays off until then.
+     - The always-on cell raises LOGIC_EN only once the switched rail has passed its sense and a delay has run out (7 ns at tt, 11 ns at ss_hot). LOGIC_EN drives the logic's enable input, so its clear holds until then, and it gates the COUNT and DONE clamps and the loop clock.
      - ``wake`` bench (the logic as kit cells, the power switch as a transistor, every flop preset to 1), row wake_clear
    * - R26
      - The routed logic cannot fit the floorplan: the stock flow's die is 104.5 um square against a macro at most 100 um tall, and on a clean clone the macro's GDS would need ``build/flow`` before the ``flow`` bench makes it.
@@ -218,5 +218,5 @@ The built macro was read with its netlists and with short decks around the extra
    * - R28
      - A row of at most zero runt pulses cannot hold: OUT's peak is continuous in the pulse width, so some band of widths leaves a runt on every part, and where a sweep lands in it is luck. At that width both output gates can be part on, which the undriven time does not count.
      - the row is flaky or unmeetable
-     - One regenerative stage makes the pass-or-block decision, so the band is narrow (budget 10 ps), and the rows are the undriven time and the longest time either output gate spends between 10% and 90% of VDDH in one excursion.
-     - rows gate_transit and gate_transit_mismatch; the runt band printed by ``make pulses``
+     - The lockout's keeper and first delay inverter make the pass-or-block decision, and the rows are the undriven time and the longest time either output gate spends between 10% and 90% of VDDH in one excursion. The band is within the 10 ps budget at sf_cold and for positive pulses at tt and ss_hot, but a passed pulse is only stretched to the lockout time, which is shorter than a full OUT swing needs elsewhere: the band is 45 to 882 ps there (design notes, "Dense sweep and runt band"), a miss recorded but not gated.
+     - rows gate_transit and gate_transit_mismatch; the runt band from ``make pulses``, recorded in the design notes
