@@ -76,10 +76,10 @@ That CI run took 1390 s on eight cores. `signoff/pending` is empty. Two margins 
 |---|---|---|---|
 | IN | input | VDDL | logic input; OUT follows it |
 | OUT | output | VDDH | gate drive into 2 pF |
-| TEST_EN | input | VDDL | high closes the ring and starts one count; low clears the count |
+| TEST_EN | input | VDDL | high closes the ring, powers the test logic up and starts one count; low clears the count and powers the logic down |
 | REF_CLK | input | VDDL | 10 MHz reference |
 | RST_N | input | VDDL | asynchronous reset of the test logic, active low |
-| COUNT[9:0] | output | VDDL | loop cycles in eight REF_CLK cycles, valid while DONE is high and TEST_EN stays high |
+| COUNT[9:0] | output | VDDL | loop cycles in eight REF_CLK cycles, valid while DONE is high and TEST_EN stays high; held low while the logic is off |
 | DONE | output | VDDL | COUNT is valid |
 | VDDL, VDDH, VSS | supply | | 1.08 to 1.32 V, 3.0 to 3.6 V, ground |
 

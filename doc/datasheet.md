@@ -29,7 +29,7 @@ SPALS is a level shifter and gate driver hard macro for IHP SG13G2. It takes a l
 |---|---|---|---|
 | IN | input | VDDL | logic input; OUT follows it |
 | OUT | output | VDDH | gate drive, VSS to VDDH, into 2 pF |
-| TEST_EN | input | VDDL | high closes the ring and starts one count; low clears the count and returns to normal operation |
+| TEST_EN | input | VDDL | high closes the ring, powers the test logic up and starts one count; low clears the count, powers the logic down and returns to normal operation |
 | REF_CLK | input | VDDL | 10 MHz reference for the count window |
 | RST_N | input | VDDL | asynchronous reset of the test logic, active low |
 | COUNT[9:0] | output | VDDL | ring cycles in eight REF_CLK cycles, valid while DONE and TEST_EN are high |
