@@ -16,12 +16,13 @@ SPALS is a level shifter and gate driver hard macro for IHP SG13G2. It takes a l
               └──────────────────── loop ──────────────────────────────┘
 ```
 
-- The testgate selects IN, or the inverted loop in test mode, and passes the loop to the counter clock only while TEST_EN is high.
+- The testgate selects IN, or the inverted loop in test mode, and passes the loop to the counter clock only once the test logic is powered and cleared. Its select holds each new level for 0.5 to 0.95 ns (over the corners), so a pulse too short for the latch to finish is dropped or stretched to that time, and a TEST_EN change cannot cut a ring pulse short.
 - The input buffer gives the level shifter complementary inputs a and ab at equal depth.
-- The core is a cross-coupled DCVS level shifter with a pull-up assist on each latch node and a power-up bias, followed by the first two driver stages of both halves. It is the drawn part of the macro (61.5 × 24.0 um).
+- The core is a cross-coupled DCVS level shifter with a pull-up assist on each latch node, which re-arms on a returning node, and a power-up bias, followed by the first two driver stages of both halves. It is the drawn part of the macro (100.3 × 25.0 um).
 - The break-before-make gates drive the output gates ng and pg. Each turn-off has its own light copy chain from the falling latch node, and ng's turn-on waits for pg past mid-supply, so the device that leaves is off before the other one starts.
 - The output pair is 80 um n-channel at L = 0.6 um and 186 um p-channel at L = 0.5 um (sg13_hv).
 - The down-shifter returns OUT to the VDDL domain to close the ring, and the test logic counts it.
+- The test logic sits on a rail switched by a thick-oxide header in an always-on cell. The header is off while TEST_EN is low, and COUNT and DONE are then clamped low. After TEST_EN rises, the cell holds the logic cleared until its rail has settled (7 ns at tt, 11 ns at ss_hot).
 
 ## Pins
 
@@ -32,7 +33,7 @@ SPALS is a level shifter and gate driver hard macro for IHP SG13G2. It takes a l
 | TEST_EN | input | VDDL | high closes the ring, powers the test logic up and starts one count; low clears the count, powers the logic down and returns to normal operation |
 | REF_CLK | input | VDDL | 10 MHz reference for the count window |
 | RST_N | input | VDDL | asynchronous reset of the test logic, active low |
-| COUNT[9:0] | output | VDDL | ring cycles in eight REF_CLK cycles, valid while DONE and TEST_EN are high |
+| COUNT[9:0] | output | VDDL | ring cycles in eight REF_CLK cycles, valid while DONE and TEST_EN are high; held low while TEST_EN is low |
 | DONE | output | VDDL | COUNT is valid |
 | VDDL | supply | | core supply, 1.2 V nominal |
 | VDDH | supply | | driver supply, 3.3 V nominal |
