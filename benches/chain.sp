@@ -20,9 +20,10 @@ xdut in out test_en ref_clk rst_n c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 done vddl vddh 0
 cload out 0 2p
 
 * START STATE
-* IN starts low, so OUT is low and x high; a guess only, which helps the
-* operating point of some mismatch samples find the latch's state
-.nodeset v(xdut.xcore.x)={vddh} v(xdut.xcore.xb)=0
+* IN starts low, so OUT is low and x high, and TEST_EN is low, so the logic's
+* rail is off; guesses only, which help the operating point of some mismatch
+* samples find the latch's state and the rail, which floats on leakage
+.nodeset v(xdut.xcore.x)={vddh} v(xdut.xcore.xb)=0 v(xdut.vddl_logic)=0 v(xdut.logic_en)=0
 
 .control
 save v(in) v(xdut.sel) v(xdut.a) v(xdut.ab) v(xdut.xcore.x) v(xdut.xcore.xb) v(xdut.ng) v(xdut.pg)

@@ -30,8 +30,9 @@ cload out 0 2p
 
 * START STATE
 * x high and OUT low with IN low; sel and the lockout's hold high, without
-* which the operating point of the pulses deck failed at ff_hot
-.nodeset v(xdut.xcore.x)={vddh} v(xdut.xcore.xb)=0 v(xdut.sel)={vdd} v(xdut.xtestgate.hold)={vdd}
+* which the operating point of the pulses deck failed at ff_hot; the logic's
+* rail off, which floats on leakage and stalled a sample of the pulses deck
+.nodeset v(xdut.xcore.x)={vddh} v(xdut.xcore.xb)=0 v(xdut.sel)={vdd} v(xdut.xtestgate.hold)={vdd} v(xdut.vddl_logic)=0 v(xdut.logic_en)=0
 
 .control
 save v(in) v(test_en) v(xdut.ng) v(xdut.pg) v(out) v(vddl) v(vddh)

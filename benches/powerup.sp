@@ -22,6 +22,10 @@ rrst  rstsrc rst_n 50
 xdut in out test_en ref_clk rst_n c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 done vddl vddh 0 spals
 cload out 0 2p
 
+* the logic's rail floats on the header's leakage while TEST_EN is low, which
+* stalls the operating point of some mismatch samples; start it at 0
+.nodeset v(xdut.vddl_logic)=0 v(xdut.logic_en)=0
+
 .control
 save v(vddl) v(vddh) v(out) v(xdut.ng) v(xdut.pg)
 tran 1n 3.2u

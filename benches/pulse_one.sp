@@ -25,8 +25,9 @@ cload out 0 2p
 
 * START STATE
 * x, sel and the lockout's hold at their levels for IN's resting level; without
-* sel and hold the operating point of the pulses deck failed at ff_hot
-.nodeset v(xdut.xcore.x)={(1+sign)/2*vddh} v(xdut.xcore.xb)={(1-sign)/2*vddh}
+* sel and hold the operating point of the pulses deck failed at ff_hot; the
+* logic's rail off, since it floats on leakage
+.nodeset v(xdut.xcore.x)={(1+sign)/2*vddh} v(xdut.xcore.xb)={(1-sign)/2*vddh} v(xdut.vddl_logic)=0 v(xdut.logic_en)=0
 + v(xdut.sel)={(1+sign)/2*vdd} v(xdut.xtestgate.hold)={(1+sign)/2*vdd}
 
 .control

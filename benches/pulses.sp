@@ -51,8 +51,9 @@ cload out 0 2p
 
 * START STATE
 * IN starts low, so OUT is low and x high, as in the chain bench; sel and the
-* lockout's hold high, without which the operating point failed at ff_hot
-.nodeset v(xdut.xcore.x)={vddh} v(xdut.xcore.xb)=0 v(xdut.sel)={vdd} v(xdut.xtestgate.hold)={vdd}
+* lockout's hold high, without which the operating point failed at ff_hot;
+* the logic's rail off, which floats on leakage and stalled a tt sample
+.nodeset v(xdut.xcore.x)={vddh} v(xdut.xcore.xb)=0 v(xdut.sel)={vdd} v(xdut.xtestgate.hold)={vdd} v(xdut.vddl_logic)=0 v(xdut.logic_en)=0
 
 .control
 save v(in) v(xdut.ng) v(xdut.pg) v(out) v(vddl) v(vddh)

@@ -21,6 +21,10 @@ xdut in out test_en ref_clk rst_n count0 count1 count2 count3 count4 count5 coun
 + done vddl vddh 0 spals
 cload out 0 2p
 
+* the logic's rail floats on the header's leakage while TEST_EN is low, which
+* stalls the operating point of some mismatch samples; start it at 0
+.nodeset v(xdut.vddl_logic)=0 v(xdut.logic_en)=0
+
 .control
 save v(test_en) v(out) v(done) v(vddl) v(vddh) v(count0) v(count1) v(count2) v(count3) v(count4)
 + v(count5) v(count6) v(count7) v(count8) v(count9)
