@@ -135,13 +135,23 @@ test: pytest signoff
 pytest: venv
 	$(PYTHON) -m pytest -q tests
 
+# the configurations run side by side, since the macro's ends on a few long runs
+# that leave most cores idle; each one's output is printed whole once it ends
+SIGNOFF_LOGS := build/signoff_logs
+
 signoff: venv rtl layout model
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
-	@for config in $(CONFIGS); do \
-		echo "signoff run $$config"; \
-		signoff run $$config || exit 1; \
-	done
+	@mkdir -p $(SIGNOFF_LOGS)
+	@pids=""; for config in $(CONFIGS); do \
+		signoff run $$config > $(SIGNOFF_LOGS)/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	status=0; set -- $(CONFIGS); for pid in $$pids; do \
+		config=$$1; shift; \
+		wait $$pid || status=1; \
+		echo "signoff run $$config"; cat $(SIGNOFF_LOGS)/$$(basename $$config .toml).log; \
+	done; \
+	exit $$status
 
 # DATASHEET
 # named runs under build/datasheet, then the plots under doc/

@@ -112,7 +112,7 @@ make
 make test
 ```
 
-`make` creates the Python environment `build/venv` from `requirements.txt` (numpy, scipy, pytest, klayout, matplotlib) with `/usr/bin/python3`, builds the RTL, the drawn core's GDS and the compiled model, then simulates the chain at typical and prints its table. Every make target puts `build/venv/bin` first on the PATH, since the benches' scripts run `python3 -m spals...`. `make test` is the test command: the Python tests (`make pytest` alone), then `signoff run` on each configuration in `signoff/`, about 25 minutes on eight cores (the `flow` bench runs the stock flow inside it). `.ci/run` installs make and python3-venv where they are missing, checks the tools, and runs `make test`.
+`make` creates the Python environment `build/venv` from `requirements.txt` (numpy, scipy, pytest, klayout, matplotlib) with `/usr/bin/python3`, builds the RTL, the drawn core's GDS and the compiled model, then simulates the chain at typical and prints its table. Every make target puts `build/venv/bin` first on the PATH, since the benches' scripts run `python3 -m spals...`. `make test` is the test command: the Python tests (`make pytest` alone), then `signoff run` on each configuration in `signoff/`, side by side, about 25 minutes on eight cores (the `flow` bench runs the stock flow inside it). `.ci/run` installs make and python3-venv where they are missing, checks the tools, and runs `make test`.
 
 While designing, `signoff sim signoff/spals.toml BENCH --corner CORNER` runs one bench at one corner; run it from a shell with `build/venv/bin` first on the PATH, and after a change to the RTL, the core's script or the model run `make rtl layout model` first, since signoff simulates what they built. Other targets:
 
