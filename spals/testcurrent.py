@@ -16,9 +16,9 @@ COLUMNS = {
     "vddh_current": "i(vvddh)",
 }
 
-# ring alone before the window opens at 70 ns, counting from a few loop_clk edges after it
-RING_SPAN = (20e-9, 68e-9)
-COUNT_SPAN = (80e-9, 190e-9)
+# ring alone before the window opens at 80 ns, counting from a few loop_clk edges after it
+RING_SPAN = (20e-9, 78e-9)
+COUNT_SPAN = (90e-9, 200e-9)
 FEWEST_PERIODS = 10
 
 

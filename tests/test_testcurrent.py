@@ -8,7 +8,7 @@ PERIOD = 2.857e-9
 STEP = 10e-12
 
 
-def columns(vddl_ring=0.3e-3, vddl_counting=0.5e-3, vddh_peak=20e-3, counting=True, stop=190e-9):
+def columns(vddl_ring=0.3e-3, vddl_counting=0.5e-3, vddh_peak=20e-3, counting=True, stop=200e-9):
     """A ring whose OUT is a square wave; VDDH delivers a charge pulse at each rising OUT edge, and VDDL a steady
     current that rises once the window opens. COUNT2 toggles every fourth period while counting."""
     time = np.arange(0, stop, STEP)
@@ -18,7 +18,7 @@ def columns(vddl_ring=0.3e-3, vddl_counting=0.5e-3, vddh_peak=20e-3, counting=Tr
     # a triangle of 0.2 ns base at each rising edge: mean peak * 0.1 ns / period
     pulse = np.clip(1 - np.abs(phase * PERIOD - 0.1e-9) / 0.1e-9, 0, None) * running
     vddh_current = -vddh_peak * pulse
-    open_window = time >= 72e-9
+    open_window = time >= 82e-9
     vddl_current = -np.where(open_window, vddl_counting, vddl_ring)
     cycles = np.floor((time - 8e-9) / PERIOD)
     count2 = np.where(open_window & counting & (np.mod(cycles, 8) >= 4), VDDL, 0.0)
@@ -63,7 +63,7 @@ def test_current_into_a_supply_fails(measure_file):
 
 def test_short_run_fails(measure_file):
     code, _, error = measure_file(main, "testcurrent.dat", columns(stop=150e-9))
-    assert code == 1 and "before 190 ns" in error
+    assert code == 1 and "before 200 ns" in error
 
 
 def test_missing_file_fails(tmp_path, run):
