@@ -11,7 +11,7 @@ STEP = 10e-12
 def columns(vddl_ring=0.3e-3, vddl_counting=0.5e-3, vddh_peak=20e-3, counting=True, stop=200e-9):
     """A ring whose OUT is a square wave; VDDH delivers a charge pulse at each rising OUT edge, and VDDL a steady
     current that rises once the window opens. COUNT2 toggles every fourth period while counting."""
-    time = np.arange(0, stop, STEP)
+    time = np.arange(0, stop + STEP / 2, STEP)
     phase = np.mod(time - 8e-9, PERIOD) / PERIOD
     running = time >= 8e-9
     out = np.where(running & (phase < 0.5), VDDH, 0.0)
