@@ -22,37 +22,37 @@ module spals_model(IN, TEST_EN, OUT, LOOP_CLK, VDDL, VDDH, VSS);
     parameter real threshold_width = 0.02 from (0:0.2];  // tanh width of every threshold, share of swing
 
     // time constants (s); loop inverter rise is LOOP falling; the core's inner ones are each of its three
-    parameter real loop_inverter_tau_rise = 117.7e-12 from (0:inf);
-    parameter real loop_inverter_tau_fall = 99.79e-12 from (0:inf);
-    parameter real select_inner_tau_rise = 34.01e-12 from (0:inf);
-    parameter real select_inner_tau_fall = 46.9e-12 from (0:inf);
-    parameter real select_edge_tau_rise = 61.4e-12 from (0:inf);
-    parameter real select_edge_tau_fall = 57.75e-12 from (0:inf);
-    parameter real inbuf_inner_tau_rise = 123.5e-12 from (0:inf);
-    parameter real inbuf_inner_tau_fall = 138.3e-12 from (0:inf);
-    parameter real inbuf_edge_tau_rise = 25.53e-12 from (0:inf);
-    parameter real inbuf_edge_tau_fall = 18.41e-12 from (0:inf);
-    parameter real core_inner_tau_rise = 238.8e-12 from (0:inf);
-    parameter real core_inner_tau_fall = 205.9e-12 from (0:inf);
-    parameter real core_edge_tau_rise = 52.94e-12 from (0:inf);
-    parameter real core_edge_tau_fall = 133.5e-12 from (0:inf);
-    parameter real bbm_inner_tau_rise = 144.5e-12 from (0:inf);
-    parameter real bbm_inner_tau_fall = 210.4e-12 from (0:inf);
-    parameter real bbm_edge_tau_rise = 129.7e-12 from (0:inf);
+    parameter real loop_inverter_tau_rise = 148.3e-12 from (0:inf);
+    parameter real loop_inverter_tau_fall = 124.9e-12 from (0:inf);
+    parameter real select_inner_tau_rise = 53.34e-12 from (0:inf);
+    parameter real select_inner_tau_fall = 57.19e-12 from (0:inf);
+    parameter real select_edge_tau_rise = 70.04e-12 from (0:inf);
+    parameter real select_edge_tau_fall = 51.38e-12 from (0:inf);
+    parameter real inbuf_inner_tau_rise = 131e-12 from (0:inf);
+    parameter real inbuf_inner_tau_fall = 131.8e-12 from (0:inf);
+    parameter real inbuf_edge_tau_rise = 26.5e-12 from (0:inf);
+    parameter real inbuf_edge_tau_fall = 18.46e-12 from (0:inf);
+    parameter real core_inner_tau_rise = 231.3e-12 from (0:inf);
+    parameter real core_inner_tau_fall = 204.4e-12 from (0:inf);
+    parameter real core_edge_tau_rise = 56.8e-12 from (0:inf);
+    parameter real core_edge_tau_fall = 135.2e-12 from (0:inf);
+    parameter real bbm_inner_tau_rise = 142.9e-12 from (0:inf);
+    parameter real bbm_inner_tau_fall = 229.4e-12 from (0:inf);
+    parameter real bbm_edge_tau_rise = 127.5e-12 from (0:inf);
     parameter real bbm_edge_tau_fall = 130.4e-12 from (0:inf);
-    parameter real output_inner_tau_rise = 161e-12 from (0:inf);
+    parameter real output_inner_tau_rise = 159.8e-12 from (0:inf);
     parameter real output_inner_tau_fall = 161.7e-12 from (0:inf);
-    parameter real dnshift_inner_tau_rise = 163.7e-12 from (0:inf);
-    parameter real dnshift_inner_tau_fall = 331.7e-12 from (0:inf);
-    parameter real dnshift_edge_tau_rise = 81.74e-12 from (0:inf);
-    parameter real dnshift_edge_tau_fall = 82.01e-12 from (0:inf);
-    parameter real clock_inner_tau_rise = 146.9e-12 from (0:inf);
-    parameter real clock_inner_tau_fall = 177.2e-12 from (0:inf);
-    parameter real clock_edge_tau_rise = 23.35e-12 from (0:inf);
-    parameter real clock_edge_tau_fall = 22.3e-12 from (0:inf);
+    parameter real dnshift_inner_tau_rise = 165.7e-12 from (0:inf);
+    parameter real dnshift_inner_tau_fall = 334.2e-12 from (0:inf);
+    parameter real dnshift_edge_tau_rise = 79.62e-12 from (0:inf);
+    parameter real dnshift_edge_tau_fall = 79.33e-12 from (0:inf);
+    parameter real clock_inner_tau_rise = 144.5e-12 from (0:inf);
+    parameter real clock_inner_tau_fall = 173.4e-12 from (0:inf);
+    parameter real clock_edge_tau_rise = 23.27e-12 from (0:inf);
+    parameter real clock_edge_tau_fall = 22.25e-12 from (0:inf);
 
     // output pair into OUT (ohm)
-    parameter real output_pullup_resistance = 63.16 from (0:inf);
+    parameter real output_pullup_resistance = 62.91 from (0:inf);
     parameter real output_pulldown_resistance = 52.14 from (0:inf);
     parameter real loop_clock_resistance = 100 from (0:inf);  // LOOP_CLK drive (ohm)
 
