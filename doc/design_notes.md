@@ -404,6 +404,30 @@ With the second cut and the extracted core (the spec check of one `signoff run s
 - The a to ab skew reaches 20.7 ps at the slow cold crossing, 0.7 ps over the plan's 20 ps budget; no row holds it.
 
 
+### After the pulse repair and the power-down
+
+`make -k -j3 crossings` again, with `pulses` and `exits` added, on the cells of commit f66d645 (the select's lockout, the latch's re-arm, the new detector and the logic's power cell; the later commits change benches only). Extracted core, other blocks on schematic, RTL in d_cosim. Every row that these benches feed was met at all three crossings; only the stretch delay of 1.2 ns is exceeded at the slow cold and fast hot low crossings, as before.
+
+| Figure | ss −40 C, 1.08/3.0 V | ff −40 C, 1.32/3.6 V | ff 125 C, 1.08/3.0 V |
+|---|---|---|---|
+| propagation delay (ns) | 1.436 | 0.779 | 1.313 |
+| duty (%) | 50.36 | 50.16 | 50.13 |
+| rise / fall (ns) | 0.309 / 0.241 | 0.200 / 0.171 | 0.338 / 0.307 |
+| power (mW) | 3.89 | 5.93 | 4.11 |
+| dead time (ps) | 99.1 | 57.7 | 99.6 |
+| crowbar / shoot-through (%) | 2.89 / 6e-9 | 3.80 / 7e-7 | 3.72 / 0.0043 |
+| latch settling (ns) | 0.189 | 0.112 | 0.190 |
+| a to ab skew (ps) / sag (mV) | 18.8 / 5.0 | 6.2 / 15.1 | 5.7 / 6.8 |
+| loop period (ns) | 3.979 | 1.983 | 3.364 |
+| ring start (ns) | 1.390 | 0.744 | 1.269 |
+| count / count error | 201 / −0.04 | 404 / 0.60 | 238 / 0.19 |
+| undriven after a pulse / after an exit (ns) | 0.183 / 0.148 | 0.152 / 0.071 | 0.233 / 0.141 |
+| gate transit after a pulse / after an exit (ns) | 0.328 / 0.327 | 0.243 / 0.226 | 0.492 / 0.377 |
+| pulse distortion (ps) | 67.7 | 17.2 | 26.6 |
+| narrowest pulse passed in full (ns) | 0.2 | 0.5 | 1.0 |
+
+The lockout adds about 37 ps to the fastest loop period (1.983 ns against 1.946 ns), which the counter's 1.25 ns clock still covers. The fast cold crossing keeps the thinnest dead time, 57.7 ps.
+
 The ring's duty is about 44% at every corner: the two edge directions take about 0.35 ns different times around the loop, while the chain alone is within 60 ps. We have not traced it. One estimate: the down-shifter's first stage is an inverter on VDDL, so it switches when OUT is near 0.5 V, early in a rising OUT edge and late in a falling one, which on a 0.3 ns edge is worth about 0.25 ns. The period, and so the count, does not depend on it.
 
 We checked the bench's step against accuracy once: a tt run with a 5 ps step cap gave a period of 3.06024 ns against 3.06095 ns with the 50 ps cap, about 0.06 count over the window.
