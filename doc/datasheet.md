@@ -80,7 +80,7 @@ Min and max are over the five corners and the three crossings below, each with t
 | ff_cold (crossing) | ff, bcs wires | 1.32 | 3.6 | −40 | fastest ring, most power |
 | ff_hot_low (crossing) | ff, bcs wires | 1.08 | 3.0 | 125 | fast and hot at the lowest supplies |
 
-The crossings run only `chain` and `testmode` (`make -k -j3 crossings`), so the rows of the other benches span the five corners, and a row that the specification states at one corner (power at tt) also spans the crossings.
+The crossings run only `chain`, `testmode`, `pulses` and `exits` (`make -k -j3 crossings`), so the rows of the other benches span the five corners, and a row that the specification states at one corner (power at tt) also spans the crossings.
 
 | Parameter | Min | Typ | Max | Unit | Over | Limit | Source |
 |---|---|---|---|---|---|---|---|
@@ -159,9 +159,9 @@ In test mode the select closes a ring through the whole chain and the down-shift
 3. Read COUNT[9:0] while DONE is high. TEST_EN must stay high until COUNT has been read.
 4. Lower TEST_EN. This clears COUNT, DONE and the sequencer and returns the macro to normal operation. The next count needs no RST_N.
 
-RST_N need not be pulsed after power-up. Every flop of the logic is cleared asynchronously by RST_N low or by TEST_EN low (`clear_n = rst_n & test_en` in `rtl/spals_testctl.sv`), so TEST_EN held low while the supplies come up, or lowered once before the first count, leaves COUNT and DONE at 0. The third case of the reset test (`rtl/tb/spals_testctl_reset_tb.sv`) does exactly this: its inputs come up from unknown with RST_N high, TEST_EN low clears the logic, and a full count through DONE follows with no unknown output, in the RTL and in the routed netlist. RST_N is needed only to abort a count while TEST_EN stays high.
+RST_N need not be pulsed after power-up. While TEST_EN is low the logic is unpowered and COUNT and DONE are clamped low. When TEST_EN rises, the always-on cell powers the logic and holds its enable input low until the switched rail has settled, and every flop of the logic is cleared asynchronously by that enable low or by RST_N low (`clear_n = rst_n & test_en` in `rtl/spals_testctl.sv`, whose `test_en` is the cell's LOGIC_EN). The `wake` bench starts every flop at 1 with the rail at 0 and finds none left set when the window opens, at tt and ss_hot. The third case of the reset test (`rtl/tb/spals_testctl_reset_tb.sv`) does exactly this: its inputs come up from unknown with RST_N high, TEST_EN low clears the logic, and a full count through DONE follows with no unknown output, in the RTL and in the routed netlist. RST_N is needed only to abort a count while TEST_EN stays high.
 
-IN is ignored while TEST_EN is high, and OUT toggles at the ring frequency into its load, about 350 MHz at tt and 514 MHz at the fast cold crossing. The power stage that OUT drives must therefore be held off by other means during the test. A dead ring reads 0.
+IN is ignored while TEST_EN is high, and OUT toggles at the ring frequency into its load, about 340 MHz at tt and 504 MHz at the fast cold crossing. The power stage that OUT drives must therefore be held off by other means during the test. A dead ring reads 0.
 
 ### Count and delay
 
