@@ -144,6 +144,26 @@ Mean propagation delay of each OUT edge at tt, extracted core, against VDDH at 2
 
 Duty cycle at 100 MHz of each of the 30 fixed-seed mismatch samples at tt, extracted core, run `build/datasheet/chain_mismatch` of `make datasheet` (`--corner tt --samples 30`). Each figure is the cycle furthest from 50%.
 
+## Narrow pulses
+
+OUT is never left undriven by a short IN pulse or by a change of TEST_EN. The select holds each new level for 0.5 ns (ff_hot) to 0.95 ns (ss_hot), so the latch always finishes a flip before it can be asked to reverse:
+
+- A pulse shorter than about 0.12 to 0.24 ns at the source (over the corners) does not move the select's keeper and is dropped.
+- A longer pulse, up to the hold time, is stretched to the hold time at the select. Where that is shorter than what OUT needs for a full swing (negative pulses at tt, ss_hot and ff_hot, both signs at fs_hot), OUT makes a partial pulse, but both output gates always end at a rail: the longest time with both output devices off is in the table (undriven), and so is the longest time either output gate spends between 10% and 90% of VDDH.
+- From about 1 ns on, a pulse passes with its width. The narrowest pulse passed in full at each corner is in the table; the width error of pulses from 1 ns up is at most 44 ps except at ss_hot, where a positive 1 ns pulse comes out 135 ps long, over the project's 100 ps (the one open row, see "Open rows and margins").
+
+The band of widths that leave a partial OUT pulse, found by bisection to 10 ps with `make pulses` (extracted core, no mismatch; design notes, "Dense sweep and runt band"):
+
+| Corner | Positive pulse: band (ps) | Negative pulse: band (ps) |
+|---|---|---|
+| tt | 10 (0.165 to 0.170 ns) | 574 (0.125 to 0.694 ns) |
+| ss_hot | 10 (at 0.240 ns) | 882 (0.170 to 1.047 ns) |
+| ff_hot | 45 (0.140 to 0.180 ns) | below 0.1 to 0.7 ns, not bisected |
+| sf_cold | 5 (at 0.215 ns) | 5 (at 0.140 ns) |
+| fs_hot | 650 (0.155 to 0.800 ns) | 275 (0.681 to 0.950 ns) |
+
+A controller that must not make partial gate pulses keeps its pulses out of these bands, or above 1.1 ns.
+
 ## Power-up and loss of VDDL
 
 VDDH may come up before VDDL. While VDDL is absent, a detector on VDDH holds the latch toward OUT low, so ng and pg both sit at VDDH: the n-channel output device holds OUT low and the p-channel device stays off. When VDDL is lost with OUT high and VDDH present, the same detector drives OUT low. In both cases the macro follows IN again once VDDL returns.
