@@ -741,3 +741,13 @@ With the port buffers the setup slack fell from 31 ps to 26 ps at the slow libra
 - The first testcurrent deck ran 430 ns and was stopped at the fast cold crossing by signoff's 30-minute limit for a run. The deck now opens the window early and runs 190 ns, and the bench sets `minutes = 60`.
 - The first testcurrent runs were started without build/venv on the PATH, so every post script stopped on a missing scipy and the runs gave nothing: the hazard of a fresh clone. The Makefile now makes the venv and puts it first on the PATH of every recipe, so `make` and `make test` work from a fresh clone with an empty HOME.
 - Probing COUNT0 in the testcurrent deck read a constant: the kit-cell netlist of that time left COUNT0, COUNT1 and COUNT4 to COUNT6 unconnected (see the netlist generator's `assign` failure above). The deck probes COUNT2.
+
+## Sign-off runs
+
+### Operating points of three mismatch samples
+
+The first whole sign-off run of this design (a fresh clone of commit 5f9b7e8) voided three mismatch runs: `chain` at sf_cold samples 19 and 20, and `pulses` at tt sample 14. ngspice's operating point failed after gmin and source stepping, every node NaN. The logic's switched rail is held only by the header's leakage and the gates that it feeds while TEST_EN is low, so it has no well-defined DC path; in the failing decks it settled at 0.20 to 0.25 V once it converged. A start-state guess of 0 for the rail and for LOGIC_EN made the operating point of both saved failing decks converge in 0.8 s (20 s and a failure without it). Every bench that holds the top now carries that guess.
+
+### CI time
+
+That run took 1793 s, over the 30 minutes that CI aims at, and it shared the machine with other simulations. signoff starts the benches in the order of their rows, so the two long `wake` runs started last, 1089 s into the run, and left most cores idle until 1387 s; the core's configuration ran only after the macro's. The wake and idle-sample rows now come first among the project's rows, and `make signoff` runs the two configurations side by side.
