@@ -22,8 +22,9 @@ cload out 0 2p
 * START STATE
 * IN starts low, so OUT is low and x high, and TEST_EN is low, so the logic's
 * rail is off; guesses only, which help the operating point of some mismatch
-* samples find the latch's state and the rail, which floats on leakage
-.nodeset v(xdut.xcore.x)={vddh} v(xdut.xcore.xb)=0 v(xdut.vddl_logic)=0 v(xdut.logic_en)=0
+* samples find the latch's state, the select's lockout and the rail, which
+* floats on leakage
+.nodeset v(xdut.xcore.x)={vddh} v(xdut.xcore.xb)=0 v(xdut.vddl_logic)=0 v(xdut.logic_en)=0 v(xdut.sel)={vdd} v(xdut.xtestgate.hold)={vdd}
 
 .control
 save v(in) v(xdut.sel) v(xdut.a) v(xdut.ab) v(xdut.xcore.x) v(xdut.xcore.xb) v(xdut.ng) v(xdut.pg)

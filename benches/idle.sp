@@ -26,7 +26,7 @@ cload out 0 2p
 * IN starts low, so x is high, and the logic's rail sits near 0; guesses
 * only, without which the operating point of one ff_hot mismatch sample
 * failed with every node NaN
-.nodeset v(xdut.xcore.x)={vddh} v(xdut.xcore.xb)=0 v(xdut.vddl_logic)=0 v(xdut.logic_en)=0
+.nodeset v(xdut.xcore.x)={vddh} v(xdut.xcore.xb)=0 v(xdut.vddl_logic)=0 v(xdut.logic_en)=0 v(xdut.sel)={vdd} v(xdut.xtestgate.hold)={vdd}
 
 .control
 save v(in) v(vddl) v(vddh) i(vvddl) i(vvddh)

@@ -27,8 +27,9 @@ xdut in out test_en ref_clk rst_n count0 count1 count2 count3 count4 count5 coun
 cload out 0 2p
 
 * the logic's rail floats on the header's leakage while TEST_EN is low, which
-* stalls the operating point of some mismatch samples; start it at 0
-.nodeset v(xdut.vddl_logic)=0 v(xdut.logic_en)=0
+* stalls the operating point of some mismatch samples; start it at 0, and the
+* select and its lockout at IN's low level
+.nodeset v(xdut.vddl_logic)=0 v(xdut.logic_en)=0 v(xdut.sel)={vdd} v(xdut.xtestgate.hold)={vdd}
 
 .control
 save v(out) v(count2) v(vddl) v(vddh) i(vvddl) i(vvddh)

@@ -22,8 +22,9 @@ xdut in out test_en ref_clk rst_n count0 count1 count2 count3 count4 count5 coun
 cload out 0 2p
 
 * the logic's rail floats on the header's leakage while TEST_EN is low, which
-* stalls the operating point of some mismatch samples; start it at 0
-.nodeset v(xdut.vddl_logic)=0 v(xdut.logic_en)=0
+* stalls the operating point of some mismatch samples; start it at 0, and the
+* select and its lockout at IN's low level
+.nodeset v(xdut.vddl_logic)=0 v(xdut.logic_en)=0 v(xdut.sel)={vdd} v(xdut.xtestgate.hold)={vdd}
 
 .control
 save v(test_en) v(out) v(done) v(vddl) v(vddh) v(count0) v(count1) v(count2) v(count3) v(count4)

@@ -101,7 +101,7 @@ rrst  rstsrc rst_n 50
 xdut in out test_en ref_clk rst_n c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 done vddl vddh 0 spals
 cload out 0 {load}
 
-.nodeset v(xdut.xcore.x)={{vddh}} v(xdut.xcore.xb)=0 v(xdut.vddl_logic)=0 v(xdut.logic_en)=0
+.nodeset v(xdut.xcore.x)={{vddh}} v(xdut.xcore.xb)=0 v(xdut.vddl_logic)=0 v(xdut.logic_en)=0 v(xdut.sel)={{vdd}} v(xdut.xtestgate.hold)={{vdd}}
 
 """
 
@@ -144,7 +144,7 @@ rrst  rstsrc rst_n 50
 xdut in out test_en ref_clk rst_n c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 done vddl vddh 0 spals
 cload out 0 {load}
 
-.nodeset v(xdut.xcore.x)={{vddh}} v(xdut.xcore.xb)=0 v(xdut.vddl_logic)=0 v(xdut.logic_en)=0
+.nodeset v(xdut.xcore.x)={{vddh}} v(xdut.xcore.xb)=0 v(xdut.vddl_logic)=0 v(xdut.logic_en)=0 v(xdut.sel)={{vdd}} v(xdut.xtestgate.hold)={{vdd}}
 
 """
 
