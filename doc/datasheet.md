@@ -229,15 +229,15 @@ Runs `build/testcurrent/tt` and `build/testcurrent/ff_cold` of `make testcurrent
 
 ### Test logic
 
-The counter (`rtl/spals_testctl.sv` with `rtl/spals_synchroniser.sv`) is hardened by the kit's stock OpenROAD flow with `make flow`; the settings are in `flow/spals_testctl/`. Figures from the `flow` and `logic` benches of the same CI run:
+The counter (`rtl/spals_testctl.sv` with `rtl/spals_synchroniser.sv`) is hardened by the kit's stock OpenROAD flow with `make flow`; the settings are in `flow/spals_testctl/`. Figures from the `flow` and `logic` benches of the CI run at commit 6f5a7ab:
 
 | Figure | Value | Note |
 |---|---|---|
-| Cells | 73, 21 of them flip-flops | no port buffers, for the static current |
+| Cells | 87, 21 of them flip-flops | with the flow's port buffers; on a rail switched off while TEST_EN is low |
 | Block | 104.5 um square | mostly the stock flow's core margin for its power rings; not yet placed in a macro floorplan |
-| loop_clk constraint | 1.25 ns | the fastest ring, ff at −40 C, runs at 1.946 ns |
-| Setup slack, worse of the slow and fast library with a 5% derate | 0.031 ns | the counter's high section at the slow library |
-| Hold slack, same | 0.115 ns | fast library |
+| loop_clk constraint | 1.25 ns | the fastest ring, ff at −40 C, runs at 1.983 ns |
+| Setup slack, worse of the slow and fast library with a 5% derate | 0.026 ns | the counter's high section at the slow library |
+| Hold slack, same | 0.123 ns | fast library |
 | Routing violations | 0 | |
 | Outputs unknown after reset, RTL and routed netlist | 0 | clocks running and stopped |
 | Failures of the logic bench around the model | 0 | repeated counts, an aborted count, a dead ring, a reset inside a count, and ring periods of 1.5 to 6.0 ns |
@@ -286,19 +286,19 @@ cload out 0 2p
 .end
 ```
 
-Its OUT follows IN by 1.70 ns rising and 1.74 ns falling, the model's figures at ss_hot below. The supplies and the temperature of the deck do not move the model's timing: each card holds the timing of its own corner. `delay_scale` and `dnshift_threshold` can also be set on the instance line. The line `osdi build/model/spals.osdi` in `.spiceinit` loads the model for every deck run from the project's root. `tests/test_model_cards.py` runs this deck with the ss_hot and tt cards.
+Its OUT follows IN by about 1.73 ns rising and 1.77 ns falling, the model's figures at ss_hot below. The supplies and the temperature of the deck do not move the model's timing: each card holds the timing of its own corner. `delay_scale` and `dnshift_threshold` can also be set on the instance line. The line `osdi build/model/spals.osdi` in `.spiceinit` loads the model for every deck run from the project's root. `tests/test_model_cards.py` runs this deck with the ss_hot and tt cards.
 
 ### Accuracy
 
-The `model` bench fits the parameters at each corner from runs of each block alone, then runs the whole transistor chain (extracted core) and the model under the same stimulus, IN at 100 MHz from 50 ohm with 100 ps edges and OUT into 2 pF. Figures from the model bench of the CI run at commit 7541b3f:
+The `model` bench fits the parameters at each corner from runs of each block alone, then runs the whole transistor chain (extracted core) and the model under the same stimulus, IN at 100 MHz from 50 ohm with 100 ps edges and OUT into 2 pF. Figures from the model bench of the CI run at commit 6f5a7ab:
 
 | Corner | Transistors rise / fall (ns) | Model rise / fall (ns) | Error rise / fall (%) | Duty 100 MHz, worst pulse (%) | Duty 200 MHz, worst pulse (%) | Ring, transistors / model (ns) |
 |---|---|---|---|---|---|---|
-| tt | 1.081 / 1.107 | 1.096 / 1.126 | +1.41 / +1.78 | 50.33 | 50.70 | 2.856 / 2.869 |
-| ss_hot | 1.708 / 1.749 | 1.697 / 1.743 | −0.62 / −0.37 | 50.48 | 50.98 | 4.565 / 4.497 |
-| ff_hot | 1.024 / 1.034 | 1.050 / 1.061 | +2.54 / +2.66 | 50.14 | 50.28 | 2.600 / 2.612 |
-| sf_cold | 1.098 / 1.146 | 1.099 / 1.151 | +0.12 / +0.42 | 50.55 | 51.10 | 3.031 / 3.005 |
-| fs_hot | 1.291 / 1.292 | 1.309 / 1.321 | +1.33 / +2.25 | 50.14 | 50.27 | 3.259 / 3.256 |
+| tt | 1.092 / 1.122 | 1.104 / 1.135 | +1.15 / +1.14 | 50.33 | 50.66 | 2.921 / 2.926 |
+| ss_hot | 1.743 / 1.780 | 1.729 / 1.770 | −0.79 / −0.57 | 50.43 | 50.88 | 4.681 / 4.613 |
+| ff_hot | 1.030 / 1.044 | 1.051 / 1.064 | +2.01 / +1.94 | 50.15 | 50.32 | 2.616 / 2.646 |
+| sf_cold | 1.138 / 1.166 | 1.144 / 1.170 | +0.48 / +0.29 | 50.28 | 50.56 | 3.139 / 3.112 |
+| fs_hot | 1.287 / 1.304 | 1.297 / 1.321 | +0.80 / +1.29 | 50.27 | 50.56 | 3.272 / 3.285 |
 
 The duty figures come from PRBS-11 records of 2047 bits on the model alone, at 5 ns and 2.5 ns bits, and give the worst single pulse of each record.
 
@@ -316,16 +316,22 @@ Limits of the model:
 
 ![The drawn core](core_layout.png)
 
-The drawn core, `build/layout/spals_core.gds` from `make layout`, rendered by `python3 -m spals.plots layout` with the kit's layer colours. The n-channel row runs along the VSS rail and its substrate ties (bottom), the p-channel row sits in one n-well under the VDDH rail (top), and the two pull-downs form the interdigitated array on the centre line. The core is 61.5 × 24.0 um. Its CI run gives zero DRC errors in the kit's deck, an LVS match, and zero LU.b and wide-metal violations in the project's own rules script. The rest of the macro is not drawn yet.
+The drawn core, `build/layout/spals_core.gds` from `make layout`, rendered by `python3 -m spals.plots layout` with the kit's layer colours. The n-channel row runs along the VSS rail and its substrate ties (bottom), the p-channel row sits in one n-well under the VDDH rail (top), and the two pull-downs form the interdigitated array on the centre line. The core is 100.3 × 25.0 um; the detector's four long devices sit in their own slot at its outer end. Its CI run gives zero DRC errors in the kit's deck, an LVS match, and zero LU.b and wide-metal violations in the project's own rules script. The rest of the macro is not drawn yet.
 
 ## Open rows and margins
 
-Every row of the specification and of the project is met in the CI run, and `signoff/pending` is empty. Two margins are thin:
+Every row of the specification is met in the CI run. One row of the project is not: the width change of a positive 1 ns IN pulse at ss_hot is 135.5 ps against 100 ps (19.7 to 44.3 ps at the other corners, at most 53.7 ps over the 30 tt samples). It stands in `signoff/pending` with its attempts. About 78 ps of it comes from the latch's assist, still open when a 1 ns pulse returns at ss_hot, and the rest from the select's lockout releasing just as the pulse ends; the design notes record five attempts, none of which kept every other row. The runt bands of "Narrow pulses" are recorded but gated by no row.
 
-- Static current at ff_hot is 4.906 uA against 5 uA, 94 nA to spare. The logic leaks about 2.6 uA of it, against 1.5 uA in the plan's budget.
-- Setup slack of the counter is 31 ps at the slow library with a 5% derate, at a 1.25 ns clock, which is itself 36% under the fastest ring's period.
+Thin margins:
 
-The stretch rows are met: delay at typical 1.107 ns (at most 1.2 ns) and the model's duty at 200 MHz 50.27 to 51.10% (45 to 55%).
+- The count error at ss_hot is −0.87 count against ±1.
+- Setup slack of the counter is 26 ps at the slow library with a 5% derate, at a 1.25 ns clock, which is itself 37% under the fastest ring's period.
+- The dead time at sf_cold is 56.4 ps against 50 ps (57.7 ps at the fast cold crossing).
+- Undriven time after a pulse is 0.415 ns at fs_hot against 0.5 ns.
+
+Static current is no longer thin: 1.562 uA at ff_hot and at most 1.652 uA over 30 samples, against 5 uA, since the test logic is off while TEST_EN is low and the VDDL-loss detector draws about 0.26 uA.
+
+The stretch rows are met: delay at typical 1.122 ns (at most 1.2 ns) and the model's duty at 200 MHz 50.32 to 50.88% (45 to 55%).
 
 ## Making the figures
 
