@@ -84,45 +84,55 @@ The crossings run only `chain`, `testmode`, `pulses` and `exits` (`make -k -j3 c
 
 | Parameter | Min | Typ | Max | Unit | Over | Limit | Source |
 |---|---|---|---|---|---|---|---|
-| Propagation delay, IN to OUT into 2 pF | 0.770 (ff_cold) | 1.107 | 1.749 (ss_hot) | ns | 5 corners, 3 crossings | at most 2; at most 1.2 at tt (stretch) | extracted core |
+| Propagation delay, IN to OUT into 2 pF | 0.779 (ff_cold) | 1.122 | 1.780 (ss_hot) | ns | 5 corners, 3 crossings | at most 2; at most 1.2 at tt (stretch) | extracted core |
 | OUT rise time, 10 to 90% | 0.200 (ff_cold) | 0.284 | 0.432 (ss_hot) | ns | 5 corners, 3 crossings | at most 0.8 | extracted core |
 | OUT fall time, 90 to 10% | 0.171 (ff_cold) | 0.242 | 0.377 (ss_hot) | ns | 5 corners, 3 crossings | at most 0.8 | extracted core |
-| Duty cycle at 100 MHz | 50.01 (fs_hot) | 50.26 | 50.49 (sf_cold) | % | 5 corners, 3 crossings | 45 to 55 | extracted core |
-| Duty cycle at 100 MHz | 50.13 (tt sample 19) | 50.25 | 50.36 (tt sample 22) | % | 30 samples at tt | 45 to 55 | extracted core |
+| Duty cycle at 100 MHz | 50.13 (ff_hot_low) | 50.30 | 50.37 (ss_hot) | % | 5 corners, 3 crossings | 45 to 55 | extracted core |
+| Duty cycle at 100 MHz | 50.19 (tt sample 16) | 50.31 | 50.42 (tt sample 23) | % | 30 samples at tt | 45 to 55 | extracted core |
 | OUT swing at 100 MHz, share of VDDH | 100.0 (tt) | 100.0 | 100.0 (tt) | % | 5 corners, 3 crossings | at least 90 | extracted core |
-| OUT swing at 100 MHz, share of VDDH | 100.0 (sf_cold sample 1) | 100.0 | 100.0 (sf_cold sample 1) | % | 30 samples at sf_cold | at least 90 (project) | extracted core |
-| Power at 100 MHz into 2 pF | 3.845 (ss_cold) | 4.796 | 5.855 (ff_cold) | mW | tt, 3 crossings | at most 7 at tt | extracted core |
-| Static current, VDDL and VDDH | 4.906 (ff_hot) |  | 4.906 (ff_hot) | uA | ff_hot only | at most 5 at ff_hot | extracted core, logic as the kit's cells from the flow's netlist |
-| Dead time at the output gates | 57.77 (ff_cold) | 81.55 | 124.0 (ss_hot) | ps | 5 corners, 3 crossings | at least 50 (project) | extracted core |
-| Dead time at the output gates | 77.73 (tt sample 17) | 80.93 | 83.88 (tt sample 22) | ps | 30 samples at tt | at least 50 (project) | extracted core |
-| Dead time at the output gates | 64.41 (sf_cold sample 2) | 66.56 | 69.31 (sf_cold sample 23) | ps | 30 samples at sf_cold | at least 50 (project) | extracted core |
-| Crowbar charge per edge, share of 2 pF × VDDH | 2.896 (ss_cold) | 3.401 | 4.034 (ff_hot) | % | 5 corners, 3 crossings | at most 5 (project) | extracted core |
-| Crowbar charge per edge, share of 2 pF × VDDH | 3.370 (tt sample 13) | 3.407 | 3.459 (tt sample 17) | % | 30 samples at tt | at most 5 (project) | extracted core |
-| Shoot-through charge per edge, share of 2 pF × VDDH | 5.9e-09 (ss_cold) | 1.2e-05 | 6.4e-03 (ff_hot) | % | 5 corners, 3 crossings | at most 1 (project) | extracted core |
-| Shoot-through charge per edge, share of 2 pF × VDDH | 1.1e-05 (tt sample 4) | 1.2e-05 | 1.2e-05 (tt sample 23) | % | 30 samples at tt | at most 1 (project) | extracted core |
-| Rising latch node, 50 to 90% of VDDH | 0.135 (ff_cold) | 0.193 | 0.300 (ss_hot) | ns | 5 corners, 3 crossings | at most 1 (project) | extracted core |
-| OUT during the VDDH ramp, VDDL at 0, share of VDDH | 0.900 (ff_hot) | 1.031 | 1.379 (ss_hot) | % | 5 corners | at most 10 (project) | extracted core |
+| Power at 100 MHz into 2 pF | 3.889 (ss_cold) | 4.857 | 5.930 (ff_cold) | mW | tt, 3 crossings | at most 7 at tt | extracted core |
+| Static current, VDDL and VDDH | 1.562 (ff_hot) |  | 1.562 (ff_hot) | uA | ff_hot only | at most 5 at ff_hot | extracted core, logic as the kit's cells from the flow's netlist |
+| Static current, VDDL and VDDH | 1.483 (ff_hot sample 4) | 1.570 | 1.652 (ff_hot sample 2) | uA | 30 samples at ff_hot | at most 5 (project) | extracted core, logic as the kit's cells from the flow's netlist |
+| Dead time at the output gates | 56.39 (sf_cold) | 81.33 | 123.6 (ss_hot) | ps | 5 corners, 3 crossings | at least 50 (project) | extracted core |
+| Dead time at the output gates | 80.16 (tt sample 24) | 81.65 | 83.53 (tt sample 15) | ps | 30 samples at tt | at least 50 (project) | extracted core |
+| Crowbar charge per edge, share of 2 pF × VDDH | 2.886 (ss_cold) | 3.386 | 4.016 (ff_hot) | % | 5 corners, 3 crossings | at most 5 (project) | extracted core |
+| Crowbar charge per edge, share of 2 pF × VDDH | 3.354 (tt sample 21) | 3.385 | 3.422 (tt sample 4) | % | 30 samples at tt | at most 5 (project) | extracted core |
+| Shoot-through charge per edge, share of 2 pF × VDDH | 5.8e-09 (ss_cold) | 1.2e-05 | 6.4e-03 (ff_hot) | % | 5 corners, 3 crossings | at most 1 (project) | extracted core |
+| Shoot-through charge per edge, share of 2 pF × VDDH | 1.1e-05 (tt sample 15) | 1.2e-05 | 1.2e-05 (tt sample 28) | % | 30 samples at tt | at most 1 (project) | extracted core |
+| Rising latch node, 50 to 90% of VDDH | 0.112 (ff_cold) | 0.163 | 0.258 (ss_hot) | ns | 5 corners, 3 crossings | at most 1 (project) | extracted core |
+| Both output devices off after an IN pulse, 0.1 to 2 ns | 0.072 (sf_cold) | 0.196 | 0.415 (fs_hot) | ns | 5 corners, 3 crossings | at most 0.5 (project) | extracted core |
+| Both output devices off after an IN pulse, 0.1 to 2 ns | 0.192 (tt sample 9) | 0.197 | 0.210 (tt sample 12) | ns | 30 samples at tt | at most 0.5 (project) | extracted core |
+| Output gate between 10 and 90% of VDDH, one excursion after an IN pulse | 0.238 (sf_cold) | 0.401 | 0.659 (ss_hot) | ns | 5 corners, 3 crossings | at most 1 (project) | extracted core |
+| Output gate between 10 and 90% of VDDH, one excursion after an IN pulse | 0.368 (tt sample 28) | 0.393 | 0.441 (tt sample 2) | ns | 30 samples at tt | at most 1 (project) | extracted core |
+| Width change of IN pulses from 1 ns | 17.20 (ff_cold) | 41.08 | 135.5 (ss_hot) | ps | 5 corners, 3 crossings | at most 100 (project) | extracted core |
+| Width change of IN pulses from 1 ns | 28.88 (tt sample 16) | 41.99 | 53.74 (tt sample 23) | ps | 30 samples at tt | at most 100 (project) | extracted core |
+| Both output devices off after TEST_EN falls | 0.071 (ff_cold) | 0.122 | 0.205 (ss_hot) | ns | 5 corners, 3 crossings | at most 0.5 (project) | extracted core |
+| Output gate between 10 and 90% of VDDH after TEST_EN falls | 0.226 (ff_cold) | 0.576 | 0.576 (tt) | ns | 5 corners, 3 crossings | at most 1 (project) | extracted core |
+| OUT swing for one 2 ns IN pulse, share of VDDH | 105.7 (ss_hot) | 106.0 | 106.2 (ff_hot) | % | 5 corners | at least 90 (project) | extracted core |
+| OUT during the VDDH ramp, VDDL at 0, share of VDDH | 0.786 (ff_hot) | 1.017 | 1.128 (ss_hot) | % | 5 corners | at most 10 (project) | extracted core |
 | ng and pg after the VDDH ramp, share of VDDH | 100.0 (tt) | 100.0 | 100.0 (tt) | % | 5 corners | at least 90 (project) | extracted core |
-| OUT after VDDL is lost, share of VDDH | 3.1e-08 (sf_cold) | 6.3e-08 | 1.4e-05 (ff_hot) | % | 5 corners | at most 10 (project) | extracted core |
+| OUT after VDDL is lost, share of VDDH | 5.2e-08 (sf_cold) | 6.2e-08 | 1.4e-05 (ff_hot) | % | 5 corners | at most 10 (project) | extracted core |
 | ng and pg after VDDL is lost, share of VDDH | 100.0 (tt) | 100.0 | 100.0 (tt) | % | 5 corners | at least 90 (project) | extracted core |
-| Ring start after TEST_EN | 0.747 (ff_cold) | 1.073 | 1.703 (ss_hot) | ns | 5 corners, 3 crossings | at most 20 | extracted core, RTL in d_cosim |
-| Count error | -0.253 (ss_cold) | -0.046 | 0.777 (ss_hot) | counts | 5 corners, 3 crossings | -1 to 1 | extracted core, RTL in d_cosim |
-| Model delay error against transistors | 0.422 (sf_cold) | 1.778 | 2.658 (ff_hot) | % | 5 corners | at most 10 | model |
-| Duty cycle at 200 MHz, worst pulse of a PRBS-11 record | 50.27 (fs_hot) | 50.70 | 51.10 (sf_cold) | % | 5 corners | 45 to 55 (stretch) | model |
-| Duty cycle at 100 MHz, worst pulse of a PRBS-11 record | 50.14 (fs_hot) | 50.33 | 50.55 (sf_cold) | % | 5 corners | 45 to 55 (project) | model |
-| Propagation delay of the model | 1.061 (ff_hot) | 1.126 | 1.743 (ss_hot) | ns | 5 corners | at most 2 (project) | model |
-| Model ring period against transistors | 0.082 (fs_hot) | 0.458 | 1.495 (ss_hot) | % | 5 corners | at most 5 (project) | model |
+| Ring start after TEST_EN | 0.744 (ff_cold) | 1.074 | 1.720 (ss_hot) | ns | 5 corners, 3 crossings | at most 20 | extracted core, RTL in d_cosim |
+| Count error | -0.867 (ss_hot) | 0.204 | 0.602 (ff_cold) | counts | 5 corners, 3 crossings | -1 to 1 | extracted core, RTL in d_cosim |
+| Flops not cleared when the window opens, logic waking from power-down | 0.000 (tt) | 0.000 | 0.000 (tt) | flops | 2 corners | at most 0 at tt, ss_hot (project) | logic as the kit's cells from the flow's netlist, power switch as a transistor |
+| Model delay error against transistors | 0.480 (sf_cold) | 1.146 | 2.007 (ff_hot) | % | 5 corners | at most 10 | model |
+| Duty cycle at 200 MHz, worst pulse of a PRBS-11 record | 50.32 (ff_hot) | 50.66 | 50.88 (ss_hot) | % | 5 corners | 45 to 55 (stretch) | model |
+| Duty cycle at 100 MHz, worst pulse of a PRBS-11 record | 50.15 (ff_hot) | 50.33 | 50.43 (ss_hot) | % | 5 corners | 45 to 55 (project) | model |
+| Propagation delay of the model | 1.064 (ff_hot) | 1.135 | 1.770 (ss_hot) | ns | 5 corners | at most 2 (project) | model |
+| Model ring period against transistors | 0.170 (tt) | 0.170 | 1.443 (ss_hot) | % | 5 corners | at most 5 (project) | model |
 | Failures of the logic bench | 0.000 (tt) | 0.000 | 0.000 (tt) | failures | tt only | at most 0 at tt | RTL in Icarus and in d_cosim around the model |
 | Outputs unknown after reset | 0.000 (tt) | 0.000 | 0.000 (tt) | outputs | tt only | at most 0 at tt | RTL in Icarus and in d_cosim around the model |
-| Setup slack of the routed logic | 0.031 (tt) | 0.031 | 0.031 (tt) | ns | tt only | at least 0 at tt | routed logic |
-| Hold slack of the routed logic | 0.115 (tt) | 0.115 | 0.115 (tt) | ns | tt only | at least 0 at tt | routed logic |
+| Setup slack of the routed logic | 0.026 (tt) | 0.026 | 0.026 (tt) | ns | tt only | at least 0 at tt | routed logic |
+| Hold slack of the routed logic | 0.123 (tt) | 0.123 | 0.123 (tt) | ns | tt only | at least 0 at tt | routed logic |
 | Routing violations of the logic | 0.000 (tt) | 0.000 | 0.000 (tt) | violations | tt only | at most 0 at tt | routed logic |
 | Outputs unknown after reset, routed netlist | 0.000 (tt) | 0.000 | 0.000 (tt) | outputs | tt only | at most 0 at tt (project) | routed logic |
 | Cells differing from the committed netlist | 0.000 (tt) | 0.000 | 0.000 (tt) | cells | tt only | at most 0 at tt (project) | routed logic |
+| Narrowest IN pulse passed in full | 0.200 (sf_cold) | 0.700 | 1.500 (ss_hot) | ns | 5 corners | none, printed by pulses | extracted core |
 
-The source column says which netlist gave each figure. "Extracted core" is the core extracted from its drawn layout (capacitance only) with the other blocks on schematic with estimated wire loads. In the test-mode rows the counter runs as RTL in ngspice through d_cosim. The static current takes the logic as the kit's transistor-level cells from the flow's final netlist, because d_cosim draws no supply current; of its 4.906 uA, about 2.6 uA is the logic's leakage (against 2.286 uA with the logic in d_cosim, from `signoff sim signoff/spals.toml idle --corner ff_hot` on the extracted core, in the design notes, section Logic in idle). "Model" rows run the Verilog-A model fitted at the same corner, "RTL" rows the counter in Icarus or d_cosim around the model, and "routed logic" rows the stock flow's result at its slow and fast libraries. Each minimum and maximum names the corner, crossing or mismatch sample that gave it.
+The source column says which netlist gave each figure. "Extracted core" is the core extracted from its drawn layout (capacitance only) with the other blocks on schematic with estimated wire loads. In the test-mode rows the counter runs as RTL in ngspice through d_cosim. The static current takes the logic as the kit's transistor-level cells from the flow's final netlist, because d_cosim draws no supply current; the logic is powered down there, as it is whenever TEST_EN is low. "Model" rows run the Verilog-A model fitted at the same corner, "RTL" rows the counter in Icarus or d_cosim around the model, and "routed logic" rows the stock flow's result at its slow and fast libraries. Each minimum and maximum names the corner, crossing or mismatch sample that gave it.
 
-The table is the output of `make datasheet-table` (`python3 -m spals.datasheet`) on two sets of runs of the circuits of CI's run at commit 7541b3f, unchanged since: `signoff sim signoff/spals.toml chain idle powerup testmode model -j 2` at commit e589d93 (every row's corners and its 30 mismatch samples) for the five corners, and `make -k -j3 crossings` for the crossings. The logic and flow rows, which that simulation left out, are from CI's run at 7541b3f. The rows of the pulse, exit and wake benches, the 30 idle samples at ff_hot and the narrowest pulse passed are not in the table yet, since those benches are not in this design; `make datasheet-table` names them as missing until CI's run holds them.
+The table is the output of `make datasheet-table` (`python3 -m spals.datasheet`) on the CI run of commit 6f5a7ab (`.ci/run` in a fresh clone with an empty HOME) for the five corners and the samples, and on `make -k -j3 crossings` at commit f66d645, whose cells that commit keeps, for the crossings. The two rows over 30 samples at sf_cold (OUT's swing and the dead time) are missing from it: one sample's operating point failed in that run and voided both rows; the 29 samples that ran give 100% swing and at least 54.2 ps of dead time (see "Open rows and margins").
 
 The rising and falling delays and the chain's internal segments at each corner are in the design notes, section "Schematic against the extracted core".
 
@@ -193,39 +203,38 @@ so the loop delay is about 400 ns / count. The loop delay is one trip around the
 
 | Run | Loop period (ns) | Count | Count error | One count in loop delay (ps) |
 |---|---|---|---|---|
-| tt | 2.857 | 280 | -0.046 | 5.1 |
-| ss_hot | 4.566 | 176 | 0.777 | 13.0 |
-| ff_hot | 2.601 | 308 | 0.391 | 4.2 |
-| sf_cold | 3.031 | 264 | 0.076 | 5.7 |
-| fs_hot | 3.260 | 246 | 0.574 | 6.6 |
-| ss_cold | 3.841 | 208 | -0.253 | 9.2 |
-| ff_cold | 1.946 | 411 | -0.193 | 2.4 |
-| ff_hot_low | 3.327 | 241 | 0.555 | 6.9 |
+| tt | 2.922 | 274 | 0.204 | 5.3 |
+| ss_hot | 4.682 | 170 | -0.867 | 13.7 |
+| ff_hot | 2.617 | 306 | 0.300 | 4.3 |
+| sf_cold | 3.140 | 255 | 0.222 | 6.2 |
+| fs_hot | 3.273 | 244 | -0.415 | 6.7 |
+| ss_cold | 3.979 | 201 | -0.037 | 9.9 |
+| ff_cold | 1.983 | 404 | 0.602 | 2.5 |
+| ff_hot_low | 3.364 | 238 | 0.191 | 7.1 |
 
 Corners and crossings from the same runs as the table of electrical characteristics, with the extracted core and the RTL in d_cosim.
 
 ### Screening the delay limit
 
-A tester sees only the count, so the delay limit of 2.0 ns becomes a least count. We relate the two through the ratio of the loop period to the chain's propagation delay (tpd_ns of `chain`) in the same run. Over the five corners and the three crossings it lies between 2.516 (ff_hot) and 2.728 (ss_cold). A part at 2.0 ns therefore rings with a period of at least 5.032 ns. With REF_CLK at 10 MHz − 100 ppm the window is longest, 800.08 ns, and the count reads at most one more than the window over the period:
+A tester sees only the count, so the delay limit of 2.0 ns becomes a least count. We relate the two through the ratio of the loop period to the chain's propagation delay (tpd_ns of `chain`) in the same run. Over the five corners and the three crossings it lies between 2.507 (ff_hot) and 2.772 (ss_cold). A part at 2.0 ns therefore rings with a period of at least 5.014 ns. With REF_CLK at 10 MHz − 100 ppm the window is longest, 800.08 ns, and the count reads at most one more than the window over the period:
 
 | REF_CLK | Window (ns) | Count at 2.0 ns, least ratio | Count at 2.0 ns, greatest ratio |
 |---|---|---|---|
-| 10 MHz −100 ppm | 800.08 | 158.99 | 146.64 |
-| 10 MHz nominal | 800.00 | 158.97 | 146.62 |
-| 10 MHz +100 ppm | 799.92 | 158.96 | 146.61 |
+| 10 MHz -100 ppm | 800.08 | 159.58 | 144.32 |
+| 10 MHz nominal | 800.00 | 159.56 | 144.30 |
+| 10 MHz +100 ppm | 799.92 | 159.55 | 144.29 |
 
-A part at 2.0 ns reads at most 159.99 counts, so at most 159, and a screen that passes COUNT of 160 or more rejects every part at or above the limit. The screen has no guard band of its own, since 159.99 lies 0.01 count under 160; a tester that wants one takes a higher count. REF_CLK's ±100 ppm moves the count by less than 0.02. The slowest simulated part, ss_hot at 1.749 ns, reads 176, 16 counts above the screen. The ratio comes from runs without mismatch; its spread over mismatch has not been simulated.
+A part at 2.0 ns reads at most 159.58 counts, or 160.58 with the ±1 count error, so a screen that passes COUNT of 161 or more rejects every part at or above the limit. The screen has no guard band of its own beyond that count; a tester that wants one takes a higher count. REF_CLK's ±100 ppm moves the count by less than 0.03. The slowest simulated part, ss_hot at 1.780 ns, reads 170, 9 counts above the screen. The ratio comes from runs without mismatch; its spread over mismatch has not been simulated.
 
 ### Supply current in test mode
 
-The `testcurrent` bench runs the ring with TEST_EN high, IN low, OUT into 2 pF and the logic as the kit's transistor-level cells from the flow's netlist, so that the counter draws its own current. TEST_EN rises at 5 ns, and REF_CLK's first four edges come 20 ns apart, so the window opens at 70 ns; from there REF_CLK runs at 10 MHz. The currents are averaged over whole ring periods from 80 to 190 ns, while COUNT2 toggles. The last column is VDDL from 20 to 68 ns, with the ring running and the counter held.
+The `testcurrent` bench runs the ring with TEST_EN high, IN low, OUT into 2 pF and the logic as the kit's transistor-level cells from the flow's netlist, so that the counter draws its own current. TEST_EN rises at 5 ns and the power cell releases the logic about 7 ns later; REF_CLK's first four edges come 20 ns apart from 20 ns, so the window opens at 80 ns, and from there REF_CLK runs at 10 MHz. The currents are averaged over whole ring periods from 90 to 200 ns, while COUNT2 toggles. The last column is VDDL from 20 to 78 ns, with the ring running and the counter held.
 
 | Run | Loop period (ns) | VDDL (mA) | VDDH (mA) | Power (mW) | VDDL before the window (mA) |
 |---|---|---|---|---|---|
-| tt | 2.859 | 0.357 | 5.003 | 16.94 | 0.331 |
-| ff_cold | 1.947 | 0.610 | 8.218 | 30.39 | 0.562 |
+| tt | 2.924 | 0.440 | 4.926 | 16.79 | 0.414 |
 
-Runs `build/testcurrent/tt` and `build/testcurrent/ff_cold` of `make testcurrent` at commit 5e3e8d2 (`signoff sim signoff/spals.toml testcurrent --corner tt`, and `--corner ff_hot --at temp=-40`), extracted core, each with one ngspice thread (about 10 and 17 minutes). Test mode takes about 17 mW at tt and 30 mW at the fast cold crossing, 3.5 and 5.2 times the power at 100 MHz there, since the ring runs at 350 and 514 MHz into the same 2 pF, which takes most of the VDDH current. The counter adds about 26 uA at tt and 48 uA at the fast cold crossing to VDDL (against the column before the window, which also holds REF_CLK's faster first edges).
+Run `build/testcurrent/tt` of `make testcurrent` at commit 6f5a7ab (`signoff sim signoff/spals.toml testcurrent --corner tt`), extracted core, one ngspice thread, about 10 minutes. Test mode takes about 17 mW at tt, 3.5 times the power at 100 MHz, since the ring runs at 342 MHz into the same 2 pF, which takes most of the VDDH current. The counter adds about 26 uA to VDDL against the column before the window. The run at the fast cold crossing (`make testcurrent-ff_cold`, about 17 minutes) did not finish in the session that made this table; an earlier run of the same bench, before the select's lockout and the logic's power-down (commit 5e3e8d2), gave 0.610 mA from VDDL, 8.218 mA from VDDH and 30.4 mW at a loop period of 1.947 ns.
 
 ### Test logic
 
