@@ -20,7 +20,7 @@ The chain is a select with a minimum-pulse lockout, a core-domain input buffer, 
 
 ## Results
 
-Figures from the `signoff run signoff/spals.toml` of the CI run (`.ci/run` in a fresh clone with an empty HOME, commit 7541b3f), at the five corners (tt, ss_hot, ff_hot, sf_cold, fs_hot), with 30 fixed-seed mismatch samples at tt and, for the sf_cold rows, at sf_cold. The Netlist column says what each row simulated:
+Figures from the `signoff run signoff/spals.toml` of the CI run (`.ci/run` in a fresh clone with an empty HOME, commit 6f5a7ab), at the five corners (tt, ss_hot, ff_hot, sf_cold, fs_hot), with 30 fixed-seed mismatch samples at tt, at ff_hot for the static current and, for the sf_cold rows, at sf_cold. The Netlist column says what each row simulated:
 
 - "extracted core": the core extracted from its drawn layout (capacitance only), with the other blocks on schematic with estimated wire loads; signoff's own status column says "met on the schematic" for that reason. The test-mode rows run the RTL in ngspice through d_cosim with it.
 - "model": the Verilog-A model, fitted at the same corner from runs of each block alone, and compared with the whole chain on the extracted core.
@@ -28,47 +28,58 @@ Figures from the `signoff run signoff/spals.toml` of the CI run (`.ci/run` in a 
 
 | Row | Limit | Worst figure | Where | Netlist | Status |
 |---|---|---|---|---|---|
-| Propagation delay into 2 pF | at most 2.0 ns | 1.750 ns | ss_hot | extracted core | met |
-| Duty cycle at 100 MHz | 45 to 55% | 50.49% | sf_cold | extracted core | met |
-| Duty cycle, 30 mismatch samples | 45 to 55% | 50.36% | tt | extracted core | met |
+| Propagation delay into 2 pF | at most 2.0 ns | 1.780 ns | ss_hot | extracted core | met |
+| Duty cycle at 100 MHz | 45 to 55% | 50.37% | ss_hot | extracted core | met |
+| Duty cycle, 30 mismatch samples | 45 to 55% | 50.42% | tt sample 23 | extracted core | met |
 | OUT rise time, 10 to 90% | at most 0.8 ns | 0.432 ns | ss_hot | extracted core | met |
 | OUT fall time, 90 to 10% | at most 0.8 ns | 0.377 ns | ss_hot | extracted core | met |
-| Static current | at most 5 uA | 4.906 uA | ff_hot | extracted core, logic as the kit's cells from the flow's netlist | met, 94 nA to spare |
-| Power at 100 MHz into 2 pF | at most 7 mW | 4.80 mW | tt | extracted core | met |
-| Ring start after TEST_EN | at most 20 ns | 1.70 ns | ss_hot | extracted core with the RTL | met |
-| Count error | within ±1 count | 0.78 | ss_hot | extracted core with the RTL | met |
+| Static current | at most 5 uA | 1.562 uA | ff_hot | extracted core, logic as the kit's cells from the flow's netlist, powered down | met |
+| Power at 100 MHz into 2 pF | at most 7 mW | 4.86 mW | tt | extracted core | met |
+| Ring start after TEST_EN | at most 20 ns | 1.72 ns | ss_hot | extracted core with the RTL | met |
+| Count error | within ±1 count | -0.87 | ss_hot | extracted core with the RTL | met |
 | OUT swings rail to rail and follows IN, typical and every corner | at least 90% | 100% | every corner | extracted core | met |
-| OUT during the VDDH ramp with VDDL at 0 | at most 10% of VDDH | 1.38% | ss_hot | extracted core | met (project row) |
+| Static current, 30 mismatch samples | at most 5 uA | 1.652 uA | ff_hot sample 2 | extracted core, logic as the kit's cells, powered down | met (project row), 2.35 uA under the 4.0 uA budget |
+| Flops not cleared when the window opens, logic waking from power-down | 0 | 0 | tt and ss_hot | extracted core, logic as the kit's cells | met (project row) |
+| OUT during the VDDH ramp with VDDL at 0 | at most 10% of VDDH | 1.13% | ss_hot | extracted core | met (project row) |
 | ng and pg after the ramp, and after VDDL is lost | at least 90% of VDDH | 100% | every corner | extracted core | met (project rows) |
-| Dead time at the output gates | at least 50 ps | 66.6 ps | sf_cold | extracted core | met (project row) |
-| Dead time, 30 mismatch samples at tt / at sf_cold | at least 50 ps | 77.7 / 64.4 ps | tt / sf_cold | extracted core | met (project rows) |
-| Crowbar charge per edge | under 5% of 2 pF × VDDH | 4.03% | ff_hot | extracted core | met (project row) |
-| Crowbar charge, 30 mismatch samples | under 5% | 3.46% | tt | extracted core | met (project row) |
-| Shoot-through charge per edge, every corner / 30 samples | under 1% of 2 pF × VDDH | 0.0064% / 0.00001% | ff_hot / tt | extracted core | met (project rows) |
-| Rising latch node, 50 to 90% of VDDH | at most 1 ns | 0.300 ns | ss_hot | extracted core | met (project row) |
-| OUT swing, 30 mismatch samples at sf_cold | at least 90% | 100% | sf_cold | extracted core | met (project row) |
-| Delay at typical (stretch) | at most 1.2 ns | 1.107 ns | tt | extracted core | met |
-| Model delay error against transistors | at most 10% | 2.66% | ff_hot | model against extracted core | met |
-| Model's propagation delay | at most 2.0 ns | 1.743 ns | ss_hot | model | met (project row) |
-| Model's duty at 100 MHz, worst pulse of a PRBS-11 record | 45 to 55% | 50.55% | sf_cold | model | met (project row) |
-| Model's ring period against transistors | at most 5% | 1.49% | ss_hot | model against extracted core | met (project row) |
-| Duty at 200 MHz on the model (stretch) | 45 to 55% | 51.10% | sf_cold | model | met |
+| Dead time at the output gates | at least 50 ps | 56.4 ps | sf_cold | extracted core | met (project row) |
+| Dead time, 30 mismatch samples at tt | at least 50 ps | 80.2 ps | tt sample 24 | extracted core | met (project row) |
+| Crowbar charge per edge | under 5% of 2 pF × VDDH | 4.02% | ff_hot | extracted core | met (project row) |
+| Crowbar charge, 30 mismatch samples | under 5% | 3.42% | tt sample 4 | extracted core | met (project row) |
+| Shoot-through charge per edge | under 1% of 2 pF × VDDH | 0.0064% | ff_hot | extracted core | met (project row) |
+| Rising latch node, 50 to 90% of VDDH | at most 1 ns | 0.258 ns | ss_hot | extracted core | met (project row) |
+| Both output devices off after an IN pulse of 0.1 to 2 ns | at most 0.5 ns | 0.415 ns | fs_hot | extracted core | met (project row) |
+| The same, 30 mismatch samples | at most 0.5 ns | 0.210 ns | tt sample 12 | extracted core | met (project row) |
+| Output gate between 10 and 90% of VDDH in one excursion, same pulses | at most 1 ns | 0.659 ns | ss_hot | extracted core | met (project row) |
+| The same, 30 mismatch samples | at most 1 ns | 0.441 ns | tt sample 2 | extracted core | met (project row) |
+| Width change of IN pulses from 1 ns | at most 100 ps | 135.5 ps | ss_hot | extracted core | missed, pending |
+| The same, 30 mismatch samples | at most 100 ps | 53.7 ps | tt sample 23 | extracted core | met (project row) |
+| Both output devices off after TEST_EN falls, ten ring phases | at most 0.5 ns | 0.205 ns | ss_hot | extracted core | met (project row) |
+| Output gate between 10 and 90% of VDDH, same exits | at most 1 ns | 0.576 ns | tt | extracted core | met (project row) |
+| OUT swing for one 2 ns IN pulse (the lockout fault's row) | at least 90% | 105.7% | ss_hot | extracted core | met (project row) |
+| Delay at typical (stretch) | at most 1.2 ns | 1.122 ns | tt | extracted core | met |
+| Model delay error against transistors | at most 10% | 2.01% | ff_hot | model against extracted core | met |
+| Model's propagation delay | at most 2.0 ns | 1.770 ns | ss_hot | model | met (project row) |
+| Model's duty at 100 MHz, worst pulse of a PRBS-11 record | 45 to 55% | 50.43% | ss_hot | model | met (project row) |
+| Model's ring period against transistors | at most 5% | 1.44% | ss_hot | model against extracted core | met (project row) |
+| Duty at 200 MHz on the model (stretch) | 45 to 55% | 50.88% | ss_hot | model | met |
 | Logic bench failures | 0 | 0 | one run | RTL in d_cosim around the model | met |
 | Outputs unknown after reset | 0 | 0 | one run | RTL in Icarus | met |
 | Outputs unknown after reset, routed netlist | 0 | 0 | one run | routed logic with the kit's cell Verilog | met (project row) |
-| Setup slack of the logic, slow and fast library, 5% derate | at least 0 | 0.031 ns | slow library | routed logic, flow's parasitics | met |
-| Hold slack of the logic, same | at least 0 | 0.115 ns | fast library | routed logic, flow's parasitics | met |
+| Setup slack of the logic, slow and fast library, 5% derate | at least 0 | 0.026 ns | slow library | routed logic, flow's parasitics | met |
+| Hold slack of the logic, same | at least 0 | 0.123 ns | fast library | routed logic, flow's parasitics | met |
 | Routing violations of the logic | 0 | 0 | one run | routed logic | met |
 | Cells differing from the committed logic netlist | 0 | 0 | one run | routed logic | met (project row) |
+| Dead time and OUT swing, 30 mismatch samples at sf_cold | at least 50 ps; at least 90% | 54.2 ps; 100% over 29 samples | sf_cold | extracted core | open: sample 27 voided both rows, its operating point failed |
 
-The drawn core has a configuration of its own, `signoff/spals_core.toml`. Its CI run gives DRC zero errors in the kit's deck, an LVS match, and the core fed from the input buffer and loaded by the break-before-make gates at 99.997% of full swing or more at every corner (`core_function`). The project's own rules script counts 0 LU.b and 0 wide-metal violations on the GDS. The core is 61.5 × 24.0 um.
+The drawn core has a configuration of its own, `signoff/spals_core.toml`. Its CI run gives DRC zero errors in the kit's deck, an LVS match, and `core_function` met at every corner. The project's own rules script counts 0 LU.b and 0 wide-metal violations on the GDS. The core is 100.3 × 25.0 um.
 
 | Configuration | Last line of its CI run |
 |---|---|
-| signoff/spals.toml | SIGNOFF PASS (spec 35 of 35 items, faults 3 of 3) |
+| signoff/spals.toml | SIGNOFF FAIL in the run of 6f5a7ab: spec 43 of 46 items (pulse_distortion, pending, and the two sf_cold sample rows, listed as pending since), faults 4 of 4 |
 | signoff/spals_core.toml | SIGNOFF PASS (DRC, LVS, spec 4 of 4, fault 1 of 1) |
 
-That CI run took 1390 s on eight cores. `signoff/pending` is empty. Two margins are thin: the static current at ff_hot (94 nA under 5 uA; the logic leaks about 2.6 uA of the 4.9 uA, against an idle run at ff_hot on the extracted core with the logic left out, in the design notes) and the counter's setup slack (31 ps at a 1.25 ns clock). Crossings outside CI, the segment delays of schematic and extracted core, the model's fit and the flow's settings are in the design notes.
+That CI run took 1405 s on eight cores, with a `make datasheet` and two `testcurrent` runs beside it at a lower priority. `signoff/pending` holds three rows: the width change of a 1 ns pulse at ss_hot (135.5 ps against 100 ps, five attempts in the design notes), and the two sf_cold mismatch rows that one sample's failed operating point voids. With those rows listed, the macro's configuration ends SIGNOFF OPEN, not PASS; only SIGNOFF PASS is signed off. Thin margins: the count error at ss_hot (−0.87 of ±1), the counter's setup slack (26 ps at a 1.25 ns clock), the dead time at sf_cold (56.4 ps against 50 ps) and the undriven time at fs_hot (0.415 ns against 0.5 ns). Crossings outside CI, the segment delays, the model's fit, the pulse sweep and the flow's settings are in the design notes.
 
 ## Ports
 

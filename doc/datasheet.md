@@ -344,6 +344,6 @@ The stretch rows are met: delay at typical 1.122 ns (at most 1.2 ns) and the mod
 
 ## Making the figures
 
-`make datasheet` runs the named chain runs and one model run at tt into `build/datasheet/`, writes every plot of this datasheet under `doc/` from them, and records the commit that they simulated in `build/datasheet/commit`. It takes about 40 chain runs (30 of them mismatch samples). The plots above come from such runs at commits ef646de (chain and layout) and ef9f82b (model), whose circuits and model are today's; the next `make datasheet` makes them all from one run and names its commit.
+`make datasheet` runs the named chain runs and one model run at tt into `build/datasheet/`, writes every plot of this datasheet under `doc/` from them, and records the commit that they simulated in `build/datasheet/commit`. It takes about 40 chain runs (30 of them mismatch samples). Every plot above comes from one `make datasheet` at commit 6f5a7ab, whose circuits and model are today's.
 
 `make datasheet-table` prints the tables of electrical characteristics, test mode, screening and test-mode current from three sources: CI's `signoff run` (`DATASHEET_RUN`, default `build/signoff/spals`), `make -k -j3 crossings` (`build/crossings/NAME`) and `make testcurrent` (`build/testcurrent/NAME`). It exits 0 only when every row, crossing and run that the tables hold is there, and otherwise names each one that is missing and exits 1. The tables can then be pasted in as they are.
