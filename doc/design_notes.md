@@ -681,6 +681,8 @@ Over 30 fixed-seed samples at ff_hot, row `static_current_mismatch` (`signoff si
 
 Sample 24 gives 2.342 uA once it converges, with either guess alone or both. The run took 3.4 minutes on two cores, about 13 s of CPU a sample.
 
+With the VDDL-loss detector of "Narrow pulses" in place, the CI run of commit 6f5a7ab gives 1.562 uA at ff_hot, and 1.483 to 1.652 uA over the 30 samples of `static_current_mismatch`, 2.35 uA under the 4.0 uA budget.
+
 ### A shorter idle transient
 
 The idle deck ran 300 ns with a 50 ps step cap, over a minute of CPU a run with the logic as cells. It now holds IN low for 20 ns and high for 120 ns with a 0.5 ns step cap, and averages each state from its middle to 90% of its length as before. The low state starts from the operating point and is flat from the first step. After IN rises the VDDL current settles within 36 ns, but the VDDH current decays for about 100 ns:
@@ -747,6 +749,18 @@ With the port buffers the setup slack fell from 31 ps to 26 ps at the slow libra
 ### Operating points of three mismatch samples
 
 The first whole sign-off run of this design (a fresh clone of commit 5f9b7e8) voided three mismatch runs: `chain` at sf_cold samples 19 and 20, and `pulses` at tt sample 14. ngspice's operating point failed after gmin and source stepping, every node NaN. The logic's switched rail is held only by the header's leakage and the gates that it feeds while TEST_EN is low, so it has no well-defined DC path; in the failing decks it settled at 0.20 to 0.25 V once it converged. A start-state guess of 0 for the rail and for LOGIC_EN made the operating point of both saved failing decks converge in 0.8 s (20 s and a failure without it). Every bench that holds the top now carries that guess.
+
+That was not enough. The next run (commit 72e304f) voided `chain` at sf_cold sample 26, and with guesses for the select and its lockout added, the run of commit 6f5a7ab voided sample 27. On the saved decks of those samples and of all 60 tt and sf_cold samples, operating points alone (about 1 s each when they converge, 20 s when they fail):
+
+| Attempt | Change to the decks or cells | Samples whose operating point failed |
+|---|---|---|
+| 1 | guesses for the rail and LOGIC_EN | sf_cold 26 in CI (19, 20 and tt pulses 14 were cured) |
+| 2 | and for sel and the lockout's hold | sf_cold 27 in CI |
+| 3 | and for a, ab, x1, xb2, ng, pg, OUT and LOOP | sf_cold 26 of 60 |
+| 4 | as 3, with `rshunt` of 1e12 ohm | sf_cold 22 of 60 |
+| 5 | as 3, with a 0.5 um discharge device on the rail, gated while TEST_EN is low | sf_cold 13 and 28 of 60 |
+
+Each change moves the failure to another sf_cold sample, so the cause is not the floating rail alone; we have not found it. The committed benches are those of attempt 2. The two sf_cold mismatch rows stand on the pending list with the 29 samples that ran (100% swing, at least 54.2 ps of dead time). A failed operating point is never taken as a pass: signoff voids the run, and the row reads unmeasured.
 
 ### CI time
 
