@@ -331,6 +331,8 @@ The drawn core, `build/layout/spals_core.gds` from `make layout`, rendered by `p
 
 Every row of the specification is met in the CI run. One row of the project is not: the width change of a positive 1 ns IN pulse at ss_hot is 135.5 ps against 100 ps (19.7 to 44.3 ps at the other corners, at most 53.7 ps over the 30 tt samples). It stands in `signoff/pending` with its attempts. About 78 ps of it comes from the latch's assist, still open when a 1 ns pulse returns at ss_hot, and the rest from the select's lockout releasing just as the pulse ends; the design notes record five attempts, none of which kept every other row. The runt bands of "Narrow pulses" are recorded but gated by no row.
 
+Two more rows of the project are open: the OUT swing and the dead time over 30 mismatch samples at sf_cold. In the CI run one of the 30 sf_cold samples voided its chain run, because ngspice's operating point failed; the 29 that ran give 100% swing and at least 54.2 ps of dead time. The failing sample moves when the benches' start-state guesses change, and the cause has not been found (design notes, "Sign-off runs").
+
 Thin margins:
 
 - The count error at ss_hot is −0.87 count against ±1.
