@@ -758,6 +758,7 @@ That was not enough. The next run (commit 72e304f) voided `chain` at sf_cold sam
 | 2 | and for sel and the lockout's hold | sf_cold 27 in CI |
 | 3 | and for a, ab, x1, xb2, ng, pg, OUT and LOOP | sf_cold 26 of 60 |
 | 4 | as 3, with `rshunt` of 1e12 ohm | sf_cold 22 of 60 |
+| 4a | as 2, with `gminsteps` and `srcsteps` of 100, on sample 27 alone | sample 27 still failed |
 | 5 | as 3, with a 0.5 um discharge device on the rail, gated while TEST_EN is low | sf_cold 13 and 28 of 60 |
 
 Each change moves the failure to another sf_cold sample, so the cause is not the floating rail alone; we have not found it. The committed benches are those of attempt 2. The two sf_cold mismatch rows stand on the pending list with the 29 samples that ran (100% swing, at least 54.2 ps of dead time). A failed operating point is never taken as a pass: signoff voids the run, and the row reads unmeasured.
