@@ -76,10 +76,10 @@ The drawn core has a configuration of its own, `signoff/spals_core.toml`. Its CI
 
 | Configuration | Last line of its CI run |
 |---|---|
-| signoff/spals.toml | SIGNOFF FAIL in the run of 6f5a7ab: spec 43 of 46 items (pulse_distortion, pending, and the two sf_cold sample rows, listed as pending since), faults 4 of 4 |
+| signoff/spals.toml | SIGNOFF OPEN (spec 43 of 46 items, the other three on the pending list; faults 4 of 4), in the run of commit 0cf5e5c |
 | signoff/spals_core.toml | SIGNOFF PASS (DRC, LVS, spec 4 of 4, fault 1 of 1) |
 
-That CI run took 1405 s on eight cores, with a `make datasheet` and two `testcurrent` runs beside it at a lower priority. `signoff/pending` holds three rows: the width change of a 1 ns pulse at ss_hot (135.5 ps against 100 ps, five attempts in the design notes), and the two sf_cold mismatch rows that one sample's failed operating point voids. With those rows listed, the macro's configuration ends SIGNOFF OPEN, not PASS; only SIGNOFF PASS is signed off. Thin margins: the count error at ss_hot (−0.87 of ±1), the counter's setup slack (26 ps at a 1.25 ns clock), the dead time at sf_cold (56.4 ps against 50 ps) and the undriven time at fs_hot (0.415 ns against 0.5 ns). Crossings outside CI, the segment delays, the model's fit, the pulse sweep and the flow's settings are in the design notes.
+The figures above are from the run of 6f5a7ab, which took 1405 s on eight cores with a `make datasheet` and two `testcurrent` runs beside it at a lower priority; 0cf5e5c adds only the pending rows and documents, and its run, alone on the machine, took 1312 s with the same spec figures. `signoff/pending` holds three rows: the width change of a 1 ns pulse at ss_hot (135.5 ps against 100 ps, five attempts in the design notes), and the two sf_cold mismatch rows that one sample's failed operating point voids. With those rows listed, the macro's configuration ends SIGNOFF OPEN, not PASS; only SIGNOFF PASS is signed off. Thin margins: the count error at ss_hot (−0.87 of ±1), the counter's setup slack (26 ps at a 1.25 ns clock), the dead time at sf_cold (56.4 ps against 50 ps) and the undriven time at fs_hot (0.415 ns against 0.5 ns). Crossings outside CI, the segment delays, the model's fit, the pulse sweep and the flow's settings are in the design notes.
 
 ## Ports
 
