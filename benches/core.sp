@@ -5,11 +5,11 @@ SPALS core: fed from inbuf at 100 MHz through 50 ohm, loaded by bbm and the outp
 .include "$ROOT/cells/spals_output.sp"
 
 * SUPPLIES
-vvddl vddl 0 {vdd}
-vvddh vddh 0 {vddh}
+* from 0, VDDH first, settled by 4 ns as in the chain bench
+.include "$ROOT/benches/supplies.inc"
 
 * SELECT, 50 OHM AND 100 PS EDGES
-vsrc  src 0 pulse(0 {vdd} 2n 100p 100p 4.9n 10n)
+vsrc  src 0 pulse(0 {vdd} 4n 100p 100p 4.9n 10n)
 rsrc  src sel 50
 
 xinbuf  sel a ab vddl 0 spals_inbuf
@@ -30,12 +30,10 @@ cwng   ng  0 4f
 cwpg   pg  0 8f
 cwout  out 0 5f
 
-* start-state guess, as in the chain bench
-.nodeset v(xcore.x)={vddh} v(xcore.xb)=0
-
 .control
 save v(sel) v(x1) v(xb2) v(ng_off) v(pg_off) v(vddl) v(vddh)
-tran 5p 62n
+* a 200 ps step cap, the coarsest tried that moves no figure by 1 ps
+tran 5p 64n 0 200p uic
 set wr_singlescale
 set wr_vecnames
 option numdgt=7

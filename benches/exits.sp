@@ -3,8 +3,9 @@ SPALS exits: TEST_EN lowered at ten phases through the ring period, IN low, OUT 
 .include "$ROOT/cells/spals_testctl.sp"
 
 * SUPPLIES
-vvddl vddl 0 {vdd}
-vvddh vddh 0 {vddh}
+* from 0, VDDH first, settled by 4 ns as in the chain bench; RST_N rests low
+* until 5 ns
+.include "$ROOT/benches/supplies.inc"
 
 * INPUTS, 50 OHM AND 100 PS EDGES
 * RST_N and REF_CLK as in the testmode bench. TEST_EN is high for 3 ns plus
@@ -28,15 +29,11 @@ rref  refsrc ref_clk 50
 xdut in out test_en ref_clk rst_n c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 done vddl vddh 0 spals
 cload out 0 2p
 
-* START STATE
-* x high and OUT low with IN low; sel and the lockout's hold high, without
-* which the operating point of the pulses deck failed at ff_hot; the logic's
-* rail off, which floats on leakage and stalled a sample of the pulses deck
-.nodeset v(xdut.xcore.x)={vddh} v(xdut.xcore.xb)=0 v(xdut.sel)={vdd} v(xdut.xtestgate.hold)={vdd} v(xdut.vddl_logic)=0 v(xdut.logic_en)=0
-
 .control
 save v(in) v(test_en) v(xdut.ng) v(xdut.pg) v(out) v(vddl) v(vddh)
-tran 5p 91.0n
+* a 5 ps step cap; at 10 ps the exit nearest the lockout's decision moved
+* gate_transit by 292 ps at tt
+tran 5p 91.0n uic
 let ng = v(xdut.ng)
 let pg = v(xdut.pg)
 set wr_singlescale

@@ -3,8 +3,8 @@ SPALS power-up: VDDH ramps with VDDL at 0, then VDDL comes and goes with OUT hig
 .include "$ROOT/cells/spals_testctl.sp"
 
 * SUPPLIES
-* VDDH ramps in 1 us from 0.1 us. VDDL stays at 0 until 1.5 us, is present
-* from 1.6 us to 2.5 us, and is lost by 2.6 us.
+* Every node starts at 0 (uic). VDDH ramps in 1 us from 0.1 us. VDDL stays
+* at 0 until 1.5 us, is present from 1.6 us to 2.5 us, and is lost by 2.6 us.
 vvddh vddh 0 pwl(0 0 0.1u 0 1.1u {vddh})
 vvddl vddl 0 pwl(0 0 1.5u 0 1.6u {vdd} 2.5u {vdd} 2.6u 0)
 
@@ -22,13 +22,10 @@ rrst  rstsrc rst_n 50
 xdut in out test_en ref_clk rst_n c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 done vddl vddh 0 spals
 cload out 0 2p
 
-* the logic's rail floats on the header's leakage while TEST_EN is low, which
-* stalls the operating point of some mismatch samples; start it at 0
-.nodeset v(xdut.vddl_logic)=0 v(xdut.logic_en)=0
-
 .control
 save v(vddl) v(vddh) v(out) v(xdut.ng) v(xdut.pg)
-tran 1n 3.2u
+* a 3 ns step cap; 5 ns moved OUT during the ramp by 0.13% at fs_hot
+tran 1n 3.2u 0 3n uic
 let ng = v(xdut.ng)
 let pg = v(xdut.pg)
 set wr_singlescale

@@ -4,8 +4,8 @@ SPALS test-mode current: ring running and the logic counting, OUT into 2 pF
 .include "$ROOT/cells/spals_testctl_netlist.sp"
 
 * SUPPLIES
-vvddl vddl 0 {vdd}
-vvddh vddh 0 {vddh}
+* from 0, VDDH first
+.include "$ROOT/benches/supplies.inc"
 
 * INPUTS, 50 OHM AND 100 PS EDGES
 * TEST_EN rises at 5 ns, and the power cell releases the logic about 7 ns later
@@ -14,7 +14,7 @@ vvddh vddh 0 {vddh}
 * REF_CLK runs at 10 MHz.
 vsrc  src 0 0
 rsrc  src in 50
-vrst  rstsrc 0 {vdd}
+vrst  rstsrc 0 pwl(0 0 {vddl_on} 0 {vddl_up} {vdd})
 rrst  rstsrc rst_n 50
 ven   ensrc 0 pwl(0 0 5n 0 5.1n {vdd})
 ren   ensrc test_en 50
@@ -26,14 +26,9 @@ xdut in out test_en ref_clk rst_n count0 count1 count2 count3 count4 count5 coun
 + done vddl vddh 0 spals
 cload out 0 2p
 
-* the logic's rail floats on the header's leakage while TEST_EN is low, which
-* stalls the operating point of some mismatch samples; start it at 0, and the
-* select and its lockout at IN's low level
-.nodeset v(xdut.vddl_logic)=0 v(xdut.logic_en)=0 v(xdut.sel)={vdd} v(xdut.xtestgate.hold)={vdd}
-
 .control
 save v(out) v(count2) v(vddl) v(vddh) i(vvddl) i(vvddh)
-tran 50p 200n
+tran 50p 200n uic
 set wr_singlescale
 set wr_vecnames
 option numdgt=7

@@ -4,18 +4,20 @@ SPALS wake: the test logic's rail comes up with every flop preset to 1
 .include "$ROOT/cells/spals_testctl_netlist.sp"
 
 * SUPPLIES
-vvddl vddl 0 {vdd}
-vvddh vddh 0 {vddh}
+* from 0, VDDH first; VDDL is up at 0.8 ns
+.include "$ROOT/benches/supplies.inc"
 
 * INPUTS, 50 OHM AND 100 PS EDGES
-* TEST_EN rises at 1 ns with RST_N high, while the preset charge still holds
-* the flops' nodes high. Run REF_CLK at 50 MHz from 20 ns, so the window opens
-* on its fourth edge at 80 ns: the ring and the counting logic as kit cells
-* make every simulated ns dear, and a faster reference only leaves the rail
-* less time than the 10 MHz tester clock does.
+* TEST_EN rises at 1 ns, once VDDL is up, with RST_N high, while the preset
+* charge still holds the flops' nodes high: it drains into the dead rail
+* within 3 ns whatever the start, so TEST_EN does not wait for the chain to
+* settle. Run REF_CLK at 50 MHz from 20 ns, so the window opens on its fourth
+* edge at 80 ns: the ring and the counting logic as kit cells make every
+* simulated ns dear, and a faster reference only leaves the rail less time
+* than the 10 MHz tester clock does.
 vsrc  src 0 0
 rsrc  src in 50
-vrst  rstsrc 0 {vdd}
+vrst  rstsrc 0 pwl(0 0 {vddl_on} 0 {vddl_up} {vdd})
 rrst  rstsrc rst_n 50
 ven   ensrc 0 pulse(0 {vdd} 1n 100p 100p 10u 20u)
 ren   ensrc test_en 50
@@ -26,11 +28,11 @@ xdut in out test_en ref_clk rst_n c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 done vddl vddh 0
 cload out 0 2p
 
 * PRESET
-* The rail starts at 0, as after a long power-down; the operating point
-* finds no solution with the rail left to float. Every flop of the logic is
-* at 1, with its slave pair (net5, net2), master pair (net4, net6) and
-* output stage (net1, Q) to match. The flop list follows
-* cells/spals_testctl_netlist.sp, and spals.wake checks it.
+* The rail starts at 0, as after a long power-down. Every flop of the logic
+* is at 1, the adversarial start that the row judges, with its slave pair
+* (net5, net2), master pair (net4, net6) and output stage (net1, Q) to match;
+* .ic holds under uic. The flop list follows cells/spals_testctl_netlist.sp,
+* and spals.wake checks it.
 .ic v(xdut.vddl_logic)=0
 .ic v(xdut.xtestctl.xcarry__DFF_PN0_.net5)={vdd} v(xdut.xtestctl.xcarry__DFF_PN0_.net2)=0
 + v(xdut.xtestctl.xcarry__DFF_PN0_.net4)={vdd} v(xdut.xtestctl.xcarry__DFF_PN0_.net6)=0
@@ -106,7 +108,7 @@ save v(xdut.xtestctl.carry) v(xdut.xtestctl.net7) v(xdut.xtestctl.net8) v(xdut.x
 + v(xdut.xtestctl.phase_1_) v(xdut.xtestctl.phase_2_) v(xdut.xtestctl.phase_3_)
 + v(xdut.xtestctl.window) v(xdut.xtestctl.window_synchroniser_first_stage) v(xdut.xtestctl.counting)
 * a 100 ps step cap; the figures are logic levels and edge times
-tran 100p 83n
+tran 100p 83n uic
 set wr_singlescale
 set wr_vecnames
 option numdgt=7

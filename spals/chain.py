@@ -9,6 +9,7 @@ from spals.report import parser, run
 
 COLUMNS = {
     "in": "v(in)",
+    "sel": "sel",
     "a": "a",
     "ab": "ab",
     "x": "x",
@@ -54,6 +55,16 @@ class Chain:
         self.skip = skip
         self.measured = stimulus.measured
         self.period = stimulus.period
+
+    def start_state(self):
+        # IN rests low: sel high, x high, both output gates high, OUT low
+        vddl, vddh = self.vddl, self.vddh
+        levels = {"vddl": (vddl, vddl), "vddh": (vddh, vddh), "sel": (vddl, vddl), "x": (vddh, vddh),
+                  "xb": (0.0, vddh), "ng": (vddh, vddh), "pg": (vddh, vddh), "out": (0.0, vddh)}
+        if self.input_directions[0] != RISING:
+            raise MeasureError("IN does not rest low before its first edge")
+        edges.start_state(self.time, {COLUMNS[key]: (self.waves[key], level, scale)
+                                      for key, (level, scale) in levels.items()}, self.input_times[0])
 
     # edge helpers
     def crossing(self, key, level, direction, k):
@@ -206,6 +217,7 @@ class Chain:
 
 def measure(path, arguments, report):
     chain = Chain(read(path, list(COLUMNS.values())), arguments.skip)
+    chain.start_state()
     report.figure("tpd_ns", lambda: 1e9 * max(chain.delays()))
     report.figure("tplh_ns", lambda: 1e9 * float(np.mean(chain.delays(RISING))))
     report.figure("tphl_ns", lambda: 1e9 * float(np.mean(chain.delays(FALLING))))

@@ -1,7 +1,7 @@
 import sys
 
 from spals import edges
-from spals.data import read, supply
+from spals.data import MeasureError, read, supply
 from spals.edges import RISING
 from spals.report import parser, run
 
@@ -23,6 +23,15 @@ class Core:
         self.measured = stimulus.measured
         self.period = stimulus.period
 
+    def start_state(self):
+        # SEL rests low until its first edge, so every output sits high
+        if self.select_directions[0] != RISING:
+            raise MeasureError("SEL does not rest low before its first edge")
+        nodes = {name: (self.columns[name], self.vddh, self.vddh) for name in OUTPUTS}
+        nodes["v(vddl)"] = (self.columns["v(vddl)"], self.vddl, self.vddl)
+        nodes["v(vddh)"] = (self.columns["v(vddh)"], self.vddh, self.vddh)
+        edges.start_state(self.time, nodes, self.select_times[0])
+
     def deviation(self, k):
         # end of each half-cycle, just before the next SEL edge
         at = self.select_times[k + 1] - 0.02 * self.period
@@ -42,6 +51,7 @@ class Core:
 
 def measure(path, arguments, report):
     core = Core(read(path, list(COLUMNS)), arguments.skip)
+    core.start_state()
     report.figure("swing_pct", core.swing)
     report.figure("delay_ns", lambda: 1e9 * max(core.delay(k) for k in core.measured))
 

@@ -81,3 +81,27 @@ def lowest(time, values, start, stop):
 
 def highest(time, values, start, stop):
     return float(window(time, values, start, stop)[1].max())
+
+
+# START STATE
+# Each bench starts from power-up, so its first stimulus must find the
+# circuit settled in the state that the measurement expects.
+START_BAND = 0.05  # share of its supply that a node may lie from its resting level
+START_QUIET = 0.5e-9  # judged over this window
+START_LEAD = 0.1e-9  # ending this long before the first stimulus crossing
+
+
+def start_state(time, nodes, stimulus):
+    """Check each node, name: (values, level, supply), within START_BAND of its supply of level over the quiet
+    window before the first stimulus crossing at stimulus."""
+    stop = stimulus - START_LEAD
+    start = stop - START_QUIET
+    if start < time[0]:
+        raise MeasureError(f"the first stimulus at {stimulus * 1e9:.4f} ns leaves no {START_QUIET * 1e9:.4g} ns "
+                           "of start state to judge")
+    for name, (values, level, supply) in nodes.items():
+        times, samples = window(time, values, start, stop)
+        worst = int(np.argmax(np.abs(samples - level)))
+        if abs(samples[worst] - level) > START_BAND * supply:
+            raise MeasureError(f"{name} is at {samples[worst]:.4g} V at {times[worst] * 1e9:.4f} ns, before the "
+                               f"first stimulus at {stimulus * 1e9:.4f} ns, where the start state has {level:.4g} V")

@@ -10,7 +10,30 @@ COLUMNS = {
     "vddh": "v(vddh)",
     "vddl_current": "i(vvddl)",
     "vddh_current": "i(vvddh)",
+    "out": "v(out)",
+    "sel": "v(xdut.sel)",
+    "x": "v(xdut.xcore.x)",
+    "xb": "v(xdut.xcore.xb)",
+    "ng": "v(xdut.ng)",
+    "pg": "v(xdut.pg)",
 }
+
+
+def start_state(columns):
+    """The state for IN's resting level from power-up until its first edge. IN low: sel high, x high, both
+    output gates high, OUT low; IN high: each the other way."""
+    time = columns["time"]
+    vddl = supply(columns[COLUMNS["vddl"]], "VDDL")
+    vddh = supply(columns[COLUMNS["vddh"]], "VDDH")
+    transitions, directions = edges.crossings(time, columns[COLUMNS["in"]], vddl / 2)
+    if not transitions.size:
+        raise MeasureError("IN never changes state")
+    low = directions[0] == edges.RISING
+    levels = {"vddl": (vddl, vddl), "vddh": (vddh, vddh), "sel": (vddl * low, vddl), "x": (vddh * low, vddh),
+              "xb": (vddh * (not low), vddh), "ng": (vddh * low, vddh), "pg": (vddh * low, vddh),
+              "out": (vddh * (not low), vddh)}
+    edges.start_state(time, {COLUMNS[key]: (columns[COLUMNS[key]], level, scale)
+                             for key, (level, scale) in levels.items()}, transitions[0])
 
 
 def states(columns):
@@ -37,7 +60,9 @@ def worst(found, high):
 
 
 def measure(path, arguments, report):
-    found = states(read(path, list(COLUMNS.values())))
+    columns = read(path, list(COLUMNS.values()))
+    start_state(columns)
+    found = states(columns)
     low = report.figure("istatic_low_ua", lambda: worst(found, False))
     high = report.figure("istatic_high_ua", lambda: worst(found, True))
     if low is not None and high is not None:

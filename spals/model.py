@@ -87,21 +87,19 @@ SPALS transistor chain: IN at 100 MHz from 50 ohm, OUT into 2 pF
 .include "{root}/cells/spals.sp"
 .include "testctl.sp"
 
-vvddl vddl 0 {{vdd}}
-vvddh vddh 0 {{vddh}}
-vsrc  src 0 pulse(0 {{vdd}} 2n 100p 100p 4.9n 10n)
+* from power-up, as the chain bench
+.include "{root}/benches/supplies.inc"
+vsrc  src 0 pulse(0 {{vdd}} {first} 100p 100p 4.9n 10n)
 rsrc  src in 50
 ven   ensrc 0 0
 ren   ensrc test_en 50
 vref  refsrc 0 0
 rref  refsrc ref_clk 50
-vrst  rstsrc 0 {{vdd}}
+vrst  rstsrc 0 pwl(0 0 {{vddl_on}} 0 {{vddl_up}} {{vdd}})
 rrst  rstsrc rst_n 50
 
 xdut in out test_en ref_clk rst_n c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 done vddl vddh 0 spals
 cload out 0 {load}
-
-.nodeset v(xdut.xcore.x)={{vddh}} v(xdut.xcore.xb)=0 v(xdut.vddl_logic)=0 v(xdut.logic_en)=0 v(xdut.sel)={{vdd}} v(xdut.xtestgate.hold)={{vdd}}
 
 """
 
@@ -116,7 +114,7 @@ vvddh vddh 0 {{vddh}}
 vlow  low 0 0
 
 * CHAIN STIMULUS
-vsrc  src 0 pulse(0 {{vdd}} 2n 100p 100p 4.9n 10n)
+vsrc  src 0 pulse(0 {{vdd}} {first} 100p 100p 4.9n 10n)
 rsrc  src in 50
 ren   low test_en 50
 nchain in test_en out clk vddl vddh 0 spals_fitted dnshift_threshold={threshold}
@@ -131,20 +129,18 @@ SPALS transistor ring: TEST_EN high from {start}, IN low, OUT into 2 pF
 .include "{root}/cells/spals.sp"
 .include "testctl.sp"
 
-vvddl vddl 0 {{vdd}}
-vvddh vddh 0 {{vddh}}
+* from power-up, as the chain bench
+.include "{root}/benches/supplies.inc"
 vlow  low 0 0
 rsrc  low in 50
 ven   ensrc 0 pwl(0 0 {start} 0 {enabled} {{vdd}})
 ren   ensrc test_en 50
 rref  low ref_clk 50
-vrst  rstsrc 0 {{vdd}}
+vrst  rstsrc 0 pwl(0 0 {{vddl_on}} 0 {{vddl_up}} {{vdd}})
 rrst  rstsrc rst_n 50
 
 xdut in out test_en ref_clk rst_n c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 done vddl vddh 0 spals
 cload out 0 {load}
-
-.nodeset v(xdut.xcore.x)={{vddh}} v(xdut.xcore.xb)=0 v(xdut.vddl_logic)=0 v(xdut.logic_en)=0 v(xdut.sel)={{vdd}} v(xdut.xtestgate.hold)={{vdd}}
 
 """
 
@@ -270,12 +266,14 @@ DRIVEN_COLUMNS = (("ib_sel", "ib_a", "ib_ab", "tl_loop", "tl_sel", "tl_clk")
                   + tuple(f"bb_{name}" for name in BBM_INPUTS) + ("bb_ng", "bb_pg"))
 SOURCE_EDGES = (2e-9, 7e-9)
 
-CHAIN_STOP = 52e-9
+# the transistor decks start from power-up, settled by 4 ns; the model decks follow their timing
+FIRST_EDGE = 4e-9
+CHAIN_STOP = 54e-9
 RECORD_BITS = 2047
 RECORD_START = 5e-9
 EDGE = 100e-12
 LONGEST_LAG = 10e-9  # an OUT edge later than this has lost its pairing with IN
-RING_START = 1e-9
+RING_START = 4e-9
 RING_PERIODS = 12
 RING_SETTLING = 2  # periods after TEST_EN rises before the period is read
 RING_GUESS = 2.7  # ring period against the mean chain delay, 2.5 to 2.7 over the corners
@@ -320,10 +318,11 @@ def pwl(bits, period, high, start=RECORD_START, edge=EDGE):
     return "\n+ ".join(f"{time:.6e} {value:.4f}" for time, value in points)
 
 
-def transient(data, saved, step, stop, digits=7, before=""):
+def transient(data, saved, step, stop, digits=7, before="", uic=False):
     """Control block: one transient, its saved vectors written to data with their names."""
+    start = " uic" if uic else ""
     return (f".control\nset wr_singlescale\nset wr_vecnames\noption numdgt={digits}\n{before}"
-            f"save {saved}\ntran {step} {stop}\nwrdata {data} {saved}\n.endc\n.end\n")
+            f"save {saved}\ntran {step} {stop}{start}\nwrdata {data} {saved}\n.endc\n.end\n")
 
 
 # SIMULATION
@@ -558,6 +557,9 @@ def chain_delays(path, vdd, vddh, skip=2):
     columns = read(path, ["v(in)", "v(out)"])
     time, signal, out = columns["time"], columns["v(in)"], columns["v(out)"]
     stimulus = edges.Stimulus(time, signal, vdd / 2, skip, f"{path.name} IN")
+    if stimulus.directions[0] != RISING:
+        raise MeasureError(f"{path.name}: IN does not rest low before its first edge")
+    edges.start_state(time, {f"{path.name} OUT": (out, 0.0, vddh)}, stimulus.times[0])
     delays = {RISING: [], FALLING: []}
     for k in stimulus.measured:
         start, stop = stimulus.times[k], stimulus.times[k + 1]
@@ -594,9 +596,10 @@ def records(path, vdd, vddh):
     return result
 
 
-def ring_period(path, vddh):
-    """Mean period of OUT's rising edges after the ring settles."""
+def ring_period(path, vddh, start=RING_START):
+    """Mean period of OUT's rising edges after the ring settles; OUT must rest low until TEST_EN rises at start."""
     columns = read(path, ["v(out)"])
+    edges.start_state(columns["time"], {f"{path.name} OUT": (columns["v(out)"], 0.0, vddh)}, start)
     times, directions = edges.crossings(columns["time"], columns["v(out)"], vddh / 2)
     rising = times[directions == RISING]
     if len(rising) < RING_SETTLING + 4:
@@ -668,13 +671,15 @@ def measure(corner, report):
     # transistor chain, the top with its wire loads
     (corner.folder / "testctl.sp").write_text(logic.counter_wrapper())
     logic.copy_counter_image(corner.folder)
-    simulate(corner, "transistor_chain", CHAIN.format(**substitutions)
-             + transient("transistor_chain.dat", "v(in) v(out)", "5p", f"{CHAIN_STOP:.4g}"), ["transistor_chain.dat"])
+    first = f"{FIRST_EDGE:.4g}"
+    simulate(corner, "transistor_chain", CHAIN.format(first=first, **substitutions)
+             + transient("transistor_chain.dat", "v(in) v(out)", "5p", f"{CHAIN_STOP:.4g}", uic=True),
+             ["transistor_chain.dat"])
 
     # model chain and records
     model = dict(header=corner.header, card=card(parameters), load="2p",
                  threshold=f"{parameters['dnshift_threshold']:.6g}")
-    simulate(corner, "model_chain", MODEL_CHAIN.format(**model)
+    simulate(corner, "model_chain", MODEL_CHAIN.format(first=first, **model)
              + transient("model_chain.dat", "v(in) v(out)", "5p", f"{CHAIN_STOP:.4g}"), ["model_chain.dat"])
     bits = prbs11(RECORD_BITS)
     fast = pwl(bits, 2.5e-9, corner.vdd)
@@ -705,7 +710,7 @@ def measure(corner, report):
     ring = dict(start=f"{RING_START:.4g}", enabled=f"{RING_START + EDGE:.4g}", load="2p")
     ring_stop = f"{RING_START + RING_PERIODS * RING_GUESS * np.mean(list(transistor.values())):.4g}"
     simulate(corner, "transistor_ring", RING.format(**substitutions | ring)
-             + transient("transistor_ring.dat", "v(out)", "5p", ring_stop), ["transistor_ring.dat"])
+             + transient("transistor_ring.dat", "v(out)", "5p", ring_stop, uic=True), ["transistor_ring.dat"])
     simulate(corner, "model_ring", MODEL_RING.format(**model | ring)
              + transient("model_ring.dat", "v(out)", "5p", ring_stop), ["model_ring.dat"])
     transistor_period = ring_period(corner.folder / "transistor_ring.dat", corner.vddh)

@@ -7,7 +7,8 @@ from pathlib import Path
 import numpy as np
 
 from spals.data import MeasureError
-from spals.pulses import load
+from spals.edges import FALLING, RISING
+from spals.pulses import load, pulses, reach
 
 CONFIG = "signoff/spals.toml"
 SIGNS = {1: "positive", -1: "negative"}
@@ -15,10 +16,13 @@ LOW, HIGH = 0.1, 0.9  # a runt passes 10% of OUT's swing but not 90%
 
 
 def swing(folder, sign):
-    """OUT's furthest excursion from its resting rail after the pulse, as a share of VDDH."""
-    time, waves, _, vddh = load(Path(folder) / "pulse_one.dat")
-    out = waves["out"]
-    return float(out.max() / vddh if sign > 0 else 1 - out.min() / vddh)
+    """OUT's furthest excursion from its resting rail after the pulse, as a share of VDDH; the power-up before
+    the pulse is not judged."""
+    time, waves, vddl, vddh = load(Path(folder) / "pulse_one.dat")
+    start, _, direction, until = pulses(time, waves["in"], vddl / 2)[0]
+    if direction != (RISING if sign > 0 else FALLING):
+        raise MeasureError(f"the pulse of {folder} has the wrong sign for sign {sign}")
+    return reach(time, waves["out"], vddh, start, until, direction)
 
 
 def simulate(corner, widths, sign, out, jobs):

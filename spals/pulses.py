@@ -2,6 +2,7 @@ import sys
 
 import numpy as np
 
+from spals import edges
 from spals.data import MeasureError, read, supply
 from spals.edges import FALLING, RISING, crossings
 from spals.report import parser, run
@@ -159,6 +160,18 @@ def load(path):
     return columns["time"], waves, supply(waves["vddl"], "VDDL"), supply(waves["vddh"], "VDDH")
 
 
+def settled(time, waves, vddl, vddh, stimulus, resting_low):
+    """Check the start state before the first stimulus, IN at rest, and return the waveforms from its quiet
+    window on: the power-up before it is not judged."""
+    gate = vddh if resting_low else 0.0
+    levels = {"vddl": (vddl, vddl), "vddh": (vddh, vddh), "ng": (gate, vddh), "pg": (gate, vddh),
+              "out": (vddh - gate, vddh)}
+    edges.start_state(time, {COLUMNS[key]: (waves[key], level, scale) for key, (level, scale) in levels.items()},
+                      stimulus)
+    keep = time >= stimulus - edges.START_LEAD - edges.START_QUIET
+    return time[keep], {key: values[keep] for key, values in waves.items()}
+
+
 def gate_figures(report, time, waves, vddh):
     report.figure("undriven_ns", lambda: 1e9 * longest(undriven(time, waves["ng"], waves["pg"], vddh)))
     report.figure("gate_transit_ns", lambda: 1e9 * max(longest(transits(time, waves[gate], vddh)) for gate in ("ng", "pg")))
@@ -167,6 +180,7 @@ def gate_figures(report, time, waves, vddh):
 def measure(path, arguments, report):
     time, waves, vddl, vddh = load(path)
     found = pulses(time, waves["in"], vddl / 2)
+    time, waves = settled(time, waves, vddl, vddh, found[0][0], found[0][2] == RISING)
     gate_figures(report, time, waves, vddh)
     report.figure("min_pulse_ns", lambda: 1e9 * min_pulse(time, waves["out"], vddh, found))
     report.figure("pulse_distortion_ps", lambda: 1e12 * distortion(time, waves["out"], vddh, found))

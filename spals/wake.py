@@ -35,7 +35,6 @@ INSTANCE = re.compile(r"x(?P<register>.+?)__DFF\w*")
 
 # LEVELS, AS SHARES OF VDDL
 CLEARED = 0.1
-PRESET = 0.9
 SETTLED = 0.99
 BEFORE_EDGE = 1e-9
 
@@ -86,11 +85,26 @@ def measure(path, arguments, report):
     half = vddl / 2
     level = {register: columns[column(net)] for register, net in registers}
 
-    for register, values in level.items():
-        if values[0] < PRESET * vddl:
-            raise MeasureError(f"{register} starts at {values[0]:.4g} V, not preset to 1")
-
     enable = rising(time, columns[COLUMNS["test_en"]], half, time[0], "TEST_EN")
+
+    # PRESET
+    # Under uic the first time point already shows each preset node sharing its
+    # charge with the dead rail, so judge the preset when TEST_EN rises: every
+    # flop still above the rail, leaning toward 1
+    rail = edges.value_at(time, columns[COLUMNS["rail"]], enable)
+    for register, values in level.items():
+        value = edges.value_at(time, values, enable)
+        if value <= rail:
+            raise MeasureError(f"{register} is at {value:.4g} V when TEST_EN rises at {enable * 1e9:.4f} ns, not above "
+                               f"the rail's {rail:.4g} V, so not preset to 1")
+
+    # start state: VDDL up from its ramp and the logic still off when TEST_EN rises
+    supplied = edges.value_at(time, columns[COLUMNS["vddl"]], enable)
+    if abs(supplied - vddl) > edges.START_BAND * vddl:
+        raise MeasureError(f"VDDL is at {supplied:.4g} V when TEST_EN rises at {enable * 1e9:.4f} ns")
+    early = edges.value_at(time, columns[COLUMNS["logic_en"]], enable)
+    if early > CLEARED * vddl:
+        raise MeasureError(f"LOGIC_EN is at {early:.4g} V when TEST_EN rises at {enable * 1e9:.4f} ns")
     released = rising(time, columns[COLUMNS["logic_en"]], half, enable, "LOGIC_EN")
     opened = rising(time, level["window"], half, released, "the window")
     clock, directions = edges.crossings(time, columns[COLUMNS["ref_clk"]], half)
@@ -115,6 +129,8 @@ def measure(path, arguments, report):
 
     report.figure("flops_not_cleared", not_cleared)
     report.figure("flops", lambda: len(level))
+    report.figure("preset_at_enable_pct",
+                  lambda: 100 * min(edges.value_at(time, values, enable) for values in level.values()) / vddl)
     report.figure("enable_delay_ns", lambda: 1e9 * (released - enable))
     report.figure("rail_settle_ns",
                   lambda: 1e9 * (rising(time, columns[COLUMNS["rail"]], SETTLED * vddl, enable, "VDDL_LOGIC") - enable))
@@ -126,8 +142,9 @@ def measure(path, arguments, report):
         return int(np.count_nonzero((directions == edges.RISING) & (times < released)))
 
     report.figure("loop_clock_early", early_clock)
+    # from TEST_EN on: the pins' glitch while VDDL ramps is the power-up's
     report.figure("outputs_peak_pct",
-                  lambda: 100 * max(edges.highest(time, columns[name], time[0], sample) for name in OUTPUTS) / vddl)
+                  lambda: 100 * max(edges.highest(time, columns[name], enable, sample) for name in OUTPUTS) / vddl)
 
 
 def main(argv=None):

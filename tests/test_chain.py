@@ -67,7 +67,7 @@ def build(changes=None, invert=False):
     changes = changes or {}
     waves = {name: Wave(0.0) for name in ("v(in)", "a", "xb", "i_n", "i_p", "x1", "xb2", "ng_off", "pg_off")}
     waves.update({"ab": Wave(VDDL), "x": Wave(VDDH), "ng": Wave(VDDH), "pg": Wave(VDDH),
-                  "v(out)": Wave(VDDH if invert else 0.0),
+                  "sel": Wave(VDDL), "v(out)": Wave(0.0),
                   "i(vvddl)": Wave(VDDL_CURRENT), "i(vvddh)": Wave(VDDH_CURRENT)})
 
     for k in range(EDGES):
@@ -79,6 +79,7 @@ def build(changes=None, invert=False):
         t_in = input_time(k)
         high, low = (VDDL, 0.0) if rising else (0.0, VDDL)
         waves["v(in)"].ramp(t_in, VDDL / 2, high, 100e-12, VDDL)
+        waves["sel"].ramp(t_in + 40e-12, VDDL / 2, low, 100e-12, VDDL)
 
         # a and ab, each with a dip after its edge
         rising_input, falling_input = ("a", "ab") if rising else ("ab", "a")
@@ -151,7 +152,7 @@ def build(changes=None, invert=False):
     times = np.unique(np.round(np.concatenate([wave.times for wave in waves.values()] + [[end]]), 15))
     times = times[times <= end]
     columns = {"time": times}
-    for name in ("v(in)", "a", "ab", "x", "xb", "ng", "pg", "x1", "xb2", "ng_off", "pg_off", "v(out)"):
+    for name in ("v(in)", "sel", "a", "ab", "x", "xb", "ng", "pg", "x1", "xb2", "ng_off", "pg_off", "v(out)"):
         columns[name] = waves[name].sample(times)
     columns["v(vddl)"] = np.full(times.size, VDDL)
     columns["v(vddh)"] = np.full(times.size, VDDH)
@@ -422,7 +423,7 @@ def test_inverted_output_fails(measure):
 
 def test_stuck_output_fails(measure):
     columns = build()
-    columns["v(out)"] = np.full(columns["time"].size, VDDH / 2 + 0.1)
+    columns["v(out)"] = np.where(columns["time"] < FIRST, 0.0, VDDH / 2 + 0.1)
     code, figures, errors = measure(columns)
     assert code == 0 and errors
     assert figures["swing_pct"] == pytest.approx(100 * (1 - (VDDH / 2 + 0.1) / VDDH), abs=1e-3)
@@ -437,6 +438,45 @@ def test_missing_output_edge_fails(measure):
     assert code == 0 and errors
     assert "v(out) after the IN edge at 27.0000 ns does not cross" in errors
     assert "tpd_ns" not in figures and "tphl_ns" not in figures
+
+
+# START STATE
+def held(column, value, until):
+    """build() on a 10 ps grid before the first IN edge, with column at value until the time until."""
+    columns = build()
+    time = np.union1d(columns["time"], np.arange(0, FIRST, 10e-12))
+    columns = {name: np.interp(time, columns["time"], values) for name, values in columns.items()}
+    columns[column] = np.where(time < until, value, columns[column])
+    return columns
+
+
+def test_start_settled(measure):
+    # a latch node that settles 0.65 ns before the first IN edge is in time
+    columns = held("x", 0.5 * VDDH, FIRST - 0.65e-9)
+    code, figures, errors = measure(columns)
+    assert code == 0, errors
+    assert figures["tpd_ns"] == pytest.approx(0.87, abs=1e-4)
+
+
+@pytest.mark.parametrize("column, value, expected", [
+    ("x", 0.8 * VDDH, "x is at 2.64 V at"),
+    ("v(out)", 0.2 * VDDH, "v(out) is at 0.66 V at"),
+    ("sel", 0.0, "sel is at 0 V at"),
+    ("v(vddl)", 0.5 * VDDL, "v(vddl) is at 0.6 V at"),
+])
+def test_start_unsettled_fails(measure, column, value, expected):
+    columns = held(column, value, FIRST - 0.2e-9)
+    code, figures, errors = measure(columns)
+    assert code != 0 and not figures
+    assert expected in errors and "before the first stimulus at 2.0000 ns" in errors
+
+
+def test_start_too_early_fails(measure):
+    columns = build()
+    keep = columns["time"] > FIRST - 0.4e-9
+    code, figures, errors = measure({name: values[keep] for name, values in columns.items()})
+    assert code != 0 and not figures
+    assert "leaves no 0.5 ns of start state" in errors
 
 
 # BROKEN INPUT

@@ -19,7 +19,7 @@ def build(cycles=4, delay=0.6, stuck=None, stuck_level=0.5, rail=1.0):
     half = PERIOD / 2
     times = np.round(np.arange(0, 2 + cycles * PERIOD + 0.001, 0.01), 6)
     select = np.zeros_like(times)
-    expected = np.full_like(times, rail * VDDH)
+    expected = np.full_like(times, VDDH)
     for k in range(2 * cycles):
         start = 2 + k * half
         level = VDDL if k % 2 == 0 else 0.0
@@ -50,6 +50,14 @@ def test_full_swing(measure):
     assert code == 0, errors
     assert figures["swing_pct"] == pytest.approx(100.0, abs=1e-6)
     assert figures["delay_ns"] == pytest.approx(0.6, abs=0.01)
+
+
+def test_start_unsettled_fails(measure):
+    columns = build()
+    columns["v(xb2)"] = np.where(columns["time"] < 1.8 * NS, 0.5 * VDDH, columns["v(xb2)"])
+    code, figures, errors = measure(columns)
+    assert code != 0 and not figures
+    assert "v(xb2) is at 1.65 V at" in errors
 
 
 def test_short_swing(measure):

@@ -59,3 +59,26 @@ def test_window_outside_data(start, stop):
 def test_empty_average():
     with pytest.raises(MeasureError, match="empty window"):
         edges.average(TIME, TRIANGLE, 2e-9, 2e-9)
+
+
+# START STATE
+STEADY = np.linspace(0, 3e-9, 301)
+
+
+def test_start_state_settled():
+    node = np.where(STEADY < 1.3e-9, 0.0, 3.3)
+    edges.start_state(STEADY, {"x": (node, 3.3, 3.3)}, 2e-9)
+
+
+@pytest.mark.parametrize("values, message", [
+    (np.where(STEADY < 1.5e-9, 0.0, 3.3), "x is at 0 V at 1.4000 ns, before the first stimulus at 2.0000 ns"),
+    (3.3 * np.clip(STEADY / 2e-9, 0, 1), "x is at 2.31 V at 1.4000 ns"),
+])
+def test_start_state_unsettled(values, message):
+    with pytest.raises(MeasureError, match=message):
+        edges.start_state(STEADY, {"x": (values, 3.3, 3.3)}, 2e-9)
+
+
+def test_start_state_too_early():
+    with pytest.raises(MeasureError, match="leaves no 0.5 ns"):
+        edges.start_state(STEADY, {"x": (np.full(STEADY.size, 3.3), 3.3, 3.3)}, 0.5e-9)

@@ -38,8 +38,12 @@ def build(states):
         if index + 1 < len(states):
             point(stop - 5e-12, level, vddl_current, vddh_current)
     times = np.array(times)
+    high = np.array(inputs) > VDDL / 2
+    # the chain's nodes at IN's level
     return {"time": times, "v(in)": np.array(inputs), "v(vddl)": np.full(times.size, VDDL),
-            "v(vddh)": np.full(times.size, VDDH), "i(vvddl)": np.array(low_side), "i(vvddh)": np.array(high_side)}
+            "v(vddh)": np.full(times.size, VDDH), "i(vvddl)": np.array(low_side), "i(vvddh)": np.array(high_side),
+            "v(out)": VDDH * high, "v(xdut.sel)": VDDL * ~high, "v(xdut.xcore.x)": VDDH * ~high,
+            "v(xdut.xcore.xb)": VDDH * high, "v(xdut.ng)": VDDH * ~high, "v(xdut.pg)": VDDH * ~high}
 
 
 @pytest.fixture
@@ -76,11 +80,31 @@ def test_supply_currents_do_not_cancel(measure):
     assert figures["istatic_high_ua"] == pytest.approx(0.6, abs=1e-4)
 
 
-def test_input_never_high(measure):
+def test_input_never_changes(measure):
     code, figures, errors = measure(build([(False, -0.3e-6, -1.2e-6)]))
-    assert code == 0 and errors
-    assert figures == {"istatic_low_ua": pytest.approx(1.5, abs=1e-4)}
-    assert "IN is never high" in errors
+    assert code != 0 and not figures
+    assert "IN never changes state" in errors
+
+
+def test_start_settled_before_in_rises(measure):
+    columns = build([(False, -0.3e-6, -1.2e-6), (True, -0.5e-6, -2.5e-6)])
+    columns["v(out)"] = np.where(columns["time"] < 1.1e-9, 0.5 * VDDH, columns["v(out)"])
+    code, figures, errors = measure(columns)
+    assert code == 0, errors
+    assert figures["istatic_ua"] == pytest.approx(3.0, abs=1e-4)
+
+
+@pytest.mark.parametrize("column, value, first", [("v(xdut.xcore.x)", 0.5 * VDDH, False),
+                                                  ("v(xdut.ng)", 0.3 * VDDH, True)])
+def test_start_unsettled_fails(measure, column, value, first):
+    states = [(first, -0.3e-6, -1.2e-6), (not first, -0.5e-6, -2.5e-6)]
+    columns = build(states)
+    time = np.union1d(columns["time"], np.arange(STATE - 1e-9, STATE - 50e-12, 10e-12))
+    columns = {name: np.interp(time, columns["time"], values) for name, values in columns.items()}
+    columns[column] = np.where(time < STATE - 0.2e-9, value, columns[column])
+    code, figures, errors = measure(columns)
+    assert code != 0 and not figures
+    assert f"{column} is at {value:.4g} V at" in errors
 
 
 def test_missing_file(tmp_path, run):

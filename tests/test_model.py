@@ -172,9 +172,10 @@ def test_duty_lost_pulse_fails():
         model.duties(time, signal, out, 1.2, 3.3, 2.5e-9, "record")
 
 
-def ring(path, period, cycles):
-    time = np.arange(0, cycles * period, 5e-12)
-    out = 3.3 * (np.sin(2 * np.pi * time / period) > 0)
+def ring(path, period, cycles, start=model.RING_START + 0.5e-9):
+    """OUT low from power-up, then ringing from start."""
+    time = np.arange(0, start + cycles * period, 5e-12)
+    out = 3.3 * ((np.sin(2 * np.pi * (time - start) / period) > 0) & (time > start))
     lines = ["time v(out)"] + [f"{t:.6e} {v:.4f}" for t, v in zip(time, out)]
     path.write_text("\n".join(lines) + "\n")
     return path
@@ -183,6 +184,12 @@ def ring(path, period, cycles):
 def test_ring_period(tmp_path):
     path = ring(tmp_path / "ring.dat", 2.857e-9, 12)
     assert model.ring_period(path, 3.3) == pytest.approx(2.857e-9, rel=1e-3)
+
+
+def test_ring_not_at_rest_fails(tmp_path):
+    path = ring(tmp_path / "ring.dat", 2.857e-9, 12, start=model.RING_START - 1e-9)
+    with pytest.raises(MeasureError, match="ring.dat OUT is at 3.3 V at"):
+        model.ring_period(path, 3.3)
 
 
 def test_short_ring_fails(tmp_path):

@@ -49,9 +49,12 @@ def test_all_one_side(monkeypatch):
 
 @pytest.mark.parametrize("sign, low, high, expected", [(1, 0.0, 0.6, 0.6), (-1, 1.0, 0.25, 0.75)])
 def test_swing_of_either_sign(tmp_path, sign, low, high, expected):
+    # from power-up: IN and OUT at 0 until 0.5 ns, the pulse from 2.9 to 3.9 ns, OUT's answer from 3 to 4 ns
     time = np.linspace(0, 8e-9, 801)
-    out = np.where((time > 3e-9) & (time < 4e-9), high, low) * VDDH
-    columns = {"time": time, COLUMNS["in"]: np.zeros(time.size), COLUMNS["ng"]: np.zeros(time.size),
+    rest = VDDL * (sign < 0)
+    signal = np.where(time < 0.5e-9, 0.0, np.where((time > 2.9e-9) & (time < 3.9e-9), VDDL - rest, rest))
+    out = np.where(time < 0.5e-9, 0.0, np.where((time > 3e-9) & (time < 4e-9), high, low)) * VDDH
+    columns = {"time": time, COLUMNS["in"]: signal, COLUMNS["ng"]: np.zeros(time.size),
                COLUMNS["pg"]: np.zeros(time.size), COLUMNS["out"]: out,
                COLUMNS["vddl"]: np.full(time.size, VDDL), COLUMNS["vddh"]: np.full(time.size, VDDH)}
     write(tmp_path / "pulse_one.dat", columns)

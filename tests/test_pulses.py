@@ -131,11 +131,52 @@ def test_long_swing_worst_of_both_signs(measure, positive, negative):
 def test_out_stuck(measure, level):
     # OUT that never moves swings 0% whichever rail it sits at
     columns = build()
-    columns[COLUMNS["out"]] = np.full(columns["time"].size, level * VDDH)
+    columns[COLUMNS["out"]] = np.where(columns["time"] < 1.95 * NS, 0.0, level * VDDH)
     code, figures, errors = measure(columns)
     assert code == 0, errors
     assert figures["long_swing_pct"] == pytest.approx(0, abs=1e-6)
     assert figures["pulse_distortion_ps"] == pytest.approx(1500, abs=2)
+
+
+# START STATE
+def test_power_up_not_judged(measure):
+    # pg halfway for 1 ns and OUT lifted during the power-up, settled 0.6 ns before the first pulse
+    columns = build()
+    time = columns["time"] / NS
+    columns[COLUMNS["pg"]] = np.where(time < 1.3, 0.5 * VDDH, columns[COLUMNS["pg"]])
+    columns[COLUMNS["out"]] = np.where(time < 1.3, 0.2 * VDDH, columns[COLUMNS["out"]])
+    code, figures, errors = measure(columns)
+    assert code == 0, errors
+    assert figures["gate_transit_ns"] == pytest.approx(0.76, abs=2e-3)
+    assert figures["undriven_ns"] == pytest.approx(0.42, abs=2e-3)
+
+
+@pytest.mark.parametrize("key, level, expected", [("ng", 0.5, "ng is at 1.5 V at"), ("out", 0.2, "v(out) is at 0.6 V at"),
+                                                  ("vddh", 0.8, "v(vddh) is at 2.4 V at")])
+def test_start_unsettled_fails(measure, key, level, expected):
+    columns = build()
+    columns[COLUMNS[key]] = np.where(columns["time"] < 1.8 * NS, level * VDDH, columns[COLUMNS[key]])
+    code, figures, errors = measure(columns)
+    assert code == 1 and not figures
+    assert expected in errors and "before the first stimulus at 2.0000 ns" in errors
+
+
+def test_resting_high_from_power_up(measure_file):
+    # pulse_one with sign -1: IN, the gates and OUT come up from 0, IN rests high, a 2 ns low pulse at 5 ns
+    time = np.linspace(0, 10, 10001)
+    ramp = np.clip(time / 0.8, 0, 1)
+    low = (time > 5) & (time < 7)
+    answer = (time > 5.6) & (time < 7.6)
+    columns = {"time": time * NS, COLUMNS["in"]: VDDL * ramp * ~low,
+               COLUMNS["ng"]: VDDH * np.where(time < 1, 0.6, answer), COLUMNS["pg"]: VDDH * np.where(time < 1, 0.3, answer),
+               COLUMNS["out"]: VDDH * np.where(time < 1, 0.0, ~answer), COLUMNS["vddl"]: VDDL * ramp,
+               COLUMNS["vddh"]: VDDH * np.clip(time / 0.3, 0, 1)}
+    code, figures, errors = measure_file(pulses.main, "pulse_one.dat", columns, "--data", "pulse_one.dat")
+    assert code == 0, errors
+    assert figures["long_swing_pct"] == pytest.approx(100, abs=1e-6)
+    assert figures["pulse_distortion_ps"] == pytest.approx(0, abs=2)
+    # the gates' power-up, 1 ns between 10% and 90%, is not judged
+    assert figures["gate_transit_ns"] < 0.01
 
 
 def test_helpers():
@@ -165,14 +206,28 @@ def test_missing_column(measure):
     assert code == 1 and not figures and "no column pg" in errors
 
 
+def exits_build():
+    """build() with TEST_EN rising at 2 ns, the exits bench's first stimulus."""
+    columns = build()
+    columns["v(test_en)"] = np.where(columns["time"] < 2 * NS, 0.0, VDDL)
+    return columns
+
+
 def test_exits(measure_file):
-    code, figures, errors = measure_file(exits.main, "exits.dat", build())
+    code, figures, errors = measure_file(exits.main, "exits.dat", exits_build())
     assert code == 0, errors
     assert figures == {"undriven_ns": pytest.approx(0.42, abs=2e-3), "gate_transit_ns": pytest.approx(0.76, abs=2e-3)}
 
 
+def test_exits_unsettled_fails(measure_file):
+    columns = exits_build()
+    columns[COLUMNS["ng"]] = np.where(columns["time"] < 1.8 * NS, 0.0, columns[COLUMNS["ng"]])
+    code, figures, errors = measure_file(exits.main, "exits.dat", columns)
+    assert code == 1 and not figures and "ng is at 0 V at" in errors
+
+
 def test_exits_without_ring(measure_file):
-    columns = build()
+    columns = exits_build()
     columns[COLUMNS["out"]] = np.zeros(columns["time"].size)
     code, figures, errors = measure_file(exits.main, "exits.dat", columns)
     assert code == 1 and "never ran" in errors

@@ -90,6 +90,19 @@ def test_cleared_wake(measure):
     assert figures["rail_at_enable_pct"] == pytest.approx(99.95, abs=0.06)
     assert figures["loop_clock_early"] == 0
     assert figures["outputs_peak_pct"] == pytest.approx(0.0, abs=1e-6)
+    assert figures["preset_at_enable_pct"] == pytest.approx(100.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("name, column, values, expected", [
+    ("LOGIC_EN", "v(xdut.logic_en)", lambda time: step(time, TEST_EN - 1e-9), "LOGIC_EN is at 1.2 V when TEST_EN rises"),
+    ("VDDL", "v(vddl)", lambda time: step(time, TEST_EN + 1e-9, 0.6), "VDDL is at 0.6 V when TEST_EN rises"),
+])
+def test_start_state_fails(measure, name, column, values, expected):
+    columns = build()
+    columns[column] = values(columns["time"])
+    code, figures, errors = measure(columns)
+    assert code != 0 and not figures
+    assert expected in errors
 
 
 @pytest.mark.parametrize("stuck, count", [(("carry",), 1), (("count_low_0_", "done"), 2)])
@@ -126,9 +139,9 @@ def test_window_never_opens(measure):
 
 def test_flop_not_preset(measure):
     columns = build()
-    columns["v(xdut.xtestctl.carry)"][:5] = 0.0
+    columns["v(xdut.xtestctl.carry)"] = np.where(columns["time"] < TEST_EN + 0.5e-9, 0.0, VDDL)
     code, figures, errors = measure(columns)
-    assert code != 0 and "carry starts at" in errors
+    assert code != 0 and "carry is at 0 V when TEST_EN rises" in errors and "not preset to 1" in errors
 
 
 def test_early_loop_clock_and_output_glitch(measure):
