@@ -64,6 +64,12 @@ def measure(path, arguments, report):
     if len(enables) != 1:
         raise MeasureError(f"TEST_EN rises {len(enables)} times, not once")
     enable = enables[0]
+
+    # start state: the supplies up and OUT low, IN being low
+    edges.start_state(time, {COLUMNS["vddl"]: (columns[COLUMNS["vddl"]], vddl, vddl),
+                             COLUMNS["vddh"]: (columns[COLUMNS["vddh"]], vddh, vddh),
+                             COLUMNS["out"]: (columns[COLUMNS["out"]], 0.0, vddh)}, enable)
+
     done = rising_crossings(time, columns[COLUMNS["done"]], vddl / 2, enable, np.inf)
     stop = done[0] if done.size else time[-1]
 

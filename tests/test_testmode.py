@@ -1,4 +1,6 @@
 import functools
+import re
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -100,8 +102,45 @@ def test_enable_twice(measure):
     assert "TEST_EN rises 2 times" in errors
 
 
+def test_out_high_before_enable(measure):
+    columns = build()
+    columns["v(out)"] = np.where(columns["time"] < ENABLE, VDDH, columns["v(out)"])
+    code, figures, errors = measure(columns)
+    assert code != 0 and not figures
+    assert "v(out) is at 3.3 V" in errors
+
+
 def test_missing_count_bit(measure):
     columns = build()
     del columns["v(count9)"]
     code, figures, errors = measure(columns)
     assert code != 0 and not figures
+
+
+# THE BENCH'S STIMULUS
+DECK = Path(__file__).resolve().parents[1] / "benches" / "testmode.sp"
+
+
+def deck_edges(name):
+    """Starts of the rising edges (ns) of a PWL source of the bench."""
+    joined = re.sub(r"\n\+", " ", DECK.read_text())
+    found = re.search(rf"^{name}\s+\S+\s+\S+\s+pwl\(([^)]*)\)", joined, re.M | re.I)
+    assert found, f"no PWL source {name} in the deck"
+    words = found.group(1).split()
+    times = [float(word.rstrip("n")) for word in words[0::2]]
+    high = [word != "0" for word in words[1::2]]
+    return [times[index - 1] for index in range(1, len(times)) if high[index] and not high[index - 1]]
+
+
+def test_deck_counts_eight_reference_cycles():
+    edges = deck_edges("vref")
+    assert len(edges) == 13
+    # the window is open from the fourth edge to the twelfth, at 10 MHz
+    assert np.diff(edges[3:12]) == pytest.approx([100.0] * 8)
+    # DONE's edge leaves the count three loop periods at ss_hot, about 14 ns, to settle
+    assert edges[12] - edges[11] >= 20.0
+    # the logic wakes about 11 ns after TEST_EN at ss_hot, before the first edge
+    enable = re.search(r"^ven\s+\S+\s+\S+\s+pulse\(\S+\s+\S+\s+(\S+)n", DECK.read_text(), re.M | re.I)
+    assert enable and edges[0] >= float(enable.group(1)) + 20.0
+    # the window's place against the ring's phase sets the count to one count
+    assert edges[3] - float(enable.group(1)) == pytest.approx(330.0)
