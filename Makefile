@@ -184,6 +184,7 @@ datasheet: venv rtl layout model
 	$(PLOTS) model $(DATASHEET)/model_tt --out doc/model_edge.png
 	@echo "datasheet: plots from the runs of commit $$(cat $(DATASHEET)/commit) under $(DATASHEET)"
 
-# tables of the datasheet from CI's signoff run, make crossings and make testcurrent
+# tables of the datasheet from CI's signoff run, make crossings and make testcurrent;
+# names every input that is missing and exits 1 if any is
 datasheet-table: venv
 	$(PYTHON) -m spals.datasheet $(DATASHEET_RUN) --crossings build/crossings --testcurrent $(TESTCURRENT)

@@ -189,6 +189,8 @@ def point_logs(run_folder, bench):
 def single_log(run_folder, bench):
     """The one post.log of a bench in a run at one condition, such as a crossing."""
     logs = point_logs(run_folder, bench)
+    if not logs:
+        raise MeasureError(f"{Path(run_folder) / 'spec' / bench}: no run of the {bench} bench")
     if len(logs) != 1:
         raise MeasureError(f"{Path(run_folder) / 'spec' / bench}: {len(logs)} runs of the {bench} bench, not one")
     return logs[0]
@@ -202,6 +204,19 @@ def figures_of(log, names):
     return figures
 
 
+def load_crossings(crossings_folder, crossings=CROSSINGS):
+    """Values of each crossing run, and what each lacks."""
+    loaded = {}
+    missing = []
+    for name in crossings:
+        folder = Path(crossings_folder) / name
+        try:
+            loaded[name] = (folder, load_values(folder, crossing=name))
+        except MeasureError as error:
+            missing.append(f"crossing {name}: {error}")
+    return loaded, missing
+
+
 class Runs:
     """The sign-off run at the five corners and the crossing runs, with what each lacks."""
 
@@ -211,14 +226,8 @@ class Runs:
         self.core = core_netlist(self.folder)
         self.crossings = {}
         self.missing = []
-        if crossings_folder is None:
-            return
-        for name in crossings:
-            folder = Path(crossings_folder) / name
-            try:
-                self.crossings[name] = (folder, load_values(folder, crossing=name))
-            except MeasureError as error:
-                self.missing.append(f"crossing {name}: {error}")
+        if crossings_folder is not None:
+            self.crossings, self.missing = load_crossings(crossings_folder, crossings)
 
 
 # ELECTRICAL CHARACTERISTICS
@@ -416,28 +425,40 @@ def main(argv=None):
     command.add_argument("--config", default="signoff/spals.toml")
     arguments = command.parse_args(argv)
     missing = []
+    errors = []
+    if arguments.crossings is None:
+        missing.append("crossings: no folder given")
+    # name every missing input before stopping, so one make datasheet-table lists them all
     try:
         runs = Runs(arguments.run_folder, arguments.crossings)
-        if arguments.crossings is None:
-            missing.append("crossings: no folder given")
-        text, lacking = table(runs, arguments.config)
-        missing += lacking
-        print(text)
-        points = testmode_points(runs)
-        print("\n" + testmode_table(points))
-        print("\n" + screening(points)[0])
-        if arguments.testcurrent is None:
-            missing.append("testcurrent: no folder given")
-        else:
-            current, lacking = testcurrent_table(arguments.testcurrent)
-            missing += lacking
-            print("\n" + current)
     except MeasureError as error:
-        print(f"spals.datasheet: error: {error}", file=sys.stderr)
-        return 1
+        runs = None
+        report = Path(arguments.run_folder) / "spec" / "values.csv"
+        (errors if report.is_file() else missing).append(f"signoff run {arguments.run_folder}: {error}")
+        if arguments.crossings is not None:
+            missing += load_crossings(arguments.crossings)[1]
+    if runs is not None:
+        try:
+            text, lacking = table(runs, arguments.config)
+            missing += lacking
+            print(text)
+            points = testmode_points(runs)
+            print("\n" + testmode_table(points))
+            print("\n" + screening(points)[0])
+        except MeasureError as error:
+            errors.append(str(error))
+    if arguments.testcurrent is None:
+        missing.append("testcurrent: no folder given")
+    else:
+        current, lacking = testcurrent_table(arguments.testcurrent)
+        missing += lacking
+        if len(lacking) < len(TESTCURRENT_RUNS):
+            print("\n" + current)
+    for item in errors:
+        print(f"spals.datasheet: error: {item}", file=sys.stderr)
     for item in missing:
         print(f"spals.datasheet: missing: {item}", file=sys.stderr)
-    return 1 if missing else 0
+    return 1 if errors or missing else 0
 
 
 if __name__ == "__main__":

@@ -194,3 +194,34 @@ def test_garbled_printed_figure_fails(cases):
     (cases / "signoff_run" / "spec" / "pulses" / "tt" / "post.log").write_text("min_pulse_ns = wide\n")
     with pytest.raises(MeasureError, match="is not a number"):
         full_table(cases)
+
+
+def missing_lines(error):
+    return [line for line in error.splitlines() if line.startswith("spals.datasheet: missing: ")]
+
+
+def test_every_missing_input_is_named(tmp_path, capsys):
+    nothing = tmp_path / "nothing"
+    assert datasheet.main(arguments(nothing)) == 1
+    lines = missing_lines(capsys.readouterr().err)
+    assert len(lines) == 1 + len(datasheet.CROSSINGS) + len(datasheet.TESTCURRENT_RUNS), lines
+    assert any(f"signoff run {nothing / 'signoff_run'}:" in line and "values.csv: no such file" in line
+               for line in lines)
+    for name in datasheet.CROSSINGS:
+        assert any(f"missing: crossing {name}:" in line for line in lines), name
+    for name in datasheet.TESTCURRENT_RUNS:
+        assert any(f"missing: testcurrent {name}:" in line and "no run of the testcurrent bench" in line
+                   for line in lines), name
+
+
+@pytest.mark.parametrize("removed, named", [
+    ("signoff_run/spec/values.csv", "signoff run"),
+    *((f"crossings/{name}", f"crossing {name}:") for name in datasheet.CROSSINGS),
+    *((f"testcurrent/{name}", f"testcurrent {name}:") for name in datasheet.TESTCURRENT_RUNS),
+])
+def test_one_missing_input_is_named(cases, capsys, removed, named):
+    path = cases / removed
+    shutil.rmtree(path) if path.is_dir() else path.unlink()
+    assert datasheet.main(arguments(cases)) == 1
+    lines = missing_lines(capsys.readouterr().err)
+    assert len(lines) == 1 and named in lines[0], lines
