@@ -228,13 +228,14 @@ A part at 2.0 ns reads at most 159.58 counts, or 160.58 with the ±1 count error
 
 ### Supply current in test mode
 
-The `testcurrent` bench runs the ring with TEST_EN high, IN low, OUT into 2 pF and the logic as the kit's transistor-level cells from the flow's netlist, so that the counter draws its own current. TEST_EN rises at 5 ns and the power cell releases the logic about 7 ns later; REF_CLK's first four edges come 20 ns apart from 20 ns, so the window opens at 80 ns, and from there REF_CLK runs at 10 MHz. The currents are averaged over whole ring periods from 90 to 200 ns, while COUNT2 toggles. The last column is VDDL from 20 to 78 ns, with the ring running and the counter held.
+The `testcurrent` bench runs the ring with TEST_EN high, IN low, OUT into 2 pF and the logic as the kit's transistor-level cells from the flow's netlist, so that the counter draws its own current. It starts from power-up with no operating point: VDDH ramps from 0 in 0.3 ns, then VDDL and RST_N from 0.3 to 0.8 ns. TEST_EN rises at 5 ns and the power cell releases the logic about 7 ns later; REF_CLK's first four edges come 20 ns apart from 20 ns, so the window opens at 80 ns, and from there REF_CLK runs at 10 MHz. The currents are averaged over whole ring periods from 90 to 200 ns, while COUNT2 toggles. The last column is VDDL from 20 to 78 ns, with the ring running and the counter held.
 
 | Run | Loop period (ns) | VDDL (mA) | VDDH (mA) | Power (mW) | VDDL before the window (mA) |
 |---|---|---|---|---|---|
 | tt | 2.924 | 0.440 | 4.926 | 16.79 | 0.414 |
+| ff_cold | 1.985 | 0.757 | 8.105 | 30.18 | 0.706 |
 
-Run `build/testcurrent/tt` of `make testcurrent` at commit 6f5a7ab (`signoff sim signoff/spals.toml testcurrent --corner tt`), extracted core, one ngspice thread, about 10 minutes. Test mode takes about 17 mW at tt, 3.5 times the power at 100 MHz, since the ring runs at 342 MHz into the same 2 pF, which takes most of the VDDH current. The counter adds about 26 uA to VDDL against the column before the window. The run at the fast cold crossing (`make testcurrent-ff_cold`, about 17 minutes) did not finish in the session that made this table; an earlier run of the same bench, before the select's lockout and the logic's power-down (commit 5e3e8d2), gave 0.610 mA from VDDL, 8.218 mA from VDDH and 30.4 mW at a loop period of 1.947 ns.
+The `make testcurrent` run of this design: `signoff sim signoff/spals.toml testcurrent --corner tt` and, for ff_cold, `--corner ff_hot --at temp=-40` (1.32 V and 3.6 V), into `build/testcurrent/NAME`. Both simulate the schematic with the extracted core and the logic as the kit's cells, on one ngspice thread each; the tt run took about 11 minutes and the ff_cold run about 16. Test mode takes about 17 mW at tt, 3.5 times the power at 100 MHz, since the ring runs at 342 MHz into the same 2 pF, which takes most of the VDDH current. The counter adds about 26 uA to VDDL against the column before the window at tt and about 51 uA at ff_cold, where the ring runs at 504 MHz. The fast cold crossing draws the most: 30.2 mW, 1.8 times the tt figure.
 
 ### Test logic
 
@@ -292,10 +293,24 @@ nspals in test_en out loop_clk vddl vddh 0 spals_ss_hot
 cload out 0 2p
 
 .tran 5p 30n
+.meas tran tpd_rise trig v(in) val=0.54 rise=2 targ v(out) val=1.5 rise=2
+.meas tran tpd_fall trig v(in) val=0.54 fall=2 targ v(out) val=1.5 fall=2
 .end
 ```
 
-Its OUT follows IN by about 1.73 ns rising and 1.77 ns falling, the model's figures at ss_hot below. The supplies and the temperature of the deck do not move the model's timing: each card holds the timing of its own corner. `delay_scale` and `dnshift_threshold` can also be set on the instance line. The line `osdi build/model/spals.osdi` in `.spiceinit` loads the model for every deck run from the project's root. `tests/test_model_cards.py` runs this deck with the ss_hot and tt cards.
+Its OUT follows IN by about 1.73 ns rising and 1.77 ns falling, the model's figures at ss_hot below. The supplies and the temperature of the deck do not move the model's timing: each card holds the timing of its own corner. `delay_scale` and `dnshift_threshold` can also be set on the instance line. `tests/test_model_cards.py` runs this deck with the ss_hot and tt cards.
+
+The project has no `.spiceinit`: the deck's `pre_osdi` line is all that loads the model, and the model needs only `make model`, not the Python environment. From a fresh clone, with OpenVAF and ngspice on the PATH:
+
+```
+git clone <this repository> spals && cd spals
+make model
+mkdir example
+# the deck above, saved as example/spals_ss_hot.sp
+ngspice -b example/spals_ss_hot.sp
+```
+
+The paths in the deck are taken from its own folder, so it runs from any working folder. It prints `tpd_rise` and `tpd_fall`; for another corner, change `spals_ss_hot` in the `.include` and instance lines to `spals_CORNER`.
 
 ### Accuracy
 
