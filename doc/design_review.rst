@@ -1,7 +1,7 @@
 SPALS design review
 ===================
 
-The plan was reviewed before any design work, and the design again on its first cut, on the revised plan, on the built macro and on the plan that followed it. Each finding below names the failing case, its severity, the fix carried by the design and the test or run that covers it. Where nothing covers a finding yet, the row says so and why.
+The plan was reviewed before any design work, and the design again on its first cut, on the revised plan, on the built macro, on the plan that followed it, and on the pulse repair and the logic's power-down. Each finding below names the failing case, its severity, the fix carried by the design and the test or run that covers it. Where nothing covers a finding yet, the row says so and why.
 
 Findings on the plan
 --------------------
@@ -220,3 +220,73 @@ The built macro was read with its netlists and with short decks around the extra
      - the row is flaky or unmeetable
      - The lockout's keeper and first delay inverter make the pass-or-block decision, and the rows are the undriven time and the longest time either output gate spends between 10% and 90% of VDDH in one excursion. The band is within the 10 ps budget at sf_cold and for positive pulses at tt and ss_hot, but a passed pulse is only stretched to the lockout time, which is shorter than a full OUT swing needs elsewhere: the band is 45 to 882 ps there (design notes, "Dense sweep and runt band"), a miss recorded but not gated.
      - rows gate_transit and gate_transit_mismatch; the runt band from ``make pulses``, recorded in the design notes
+
+Findings on the pulse repair and the logic's power-down
+-------------------------------------------------------
+
+The pulse repair and the power-down were read with short decks around the extracted core (slow ramps, held levels, lone pulses and exits with IN toggling) and with a sign-off run in a clean clone on a loaded machine (R33 to R38). The plan that answers them was then read once more (R39 to R43).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 25 23
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R33
+     - The select's lockout inverts its hysteresis: once the lockout ends, sel is held only through its small selb device while the hold device has armed the opposite stack. At fs_hot a 100 ns IN ramp makes sel cross five times and OUT switch five times, and IN held at 0.61 to 0.70 V makes OUT oscillate rail to rail with a period of about 3 ns.
+     - hazard in ordinary use
+     - Positive hysteresis of at least 100 mV at every corner, thresholds within 30% to 70% of VDDL, and a lockout that never reverses it.
+     - not built yet: a ``slow`` bench with its rows and a planted fault on the hysteresis
+   * - R34
+     - TEST_EN falling while IN toggles leaves sel at 0.83 to 0.92 V for 0.4 ns at fs_hot and OUT at 53% of VDDH for 2.0 ns between 10% and 90%. ``exits`` holds IN low and cannot see it.
+     - hazard at a mode change
+     - The select's decision regenerates at a change of source as at an IN edge.
+     - not built yet: ``exits`` with IN toggling, timed from IN's next edge
+   * - R35
+     - Lone negative pulses of 0.12 to 0.20 ns at fs_hot leave both output devices off for 0.505 to 0.525 ns, while ``pulses``, with its pulses 3 ns apart, prints 0.415 ns.
+     - a row passes on a kinder stimulus than use
+     - Every pulse of the bench starts from a settled state.
+     - not built yet: lone pulses near each corner's boundary in ``pulses``
+   * - R36
+     - OUT stops part-way for a wide band of widths at fs_hot and ff_hot (peaks of 16% to 82% of VDDH, up to 1.21 ns between 10% and 90%), since a passed pulse is only stretched to the lockout time. The rows judge ng and pg, not OUT.
+     - hazard: the power switch sits in its linear region
+     - A lockout time that covers the output's full swing at every corner, and rows on OUT's dwell.
+     - not built yet: ``out_dwell`` and ``partial_pulses`` rows and the runt band from ``make pulses``
+   * - R37
+     - One sf_cold mismatch sample voided its ``chain`` run in CI and in a clean clone: the operating point failed, ngspice's transient fallback failed with "timestep too small" and every node was NaN. Start-state guesses only moved the failure to other samples.
+     - sign-off cannot pass
+     - Every bench that holds the top starts from its own power-up under ``uic``, VDDH ramped from 0 before VDDL, with no operating point and no guesses; each measurement checks the start state before its first stimulus and voids a run that did not settle.
+     - every mismatch row over its 30 samples in CI (sample 27 at sf_cold gives the corner's worst dead time, 53.9 ps); the start-state tests in ``tests/test_edges.py`` and the benches' tests
+   * - R38
+     - ``testmode`` took 1021 s of CPU at tt alone, and on a loaded machine it was stopped at sf_cold by the 30-minute time-out, so the run ended SIGNOFF FAIL.
+     - CI verdict depends on the machine's load
+     - A shorter ``testmode`` (DONE's reference edge 30 ns after the window), a time-out of four times its CPU, and each bench's CPU recorded. Looser tolerances and an earlier window were tried and left out: they move the count error.
+     - the CPU and time-out tables in the design notes ("Sign-off runs"); ``.ci/run``'s printed time
+   * - R39
+     - Noiseless ramps cannot see a lost hysteresis, and thresholds read on a 1 ns ramp carry about 85 mV of the input stage's delay each way at ss_hot.
+     - a row and its fault pass on a kinder stimulus
+     - Thresholds and hysteresis from the slowest ramp only, seeded noise on the slow ramp and the held level, the fault aimed at ``hysteresis_mv`` on a short deck.
+     - not built yet: the ``slow`` bench and its fault
+   * - R40
+     - OUT's dwell of at most 1 ns cannot hold beside the undriven row: a pulse that turns back just short of the far rail spends about 1.26 ns between 10% and 90% at ss_hot.
+     - the row is flaky
+     - OUT's dwell at most 1.3 ns, and at most one partial OUT pulse in a ``pulses`` grid whose widths near each boundary are at least 20 ps apart.
+     - not built yet: rows ``out_dwell`` and ``partial_pulses``
+   * - R41
+     - ``exits`` with IN toggling at a few phases can miss R34, whose exit fell 1.1 ns before an IN edge.
+     - a row passes on a kinder stimulus than use
+     - Exits timed from IN's next edge, from 1.5 ns before it to 0.5 ns after in 0.25 ns steps, both IN directions; a denser grid as a make target.
+     - not built yet: the timed exits in ``exits``
+   * - R42
+     - Neither CPU nor the new benches were budgeted: today's CI was about 10,300 CPU-s, and the power-up start, lone pulses, timed exits and a ``slow`` bench would bring it near 15,900, past 120 minutes on two cores.
+     - CI misses its aim, and fails on a small machine
+     - A table of each bench's CPU, runs and total in the design notes, each change showing its line first; the total under 10,000 CPU-s; coarser step caps where no figure moves; faults on short decks.
+     - the CPU table in the design notes ("Sign-off runs"); ``.ci/run``'s printed time
+   * - R43
+     - A time-out of twice a bench's CPU leaves too little room for the 1.7 times that a loaded machine stretched ``testmode``.
+     - CI verdict still depends on load
+     - Each bench's time-out at least three times its CPU at its slowest corner, the ratio recorded.
+     - the time-out table in the design notes; ``minutes`` in ``signoff/spals.toml``

@@ -20,7 +20,7 @@ The chain is a select with a minimum-pulse lockout, a core-domain input buffer, 
 
 ## Results
 
-Figures from the `signoff run signoff/spals.toml` of the CI run (`.ci/run` in a fresh clone with an empty HOME, commit 6f5a7ab), at the five corners (tt, ss_hot, ff_hot, sf_cold, fs_hot), with 30 fixed-seed mismatch samples at tt, at ff_hot for the static current and, for the sf_cold rows, at sf_cold. The Netlist column says what each row simulated:
+Figures from the `signoff run signoff/spals.toml` of the CI run (`.ci/run` in a fresh clone with an empty HOME, commit afe5009), at the five corners (tt, ss_hot, ff_hot, sf_cold, fs_hot), with 30 fixed-seed mismatch samples at tt, at ff_hot for the static current and, for the sf_cold rows, at sf_cold. The Netlist column says what each row simulated:
 
 - "extracted core": the core extracted from its drawn layout (capacitance only), with the other blocks on schematic with estimated wire loads; signoff's own status column says "met on the schematic" for that reason. The test-mode rows run the RTL in ngspice through d_cosim with it.
 - "model": the Verilog-A model, fitted at the same corner from runs of each block alone, and compared with the whole chain on the extracted core.
@@ -30,7 +30,7 @@ Figures from the `signoff run signoff/spals.toml` of the CI run (`.ci/run` in a 
 |---|---|---|---|---|---|
 | Propagation delay into 2 pF | at most 2.0 ns | 1.780 ns | ss_hot | extracted core | met |
 | Duty cycle at 100 MHz | 45 to 55% | 50.37% | ss_hot | extracted core | met |
-| Duty cycle, 30 mismatch samples | 45 to 55% | 50.42% | tt sample 23 | extracted core | met |
+| Duty cycle, 30 mismatch samples | 45 to 55% | 50.43% | tt sample 23 | extracted core | met |
 | OUT rise time, 10 to 90% | at most 0.8 ns | 0.432 ns | ss_hot | extracted core | met |
 | OUT fall time, 90 to 10% | at most 0.8 ns | 0.377 ns | ss_hot | extracted core | met |
 | Static current | at most 5 uA | 1.562 uA | ff_hot | extracted core, logic as the kit's cells from the flow's netlist, powered down | met |
@@ -38,11 +38,11 @@ Figures from the `signoff run signoff/spals.toml` of the CI run (`.ci/run` in a 
 | Ring start after TEST_EN | at most 20 ns | 1.72 ns | ss_hot | extracted core with the RTL | met |
 | Count error | within ±1 count | -0.87 | ss_hot | extracted core with the RTL | met |
 | OUT swings rail to rail and follows IN, typical and every corner | at least 90% | 100% | every corner | extracted core | met |
-| Static current, 30 mismatch samples | at most 5 uA | 1.652 uA | ff_hot sample 2 | extracted core, logic as the kit's cells, powered down | met (project row), 2.35 uA under the 4.0 uA budget |
+| Static current, 30 mismatch samples | at most 5 uA (the design's own budget: 4.0 uA) | 1.652 uA | ff_hot sample 2 | extracted core, logic as the kit's cells, powered down | met (project row), and within the budget |
 | Flops not cleared when the window opens, logic waking from power-down | 0 | 0 | tt and ss_hot | extracted core, logic as the kit's cells | met (project row) |
 | OUT during the VDDH ramp with VDDL at 0 | at most 10% of VDDH | 1.13% | ss_hot | extracted core | met (project row) |
 | ng and pg after the ramp, and after VDDL is lost | at least 90% of VDDH | 100% | every corner | extracted core | met (project rows) |
-| Dead time at the output gates | at least 50 ps | 56.4 ps | sf_cold | extracted core | met (project row) |
+| Dead time at the output gates | at least 50 ps | 56.3 ps | sf_cold | extracted core | met (project row) |
 | Dead time, 30 mismatch samples at tt | at least 50 ps | 80.2 ps | tt sample 24 | extracted core | met (project row) |
 | Crowbar charge per edge | under 5% of 2 pF × VDDH | 4.02% | ff_hot | extracted core | met (project row) |
 | Crowbar charge, 30 mismatch samples | under 5% | 3.42% | tt sample 4 | extracted core | met (project row) |
@@ -52,10 +52,10 @@ Figures from the `signoff run signoff/spals.toml` of the CI run (`.ci/run` in a 
 | The same, 30 mismatch samples | at most 0.5 ns | 0.210 ns | tt sample 12 | extracted core | met (project row) |
 | Output gate between 10 and 90% of VDDH in one excursion, same pulses | at most 1 ns | 0.659 ns | ss_hot | extracted core | met (project row) |
 | The same, 30 mismatch samples | at most 1 ns | 0.441 ns | tt sample 2 | extracted core | met (project row) |
-| Width change of IN pulses from 1 ns | at most 100 ps | 135.5 ps | ss_hot | extracted core | missed, pending |
-| The same, 30 mismatch samples | at most 100 ps | 53.7 ps | tt sample 23 | extracted core | met (project row) |
-| Both output devices off after TEST_EN falls, ten ring phases | at most 0.5 ns | 0.205 ns | ss_hot | extracted core | met (project row) |
-| Output gate between 10 and 90% of VDDH, same exits | at most 1 ns | 0.576 ns | tt | extracted core | met (project row) |
+| Width change of IN pulses from 1 ns | at most 100 ps | 136.0 ps | ss_hot | extracted core | missed, pending |
+| The same, 30 mismatch samples | at most 100 ps | 54.1 ps | tt sample 23 | extracted core | met (project row) |
+| Both output devices off after TEST_EN falls, ten ring phases | at most 0.5 ns | 0.202 ns | ss_hot | extracted core | met (project row) |
+| Output gate between 10 and 90% of VDDH, same exits | at most 1 ns | 0.597 ns | tt | extracted core | met (project row) |
 | OUT swing for one 2 ns IN pulse (the lockout fault's row) | at least 90% | 105.7% | ss_hot | extracted core | met (project row) |
 | Delay at typical (stretch) | at most 1.2 ns | 1.122 ns | tt | extracted core | met |
 | Model delay error against transistors | at most 10% | 2.01% | ff_hot | model against extracted core | met |
@@ -70,16 +70,17 @@ Figures from the `signoff run signoff/spals.toml` of the CI run (`.ci/run` in a 
 | Hold slack of the logic, same | at least 0 | 0.123 ns | fast library | routed logic, flow's parasitics | met |
 | Routing violations of the logic | 0 | 0 | one run | routed logic | met |
 | Cells differing from the committed logic netlist | 0 | 0 | one run | routed logic | met (project row) |
-| Dead time and OUT swing, 30 mismatch samples at sf_cold | at least 50 ps; at least 90% | 54.2 ps; 100% over 29 samples | sf_cold | extracted core | open: sample 27 voided both rows, its operating point failed |
+| OUT swing, 30 mismatch samples at sf_cold | at least 90% | 100% | every sample | extracted core | met (project row) |
+| Dead time, 30 mismatch samples at sf_cold | at least 50 ps | 53.9 ps | sf_cold sample 27 | extracted core | met (project row) |
 
 The drawn core has a configuration of its own, `signoff/spals_core.toml`. Its CI run gives DRC zero errors in the kit's deck, an LVS match, and `core_function` met at every corner. The project's own rules script counts 0 LU.b and 0 wide-metal violations on the GDS. The core is 100.3 × 25.0 um.
 
 | Configuration | Last line of its CI run |
 |---|---|
-| signoff/spals.toml | SIGNOFF OPEN (spec 43 of 46 items, the other three on the pending list; faults 4 of 4), in the run of commit 0cf5e5c |
-| signoff/spals_core.toml | SIGNOFF PASS (DRC, LVS, spec 4 of 4, fault 1 of 1) |
+| signoff/spals.toml | SIGNOFF OPEN (spec 45 of 46 items, the other on the pending list; faults 4 of 4), in the CI run of commit afe5009, 1393 s |
+| signoff/spals_core.toml | SIGNOFF PASS (DRC, LVS, spec 4 of 4, fault 1 of 1), in the same run |
 
-The figures above are from the run of 6f5a7ab, which took 1405 s on eight cores with a `make datasheet` and two `testcurrent` runs beside it at a lower priority; 0cf5e5c adds only the pending rows and documents, and its run, alone on the machine, took 1312 s with the same spec figures. `signoff/pending` holds three rows: the width change of a 1 ns pulse at ss_hot (135.5 ps against 100 ps, five attempts in the design notes), and the two sf_cold mismatch rows that one sample's failed operating point voids. With those rows listed, the macro's configuration ends SIGNOFF OPEN, not PASS; only SIGNOFF PASS is signed off. Thin margins: the count error at ss_hot (−0.87 of ±1), the counter's setup slack (26 ps at a 1.25 ns clock), the dead time at sf_cold (56.4 ps against 50 ps) and the undriven time at fs_hot (0.415 ns against 0.5 ns). Crossings outside CI, the segment delays, the model's fit, the pulse sweep and the flow's settings are in the design notes.
+The figures above are from the CI run of afe5009, alone on eight cores, whose `.ci/run` took 1393 s (about 9,300 CPU-s, design notes, "CPU budget"). Every bench that holds the top starts from its own power-up, with no operating point, and its measurement checks the start state before the first stimulus, so every one of the 120 mismatch runs ran. `signoff/pending` holds one row: the width change of a 1 ns pulse at ss_hot (136.0 ps against 100 ps, five attempts in the design notes). With that row listed, the macro's configuration ends SIGNOFF OPEN, not PASS; only SIGNOFF PASS is signed off. Thin margins: the count error at ss_hot (−0.87 of ±1, which the place of the bench's window against the ring's phase sets, design notes, "The cost of testmode"), the counter's setup slack (26 ps at a 1.25 ns clock), the dead time at sf_cold (56.3 ps, and 53.9 ps on sample 27, against 50 ps) and the undriven time at fs_hot (0.415 ns against 0.5 ns). Crossings outside CI, the segment delays, the model's fit, the pulse sweep and the flow's settings are in the design notes.
 
 ## Ports
 
@@ -105,7 +106,7 @@ With VDDL absent and VDDH present, a detector on VDDH holds the latch toward OUT
 | rtl/ | the test counter in SystemVerilog, its synchroniser, its counter bench and its reset test |
 | model/ | the Verilog-A model of the macro, which `make model` compiles with OpenVAF, and a parameter card for each corner (generated by the model bench, `make model-cards`) |
 | flow/ | the stock OpenROAD flow settings, constraints and script for the test logic; `make flow` |
-| benches/ | ngspice decks: chain, idle, powerup, testmode, pulses, exits, pulse_one, wake, testcurrent, and core for the drawn core |
+| benches/ | ngspice decks: chain, idle, powerup, testmode, pulses, exits, pulse_one, wake, testcurrent, and core for the drawn core; each includes `supplies.inc`, which ramps VDDH and then VDDL from 0 so that every run starts from its own power-up |
 | spals/ | measurements of the bench waveforms (Python, numpy and scipy), the model's fit and bench, the logic and flow benches, the pulse sweep of `make pulses`, the layout-rules script (KLayout's Python module), and the datasheet's plots and tables |
 | signoff/ | the two sign-off configurations (the macro, kind models; the drawn core, kind analog), their locked limits and the pending list |
 | tests/ | tests of the measurements, the fit, the parsers, the rules script and the counter; planted faults in tests/faults |
@@ -123,7 +124,7 @@ make
 make test
 ```
 
-`make` creates the Python environment `build/venv` from `requirements.txt` (numpy, scipy, pytest, klayout, matplotlib) with `/usr/bin/python3`, builds the RTL, the drawn core's GDS and the compiled model, then simulates the chain at typical and prints its table. Every make target puts `build/venv/bin` first on the PATH, since the benches' scripts run `python3 -m spals...`. `make test` is the test command: the Python tests (`make pytest` alone), then `signoff run` on each configuration in `signoff/`, side by side, about 25 minutes on eight cores (the `flow` bench runs the stock flow inside it). `.ci/run` installs make and python3-venv where they are missing, checks the tools, and runs `make test`.
+`make` creates the Python environment `build/venv` from `requirements.txt` (numpy, scipy, pytest, klayout, matplotlib) with `/usr/bin/python3`, builds the RTL, the drawn core's GDS and the compiled model, then simulates the chain at typical and prints its table. Every make target puts `build/venv/bin` first on the PATH, since the benches' scripts run `python3 -m spals...`. `make test` is the test command: the Python tests (`make pytest` alone), then `signoff run` on each configuration in `signoff/`, side by side, about 23 minutes on eight cores and about 9,300 CPU-s in all (the `flow` bench runs the stock flow inside it); by that budget a machine of two cores needs about 80 minutes. `.ci/run` installs make and python3-venv where they are missing, checks the tools, and runs `make test`.
 
 While designing, `signoff sim signoff/spals.toml BENCH --corner CORNER` runs one bench at one corner; run it from a shell with `build/venv/bin` first on the PATH, and after a change to the RTL, the core's script or the model run `make rtl layout model` first, since signoff simulates what they built. Other targets:
 

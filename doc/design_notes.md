@@ -761,8 +761,149 @@ That was not enough. The next run (commit 72e304f) voided `chain` at sf_cold sam
 | 4a | as 2, with `gminsteps` and `srcsteps` of 100, on sample 27 alone | sample 27 still failed |
 | 5 | as 3, with a 0.5 um discharge device on the rail, gated while TEST_EN is low | sf_cold 13 and 28 of 60 |
 
-Each change moves the failure to another sf_cold sample, so the cause is not the floating rail alone; we have not found it. The committed benches are those of attempt 2. The two sf_cold mismatch rows stand on the pending list with the 29 samples that ran (100% swing, at least 54.2 ps of dead time). A failed operating point is never taken as a pass: signoff voids the run, and the row reads unmeasured.
+Each change moved the failure to another sf_cold sample, so the cause is not the floating rail alone; we did not find it. A failed operating point is never taken as a pass: signoff voids the run, and the row reads unmeasured. The benches now need no operating point at all (next section), and every sample runs.
+
+### Start from power-up
+
+Every bench that holds the top now starts from its own power-up under `tran ... uic`, so ngspice never looks for an operating point. `benches/supplies.inc` ramps VDDH from 0 to its corner value by 0.3 ns, then VDDL from 0.3 to 0.8 ns, as the `powerup` bench orders them. A VDDL-domain input that rests high (RST_N, or IN in `pulse_one` with a negative pulse) ramps with VDDL, and one that rests low stays at 0. The `.nodeset` guesses are gone from every deck. The only `.ic` left is in `wake`, whose flop presets are the adversarial start that its row judges.
+
+We chose the settling time from the waveforms at tt and sf_cold. At tt the latch, sel, the lockout's hold, the detector node, ng, pg and OUT had settled by 1.5 ns. At sf_cold hold and x took until about 2 ns, and x overshoots VDDH after the power-up flip (3.70 V at 2 ns at sf_cold, 3.06 V at 3 ns at ss_hot) and relaxes through the weak latch p-channel device, as after any flip. The first stimulus event of `chain`, `pulses`, `pulse_one` and the core's bench therefore moved from 2 or 3 ns to 4 ns or later. `exits` and `testmode` needed no move (RST_N rests low until 5 ns, TEST_EN rises at 8 and 20 ns).
+
+Each measurement script checks the start state before it measures. `spals.edges.start_state` requires every node it is given to lie within 5% of its supply of its resting level over the 0.5 ns that end 0.1 ns before the first stimulus, and otherwise fails the run with the node, its value and the time. `chain` checks VDDL, VDDH, sel, x, xb, ng, pg and OUT, `pulses`, `pulse_one` and `exits` check the supplies, ng, pg and OUT, `idle` and the core's bench their saved nodes, the model bench's chain and ring decks OUT, and `testmode` the supplies and OUT before TEST_EN. So every run of CI, on every corner and sample, shows that it started where its measurement expects; a run that did not is void, never a pass. `pulses` and `exits` judge the undriven time and the gate transit from that quiet window on, since ng and pg spend 0.99 to 1.54 ns between 10% and 90% while the supplies ramp.
+
+Figures before and after, from `signoff sim signoff/spals.toml` on the schematic with the extracted core (committed decks against the power-up decks, same machine):
+
+| Figure | tt, before → after | Worst corner, before → after |
+|---|---|---|
+| chain tpd_ns | 1.1223 → 1.1223 | ss_hot 1.7803 → 1.7803 |
+| chain duty_pct | 50.304 → 50.305 | ss_hot 50.372 → 50.373 |
+| chain dead_time_ps | 81.333 → 81.329 | sf_cold 56.388 → 56.269 |
+| chain crowbar_pct | 3.3862 → 3.3864 | ff_hot 4.0163 → 4.0164 |
+| idle istatic_ua | 0.26653 → 0.26698 | ff_hot 1.5620 → 1.5619 |
+| powerup ramp_out_pct | 1.0166 → 1.0159 | ss_hot 1.1276 → 1.1272 |
+| pulses undriven_ns | 0.19598 → 0.19589 | fs_hot 0.41504 → 0.41508 |
+| pulses gate_transit_ns | 0.40097 → 0.40122 | ss_hot 0.65888 → 0.65925 |
+| pulses pulse_distortion_ps | 41.079 → 41.392 | ss_hot 135.49 → 136.01 |
+| exits undriven_ns | 0.12151 → 0.11962 | ss_hot 0.20511 → 0.20248 |
+| exits gate_transit_ns | 0.57576 → 0.59655 | tt is the worst corner |
+| pulse_one long_swing_pct | 106.01 → 106.01 | ss_hot 105.72 → 105.72 |
+| testmode count_error | 0.20377 → 0.20312 | ss_hot −0.86688 → −0.86738 |
+| testmode start_ns | 1.0741 → 1.0709 | ss_hot 1.7196 → 1.7163 |
+
+The moves above 1 ps have causes that we traced:
+
+- The exits' gate transit at tt grew by 21 ps. Exit 7 lowers TEST_EN 694 ps after an OUT crossing, where the lockout decides between passing and blocking, so a few ps of phase move the transit. The row allows 1 ns.
+- The first flip after the start differs by 2 to 4 ps in `exits` and `pulse_one`: the assist node axb floats between its two devices while x is high, at 0.87 V from the operating point and 1.13 V after the power-up at tt. Later edges agree.
+- `idle` at the corners without a row moved by 0.2 to 0.8%, because the logic's switched rail keeps charge from the ramp where its leakage is small; at ff_hot, the row's corner, it moved by 0.006%.
+
+Every mismatch sample now runs. Runs of the final decks, 30 fixed-seed samples each:
+
+| Run | Row | Worst |
+|---|---|---|
+| chain, sf_cold | function_mismatch_sf_cold | 100% on every sample |
+| | dead_time_mismatch_sf_cold | 53.91 ps, sample 27 |
+| chain, tt | duty_mismatch | 50.43%, sample 23 |
+| | dead_time_mismatch | 80.16 ps, sample 24 |
+| | crowbar_mismatch | 3.42%, sample 4 |
+| idle, ff_hot | static_current_mismatch | 1.652 uA, sample 2 |
+| pulses, tt | undriven_mismatch | 0.210 ns, sample 12 |
+| | gate_transit_mismatch | 0.441 ns, sample 2 |
+| | pulse_distortion_mismatch | 54.08 ps, sample 23 |
+
+Sample 27 at sf_cold, whose operating point failed in every earlier form of the deck, runs in 30 s and gives the worst dead time of its corner.
+
+#### Failures met
+
+- Gate transits during the ramp broke `gate_transit` at four corners on the first trial. `pulses` and `exits` now judge from the quiet window before the first stimulus.
+- The idle bench's low state read 9% low at ff_hot with IN rising at 200 ns: the logic's rail takes 0.08 to 0.18 V during the VDDL ramp (LOGIC_EN reaches 0.43 to 0.83 V while VDDL rises) and leaks it away over 0.3 us at ff_hot and 0.5 us at ss_hot and fs_hot, with the supply currents. IN now rises at 1 us and the low state is averaged from 0.5 us.
+- The wake bench's preset check failed under `uic` ("carry starts at 0.49 V"), because the presets share charge with the dead rail from the first time point. The preset is now judged at TEST_EN's rise against the rail, and COUNT's peak from TEST_EN on, since COUNT glitches to 17% of VDDL during the VDDL ramp.
+- `make pulses` read OUT at 0 V during the power-up of a negative pulse as a full swing. `spals.pulse_sweep` now judges from the pulse.
+- At the end of the VDDL ramp LOGIC_EN passes VDDL/2 for 0.13 to 0.17 ns while the rail sits at 0.12 to 0.18 V (testmode runs at tt, sf_cold and ss_hot). The logic is unpowered and LOOP is low then, so nothing is clocked or counted, and RST_N is low in the bench. We have not traced the cause in the power cell.
+
+### Step caps
+
+`tran 5p` caps ngspice's step at 5 ps. Each bench was tried with coarser caps against every figure it prints, at all five corners, since caps that passed at tt and the slowest corner failed at others (5 ns on `powerup`, 50 ps on `pulse_one`, 3 ns on `idle`). We kept the coarsest cap that moves no figure by more than 1 ps, or 0.1% of its value for a figure in %, mW, mV or uA.
+
+| Bench | Trials | Kept |
+|---|---|---|
+| chain | 10, 20 and 50 ps cut its CPU from 32 s to 21, 19.5 and 16 s at tt, and move every time figure by 0.73 ps at most, but sag_mv by 0.17 to 0.18% and shoot_pct by up to 0.35% | 5 ps |
+| exits | 10 to 50 ps move gate_transit by −292 ps at tt (the runt of exit 7) | 5 ps |
+| pulses | 100 ps moves no figure by more than 0.5 ps at any corner | 100 ps |
+| pulse_one | 50 ps moves gate_transit by 1.02 ps at fs_hot; 20 ps by at most 0.67 ps | 20 ps |
+| core (drawn core's bench) | 10 to 200 ps move no figure by more than 0.16 ps | 200 ps |
+| idle | 2 ns moves no current by more than 0.074%, 3 ns by 0.124% at ss_hot | 2 ns |
+| powerup | 3 ns moves no figure by more than 0.098%, 5 ns by 0.126% at fs_hot | 3 ns |
+| wake | 200 ps gives the same waveform: the step never reaches 100 ps | 100 ps |
+| testmode | only 0.1 to 0.2% of steps reach 50 ps, so 200 ps saves nothing | 50 ps |
+
+### The cost of testmode
+
+`testmode` runs the ring for 800 ns of counting and more than half of CI's CPU went to it. Its trials at ss_hot, each the power-up deck with one change (`signoff sim ... testmode -j 1`, schematic with the extracted core, the RTL in d_cosim):
+
+| Trial | Change | Loop period (ns) | count | count_error | CPU (s) |
+|---|---|---|---|---|---|
+| B | power-up start only | 4.6820 | 170 | −0.86716 | 391 |
+| T4 | REF_CLK's 13th edge, which raises DONE, 30 ns after the window closes in place of 100 ns | 4.6820 | 170 | −0.86743 | 350 |
+| T6 | T4 and a 200 ps step cap | 4.6820 | 170 | −0.86746 | 389 |
+| T3 | T4 and KLU | 4.6820 | 170 | −0.86745 | 343 |
+| T5 | T4 and reltol 2e-4 | 4.6827 | 170 | −0.84068 | 283 |
+| T2 | T4 and reltol 3e-4 | 4.6833 | 170 | −0.82115 | 251 |
+| T1 | T4 and reltol 1e-3 | 4.6856 | 171 | 0.26491 | 176 |
+| S | window opened 250 ns earlier by faster first REF_CLK edges | 4.6819 | 171 | 0.13114 | 269 |
+
+We kept T4. The count is the number of loop edges inside the window, and `count_error` is that count less 800 ns over the period, so a change of the period is multiplied by 170 to 306 counts: reltol 2e-4 moved the period by only 0.015% but `count_error` by 0.027. Opening the window earlier keeps the period (−0.003%) but moves the window against the ring's phase, which moved the count by +1 at ss_hot and −1 at sf_cold (254, −0.78). The margin of −0.87 at ss_hot is therefore the place of the deck's window against the ring, not a property of the counter; a count within ±1 of the period's is what the logic guarantees. The window stays 330 ns after TEST_EN. The count settles within three loop periods of the window's close (14 ns at ss_hot), so DONE's edge 30 ns after it reads the same count.
+
+Final deck against the committed one, each run alone on a core beside other runs:
+
+| Corner | Period (ns) | start_ns, before → after | count | count_error, before → after | CPU (s), before → after |
+|---|---|---|---|---|---|
+| tt | 2.9219 | 1.0741 → 1.0709 | 274 | 0.20377 → 0.20312 | 722 → 665 |
+| ss_hot | 4.6820 | 1.7196 → 1.7163 | 170 | −0.86688 → −0.86738 | 422 → 358 |
+| ff_hot | 2.6170 → 2.6169 | 1.0032 → 1.0023 | 306 | 0.30046 → 0.29936 | 665 → 584 |
+| sf_cold | 3.1400 | 1.1148 → 1.1118 | 255 | 0.22190 → 0.22158 | 723 → 670 |
+| fs_hot | 3.2731 | 1.2654 → 1.2633 | 244 | −0.41536 → −0.41640 | 544 → 522 |
+
+The user time of one run varies by about ±10% with the machine's load, so the committed deck measured 722 s at tt here against 1021 s in the run that the last review quotes.
+
+### CPU budget
+
+Each bench's CPU time at its slowest corner is the user time of `signoff sim signoff/spals.toml BENCH --corner CORNER --samples 0 -j 1` with the final deck, from the trials above; `logic` and `flow` run once. CI's runs count the corners, the mismatch samples and the planted faults that rerun the bench.
+
+| Bench | Slowest corner | CPU before (s) | CPU now (s) | Runs in CI | CPU in CI (s) |
+|---|---|---|---|---|---|
+| testmode | sf_cold | 723 | 670 | 5 corners | 2,799 (the five corners' own times) |
+| chain | tt | 30 | 32 | 5 corners, 30 tt and 30 sf_cold samples, 5 of the assist fault | 2,240 |
+| pulses | sf_cold | 53 | 38 | 5 corners, 30 tt samples | 1,344 |
+| model | tt | 100 | 104 | 5 corners, 5 of the output pull-up fault | 1,040 |
+| idle | sf_cold | 17 | 23 | ff_hot, 30 ff_hot samples | 722 |
+| wake | tt | 314 | 302 | tt and ss_hot | 604 |
+| exits | tt | 44 | 47 | 5 corners | 237 |
+| logic | one run | 78 | 78 | 1, and 1 of the window fault | 156 |
+| pulse_one | sf_cold | 5.3 | 5.0 | 5 corners, 5 of the lockout fault | 50 |
+| flow | one run | 41 | 41 | 1 | 41 |
+| powerup | sf_cold | 8.8 | 6.3 | 5 corners | 32 |
+| core (drawn core's configuration) | fs_hot | 11.6 | 4.7 | 5 corners | 24 |
+| core's extraction, DRC, LVS, rules and tie fault | | | | 1 each | about 30 |
+| Total | | | | | about 9,320 |
+
+The power-up start's own cost, with the old step caps: about +2 s a `chain` run (28.3 s against 26.3 s at tt), +25 s an `idle` run for its longer low state (42 s against 17 s), and within the ±10% of load on the others; about +900 CPU-s over CI, almost all of it the 31 `idle` runs. The step caps took back about 800 CPU-s (`idle` 580, `pulses` 150, the core's bench 40), and testmode's shorter run and DONE edge about 280.
+
+At the packing that signoff reaches on 8 cores (about 7.5 busy on average) the total is about 21 minutes, and on two cores about 78 minutes, inside the 120 minutes that a CI run may take. The longest single run, `testmode` at sf_cold, sets the floor of CI's time on 8 cores.
+
+### Time-outs
+
+signoff stops a bench's run after 30 minutes unless the bench sets `minutes`. A loaded machine stretched `testmode` by 1.7 times its CPU and more at sf_cold, so each bench's time-out is at least three times its CPU at its slowest corner:
+
+| Bench | CPU at its slowest corner (s) | Time-out | Ratio |
+|---|---|---|---|
+| testmode | 670 | `minutes = 45` | 4.0 |
+| testcurrent (outside CI) | about 1,000 at the fast cold crossing | `minutes = 60` | 3.6 |
+| wake | 302 | 30 minutes | 6.0 |
+| model | 104 | 30 minutes | 17 |
+| every other bench | under 80 | 30 minutes | over 20 |
 
 ### CI time
 
-That run took 1793 s, over the 30 minutes that CI aims at, and it shared the machine with other simulations. signoff starts the benches in the order of their rows, so the two long `wake` runs started last, 1089 s into the run, and left most cores idle until 1387 s; the core's configuration ran only after the macro's. The wake and idle-sample rows now come first among the project's rows, and `make signoff` runs the two configurations side by side.
+The first whole sign-off run (commit 5f9b7e8) took 1793 s, over the 30 minutes that CI aims at, and it shared the machine with other simulations. signoff starts the benches in the order of their rows, so the two long `wake` runs started last, 1089 s into the run, and left most cores idle until 1387 s; the core's configuration ran only after the macro's. The wake and idle-sample rows now come first among the project's rows, and `make signoff` runs the two configurations side by side.
+
+The CI run of commit afe5009 (`.ci/run` in a fresh clone with an empty HOME, alone on this 8-core machine) took 1393 s: about 70 s for the venv, the tests, the core's GDS and the model, then the macro's sign-off (1017 s of rows and 308 s of faults) beside the core's. Its `testmode` runs took 6.4 minutes of wall time at ss_hot and 10.8 to 11.2 minutes at tt, ff_hot and sf_cold, all started in the first minute of the sign-off, so the longest of them ended about 12 minutes in and the mismatch runs filled the cores after it.
