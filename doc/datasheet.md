@@ -88,39 +88,41 @@ The crossings run only `chain`, `testmode`, `pulses` and `exits` (`make -k -j3 c
 | OUT rise time, 10 to 90% | 0.200 (ff_cold) | 0.284 | 0.432 (ss_hot) | ns | 5 corners, 3 crossings | at most 0.8 | extracted core |
 | OUT fall time, 90 to 10% | 0.171 (ff_cold) | 0.242 | 0.377 (ss_hot) | ns | 5 corners, 3 crossings | at most 0.8 | extracted core |
 | Duty cycle at 100 MHz | 50.13 (ff_hot_low) | 50.30 | 50.37 (ss_hot) | % | 5 corners, 3 crossings | 45 to 55 | extracted core |
-| Duty cycle at 100 MHz | 50.19 (tt sample 16) | 50.31 | 50.42 (tt sample 23) | % | 30 samples at tt | 45 to 55 | extracted core |
+| Duty cycle at 100 MHz | 50.19 (tt sample 16) | 50.31 | 50.43 (tt sample 23) | % | 30 samples at tt | 45 to 55 | extracted core |
 | OUT swing at 100 MHz, share of VDDH | 100.0 (tt) | 100.0 | 100.0 (tt) | % | 5 corners, 3 crossings | at least 90 | extracted core |
+| OUT swing at 100 MHz, share of VDDH | 100.0 (sf_cold sample 1) | 100.0 | 100.0 (sf_cold sample 1) | % | 30 samples at sf_cold | at least 90 (project) | extracted core |
 | Power at 100 MHz into 2 pF | 3.889 (ss_cold) | 4.857 | 5.930 (ff_cold) | mW | tt, 3 crossings | at most 7 at tt | extracted core |
 | Static current, VDDL and VDDH | 1.562 (ff_hot) |  | 1.562 (ff_hot) | uA | ff_hot only | at most 5 at ff_hot | extracted core, logic as the kit's cells from the flow's netlist |
-| Static current, VDDL and VDDH | 1.483 (ff_hot sample 4) | 1.570 | 1.652 (ff_hot sample 2) | uA | 30 samples at ff_hot | at most 5 (project) | extracted core, logic as the kit's cells from the flow's netlist |
-| Dead time at the output gates | 56.39 (sf_cold) | 81.33 | 123.6 (ss_hot) | ps | 5 corners, 3 crossings | at least 50 (project) | extracted core |
-| Dead time at the output gates | 80.16 (tt sample 24) | 81.65 | 83.53 (tt sample 15) | ps | 30 samples at tt | at least 50 (project) | extracted core |
+| Static current, VDDL and VDDH | 1.483 (ff_hot sample 4) | 1.569 | 1.652 (ff_hot sample 2) | uA | 30 samples at ff_hot | at most 5 (project) | extracted core, logic as the kit's cells from the flow's netlist |
+| Dead time at the output gates | 56.27 (sf_cold) | 81.33 | 123.6 (ss_hot) | ps | 5 corners, 3 crossings | at least 50 (project) | extracted core |
+| Dead time at the output gates | 80.16 (tt sample 24) | 81.64 | 83.53 (tt sample 15) | ps | 30 samples at tt | at least 50 (project) | extracted core |
+| Dead time at the output gates | 53.91 (sf_cold sample 27) | 56.23 | 58.67 (sf_cold sample 13) | ps | 30 samples at sf_cold | at least 50 (project) | extracted core |
 | Crowbar charge per edge, share of 2 pF × VDDH | 2.886 (ss_cold) | 3.386 | 4.016 (ff_hot) | % | 5 corners, 3 crossings | at most 5 (project) | extracted core |
 | Crowbar charge per edge, share of 2 pF × VDDH | 3.354 (tt sample 21) | 3.385 | 3.422 (tt sample 4) | % | 30 samples at tt | at most 5 (project) | extracted core |
-| Shoot-through charge per edge, share of 2 pF × VDDH | 5.8e-09 (ss_cold) | 1.2e-05 | 6.4e-03 (ff_hot) | % | 5 corners, 3 crossings | at most 1 (project) | extracted core |
-| Shoot-through charge per edge, share of 2 pF × VDDH | 1.1e-05 (tt sample 15) | 1.2e-05 | 1.2e-05 (tt sample 28) | % | 30 samples at tt | at most 1 (project) | extracted core |
+| Shoot-through charge per edge, share of 2 pF × VDDH | 5.9e-09 (ss_cold) | 1.2e-05 | 6.4e-03 (ff_hot) | % | 5 corners, 3 crossings | at most 1 (project) | extracted core |
+| Shoot-through charge per edge, share of 2 pF × VDDH | 1.1e-05 (tt sample 15) | 1.2e-05 | 1.2e-05 (tt sample 21) | % | 30 samples at tt | at most 1 (project) | extracted core |
 | Rising latch node, 50 to 90% of VDDH | 0.112 (ff_cold) | 0.163 | 0.258 (ss_hot) | ns | 5 corners, 3 crossings | at most 1 (project) | extracted core |
 | Both output devices off after an IN pulse, 0.1 to 2 ns | 0.072 (sf_cold) | 0.196 | 0.415 (fs_hot) | ns | 5 corners, 3 crossings | at most 0.5 (project) | extracted core |
 | Both output devices off after an IN pulse, 0.1 to 2 ns | 0.192 (tt sample 9) | 0.197 | 0.210 (tt sample 12) | ns | 30 samples at tt | at most 0.5 (project) | extracted core |
-| Output gate between 10 and 90% of VDDH, one excursion after an IN pulse | 0.238 (sf_cold) | 0.401 | 0.659 (ss_hot) | ns | 5 corners, 3 crossings | at most 1 (project) | extracted core |
-| Output gate between 10 and 90% of VDDH, one excursion after an IN pulse | 0.368 (tt sample 28) | 0.393 | 0.441 (tt sample 2) | ns | 30 samples at tt | at most 1 (project) | extracted core |
-| Width change of IN pulses from 1 ns | 17.20 (ff_cold) | 41.08 | 135.5 (ss_hot) | ps | 5 corners, 3 crossings | at most 100 (project) | extracted core |
-| Width change of IN pulses from 1 ns | 28.88 (tt sample 16) | 41.99 | 53.74 (tt sample 23) | ps | 30 samples at tt | at most 100 (project) | extracted core |
-| Both output devices off after TEST_EN falls | 0.071 (ff_cold) | 0.122 | 0.205 (ss_hot) | ns | 5 corners, 3 crossings | at most 0.5 (project) | extracted core |
-| Output gate between 10 and 90% of VDDH after TEST_EN falls | 0.226 (ff_cold) | 0.576 | 0.576 (tt) | ns | 5 corners, 3 crossings | at most 1 (project) | extracted core |
+| Output gate between 10 and 90% of VDDH, one excursion after an IN pulse | 0.239 (sf_cold) | 0.401 | 0.659 (ss_hot) | ns | 5 corners, 3 crossings | at most 1 (project) | extracted core |
+| Output gate between 10 and 90% of VDDH, one excursion after an IN pulse | 0.368 (tt sample 28) | 0.394 | 0.441 (tt sample 2) | ns | 30 samples at tt | at most 1 (project) | extracted core |
+| Width change of IN pulses from 1 ns | 17.30 (ff_cold) | 41.39 | 136.0 (ss_hot) | ps | 5 corners, 3 crossings | at most 100 (project) | extracted core |
+| Width change of IN pulses from 1 ns | 29.19 (tt sample 16) | 42.32 | 54.08 (tt sample 23) | ps | 30 samples at tt | at most 100 (project) | extracted core |
+| Both output devices off after TEST_EN falls | 0.071 (ff_cold) | 0.120 | 0.202 (ss_hot) | ns | 5 corners, 3 crossings | at most 0.5 (project) | extracted core |
+| Output gate between 10 and 90% of VDDH after TEST_EN falls | 0.226 (ff_cold) | 0.597 | 0.597 (tt) | ns | 5 corners, 3 crossings | at most 1 (project) | extracted core |
 | OUT swing for one 2 ns IN pulse, share of VDDH | 105.7 (ss_hot) | 106.0 | 106.2 (ff_hot) | % | 5 corners | at least 90 (project) | extracted core |
-| OUT during the VDDH ramp, VDDL at 0, share of VDDH | 0.786 (ff_hot) | 1.017 | 1.128 (ss_hot) | % | 5 corners | at most 10 (project) | extracted core |
+| OUT during the VDDH ramp, VDDL at 0, share of VDDH | 0.786 (ff_hot) | 1.016 | 1.127 (ss_hot) | % | 5 corners | at most 10 (project) | extracted core |
 | ng and pg after the VDDH ramp, share of VDDH | 100.0 (tt) | 100.0 | 100.0 (tt) | % | 5 corners | at least 90 (project) | extracted core |
 | OUT after VDDL is lost, share of VDDH | 5.2e-08 (sf_cold) | 6.2e-08 | 1.4e-05 (ff_hot) | % | 5 corners | at most 10 (project) | extracted core |
 | ng and pg after VDDL is lost, share of VDDH | 100.0 (tt) | 100.0 | 100.0 (tt) | % | 5 corners | at least 90 (project) | extracted core |
-| Ring start after TEST_EN | 0.744 (ff_cold) | 1.074 | 1.720 (ss_hot) | ns | 5 corners, 3 crossings | at most 20 | extracted core, RTL in d_cosim |
-| Count error | -0.867 (ss_hot) | 0.204 | 0.602 (ff_cold) | counts | 5 corners, 3 crossings | -1 to 1 | extracted core, RTL in d_cosim |
+| Ring start after TEST_EN | 0.742 (ff_cold) | 1.071 | 1.716 (ss_hot) | ns | 5 corners, 3 crossings | at most 20 | extracted core, RTL in d_cosim |
+| Count error | -0.867 (ss_hot) | 0.203 | 0.601 (ff_cold) | counts | 5 corners, 3 crossings | -1 to 1 | extracted core, RTL in d_cosim |
 | Flops not cleared when the window opens, logic waking from power-down | 0.000 (tt) | 0.000 | 0.000 (tt) | flops | 2 corners | at most 0 at tt, ss_hot (project) | logic as the kit's cells from the flow's netlist, power switch as a transistor |
-| Model delay error against transistors | 0.480 (sf_cold) | 1.146 | 2.007 (ff_hot) | % | 5 corners | at most 10 | model |
+| Model delay error against transistors | 0.484 (sf_cold) | 1.150 | 2.011 (ff_hot) | % | 5 corners | at most 10 | model |
 | Duty cycle at 200 MHz, worst pulse of a PRBS-11 record | 50.32 (ff_hot) | 50.66 | 50.88 (ss_hot) | % | 5 corners | 45 to 55 (stretch) | model |
 | Duty cycle at 100 MHz, worst pulse of a PRBS-11 record | 50.15 (ff_hot) | 50.33 | 50.43 (ss_hot) | % | 5 corners | 45 to 55 (project) | model |
 | Propagation delay of the model | 1.064 (ff_hot) | 1.135 | 1.770 (ss_hot) | ns | 5 corners | at most 2 (project) | model |
-| Model ring period against transistors | 0.170 (tt) | 0.170 | 1.443 (ss_hot) | % | 5 corners | at most 5 (project) | model |
+| Model ring period against transistors | 0.170 (tt) | 0.170 | 1.439 (ss_hot) | % | 5 corners | at most 5 (project) | model |
 | Failures of the logic bench | 0.000 (tt) | 0.000 | 0.000 (tt) | failures | tt only | at most 0 at tt | RTL in Icarus and in d_cosim around the model |
 | Outputs unknown after reset | 0.000 (tt) | 0.000 | 0.000 (tt) | outputs | tt only | at most 0 at tt | RTL in Icarus and in d_cosim around the model |
 | Setup slack of the routed logic | 0.026 (tt) | 0.026 | 0.026 (tt) | ns | tt only | at least 0 at tt | routed logic |
@@ -132,7 +134,7 @@ The crossings run only `chain`, `testmode`, `pulses` and `exits` (`make -k -j3 c
 
 The source column says which netlist gave each figure. "Extracted core" is the core extracted from its drawn layout (capacitance only) with the other blocks on schematic with estimated wire loads. In the test-mode rows the counter runs as RTL in ngspice through d_cosim. The static current takes the logic as the kit's transistor-level cells from the flow's final netlist, because d_cosim draws no supply current; the logic is powered down there, as it is whenever TEST_EN is low. "Model" rows run the Verilog-A model fitted at the same corner, "RTL" rows the counter in Icarus or d_cosim around the model, and "routed logic" rows the stock flow's result at its slow and fast libraries. Each minimum and maximum names the corner, crossing or mismatch sample that gave it.
 
-The table is the output of `make datasheet-table` (`python3 -m spals.datasheet`) on the CI run of commit 6f5a7ab (`.ci/run` in a fresh clone with an empty HOME) for the five corners and the samples, and on `make -k -j3 crossings` at commit f66d645, whose cells that commit keeps, for the crossings. The two rows over 30 samples at sf_cold (OUT's swing and the dead time) are missing from it: one sample's operating point failed in that run and voided both rows; the 29 samples that ran give 100% swing and at least 54.2 ps of dead time (see "Open rows and margins").
+The table is the output of `make datasheet-table` (`python3 -m spals.datasheet`) on the CI run of commit afe5009 (`.ci/run` in a fresh clone with an empty HOME) for the five corners and the samples, and on `make -k -j3 crossings` of the same design for the crossings. Every bench starts from its own power-up, with no operating point, so every mismatch sample ran, the 30 at sf_cold among them.
 
 The rising and falling delays and the chain's internal segments at each corner are in the design notes, section "Schematic against the extracted core".
 
@@ -160,7 +162,7 @@ OUT is never left undriven by a short IN pulse or by a change of TEST_EN. The se
 
 - A pulse shorter than about 0.12 to 0.24 ns at the source (over the corners) does not move the select's keeper and is dropped.
 - A longer pulse, up to the hold time, is stretched to the hold time at the select. Where that is shorter than what OUT needs for a full swing (negative pulses at tt, ss_hot and ff_hot, both signs at fs_hot), OUT makes a partial pulse, but both output gates always end at a rail: the longest time with both output devices off is in the table (undriven), and so is the longest time either output gate spends between 10% and 90% of VDDH.
-- From about 1 ns on, a pulse passes with its width. The narrowest pulse passed in full at each corner is in the table; the width error of pulses from 1 ns up is at most 44 ps except at ss_hot, where a positive 1 ns pulse comes out 135 ps long, over the project's 100 ps (the one open row, see "Open rows and margins").
+- From about 1 ns on, a pulse passes with its width. The narrowest pulse passed in full at each corner is in the table; the width error of pulses from 1 ns up is at most 44 ps except at ss_hot, where a positive 1 ns pulse comes out 136 ps long, over the project's 100 ps (the one open row, see "Open rows and margins").
 
 The band of widths that leave a partial OUT pulse, found by bisection to 10 ps with `make pulses` (extracted core, no mismatch; design notes, "Dense sweep and runt band"):
 
@@ -203,13 +205,13 @@ so the loop delay is about 400 ns / count. The loop delay is one trip around the
 
 | Run | Loop period (ns) | Count | Count error | One count in loop delay (ps) |
 |---|---|---|---|---|
-| tt | 2.922 | 274 | 0.204 | 5.3 |
+| tt | 2.922 | 274 | 0.203 | 5.3 |
 | ss_hot | 4.682 | 170 | -0.867 | 13.7 |
-| ff_hot | 2.617 | 306 | 0.300 | 4.3 |
+| ff_hot | 2.617 | 306 | 0.299 | 4.3 |
 | sf_cold | 3.140 | 255 | 0.222 | 6.2 |
-| fs_hot | 3.273 | 244 | -0.415 | 6.7 |
+| fs_hot | 3.273 | 244 | -0.416 | 6.7 |
 | ss_cold | 3.979 | 201 | -0.037 | 9.9 |
-| ff_cold | 1.983 | 404 | 0.602 | 2.5 |
+| ff_cold | 1.983 | 404 | 0.601 | 2.5 |
 | ff_hot_low | 3.364 | 238 | 0.191 | 7.1 |
 
 Corners and crossings from the same runs as the table of electrical characteristics, with the extracted core and the RTL in d_cosim.
@@ -221,7 +223,7 @@ A tester sees only the count, so the delay limit of 2.0 ns becomes a least count
 | REF_CLK | Window (ns) | Count at 2.0 ns, least ratio | Count at 2.0 ns, greatest ratio |
 |---|---|---|---|
 | 10 MHz -100 ppm | 800.08 | 159.58 | 144.32 |
-| 10 MHz nominal | 800.00 | 159.56 | 144.30 |
+| 10 MHz nominal | 800.00 | 159.57 | 144.31 |
 | 10 MHz +100 ppm | 799.92 | 159.55 | 144.29 |
 
 A part at 2.0 ns reads at most 159.58 counts, or 160.58 with the ±1 count error, so a screen that passes COUNT of 161 or more rejects every part at or above the limit. The screen has no guard band of its own beyond that count; a tester that wants one takes a higher count. REF_CLK's ±100 ppm moves the count by less than 0.03. The slowest simulated part, ss_hot at 1.780 ns, reads 170, 9 counts above the screen. The ratio comes from runs without mismatch; its spread over mismatch has not been simulated.
@@ -344,15 +346,13 @@ The drawn core, `build/layout/spals_core.gds` from `make layout`, rendered by `p
 
 ## Open rows and margins
 
-Every row of the specification is met in the CI run. One row of the project is not: the width change of a positive 1 ns IN pulse at ss_hot is 135.5 ps against 100 ps (19.7 to 44.3 ps at the other corners, at most 53.7 ps over the 30 tt samples). It stands in `signoff/pending` with its attempts. About 78 ps of it comes from the latch's assist, still open when a 1 ns pulse returns at ss_hot, and the rest from the select's lockout releasing just as the pulse ends; the design notes record five attempts, none of which kept every other row. The runt bands of "Narrow pulses" are recorded but gated by no row.
-
-Two more rows of the project are open: the OUT swing and the dead time over 30 mismatch samples at sf_cold. In the CI run one of the 30 sf_cold samples voided its chain run, because ngspice's operating point failed; the 29 that ran give 100% swing and at least 54.2 ps of dead time. The failing sample moves when the benches' start-state guesses change, and the cause has not been found (design notes, "Sign-off runs").
+Every row of the specification is met in the CI run. One row of the project is not: the width change of a positive 1 ns IN pulse at ss_hot is 136.0 ps against 100 ps (20.1 to 44.4 ps at the other corners, at most 54.1 ps over the 30 tt samples). It stands in `signoff/pending` with its attempts. About 78 ps of it comes from the latch's assist, still open when a 1 ns pulse returns at ss_hot, and the rest from the select's lockout releasing just as the pulse ends; the design notes record five attempts, none of which kept every other row. The runt bands of "Narrow pulses" are recorded but gated by no row.
 
 Thin margins:
 
-- The count error at ss_hot is −0.87 count against ±1.
+- The count error at ss_hot is −0.87 count against ±1. It is set by where the bench's window falls against the ring's phase: the same ring counted with the window 250 ns earlier reads 171, +0.13 (design notes, "The cost of testmode").
 - Setup slack of the counter is 26 ps at the slow library with a 5% derate, at a 1.25 ns clock, which is itself 37% under the fastest ring's period.
-- The dead time at sf_cold is 56.4 ps against 50 ps (57.7 ps at the fast cold crossing).
+- The dead time at sf_cold is 56.3 ps against 50 ps, 53.9 ps on the worst of its 30 mismatch samples (57.7 ps at the fast cold crossing).
 - Undriven time after a pulse is 0.415 ns at fs_hot against 0.5 ns.
 
 Static current is no longer thin: 1.562 uA at ff_hot and at most 1.652 uA over 30 samples, against 5 uA, since the test logic is off while TEST_EN is low and the VDDL-loss detector draws about 0.26 uA.
