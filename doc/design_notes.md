@@ -432,6 +432,8 @@ The ring's duty is about 44% at every corner: the two edge directions take about
 
 We checked the bench's step against accuracy once: a tt run with a 5 ps step cap gave a period of 3.06024 ns against 3.06095 ns with the 50 ps cap, about 0.06 count over the window.
 
+We ran the crossings once more with every bench started from power-up (`make -k -j3 crossings` on the benches of commit afe5009, cells unchanged). Every row met again, with only the stretch delay exceeded as before. The figures moved by little: ring start 1.384, 0.742 and 1.267 ns, count error −0.037, 0.601 and 0.191, gate transit after a pulse 0.327, 0.243 and 0.521 ns (0.492 before, the runt at the lockout's pass-or-block width at the fast hot low crossing), pulse distortion 67.8, 17.3 and 27.0 ps, in the order of the table. The datasheet's table takes its crossing columns from this run.
+
 ## Model
 
 `model/spals.va` (module `spals_model`, ports IN, TEST_EN, OUT, LOOP_CLK, VDDL, VDDH, VSS; `make model` compiles it with OpenVAF to `build/model/spals.osdi`) is the macro from IN and TEST_EN to OUT and the loop. It uses no event functions. ngspice loads it with `osdi build/model/spals.osdi` in `.spiceinit` (the bench writes one into each run folder, after the kit's models) or with `pre_osdi` in the control block. Every internal state is a node that holds a share of its swing, high when it leads OUT high, and relaxes to its target through a first-order stage whose time constant is picked by the sign of the error, so each edge has its own.
