@@ -57,10 +57,7 @@ class Chain:
         self.period = stimulus.period
 
     def start_state(self):
-        # IN rests low: sel high, x high, both output gates high, OUT low
-        vddl, vddh = self.vddl, self.vddh
-        levels = {"vddl": (vddl, vddl), "vddh": (vddh, vddh), "sel": (vddl, vddl), "x": (vddh, vddh),
-                  "xb": (0.0, vddh), "ng": (vddh, vddh), "pg": (vddh, vddh), "out": (0.0, vddh)}
+        levels = edges.resting_levels(self.vddl, self.vddh, low=True)
         if self.input_directions[0] != RISING:
             raise MeasureError("IN does not rest low before its first edge")
         edges.start_state(self.time, {COLUMNS[key]: (self.waves[key], level, scale)

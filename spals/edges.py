@@ -91,6 +91,14 @@ START_QUIET = 0.5e-9  # judged over this window
 START_LEAD = 0.1e-9  # ending this long before the first stimulus crossing
 
 
+def resting_levels(vddl, vddh, low):
+    """Level and supply of each chain node while IN rests low (or high): sel, x and both output gates at the
+    opposite rail to IN, xb and OUT with it."""
+    return {"vddl": (vddl, vddl), "vddh": (vddh, vddh), "sel": (vddl * low, vddl), "x": (vddh * low, vddh),
+            "xb": (vddh * (not low), vddh), "ng": (vddh * low, vddh), "pg": (vddh * low, vddh),
+            "out": (vddh * (not low), vddh)}
+
+
 def start_state(time, nodes, stimulus):
     """Check each node, name: (values, level, supply), within START_BAND of its supply of level over the quiet
     window before the first stimulus crossing at stimulus."""

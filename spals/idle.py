@@ -29,9 +29,7 @@ def start_state(columns):
     if not transitions.size:
         raise MeasureError("IN never changes state")
     low = directions[0] == edges.RISING
-    levels = {"vddl": (vddl, vddl), "vddh": (vddh, vddh), "sel": (vddl * low, vddl), "x": (vddh * low, vddh),
-              "xb": (vddh * (not low), vddh), "ng": (vddh * low, vddh), "pg": (vddh * low, vddh),
-              "out": (vddh * (not low), vddh)}
+    levels = edges.resting_levels(vddl, vddh, low)
     edges.start_state(time, {COLUMNS[key]: (columns[COLUMNS[key]], level, scale)
                              for key, (level, scale) in levels.items()}, transitions[0])
 

@@ -163,9 +163,9 @@ def load(path):
 def settled(time, waves, vddl, vddh, stimulus, resting_low):
     """Check the start state before the first stimulus, IN at rest, and return the waveforms from its quiet
     window on: the power-up before it is not judged."""
-    gate = vddh if resting_low else 0.0
-    levels = {"vddl": (vddl, vddl), "vddh": (vddh, vddh), "ng": (gate, vddh), "pg": (gate, vddh),
-              "out": (vddh - gate, vddh)}
+    # the deck saves no sel or latch nodes
+    levels = {key: level for key, level in edges.resting_levels(vddl, vddh, resting_low).items()
+              if key in ("vddl", "vddh", "ng", "pg", "out")}
     edges.start_state(time, {COLUMNS[key]: (waves[key], level, scale) for key, (level, scale) in levels.items()},
                       stimulus)
     keep = time >= stimulus - edges.START_LEAD - edges.START_QUIET
