@@ -77,7 +77,7 @@ The drawn core has a configuration of its own, `signoff/spals_core.toml`. Its CI
 
 | Configuration | Last line of its CI run |
 |---|---|
-| signoff/spals.toml | SIGNOFF OPEN (spec 45 of 46 items, the other on the pending list; faults 4 of 4), in the CI run of commit afe5009, 1393 s |
+| signoff/spals.toml | SIGNOFF OPEN (spec 45 of 46 items, the other on the pending list; faults 4 of 4), in the CI run of commit afe5009, 1393 s, and of 5f5edd9 (a refactor of the start-state check), 1339 s, with every figure the same |
 | signoff/spals_core.toml | SIGNOFF PASS (DRC, LVS, spec 4 of 4, fault 1 of 1), in the same run |
 
 The figures above are from the CI run of afe5009, alone on eight cores, whose `.ci/run` took 1393 s (about 9,300 CPU-s, design notes, "CPU budget"). Every bench that holds the top starts from its own power-up, with no operating point, and its measurement checks the start state before the first stimulus, so every one of the 120 mismatch runs ran. `signoff/pending` holds one row: the width change of a 1 ns pulse at ss_hot (136.0 ps against 100 ps, five attempts in the design notes). With that row listed, the macro's configuration ends SIGNOFF OPEN, not PASS; only SIGNOFF PASS is signed off. Thin margins: the count error at ss_hot (−0.87 of ±1, which the place of the bench's window against the ring's phase sets, design notes, "The cost of testmode"), the counter's setup slack (26 ps at a 1.25 ns clock), the dead time at sf_cold (56.3 ps, and 53.9 ps on sample 27, against 50 ps) and the undriven time at fs_hot (0.415 ns against 0.5 ns). Crossings outside CI, the segment delays, the model's fit, the pulse sweep and the flow's settings are in the design notes.
