@@ -15,7 +15,7 @@ VENV_READY := $(VENV)/installed
 PYTHON := $(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all chain crossings pulses venv rtl layout model test pytest signoff
+.PHONY: all chain crossings pulses exits venv rtl layout model test pytest signoff
 
 all: chain
 
@@ -104,13 +104,25 @@ crossing-%: venv rtl layout model
 	status=$$?; echo "crossing $*:"; cat build/crossings/$*.log; exit $$status
 
 # NARROW PULSES, OUTSIDE CI
-# a dense sweep of widths of both signs and the runt band by bisection to 10 ps, at each corner
+# a dense sweep of widths of both signs, the runt band by bisection to 10 ps and OUT's dwell at its bounds, at each corner
 PULSE_CORNERS := tt ss_hot ff_hot sf_cold fs_hot
 
 pulses: venv rtl layout
 	@mkdir -p build/pulse_sweep
 	@$(PYTHON) -m spals.pulse_sweep $(addprefix --corner ,$(PULSE_CORNERS)) -j 2 --out build/pulse_sweep \
 		> build/pulse_sweep/sweep.log; status=$$?; cat build/pulse_sweep/sweep.log; exit $$status
+
+# EXITS GRID, OUTSIDE CI
+# TEST_EN falling from 1.5 ns before IN's next edge to 0.5 ns after in 50 ps steps, both directions, IN at
+# 100 MHz, at each corner; one table of every exit in build/exits_grid/table.md
+EXITS_CORNERS := tt ss_hot ff_hot sf_cold fs_hot
+
+exits: venv rtl layout
+	@mkdir -p build/exits_grid; signoff sim signoff/spals.toml exits_grid --corner $(subst $(empty) $(empty),$(comma),$(EXITS_CORNERS)) \
+		--samples 0 -j 2 --out build/exits_grid > build/exits_grid.log 2>&1; status=$$?; \
+	for corner in $(EXITS_CORNERS); do \
+		cat build/exits_grid/spec/exits_grid/$$corner/exits_grid.md || status=1; echo; \
+	done > build/exits_grid/table.md; cat build/exits_grid.log build/exits_grid/table.md; exit $$status
 
 # TEST-MODE CURRENT, OUTSIDE CI
 # the ring with the logic counting as the kit's cells, at tt and at the fast cold crossing

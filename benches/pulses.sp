@@ -1,4 +1,4 @@
-SPALS pulses: IN pulses of both signs from 0.1 to 2 ns from 50 ohm, OUT into 2 pF
+SPALS pulses: lone IN pulses of both signs from 0.1 to 2 ns from 50 ohm, OUT into 2 pF
 .include "$ROOT/cells/spals.sp"
 .include "$ROOT/cells/spals_testctl.sp"
 
@@ -7,37 +7,33 @@ SPALS pulses: IN pulses of both signs from 0.1 to 2 ns from 50 ohm, OUT into 2 p
 .include "$ROOT/benches/supplies.inc"
 
 * IN, 50 OHM AND 100 PS EDGES
-* One source a pulse, in series. The widths from 0.12 to 0.25 ns bracket the
-* pass-or-block width of the select's lockout at every corner; 3 ns of settling
-* follows each pulse.
-* positive pulses, IN resting low: 50% width = pw + 100 ps, 3 ns after each;
-* the 0.1 ns pulse has pw = 1 ps, since ngspice reads pw = 0 as the whole run
-vp01 p01 0   pulse(0 {vdd} 4.95n 100p 100p 1p 1)
-vp02 p02 p01 pulse(0 {vdd} 8.05n 100p 100p 20p 1)
-vp03 p03 p02 pulse(0 {vdd} 11.17n 100p 100p 50p 1)
-vp04 p04 p03 pulse(0 {vdd} 14.32n 100p 100p 80p 1)
-vp05 p05 p04 pulse(0 {vdd} 17.50n 100p 100p 100p 1)
-vp06 p06 p05 pulse(0 {vdd} 20.70n 100p 100p 150p 1)
-vp07 p07 p06 pulse(0 {vdd} 23.95n 100p 100p 200p 1)
-vp08 p08 p07 pulse(0 {vdd} 27.25n 100p 100p 400p 1)
-vp09 p09 p08 pulse(0 {vdd} 30.75n 100p 100p 600p 1)
-vp10 p10 p09 pulse(0 {vdd} 34.45n 100p 100p 900p 1)
-vp11 p11 p10 pulse(0 {vdd} 38.45n 100p 100p 1400p 1)
-vp12 p12 p11 pulse(0 {vdd} 42.95n 100p 100p 1900p 1)
-* IN steps high at 48.00 ns, then negative pulses of the same widths
-vstep p13 p12 pwl(0 0 47.95n 0 48.05n {vdd})
-vn01 p14 p13 pulse(0 {-vdd} 51.95n 100p 100p 1p 1)
-vn02 p15 p14 pulse(0 {-vdd} 55.05n 100p 100p 20p 1)
-vn03 p16 p15 pulse(0 {-vdd} 58.17n 100p 100p 50p 1)
-vn04 p17 p16 pulse(0 {-vdd} 61.32n 100p 100p 80p 1)
-vn05 p18 p17 pulse(0 {-vdd} 64.50n 100p 100p 100p 1)
-vn06 p19 p18 pulse(0 {-vdd} 67.70n 100p 100p 150p 1)
-vn07 p20 p19 pulse(0 {-vdd} 70.95n 100p 100p 200p 1)
-vn08 p21 p20 pulse(0 {-vdd} 74.25n 100p 100p 400p 1)
-vn09 p22 p21 pulse(0 {-vdd} 77.75n 100p 100p 600p 1)
-vn10 p23 p22 pulse(0 {-vdd} 81.45n 100p 100p 900p 1)
-vn11 p24 p23 pulse(0 {-vdd} 85.45n 100p 100p 1400p 1)
-vn12 src p24 pulse(0 {-vdd} 89.95n 100p 100p 1900p 1)
+* Widths at 50%: 0.1 to 0.32 ns in 20 ps steps, which bracket every corner's
+* pass-or-block width with room for a moved select, then 0.4, 0.5, 0.6, 0.8,
+* 1, 1.5 and 2 ns; positive pulses from 5 ns, a step high, then the same
+* negative. Each pulse starts 10 ns after the one before ends, so that it
+* finds the lockout, the latch and OUT settled.
+vsrc  src 0 pwl(0 0 4.95n 0 5.05n {vdd} 5.15n 0 15.05n 0 15.15n {vdd} 15.17n {vdd}
++ 15.27n 0 25.17n 0 25.27n {vdd} 25.31n {vdd} 25.41n 0 35.31n 0 35.41n {vdd} 35.47n {vdd}
++ 35.57n 0 45.47n 0 45.57n {vdd} 45.65n {vdd} 45.75n 0 55.65n 0 55.75n {vdd} 55.85n {vdd}
++ 55.95n 0 65.85n 0 65.95n {vdd} 66.07n {vdd} 66.17n 0 76.07n 0 76.17n {vdd} 76.31n {vdd}
++ 76.41n 0 86.31n 0 86.41n {vdd} 86.57n {vdd} 86.67n 0 96.57n 0 96.67n {vdd} 96.85n {vdd}
++ 96.95n 0 106.85n 0 106.95n {vdd} 107.15n {vdd} 107.25n 0 117.15n 0 117.25n {vdd}
++ 117.47n {vdd} 117.57n 0 127.47n 0 127.57n {vdd} 127.87n {vdd} 127.97n 0 137.87n 0
++ 137.97n {vdd} 138.37n {vdd} 138.47n 0 148.37n 0 148.47n {vdd} 148.97n {vdd} 149.07n 0
++ 158.97n 0 159.07n {vdd} 159.77n {vdd} 159.87n 0 169.77n 0 169.87n {vdd} 170.77n {vdd}
++ 170.87n 0 180.77n 0 180.87n {vdd} 182.27n {vdd} 182.37n 0 192.27n 0 192.37n {vdd}
++ 194.27n {vdd} 194.37n 0 199.27n 0 199.37n {vdd} 204.27n {vdd} 204.37n 0 204.47n {vdd}
++ 214.37n {vdd} 214.47n 0 214.49n 0 214.59n {vdd} 224.49n {vdd} 224.59n 0 224.63n 0
++ 224.73n {vdd} 234.63n {vdd} 234.73n 0 234.79n 0 234.89n {vdd} 244.79n {vdd} 244.89n 0
++ 244.97n 0 245.07n {vdd} 254.97n {vdd} 255.07n 0 255.17n 0 255.27n {vdd} 265.17n {vdd}
++ 265.27n 0 265.39n 0 265.49n {vdd} 275.39n {vdd} 275.49n 0 275.63n 0 275.73n {vdd}
++ 285.63n {vdd} 285.73n 0 285.89n 0 285.99n {vdd} 295.89n {vdd} 295.99n 0 296.17n 0
++ 296.27n {vdd} 306.17n {vdd} 306.27n 0 306.47n 0 306.57n {vdd} 316.47n {vdd} 316.57n 0
++ 316.79n 0 316.89n {vdd} 326.79n {vdd} 326.89n 0 327.19n 0 327.29n {vdd} 337.19n {vdd}
++ 337.29n 0 337.69n 0 337.79n {vdd} 347.69n {vdd} 347.79n 0 348.29n 0 348.39n {vdd}
++ 358.29n {vdd} 358.39n 0 359.09n 0 359.19n {vdd} 369.09n {vdd} 369.19n 0 370.09n 0
++ 370.19n {vdd} 380.09n {vdd} 380.19n 0 381.59n 0 381.69n {vdd} 391.59n {vdd} 391.69n 0
++ 393.59n 0 393.69n {vdd})
 rsrc  src in 50
 ven   ensrc 0 0
 ren   ensrc test_en 50
@@ -51,8 +47,9 @@ cload out 0 2p
 
 .control
 save v(in) v(xdut.ng) v(xdut.pg) v(out) v(vddl) v(vddh)
-* a 100 ps step cap, the coarsest tried that moves no figure by 1 ps
-tran 5p 95.0n 0 100p uic
+* a 1 ns step cap for the lone gaps; against 100 ps it moves no figure by more
+* than 0.9 ps (OUT's dwell at tt)
+tran 5p 398n 0 1n uic
 let ng = v(xdut.ng)
 let pg = v(xdut.pg)
 set wr_singlescale

@@ -1,4 +1,5 @@
-"""Dense sweep of IN pulse widths and the runt band by bisection, one corner a call, through signoff sim of the pulse_one bench."""
+"""Dense sweep of IN pulse widths, the runt band by bisection and OUT's dwell at its bounds, one corner a call, through
+signoff sim of the pulse_one bench."""
 import argparse
 import subprocess
 import sys
@@ -8,7 +9,7 @@ import numpy as np
 
 from spals.data import MeasureError
 from spals.edges import FALLING, RISING
-from spals.pulses import load, pulses, reach
+from spals.pulses import load, out_dwell, pulses, reach
 
 CONFIG = "signoff/spals.toml"
 SIGNS = {1: "positive", -1: "negative"}
@@ -16,17 +17,18 @@ LOW, HIGH = 0.1, 0.9  # a runt passes 10% of OUT's swing but not 90%
 
 
 def swing(folder, sign):
-    """OUT's furthest excursion from its resting rail after the pulse, as a share of VDDH; the power-up before
-    the pulse is not judged."""
+    """OUT's furthest excursion from its resting rail after the pulse, as a share of VDDH, and OUT's longest
+    excursion between 10% and 90% of VDDH in ns; the power-up before the pulse is not judged."""
     time, waves, vddl, vddh = load(Path(folder) / "pulse_one.dat")
     start, _, direction, until = pulses(time, waves["in"], vddl / 2)[0]
     if direction != (RISING if sign > 0 else FALLING):
         raise MeasureError(f"the pulse of {folder} has the wrong sign for sign {sign}")
-    return reach(time, waves["out"], vddh, start, until, direction)
+    after = time >= start
+    return reach(time, waves["out"], vddh, start, until, direction), 1e9 * out_dwell(time[after], waves["out"][after], vddh)
 
 
 def simulate(corner, widths, sign, out, jobs):
-    """One signoff sim of pulse_one over widths (ns); returns {width: swing}."""
+    """One signoff sim of pulse_one over widths (ns); returns {width: (swing, dwell)}."""
     listed = ",".join(f"{width:.4f}n" for width in widths)
     command = ["signoff", "sim", CONFIG, "pulse_one", "--corner", corner, "--samples", "0", "-j", str(jobs),
                "--at", f"width={listed}", "--at", f"sign={sign}", "--out", str(out)]
@@ -42,12 +44,14 @@ def simulate(corner, widths, sign, out, jobs):
     return found
 
 
-def bisect(corner, sign, below, above, level, out, jobs, resolution):
-    """Width (ns) where OUT's swing crosses level, between below (swing under it) and above (over it)."""
+def bisect(corner, sign, below, above, level, out, jobs, resolution, seen):
+    """Width (ns) where OUT's swing crosses level, between below (swing under it) and above (over it); each
+    width simulated goes into seen."""
     step = 0
     while above - below > resolution:
         middle = round((below + above) / 2, 4)
-        if simulate(corner, [middle], sign, Path(out, f"bisect{step}"), jobs)[middle] >= level:
+        seen.update(simulate(corner, [middle], sign, Path(out, f"bisect{step}"), jobs))
+        if seen[middle][0] >= level:
             above = middle
         else:
             below = middle
@@ -58,8 +62,10 @@ def bisect(corner, sign, below, above, level, out, jobs, resolution):
 def sweep(corner, widths, out, jobs, resolution):
     lines = []
     for sign, name in SIGNS.items():
-        swings = simulate(corner, widths, sign, Path(out, f"sweep_{name}"), jobs)
+        seen = simulate(corner, widths, sign, Path(out, f"sweep_{name}"), jobs)
+        swings = {width: value for width, (value, _) in seen.items()}
         lines.append(f"{corner} {name} sweep: " + " ".join(f"{width:g}:{100 * value:.0f}%" for width, value in swings.items()))
+        lines.append(f"{corner} {name} sweep, OUT's dwell: " + " ".join(f"{width:g}:{dwell:.3f}" for width, (_, dwell) in seen.items()))
         edges = {}
         for level in (LOW, HIGH):
             ordered = sorted(swings)
@@ -72,11 +78,17 @@ def sweep(corner, widths, out, jobs, resolution):
             if below is None:
                 lines.append(f"{corner} {name}: the swing at {100 * level:.0f}% does not rise with width")
                 break
-            edges[level] = bisect(corner, sign, below, min(over), level, Path(out, f"{name}_{int(100 * level)}"), jobs, resolution)
+            edges[level] = bisect(corner, sign, below, min(over), level, Path(out, f"{name}_{int(100 * level)}"), jobs,
+                                  resolution, seen)
         if len(edges) == 2:
             band = edges[HIGH][1] - edges[LOW][0]
             lines.append(f"{corner} {name}: passes 10% from {edges[LOW][1]:.3f} ns, 90% from {edges[HIGH][1]:.3f} ns, "
                          f"runt band {1000 * band:.0f} ps (to {1000 * resolution:.0f} ps)")
+        for level, bounds in edges.items():
+            lines.append(f"{corner} {name}: OUT's dwell at the {100 * level:.0f}% bounds " +
+                         ", ".join(f"{seen[width][1]:.3f} ns at {width:.3f} ns" for width in bounds))
+        lines.append(f"{corner} {name}: longest OUT dwell {max(dwell for _, dwell in seen.values()):.3f} ns, at "
+                     f"{max(seen, key=lambda width: seen[width][1]):.3f} ns")
     return lines
 
 

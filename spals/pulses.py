@@ -19,6 +19,7 @@ COLUMNS = {
 OFF_NG = 0.1  # ng below this share of VDDH: the n-channel output device is off
 OFF_PG = 0.9  # pg above it: the p-channel output device is off
 FULL = 0.1  # a pulse passes in full when OUT comes within this share of VDDH of the far rail
+PARTIAL = (0.1, 0.9)  # a partial pulse moves OUT this far toward the far rail, as a share of VDDH
 DISTORTION_FROM = 0.99e-9  # widths judged for distortion: 1 ns and more, less the rounding of the source
 
 
@@ -126,6 +127,19 @@ def excursion(time, out, vddh, start, until, direction):
     return float(moved) / vddh
 
 
+def partial_pulses(time, out, vddh, found):
+    """Pulses neither dropped nor passed in full: OUT moves from its level at the pulse's start toward the far
+    rail by 10% to 90% of VDDH (excursion)."""
+    low, high = PARTIAL
+    return sum(low <= excursion(time, out, vddh, start, until, direction) < high
+               for start, _, direction, until in found)
+
+
+def out_dwell(time, out, vddh):
+    """Longest single excursion of OUT between 10% and 90% of VDDH."""
+    return longest(transits(time, out, vddh))
+
+
 def long_swing(time, out, vddh, found):
     judged = [pulse for pulse in found if pulse[1] - pulse[0] >= DISTORTION_FROM]
     if not judged:
@@ -172,16 +186,32 @@ def settled(time, waves, vddl, vddh, stimulus, resting_low):
     return time[keep], {key: values[keep] for key, values in waves.items()}
 
 
+def settled_pulses(time, waves, vddh, found):
+    """Check that ng, pg and OUT hold still before each pulse after the first, as the first pulse's start state
+    requires: a pulse that starts while the answer to the one before is still moving is not a lone pulse. A
+    level held at the wrong rail is left to the figures."""
+    for start, stop, _, _ in found[1:]:
+        levels = {key: float(np.interp(start - edges.START_LEAD, time, waves[key])) for key in ("ng", "pg", "out")}
+        try:
+            edges.start_state(time, {COLUMNS[key]: (waves[key], level, vddh) for key, level in levels.items()}, start)
+        except MeasureError as error:
+            raise MeasureError(f"the {1e9 * (stop - start):.3g} ns pulse at {1e9 * start:.4f} ns does not start settled: "
+                               f"{error}") from None
+
+
 def gate_figures(report, time, waves, vddh):
     report.figure("undriven_ns", lambda: 1e9 * longest(undriven(time, waves["ng"], waves["pg"], vddh)))
     report.figure("gate_transit_ns", lambda: 1e9 * max(longest(transits(time, waves[gate], vddh)) for gate in ("ng", "pg")))
+    report.figure("out_dwell_ns", lambda: 1e9 * out_dwell(time, waves["out"], vddh))
 
 
 def measure(path, arguments, report):
     time, waves, vddl, vddh = load(path)
     found = pulses(time, waves["in"], vddl / 2)
     time, waves = settled(time, waves, vddl, vddh, found[0][0], found[0][2] == RISING)
+    settled_pulses(time, waves, vddh, found)
     gate_figures(report, time, waves, vddh)
+    report.figure("partial_pulses", lambda: partial_pulses(time, waves["out"], vddh, found))
     report.figure("min_pulse_ns", lambda: 1e9 * min_pulse(time, waves["out"], vddh, found))
     report.figure("pulse_distortion_ps", lambda: 1e12 * distortion(time, waves["out"], vddh, found))
     report.figure("long_swing_pct", lambda: 100 * long_swing(time, waves["out"], vddh, found))

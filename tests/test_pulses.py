@@ -216,7 +216,9 @@ def exits_build():
 def test_exits(measure_file):
     code, figures, errors = measure_file(exits.main, "exits.dat", exits_build())
     assert code == 0, errors
-    assert figures == {"undriven_ns": pytest.approx(0.42, abs=2e-3), "gate_transit_ns": pytest.approx(0.76, abs=2e-3)}
+    # OUT's 0.2 ns edges spend 0.16 ns between 10% and 90%
+    assert figures == {"undriven_ns": pytest.approx(0.42, abs=2e-3), "gate_transit_ns": pytest.approx(0.76, abs=2e-3),
+                       "out_dwell_ns": pytest.approx(0.16, abs=2e-3)}
 
 
 def test_exits_unsettled_fails(measure_file):
@@ -231,3 +233,74 @@ def test_exits_without_ring(measure_file):
     columns[COLUMNS["out"]] = np.zeros(columns["time"].size)
     code, figures, errors = measure_file(exits.main, "exits.dat", columns)
     assert code == 1 and "never ran" in errors
+
+
+# PARTIAL PULSES AND OUT'S DWELL
+def lone(out_peaks, settle=None):
+    """Columns of three lone positive IN pulses at 2, 8 and 14 ns (0.2, 0.3 and 1 ns wide), whose OUT answers
+    0.5 ns later with a trapezoid of 0.2 ns edges up to the given shares of VDDH; ng and pg stand opposite.
+    settle moves OUT's return after the first pulse to that time (ns)."""
+    time = np.round(np.linspace(0, 20, 20001), 6)
+    signal = np.zeros(time.size)
+    out = np.zeros(time.size)
+    for (start, width), peak in zip([(2, 0.2), (8, 0.3), (14, 1.0)], out_peaks):
+        signal[(time >= start) & (time < start + width)] = VDDL
+        rise, fall = start + 0.5, start + 0.5 + max(width, 0.4)
+        if settle is not None and start == 2:
+            fall = settle
+        out = np.maximum(out, peak * np.interp(time, [rise, rise + 0.2, fall, fall + 0.2], [0, 1, 1, 0]))
+    return {"time": time * NS, COLUMNS["in"]: signal, COLUMNS["ng"]: (1 - out) * VDDH, COLUMNS["pg"]: (1 - out) * VDDH,
+            COLUMNS["out"]: out * VDDH, COLUMNS["vddl"]: np.full(time.size, VDDL), COLUMNS["vddh"]: np.full(time.size, VDDH)}
+
+
+def found_pulses(columns):
+    return pulses.pulses(columns["time"], columns[COLUMNS["in"]], VDDL / 2)
+
+
+@pytest.mark.parametrize("peaks, partial", [((0.0, 0.5, 1.0), 1), ((0.0, 0.05, 1.0), 0), ((0.0, 0.95, 1.0), 0),
+                                            ((0.5, 0.3, 1.0), 2), ((0.0, 0.0, 0.89), 1)])
+def test_partial_pulses(peaks, partial):
+    # dropped below 10%, passed above 90%, partial between
+    columns = lone(peaks)
+    count = pulses.partial_pulses(columns["time"], columns[COLUMNS["out"]], VDDH, found_pulses(columns))
+    assert count == partial
+
+
+def test_partial_from_level_at_start():
+    # OUT already at 40% when the pulse starts: a move to 100% is 60% of VDDH, so partial
+    columns = lone((0.0, 0.0, 1.0))
+    out = columns[COLUMNS["out"]]
+    time = columns["time"] / NS
+    out[(time > 13) & (time < 14.5)] = 0.4 * VDDH
+    assert pulses.partial_pulses(columns["time"], out, VDDH, found_pulses(columns)[2:]) == 1
+
+
+def test_out_dwell():
+    # OUT to 50% of VDDH: 10% at 8.54 ns on the way up, 10% at 9.06 ns on the way down; a full pulse's edges
+    # spend 0.16 ns each
+    columns = lone((0.0, 0.5, 1.0))
+    dwell = pulses.out_dwell(columns["time"], columns[COLUMNS["out"]], VDDH)
+    assert dwell / NS == pytest.approx(0.52, abs=2e-3)
+    assert pulses.out_dwell(columns["time"], np.zeros(columns["time"].size), VDDH) == 0.0
+
+
+def test_figures_of_lone_pulses(measure):
+    code, figures, errors = measure(lone((0.0, 0.5, 1.0)))
+    assert code == 0, errors
+    assert figures["partial_pulses"] == 1
+    assert figures["out_dwell_ns"] == pytest.approx(0.52, abs=2e-3)
+    assert figures["min_pulse_ns"] == pytest.approx(1.0, abs=2e-3)
+
+
+def test_unsettled_pulse_fails(measure):
+    # OUT from the first pulse returns only at 7.7 ns, inside the quiet window before the second pulse
+    code, figures, errors = measure(lone((1.0, 1.0, 1.0), settle=7.7))
+    assert code == 1 and not figures
+    assert "the 0.3 ns pulse at 7.9995 ns does not start settled: ng is at" in errors
+
+
+def test_settled_pulses_pass():
+    columns = lone((1.0, 1.0, 1.0), settle=6.0)
+    time = columns["time"]
+    waves = {key: columns[name] for key, name in COLUMNS.items()}
+    pulses.settled_pulses(time, waves, VDDH, found_pulses(columns))
