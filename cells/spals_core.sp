@@ -16,32 +16,34 @@ xlx    X  XB VDDH VDDH sg13_hv_pmos w=0.5u l=1u      ; holds the level only, ass
 xlxb   XB X  VDDH VDDH sg13_hv_pmos w=0.5u l=1u
 
 * PULL-UP ASSIST
-* Each pair conducts from the opposite node's fall until that node's third
-* inverted copy rises, and is off whenever its own node is pulled down.
+* Each assist conducts while the opposite node is low. Gate the window device
+* from the node's own second copy, so that it shuts once the node has risen and
+* a 1 ns pulse returns to a shut window; it opens again for a node that returns
+* after a reversed flip. The start device, on for three fast stages after the
+* opposite node falls, finishes a node that sat part-way up, whose own copy has
+* already shut its window (after a fast power-up).
 xasx1  ax  XB  VDDH VDDH sg13_hv_pmos w=12u l=0.45u ng=2  ; wider loads the opposite node more than it helps
-xasx2  X   XB3 ax   VDDH sg13_hv_pmos w=12u l=0.45u ng=2
+xasx2  X   X2  ax   VDDH sg13_hv_pmos w=24u l=0.45u ng=4  ; window and re-arm in one, the width of both
+xstx   X   XB3 ax   VDDH sg13_hv_pmos w=6u l=0.45u   ; finishes a part-risen node only; 12 um left OUT at 15% in the sf_cold ramp
 xasb1  axb X   VDDH VDDH sg13_hv_pmos w=12u l=0.45u ng=2
-xasb2  XB  X3  axb  VDDH sg13_hv_pmos w=12u l=0.45u ng=2
-
-* RE-ARM
-* A pulse that reverses a flip before the opposite copy has moved leaves the
-* returning node with its window shut. Beside each window device, a branch
-* gated by the node's own second copy re-opens it once the node has been low
-* for two stages, by which time the pull-down has won its fight.
-xrax   X   X2  ax   VDDH sg13_hv_pmos w=12u l=0.45u ng=2  ; as the window device, so the return is as fast as a flip
-xraxb  XB  XB2 axb  VDDH sg13_hv_pmos w=12u l=0.45u ng=2
+xasb2  XB  XB2 axb  VDDH sg13_hv_pmos w=24u l=0.45u ng=4
+xstb   XB  X3  axb  VDDH sg13_hv_pmos w=6u l=0.45u
 
 * POWER-UP BIAS
 * With VDDL absent the detector node rises and pulls xb low, so x sits high and
 * OUT low. The dummy keeps the two latch nodes equally loaded. The pull-up is
 * four 10 um devices in series, the longest the kit's model covers, gated by
 * VDDL so that they conduct least while VDDL is present: 0.26 uA at ff_hot,
-* against 1.47 uA for one 20 um device gated by VSS.
+* against 1.47 uA for one 20 um device gated by VSS. That chain lags the ramp:
+* with det still low near threshold the latch settled by itself, at sf_cold
+* with xb high and OUT at 37% of VDDH. The capacitor lifts det with VDDH, so
+* the bias sets the latch from the start.
 xdetp1 det1 VDDL VDDH VDDH sg13_hv_pmos w=0.3u l=10u
 xdetp2 det2 VDDL det1 VDDH sg13_hv_pmos w=0.3u l=10u
 xdetp3 det3 VDDL det2 VDDH sg13_hv_pmos w=0.3u l=10u
 xdetp4 det  VDDL det3 VDDH sg13_hv_pmos w=0.3u l=10u
 xdetn  det VDDL VSS  VSS  sg13_hv_nmos w=1u l=0.45u
+xdetc  VDDH det  VDDH VDDH sg13_hv_pmos w=5u l=2u     ; capacitor to VDDH; 2/2 um left OUT at 10% in the sf_cold ramp
 xbias  XB  det  VSS  VSS  sg13_hv_nmos w=1u l=0.45u  ; beats the weak latch p-channel
 xdummy X   VSS  VSS  VSS  sg13_hv_nmos w=1u l=0.45u
 
@@ -58,19 +60,16 @@ xcbn   pc1 XB VSS  VSS  sg13_hv_nmos w=2.5u l=0.45u      ; fanout 2 into the las
 xcbp   pc1 XB VDDH VDDH sg13_hv_pmos w=6.5u l=0.45u
 
 * STAGE 2
-xs2bn  XB2 XB1 VSS  VSS  sg13_hv_nmos w=5u l=0.45u ng=2       ; fanout 2 into pg's turn-on input and xb3
+xs2bn  XB2 XB1 VSS  VSS  sg13_hv_nmos w=5u l=0.45u ng=2       ; fanout 2 into pg's turn-on input and the xb window
 xs2bp  XB2 XB1 VDDH VDDH sg13_hv_pmos w=13u l=0.45u ng=2
 xcpn   PG_OFF pc1 VSS  VSS  sg13_hv_nmos w=5u l=0.45u ng=2    ; fanout 3.7 into the 70 um pg turn-off device
 xcpp   PG_OFF pc1 VDDH VDDH sg13_hv_pmos w=13u l=0.45u ng=2
-xs2xn  X2  X1  VSS  VSS  sg13_hv_nmos w=2u l=0.45u       ; times the xb assist and drives the x re-arm
+xs2xn  X2  X1  VSS  VSS  sg13_hv_nmos w=2u l=0.45u       ; closes the x assist window
 xs2xp  X2  X1  VDDH VDDH sg13_hv_pmos w=5.2u l=0.45u
 
-* ASSIST WINDOW
-* Long channels hold the window open until the node has passed 90% of VDDH at
-* every corner, and shut it before a 1 ns pulse returns at ss_hot, so that the
-* returning pull-down does not fight an open assist.
-xs3bn  XB3 XB2 VSS  VSS  sg13_hv_nmos w=0.8u l=1u       ; drives one 12 um assist gate, slowly on purpose
-xs3bp  XB3 XB2 VDDH VDDH sg13_hv_pmos w=2.1u l=1u       ; at L = 2 um a 1 ns pulse came out 0.24 ns long at ss_hot
-xs3xn  X3  X2  VSS  VSS  sg13_hv_nmos w=0.8u l=1u
-xs3xp  X3  X2  VDDH VDDH sg13_hv_pmos w=2.1u l=1u
+* START WINDOW
+xs3bn  XB3 XB2 VSS  VSS  sg13_hv_nmos w=0.5u l=0.45u  ; minimum, one 6 um start gate
+xs3bp  XB3 XB2 VDDH VDDH sg13_hv_pmos w=1.3u l=0.45u
+xs3xn  X3  X2  VSS  VSS  sg13_hv_nmos w=0.5u l=0.45u
+xs3xp  X3  X2  VDDH VDDH sg13_hv_pmos w=1.3u l=0.45u
 .ends

@@ -12,12 +12,12 @@ set devices {
     {xbias  n 1    0.45 1 {XB     det   VSS}  xb 0}
     {xlx    p 0.5  1    1 {X      XB    VDDH} x  1}
     {xlxb   p 0.5  1    1 {XB     X     VDDH} xb 1}
-    {xasx2  p 12   0.45 2 {X      XB3   ax}   x  1}
-    {xasb2  p 12   0.45 2 {XB     X3    axb}  xb 1}
+    {xasx2  p 24   0.45 4 {X      X2    ax}   x  1}
+    {xasb2  p 24   0.45 4 {XB     XB2   axb}  xb 1}
+    {xstx   p 6    0.45 1 {X      XB3   ax}   x  1}
+    {xstb   p 6    0.45 1 {XB     X3    axb}  xb 1}
     {xasx1  p 12   0.45 2 {ax     XB    VDDH} x  1}
     {xasb1  p 12   0.45 2 {axb    X     VDDH} xb 1}
-    {xrax   p 12   0.45 2 {X      X2    ax}   x  1}
-    {xraxb  p 12   0.45 2 {XB     XB2   axb}  xb 1}
     {xs1xn  n 4    0.45 2 {X1     X     VSS}  x  2}
     {xs1xp  p 10.4 0.45 2 {X1     X     VDDH} x  2}
     {xs1bn  n 4    0.45 2 {XB1    XB    VSS}  xb 2}
@@ -26,15 +26,16 @@ set devices {
     {xs2xp  p 5.2  0.45 1 {X2     X1    VDDH} x  3}
     {xs2bn  n 5    0.45 2 {XB2    XB1   VSS}  xb 3}
     {xs2bp  p 13   0.45 2 {XB2    XB1   VDDH} xb 3}
-    {xs3xn  n 0.8  1    1 {X3     X2    VSS}  x  4}
-    {xs3xp  p 2.1  1    1 {X3     X2    VDDH} x  4}
-    {xs3bn  n 0.8  1    1 {XB3    XB2   VSS}  xb 4}
-    {xs3bp  p 2.1  1    1 {XB3    XB2   VDDH} xb 4}
+    {xs3xn  n 0.5  0.45 1 {X3     X2    VSS}  x  4}
+    {xs3xp  p 1.3  0.45 1 {X3     X2    VDDH} x  4}
+    {xs3bn  n 0.5  0.45 1 {XB3    XB2   VSS}  xb 4}
+    {xs3bp  p 1.3  0.45 1 {XB3    XB2   VDDH} xb 4}
     {xcxn   n 2.5  0.45 1 {NG_OFF X     VSS}  x  5}
     {xcxp   p 6.5  0.45 1 {NG_OFF X     VDDH} x  5}
     {xcbn   n 2.5  0.45 1 {pc1    XB    VSS}  xb 5}
     {xcbp   p 6.5  0.45 1 {pc1    XB    VDDH} xb 5}
     {xdetn  n 1    0.45 1 {det    VDDL  VSS}  x  6}
+    {xdetc  p 5    2    1 {VDDH   det   VDDH} x  6}
     {xdetp4 p 0.3  10   1 {det    VDDL  det3} x  7}
     {xdetp3 p 0.3  10   1 {det3   VDDL  det2} x  7}
     {xdetp2 p 0.3  10   1 {det2   VDDL  det1} xb 7}
@@ -45,23 +46,24 @@ set devices {
 
 # TRACKS
 # Metal2 tracks from the n-channel row up; nets on one track must not overlap.
-# X and XB sit between the full-width X3 and XB3 so both see the same neighbours.
+# X and XB sit between VDDL and det2, full-width nets that do not switch, so
+# both see the same neighbours.
 set tracks {
     A
     AB
     VSS
     det
-    VDDL
     {PG_OFF det3}
     {NG_OFF pc1}
     {X1 XB1 det1}
-    X3
+    VDDL
     X
     XB
+    det2
+    X3
     XB3
     {X2 XB2}
     {ax axb}
-    det2
 }
 # mirror pairs: each track segment is widened to its partner's mirror image
 set mirrored {X XB X3 XB3 X1 XB1 X2 XB2 ax axb NG_OFF pc1}
