@@ -89,7 +89,7 @@ chain: venv rtl layout model
 	status=$$?; cat build/chain/spec/table.md; exit $$status
 
 # CROSSINGS, OUTSIDE CI
-# each runs chain, testmode, pulses and exits, because only testmode closes the ring; make -k -j3 runs them side by side
+# each runs chain, testmode, pulses, exits and slow, because only testmode closes the ring; make -k -j3 runs them side by side
 CROSSINGS := ss_cold ff_cold ff_hot_low
 crossing_ss_cold   := --corner ss_hot --at temp=-40
 crossing_ff_cold   := --corner ff_hot --at temp=-40
@@ -99,7 +99,7 @@ crossings: $(addprefix crossing-,$(CROSSINGS))
 
 crossing-%: venv rtl layout model
 	@mkdir -p build/crossings; \
-	signoff sim signoff/spals.toml chain testmode pulses exits $(crossing_$*) --samples 0 -j 2 --out build/crossings/$* \
+	signoff sim signoff/spals.toml chain testmode pulses exits slow $(crossing_$*) --samples 0 -j 2 --out build/crossings/$* \
 		> build/crossings/$*.log 2>&1; \
 	status=$$?; echo "crossing $*:"; cat build/crossings/$*.log; exit $$status
 

@@ -11,9 +11,9 @@ from spals.data import MeasureError
 TYPICAL = "tt"
 CORNER_ORDER = ["tt", "ss_hot", "ff_hot", "sf_cold", "fs_hot"]
 
-# make crossings writes build/crossings/NAME, each a chain and testmode run at one crossing
+# make crossings writes build/crossings/NAME, each a run of the crossing benches at one crossing
 CROSSINGS = ("ss_cold", "ff_cold", "ff_hot_low")
-CROSSING_BENCHES = ("chain", "testmode", "pulses", "exits")
+CROSSING_BENCHES = ("chain", "testmode", "pulses", "exits", "slow")
 
 # make testcurrent writes build/testcurrent/NAME
 TESTCURRENT_RUNS = ("tt", "ff_cold")
@@ -54,6 +54,12 @@ PARAMETERS = {
     "exit_gate_transit": "Output gate between 10 and 90% of VDDH after TEST_EN falls",
     "exit_out_dwell": "OUT between 10 and 90% of VDDH after TEST_EN falls",
     "one_pulse_swing": "OUT swing for one 2 ns IN pulse, share of VDDH",
+    "vth_rise": "IN threshold, rising, share of VDDL",
+    "vth_fall": "IN threshold, falling, share of VDDL",
+    "hysteresis": "IN hysteresis",
+    "hysteresis_one": "IN hysteresis, one slow ramp each way",
+    "slow_extra_edges": "Extra OUT edges on slow, noisy and held IN ramps",
+    "slow_out_dwell": "OUT between 10 and 90% of VDDH, one excursion on slow IN ramps",
     "powerup_out": "OUT during the VDDH ramp, VDDL at 0, share of VDDH",
     "powerup_gates": "ng and pg after the VDDH ramp, share of VDDH",
     "vddl_loss_out": "OUT after VDDL is lost, share of VDDH",
@@ -86,6 +92,8 @@ SOURCES = {
     "pulses_samples": "{core}",
     "exits": "{core}",
     "pulse_one": "{core}",
+    "slow": "{core}",
+    "slow_one": "{core}",
     "testmode": "{core}, RTL in d_cosim",
     "wake": "logic as the kit's cells from the flow's netlist, power switch as a transistor",
     "model": "model",
