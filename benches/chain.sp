@@ -26,9 +26,9 @@ save v(in) v(xdut.sel) v(xdut.a) v(xdut.ab) v(xdut.xcore.x) v(xdut.xcore.xb) v(x
 + v(out) v(vddl) v(vddh) i(vvddl) i(vvddh)
 + @n.xdut.xoutput.xn.nsg13_hv_nmos[ids] @n.xdut.xoutput.xp.nsg13_hv_pmos[ids]
 * a 5 ps step cap; 10 to 50 ps moved sag_mv and shoot_pct by 0.14 to 0.35%
-* 44 ns: eight IN edges, five measured; 74 ns gave the same figures within
-* 0.05 ps and 0.1% at all five corners
-tran 5p 44n uic
+* 34 ns: six IN edges, three measured; 44 ns gave the same figures within
+* 0.8 ps and 0.1% at all five corners, as 44 ns did against 74 ns
+tran 5p 34n uic
 let sel = v(xdut.sel)
 let a = v(xdut.a)
 let ab = v(xdut.ab)
