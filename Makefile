@@ -153,7 +153,7 @@ SIGNOFF_LOGS := build/signoff_logs
 
 signoff: venv rtl layout model
 	@echo "open items (signoff/pending):"
-	@cat signoff/pending
+	@if [ -s signoff/pending ]; then cat signoff/pending; else echo "none"; fi
 	@mkdir -p $(SIGNOFF_LOGS)
 	@pids=""; for config in $(CONFIGS); do \
 		signoff run $$config > $(SIGNOFF_LOGS)/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
