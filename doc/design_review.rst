@@ -178,7 +178,7 @@ The built macro was read with its netlists and with short decks around the extra
    * - R20
      - A narrow IN pulse, or TEST_EN falling mid-ring, left both latch nodes low and OUT undriven: the assist window is a one-shot from the opposite node, so a flip reversed before that copy had fallen left the returning node on its keeper. A 0.5 ns low pulse at tt left OUT at 46% of VDDH for 2.9 ns; one TEST_EN exit in twelve did the same.
      - hazard outside the rows
-     - Each assist gets a re-arm branch gated by its own node's second copy, so a node that has been low for two stages while the opposite node is low is pulled up; the windows close sooner (L = 1 um). The select is an AOI22 with a lockout: each new level of SEL is held for 0.5 to 0.95 ns over the corners, and a keeper with the first delay inverter passes or drops a pulse. The lockout sits after the select, so a TEST_EN exit cannot cut a ring pulse short either. A lone edge's delay grew by 30 ps at ss_hot (1.780 ns). Pulse distortion still misses at ss_hot (135.5 ps against 100 ps) and stands on the pending list with its attempts.
+     - Each assist gets a re-arm branch gated by its own node's second copy, so a node that has been low for two stages while the opposite node is low is pulled up; the windows close sooner (L = 1 um). The select is an AOI22 with a lockout: each new level of SEL is held for 0.5 to 0.95 ns over the corners, and a keeper with the first delay inverter passes or drops a pulse. The lockout sits after the select, so a TEST_EN exit cannot cut a ring pulse short either. A lone edge's delay grew by 30 ps at ss_hot (1.780 ns). Pulse distortion still missed at ss_hot (135.5 ps against 100 ps); a window closed by the node's own second copy later replaced the re-arm and the L = 1 um window, and met it (R36).
      - ``pulses`` bench (IN pulses of both signs at every corner and over the tt samples) and ``exits`` bench (TEST_EN falling at steps through the ring phase): rows undriven, undriven_mismatch, gate_transit, gate_transit_mismatch, pulse_distortion, pulse_distortion_mismatch, exit_undriven and exit_gate_transit; the planted fault ``lockout_hold_copy`` (the lockout's hold from the wrong copy), caught by row one_pulse_swing on the one-pulse deck
    * - R21
      - Static current exceeded 5 uA on two of eight mismatch samples at ff_hot (up to 5.037 uA, IN high). The test logic leaked about 2.6 uA of it, and CI judged the nominal sample only.
@@ -239,22 +239,22 @@ The pulse repair and the power-down were read with short decks around the extrac
      - The select's lockout inverts its hysteresis: once the lockout ends, sel is held only through its small selb device while the hold device has armed the opposite stack. At fs_hot a 100 ns IN ramp makes sel cross five times and OUT switch five times, and IN held at 0.61 to 0.70 V makes OUT oscillate rail to rail with a period of about 3 ns.
      - hazard in ordinary use
      - Positive hysteresis of at least 100 mV at every corner, thresholds within 30% to 70% of VDDL, and a lockout that never reverses it.
-     - not built yet: a ``slow`` bench with its rows and a planted fault on the hysteresis
+     - ``slow`` bench at every corner (ramps of 1, 10 and 100 ns, the slow pair and a held level with seeded noise): rows slow_extra_edges, hysteresis, vth_rise, vth_fall and slow_out_dwell; the planted fault ``hysteresis_keeper_width`` (the select's keeper ten times too narrow), caught by row hysteresis_one on the one-ramp deck ``slow_one``. The fix is a stronger holding side (selb devices 6/12 um, keeper 1/2 um): 113 to 239 mV over the corners.
    * - R34
      - TEST_EN falling while IN toggles leaves sel at 0.83 to 0.92 V for 0.4 ns at fs_hot and OUT at 53% of VDDH for 2.0 ns between 10% and 90%. ``exits`` holds IN low and cannot see it.
      - hazard at a mode change
      - The select's decision regenerates at a change of source as at an IN edge.
-     - not built yet: ``exits`` with IN toggling, timed from IN's next edge
+     - ``exits`` with IN at 100 MHz and 18 exits timed from IN's next edge: rows exit_undriven, exit_gate_transit and exit_out_dwell; ``make exits`` for 82 exits in 50 ps steps. The fix is a faster enable inverter, since ENB's lag let both sources' devices pull sel at once. The bench's TEST_EN timing puts sel against IN at tt; at ss_hot and ff_hot fewer of its exits move sel (it prints how many).
    * - R35
      - Lone negative pulses of 0.12 to 0.20 ns at fs_hot leave both output devices off for 0.505 to 0.525 ns, while ``pulses``, with its pulses 3 ns apart, prints 0.415 ns.
      - a row passes on a kinder stimulus than use
      - Every pulse of the bench starts from a settled state.
-     - not built yet: lone pulses near each corner's boundary in ``pulses``
+     - ``pulses`` with every pulse lone (10 ns after the one before) and a check that ng, pg and OUT hold still before each; ``pulses_samples`` for the 30 tt samples: rows undriven and undriven_mismatch
    * - R36
      - OUT stops part-way for a wide band of widths at fs_hot and ff_hot (peaks of 16% to 82% of VDDH, up to 1.21 ns between 10% and 90%), since a passed pulse is only stretched to the lockout time. The rows judge ng and pg, not OUT.
      - hazard: the power switch sits in its linear region
      - A lockout time that covers the output's full swing at every corner, and rows on OUT's dwell.
-     - not built yet: ``out_dwell`` and ``partial_pulses`` rows and the runt band from ``make pulses``
+     - rows partial_pulses, out_dwell (``pulses``, and their mismatch rows on ``pulses_samples``), exit_out_dwell and slow_out_dwell; the runt band and OUT's dwell at its bounds from ``make pulses``, in the design notes. The lockout is now timed by two RC timers of the kit's poly resistor, whose time moves little over the corners (ss_hot against fs_hot 1.05 and 1.16 in place of 1.66 and 1.64), and the core's assist window is closed by the node's own second copy.
    * - R37
      - One sf_cold mismatch sample voided its ``chain`` run in CI and in a clean clone: the operating point failed, ngspice's transient fallback failed with "timestep too small" and every node was NaN. Start-state guesses only moved the failure to other samples.
      - sign-off cannot pass
@@ -269,17 +269,17 @@ The pulse repair and the power-down were read with short decks around the extrac
      - Noiseless ramps cannot see a lost hysteresis, and thresholds read on a 1 ns ramp carry about 85 mV of the input stage's delay each way at ss_hot.
      - a row and its fault pass on a kinder stimulus
      - Thresholds and hysteresis from the slowest ramp only, seeded noise on the slow ramp and the held level, the fault aimed at ``hysteresis_mv`` on a short deck.
-     - not built yet: the ``slow`` bench and its fault
+     - the ``slow`` bench's thresholds on its noiseless 100 ns ramps, its noisy ramp and held level; the fault ``hysteresis_keeper_width`` on ``slow_one`` (row hysteresis_one)
    * - R40
      - OUT's dwell of at most 1 ns cannot hold beside the undriven row: a pulse that turns back just short of the far rail spends about 1.26 ns between 10% and 90% at ss_hot.
      - the row is flaky
      - OUT's dwell at most 1.3 ns, and at most one partial OUT pulse in a ``pulses`` grid whose widths near each boundary are at least 20 ps apart.
-     - not built yet: rows ``out_dwell`` and ``partial_pulses``
+     - rows out_dwell, out_dwell_mismatch, partial_pulses and partial_pulses_mismatch, with the widths near the boundary 20 ps apart in ``pulses`` and ``pulses_samples``
    * - R41
      - ``exits`` with IN toggling at a few phases can miss R34, whose exit fell 1.1 ns before an IN edge.
      - a row passes on a kinder stimulus than use
      - Exits timed from IN's next edge, from 1.5 ns before it to 0.5 ns after in 0.25 ns steps, both IN directions; a denser grid as a make target.
-     - not built yet: the timed exits in ``exits``
+     - the 18 timed exits in ``exits`` and the 82 of ``make exits``, recorded in the design notes
    * - R42
      - Neither CPU nor the new benches were budgeted: today's CI was about 10,300 CPU-s, and the power-up start, lone pulses, timed exits and a ``slow`` bench would bring it near 15,900, past 120 minutes on two cores.
      - CI misses its aim, and fails on a small machine

@@ -16,9 +16,9 @@ SPALS is a level shifter and gate driver hard macro for IHP SG13G2. It takes a l
               └──────────────────── loop ──────────────────────────────┘
 ```
 
-- The testgate selects IN, or the inverted loop in test mode, and passes the loop to the counter clock only once the test logic is powered and cleared. Its select holds each new level for 0.5 to 0.95 ns (over the corners), so a pulse too short for the latch to finish is dropped or stretched to that time, and a TEST_EN change cannot cut a ring pulse short.
+- The testgate selects IN, or the inverted loop in test mode, and passes the loop to the counter clock only once the test logic is powered and cleared. IN sees positive hysteresis of 113 to 239 mV (see "Input and narrow pulses"). The select holds each new level for 0.8 to 1.1 ns (over the corners), timed by two RC timers of poly resistors, so a pulse too short for the latch to finish is dropped or stretched to a full OUT swing, and a TEST_EN change cannot cut a ring pulse short.
 - The input buffer gives the level shifter complementary inputs a and ab at equal depth.
-- The core is a cross-coupled DCVS level shifter with a pull-up assist on each latch node, which re-arms on a returning node, and a power-up bias, followed by the first two driver stages of both halves. It is the drawn part of the macro (100.3 × 25.0 um).
+- The core is a cross-coupled DCVS level shifter with a pull-up assist on each latch node, whose window the node's own second copy closes, and a power-up bias, followed by the first two driver stages of both halves. It is the drawn part of the macro (102.3 × 25.0 um).
 - The break-before-make gates drive the output gates ng and pg. Each turn-off has its own light copy chain from the falling latch node, and ng's turn-on waits for pg past mid-supply, so the device that leaves is off before the other one starts.
 - The output pair is 80 um n-channel at L = 0.6 um and 186 um p-channel at L = 0.5 um (sg13_hv).
 - The down-shifter returns OUT to the VDDL domain to close the ring, and the test logic counts it.
@@ -156,25 +156,37 @@ Mean propagation delay of each OUT edge at tt, extracted core, against VDDH at 2
 
 Duty cycle at 100 MHz of each of the 30 fixed-seed mismatch samples at tt, extracted core, run `build/datasheet/chain_mismatch` of `make datasheet` (`--corner tt --samples 30`). Each figure is the cycle furthest from 50%.
 
-## Narrow pulses
+## Input and narrow pulses
 
-OUT is never left undriven by a short IN pulse or by a change of TEST_EN. The select holds each new level for 0.5 ns (ff_hot) to 0.95 ns (ss_hot), so the latch always finishes a flip before it can be asked to reverse:
+IN has positive hysteresis: the select switches at a higher IN on a rising input than on a falling one, and its lockout never reverses that. Thresholds are IN where sel crosses VDDL/2 on a noiseless 100 ns ramp, from the `slow` bench (extracted core, other blocks on schematic):
 
-- A pulse shorter than about 0.12 to 0.24 ns at the source (over the corners) does not move the select's keeper and is dropped.
-- A longer pulse, up to the hold time, is stretched to the hold time at the select. Where that is shorter than what OUT needs for a full swing (negative pulses at tt, ss_hot and ff_hot, both signs at fs_hot), OUT makes a partial pulse, but both output gates always end at a rail: the longest time with both output devices off is in the table (undriven), and so is the longest time either output gate spends between 10% and 90% of VDDH.
-- From about 1 ns on, a pulse passes with its width. The narrowest pulse passed in full at each corner is in the table; the width error of pulses from 1 ns up is at most 44 ps except at ss_hot, where a positive 1 ns pulse comes out 136 ps long, over the project's 100 ps (the one open row, see "Open rows and margins").
+| Corner | Rising threshold (% of VDDL) | Falling threshold (% of VDDL) | Hysteresis (mV) |
+|---|---|---|---|
+| tt | 59.1 | 44.2 | 178 |
+| ss_hot | 60.1 | 42.9 | 186 |
+| ff_hot | 59.2 | 50.6 | 114 |
+| sf_cold | 66.8 | 44.6 | 239 |
+| fs_hot | 55.0 | 44.8 | 135 |
 
-The band of widths that leave a partial OUT pulse, found by bisection to 10 ps with `make pulses` (extracted core, no mismatch; design notes, "Dense sweep and runt band"):
+The limits are 30 to 70% and at least 100 mV (project rows); the electrical characteristics give the CI run's figures with the crossings. On IN ramps of 1, 10 and 100 ns (10 to 90%) both ways, the 100 ns ramps with 50 mV peak to peak of noise, and a level held inside the band for 20 ns with that noise, OUT makes one edge for each IN crossing at every corner.
 
-| Corner | Positive pulse: band (ps) | Negative pulse: band (ps) |
-|---|---|---|
-| tt | 10 (0.165 to 0.170 ns) | 574 (0.125 to 0.694 ns) |
-| ss_hot | 10 (at 0.240 ns) | 882 (0.170 to 1.047 ns) |
-| ff_hot | 45 (0.140 to 0.180 ns) | below 0.1 to 0.7 ns, not bisected |
-| sf_cold | 5 (at 0.215 ns) | 5 (at 0.140 ns) |
-| fs_hot | 650 (0.155 to 0.800 ns) | 275 (0.681 to 0.950 ns) |
+Narrow pulses: the select holds each new level for 0.8 to 1.1 ns over the corners (its lockout), timed by RC timers of poly resistors so that the time moves little with process, supply and temperature.
 
-A controller that must not make partial gate pulses keeps its pulses out of these bands, or above 1.1 ns.
+- A pulse shorter than the select's pass width, 0.12 to 0.28 ns at the source over the corners and signs (table below), does not move the select's keeper and is dropped: OUT does not move.
+- A longer pulse, up to the lockout time, is stretched to it at the select, and OUT swings rail to rail. At each corner the band of widths between dropped and passed in full is 10 ps or less at `make pulses`' resolution, and no pulse of the `pulses` bench (0.1 to 0.32 ns in 20 ps steps, then 0.4 to 2 ns, both signs, each 10 ns after the one before) left OUT part-way.
+- From about 1.1 ns on, a pulse passes with its width; the width change of pulses from 1 ns up is in the electrical characteristics. The longest single excursion of OUT between 10% and 90% of VDDH after any pulse is about one OUT edge (0.48 ns at most, at ss_hot).
+
+Pass width by bisection to 10 ps with `make pulses` (extracted core, no mismatch): the narrowest width that reaches the far rail, after the widest that leaves OUT within 10% of its rail.
+
+| Corner | Positive pulse (ns) | Negative pulse (ns) | OUT's longest dwell between 10% and 90% (ns) |
+|---|---|---|---|
+| tt | 0.190 (0.185 dropped) | 0.155 (0.150 dropped) | 0.284 |
+| ss_hot | 0.275 (0.270 dropped) | 0.220 (0.215 dropped) | 0.477 |
+| ff_hot | 0.170 (0.165 dropped) | 0.120 (0.110 dropped) | 0.289 |
+| sf_cold | 0.240 (0.230 dropped) | 0.170 (0.165 dropped) | 0.217 |
+| fs_hot | 0.180 (0.170 dropped) | 0.150 (0.140 dropped) | 0.403 |
+
+A change of TEST_EN while IN toggles at 100 MHz, from 1.5 ns before an IN edge to 0.5 ns after, leaves both output devices off for at most the exits' undriven time in the electrical characteristics; one exit at fs_hot, 0.12 ns after the ring has pulled sel down, is the closest to its row (see "Open rows and margins").
 
 ## Power-up and loss of VDDL
 
@@ -237,7 +249,7 @@ The `testcurrent` bench runs the ring with TEST_EN high, IN low, OUT into 2 pF a
 | tt | 2.924 | 0.440 | 4.926 | 16.79 | 0.414 |
 | ff_cold | 1.985 | 0.757 | 8.105 | 30.18 | 0.706 |
 
-The `make testcurrent` run of this design: `signoff sim signoff/spals.toml testcurrent --corner tt` and, for ff_cold, `--corner ff_hot --at temp=-40` (1.32 V and 3.6 V), into `build/testcurrent/NAME`. Both simulate the schematic with the extracted core and the logic as the kit's cells, on one ngspice thread each; the tt run took about 11 minutes and the ff_cold run about 16. Test mode takes about 17 mW at tt, 3.5 times the power at 100 MHz, since the ring runs at 342 MHz into the same 2 pF, which takes most of the VDDH current. The counter adds about 26 uA to VDDL against the column before the window at tt and about 51 uA at ff_cold, where the ring runs at 504 MHz. The fast cold crossing draws the most: 30.2 mW, 1.8 times the tt figure.
+The `make testcurrent` run of this design: `signoff sim signoff/spals.toml testcurrent --corner tt` and, for ff_cold, `--corner ff_hot --at temp=-40` (1.32 V and 3.6 V), into `build/testcurrent/NAME`. Both simulate the schematic with the extracted core and the logic as the kit's cells, on one ngspice thread each; beside other runs the tt run took about 19 minutes and the ff_cold run about 22. Test mode takes about 16.7 mW at tt, 3.4 times the power at 100 MHz, since the ring runs at 336 MHz into the same 2 pF, which takes most of the VDDH current. The counter adds about 26 uA to VDDL against the column before the window at tt and about 49 uA at ff_cold, where the ring runs at 495 MHz. The select's RC timers run on every ring edge: VDDL before the window is 0.154 mA higher at tt than with the earlier delay chain (0.414 mA). The fast cold crossing draws the most: 30.1 mW, 1.8 times the tt figure.
 
 ### Test logic
 
@@ -342,7 +354,7 @@ Limits of the model:
 
 ![The drawn core](core_layout.png)
 
-The drawn core, `build/layout/spals_core.gds` from `make layout`, rendered by `python3 -m spals.plots layout` with the kit's layer colours. The n-channel row runs along the VSS rail and its substrate ties (bottom), the p-channel row sits in one n-well under the VDDH rail (top), and the two pull-downs form the interdigitated array on the centre line. The core is 100.3 × 25.0 um; the detector's four long devices sit in their own slot at its outer end. Its CI run gives zero DRC errors in the kit's deck, an LVS match, and zero LU.b and wide-metal violations in the project's own rules script. The rest of the macro is not drawn yet.
+The drawn core, `build/layout/spals_core.gds` from `make layout`, rendered by `python3 -m spals.plots layout` with the kit's layer colours. The n-channel row runs along the VSS rail and its substrate ties (bottom), the p-channel row sits in one n-well under the VDDH rail (top), and the two pull-downs form the interdigitated array on the centre line. The core is 102.3 × 25.0 um; the detector's four long devices sit in their own slot at its outer end. Its CI run gives zero DRC errors in the kit's deck, an LVS match, and zero LU.b and wide-metal violations in the project's own rules script. The rest of the macro is not drawn yet.
 
 ## Open rows and margins
 
@@ -361,6 +373,6 @@ The stretch rows are met: delay at typical 1.122 ns (at most 1.2 ns) and the mod
 
 ## Making the figures
 
-`make datasheet` runs the named chain runs and one model run at tt into `build/datasheet/`, writes every plot of this datasheet under `doc/` from them, and records the commit that they simulated in `build/datasheet/commit`. It takes about 40 chain runs (30 of them mismatch samples). Every plot above comes from one `make datasheet` at commit 6f5a7ab, whose circuits and model are today's.
+`make datasheet` runs the named chain runs and one model run at tt into `build/datasheet/`, writes every plot of this datasheet under `doc/` from them, and records the commit that they simulated in `build/datasheet/commit`. It takes about 40 chain runs (30 of them mismatch samples). Every plot above comes from one `make datasheet` at commit 04a7091, whose circuits and model are today's (its tree differed from the commit only in documents).
 
 `make datasheet-table` prints the tables of electrical characteristics, test mode, screening and test-mode current from three sources: CI's `signoff run` (`DATASHEET_RUN`, default `build/signoff/spals`), `make -k -j3 crossings` (`build/crossings/NAME`) and `make testcurrent` (`build/testcurrent/NAME`). It exits 0 only when every row, crossing and run that the tables hold is there, and otherwise names each one that is missing and exits 1. The tables can then be pasted in as they are.

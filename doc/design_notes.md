@@ -203,7 +203,7 @@ After the model's core went from one inner stage to three, a model run at tt rea
 
 ## Narrow pulses
 
-A narrow IN pulse, or TEST_EN falling while the ring ran, could leave both latch nodes low with both output devices off (R20 of the design review). We mended it in two places: the latch re-arms the assist of a returning node, and the select holds each new level long enough for the latch to finish. The VDDL-loss detector now draws a fifth of its former current (R21), and three benches cover the pulses (R27, R28).
+This section records the first pulse repair; "One clean OUT edge for every IN edge" below replaced its lockout delay and its re-arm. A narrow IN pulse, or TEST_EN falling while the ring ran, could leave both latch nodes low with both output devices off (R20 of the design review). We mended it in two places: the latch re-arms the assist of a returning node, and the select holds each new level long enough for the latch to finish. The VDDL-loss detector now draws a fifth of its former current (R21), and three benches cover the pulses (R27, R28).
 
 ### What we saw
 
@@ -366,6 +366,184 @@ The CPU times are the user time of `signoff sim signoff/spals.toml BENCH --corne
 ### Planted fault
 
 `tests/faults/lockout_hold_copy.patch` feeds the lockout's driver from seld, one inversion early, so hold is the inverse of sel's delayed level and each stack is cut in the direction sel must go next. On scratch clones of commits f56cf09 and 252afa0 with the patch committed, `signoff sim signoff/spals.toml pulse_one --corner tt,ss_hot,ff_hot,sf_cold,fs_hot` gave OUT's swing at 0.0002% or less at every corner, against 105.7 to 106.2% without it, and printed every figure. The existing assist fault (`assist_own_node.patch`, renewed context, chain at the five corners on a scratch clone of commit 1b63619) now fails `function` at sf_cold only (swing 0%). At the other corners the re-arm finishes x's rise, and the delay row misses at ss_hot (3.19 ns).
+
+## One clean OUT edge for every IN edge
+
+The select's lockout inverted its hysteresis, so a slow or noisy IN made OUT switch on its own (R33 of the design review); a TEST_EN exit with IN toggling hung sel at mid-supply (R34); lone pulses left OUT undriven longer than the old bench showed (R35); OUT stopped part-way for wide bands of widths (R36); and the positive 1 ns pulse came out 136 ps long at ss_hot. We changed the select (a stronger holding side for positive hysteresis, a faster enable inverter, and a lockout timed by RC timers of the kit's poly resistor, whose time holds over the corners) and the core's assist window, and the benches now drive slow, noisy and held inputs, lone pulses and exits timed against IN's edges.
+
+### The select
+
+| Device | Before | After | Why |
+|---|---|---|---|
+| selb devices beside the hold devices (n / p) | 2 / 4 um | 6 / 12 um | with the keeper, the stack that holds sel's level outweighs the armed one at DC |
+| keeper (n / p) | 0.3 / 0.6 um | 1 / 2 um | sets most of the hysteresis |
+| selb inverter | 1 / 2 um | 1.5 / 3 um | drives the wider selb devices, the keeper and the timers |
+| enable inverter | 0.5 / 1 um | 2 / 4 um | ENB lagged TEST_EN, so both sources' devices conducted together at every change of source |
+| lockout delay | three inverters, the middle two 0.5/1 um at L = 0.5 um | two RC timers, one for each direction of sel, each an rppd resistor into a 2/2 um gate with a resistor-loaded Schmitt sense; a hold driver of 6/12 um and a 0.3/0.6 um keeper on hold | a lockout time that holds over the corners |
+
+- R33: once the lockout ended, sel's present level was held through the 2 or 4 um selb device while the 24 or 48 um hold device had armed the opposite stack, so IN switched sel back earlier than it had switched it: hysteresis of 40 mV at ss_hot, −62 mV at fs_hot and −105 mV at ff_hot in a deck of the select and input buffer alone (110 fF on a and ab). With the holding side stronger the hysteresis is 113 to 239 mV over the corners.
+- R34: at fs_hot, with TEST_EN falling just after a lockout, the p-channel stack's ENB and TEST_EN devices were both on while ENB was still rising, and pulled sel up against a weak holding stack: sel between 25% and 75% of VDDL for up to 0.74 ns (fs_hot) and 0.45 ns (tt) in a deck of 18 exits timed as in the `exits` bench. With the faster enable inverter it is at most 0.235 ns (ff_hot, where IN fell 0.15 ns after the lockout ended).
+- R36: a passed pulse is stretched to the lockout time, and OUT completes its swing only if that time covers what the output needs. A low pulse needs about 1.05 ns at ss_hot, 0.95 ns at fs_hot and 0.7 ns at ff_hot and tt (ng turns on through pg and the interlock but off straight from x), and the width row caps the lockout at about 1.1 ns at ss_hot. An sg13_lv delay runs 1.5 to 1.9 times longer at ss_hot than at fs_hot and ff_hot (VDDL 1.08 against 1.32 V, slow against fast n-channel devices), so the old chain could not meet both ends, and neither could any delay taken from the chain itself (sel to the latch about 1.7 times, sel to an output gate about 1.4 times). An RC of the kit's poly resistor moves little over the corners (sheet resistance 286 and 234 ohm/sq at ss_hot and ff_hot against 260 at tt, 170 ppm/K), and a sense stage loaded by a resistor trips at a higher share of VDDL at ss_hot (0.55 against 0.40 at fs_hot), which offsets the slower gates around it.
+- The keeper's fight costs delay: about 20 ps at ss_hot and 14 ps at tt.
+
+Lockout, the width of sel for a lone 0.3 ns pulse (a copy of the `pulse_one` deck with sel saved; the base is commit 976068d, with a 0.4 ns pulse):
+
+| Lockout (ns) | tt | ss_hot | ff_hot | sf_cold | fs_hot | ss_hot / fs_hot |
+|---|---|---|---|---|---|---|
+| after a rising sel, sg13_lv chain | 0.731 | 1.168 | 0.625 | 0.862 | 0.705 | 1.66 |
+| after a rising sel, RC timers | 0.913 | 1.119 | 1.018 | 0.876 | 1.067 | 1.05 |
+| after a falling sel, sg13_lv chain | 0.600 | 0.955 | 0.487 | 0.684 | 0.581 | 1.64 |
+| after a falling sel, RC timers | 0.806 | 1.061 | 0.846 | 0.790 | 0.912 | 1.16 |
+
+| Timer part | Size | Why |
+|---|---|---|
+| rise timer resistor | rppd 0.5 × 36 um, 18.6 kohm at tt | sets the lockout after a rising sel, 0.88 to 1.12 ns |
+| fall timer resistor | rppd 0.5 × 21 um, 10.9 kohm at tt, started from selb, a stage ahead | 0.79 to 1.06 ns after a falling sel |
+| timer capacitance | p-channel gate 2/2 um | inverts only below VDDL less its threshold, so it slows the end of the swing, more at fs_hot's higher VDDL (moved the ratio by about 6%) |
+| precharge | 2 um | at 0.5 um the node recharged slowly at ss_hot and hold stalled |
+| sense load | rppd 0.5 × 10 um behind a 1 um switch (rise), 0.5 × 19 um behind 2 um (fall) | switched on only while its timer runs, so no standing current |
+| sense feedback and bypass | 1 um each | a Schmitt sense |
+| timer copies of sel | 1/2 um inverters from selb | keep the timers off sel's own load |
+
+The resistors lie inside the kit's rppd range (W and L from 0.5 um, at most 1.2 mA/um of width; they carry at most about 0.26 mA), with their body on VSS.
+
+Attempts on the hysteresis and the exits, hysteresis at ss_hot / fs_hot / ff_hot (deck of the select and input buffer unless a line says full chain), all with the sg13_lv chain and the old core:
+
+| # | Change from commit ea25542 | Result |
+|---|---|---|
+| 1 | selb devices 24/48 um on their own 2/4 um inverter | 63 / 48 / 40 mV |
+| 2 | as 1, keeper 1/2 um | 185 / 156 / 145 mV; full chain: gate transit 1.417 ns at ff_hot, undriven 0.772 ns at fs_hot, because the two regenerative loops ran at different speeds and sel crossed 50% and came back; dropped |
+| 3 | keeper 1/2 um only | 175 / 84 / 44 mV |
+| 4 | keeper 2/4 um only | 398 / 297 / 257 mV, thresholds 34.0 and 68.3% at ss_hot, too near the limits |
+| 5 | selb devices 12/24 um, selb inverter 2/4, keeper 1/2 | 193 / 155 / 140 mV; full chain: lockout 1.13 to 1.31 ns at ss_hot, distortion 204 ps |
+| 6 | selb devices 6/12 um, selb inverter 1.5/3, keeper 1/2 (kept) | 191 / 140 / 119 mV; lockout 1.09 to 1.18 ns at ss_hot |
+| 7 | as 6, keeper 0.8/1.6 um | 154 / 104 / 83 mV |
+| 8 | as 6, delay stages at L = 0.42 um | full chain: every row kept, `slow` 186 / 135 / 114 mV, distortion 118.9 ps at ss_hot; exits with IN toggling hung sel (R34) |
+| 9 | as 8, enable inverter 2/4 um (kept) | sel hangs at most 0.131 ns over the toggling exits at tt and fs_hot |
+
+Attempts on the lockout's time (R36), `pulses` at five corners unless a line says otherwise. The kept designs are committed: the stronger holding side and the enable inverter with the sg13_lv chain at 976068d, the RC timers at 57a17ad. The other attempts ran from working copies of ea25542 (1 to 11) and 976068d (12 to 18) and were not committed:
+
+| # | Change | Result |
+|---|---|---|
+| 10 | as 9, the lockout's second and third stages at L = 0.55 / 0.6 um | low runts gone at ss_hot and tt, but the gate load lengthened the other lockout: positive distortion 131.9 / 137.5 ps at ss_hot |
+| 11 | as 9, xd2p / xd3n narrower, 0.6/0.3 and 0.55/0.27 um, old core | 0.6/0.3: a low 0.5 ns pulse reaches 89.9% at tt; 0.55/0.27: the low 1 ns pulse 99.6 ps off at ss_hot |
+| 12 | 0.58/0.29 um with the new core (commit 976068d) | partial pulses 0 at tt, ss_hot and sf_cold, 25 at ff_hot and 23 at fs_hot; distortion 99.6 ps at ss_hot; exits' OUT dwell 1.418 ns at fs_hot |
+| 13 | 0.62/0.31 and 0.60/0.30 um, tt and ss_hot (and ff_hot, fs_hot for 0.62) | 0.62: distortion 66.7 ps at ss_hot, but a low 0.6 ns pulse at 89.6% at tt; 0.60: 81.3 ps and 92% |
+| — | ng pull-up pair 40 to 80 um (scratch copy, old core) | low 0.7 / 0.85 ns pulses at fs_hot reach 15% / 75% (were 18% / 65%); dead time at sf_cold −27 ps; dropped |
+| 14 | RC timers, timers into an SR latch of NAND gates, n-channel capacitance (deck trials) | ss_hot / fs_hot lockout ratio 1.30 / 1.32; the latch and driver took 0.45 to 0.66 ns |
+| 15 | weak-p NAND sense, stronger latch and driver, bypass; then inverter senses with Schmitt feedback; a p-channel gate as capacitance | ratios 1.20 to 1.27; one stalled hold at ss_hot |
+| 16 | resistor-loaded sense | ratios 0.93 to 0.98 / 0.97 to 1.17 |
+| 17 | tuned, timers on sel | every row met, but one partial pulse at ss_hot, undriven 0.449 ns at fs_hot, delay 1.8107 / 1.1405 ns |
+| 18 | timers from selb, retuned (kept) | every row met; partial pulses 0 at every corner |
+
+### The core's assist window
+
+About 78 ps of the 136 ps at ss_hot was the latch: when ab rose at the pulse's return, x was still low and x3 had risen only to about 25% of VDDH, so xb's assist was half open and fought xb's pull-down. The window device of each assist is now gated by the node's own second copy (x2 for x), so it shuts two stages after the node has risen, whatever the pulse does next; it also re-opens for a node that returns after a reversed flip, which was the re-arm's job, and takes the re-arm's place.
+
+| Device | Before | After |
+|---|---|---|
+| window device (xasx2, xasb2) | 12 um, gated by the opposite node's third copy (x3, xb3 at L = 1 um) | 24 um, gated by the node's own second copy |
+| re-arm (xrax, xraxb) | 12 um, gated by the node's own second copy | removed; the window device does it |
+| start device (xstx, xstb) | none | 6 um, gated by the opposite node's third copy, on for three fast stages after the opposite node falls |
+| x3, xb3 inverters | 0.8/2.1 um at L = 1 um | 0.5/1.3 um at L = 0.45 um |
+| detector capacitor (xdetc) | none | p-channel 5/2 um, gate on det, the rest on VDDH |
+
+Each attempt was drawn, extracted and run through `signoff sim signoff/spals.toml`, 1 and 2 from working copies of ea25542:
+
+| # | Change | Result |
+|---|---|---|
+| 1 | own-node window only, 24 um; x3 and xb3 removed | `pulses` at ss_hot: distortion 54.4 ps; `chain` at ss_hot void: x at 2.098 V at 3.45 ns, before the first edge |
+| 2 | as 1, with the 6 um start device and fast x3 and xb3 | 25 runs at five corners: every row met but `powerup_out` at sf_cold, 37.6% against 10% |
+| 3 | as 2, with the detector capacitor (kept, commit f696597) | every row met; distortion 49.3 ps at ss_hot with the old select |
+
+Side trials in copies of the signoff decks, with the core's netlist changed by hand: the old windows made fast (0.5/1.3 um at L = 0.45) gave 104.8 ps at ss_hot with the low 1 ns pulse 105 ps short; a start device from xb1 alone stopped x at 2.48 V after power-up; an 18 um window with the start device gave 65.2 ps; a 12 um start device left OUT at 14.7% in the sf_cold power-up; detector capacitors of 2/2 um (p-channel and n-channel) left 10.2 and 12.0%, 5/2 um 1.15%.
+
+- With the window shut by the node's own copy, a fast power-up left x half risen: both latch nodes sat near 1.8 V after the 0.3 ns VDDH ramp, x2 had already read x as high and shut x's window, and x climbed on its 0.5/1 um keeper (2.10 V at 3.45 ns at ss_hot). The start device finishes such a node.
+- In `powerup`'s slow ramp at sf_cold, det still lay near threshold while the four 10 um series devices lagged the ramp, and the latch settled by itself with xb high (OUT at 37.6% of VDDH at about 1.3 V of VDDH). The old core settled the right way only through the asymmetry of its old windows. The capacitor lifts det with VDDH, so the bias sets the latch from the start of the ramp; it adds no DC current.
+- The core is 102.3 × 25.0 um (was 100.3 × 25.0). x and xb now run between VDDL and det2, which do not switch; x3 and xb3 moved beside the x2 and xb2 track.
+
+Extracted capacitance, `signoff extract signoff/spals_core.toml spals_core` (sum of the capacitors on each net):
+
+| Net | Before (fF) | After (fF) |
+|---|---|---|
+| x / xb | 35.13 / 34.82 | 37.27 / 36.99 (0.76% apart) |
+| x2 / xb2 | 8.30 / 13.21 | 10.93 / 15.73 |
+| x3 / xb3 | 11.41 / 12.00 | 14.01 / 11.92 |
+| ax / axb | 10.10 / 10.18 | 12.09 / 12.09 |
+
+`signoff run signoff/spals_core.toml -j 2` on the new core: SIGNOFF PASS (DRC, LVS, spec 4 of 4 with `core_function` 99.997% at worst at ss_hot, fault 1 of 1); the rules script counts 0 LU.b and 0 wide-metal violations. Static current, `idle` at ff_hot with the old select: 1.632 uA with IN high and 1.242 uA with IN low (1.562 and 1.242 uA with the old core).
+
+### Benches
+
+| Bench | Stimulus | Prints |
+|---|---|---|
+| `slow` | IN ramps of 1, 10 and 100 ns (10 to 90%) up and down from 50 ohm; the 100 ns pair again with seeded noise of 50 mV peak to peak (uniform, a point every 1 ns, seed 20261226); a 10 ns pair that stops at 53% of VDDL for 20 ns with the same noise; 6 ns at the rail after each; 657.5 ns | extra_edges, vth_rise_pct and vth_fall_pct (IN where sel crosses VDDL/2 on the noiseless 100 ns ramps), hysteresis_mv, out_dwell_ns |
+| `slow_one` | one noiseless 100 ns ramp up and one down; 267 ns | the same; the planted hysteresis fault's deck |
+| `pulses` | lone pulses 10 ns apart: 0.10 to 0.32 ns in 20 ps steps, then 0.4, 0.5, 0.6, 0.8, 1, 1.5 and 2 ns, both signs; 398 ns | as before, with partial_pulses and out_dwell_ns |
+| `pulses_samples` | 0.10 to 0.32 ns in 20 ps steps and 1 ns, both signs, lone; 270 ns | the same; the 30 tt samples' deck |
+| `exits` | the ten ring-phase exits with IN low, then IN at 100 MHz with TEST_EN falling from 1.5 ns before IN's next edge to 0.5 ns after in 0.25 ns steps, at nine rising and nine falling edges | as before, with out_dwell_ns, toggling_exits and exits_moving_sel, and a table of every exit |
+| `exits_grid` (`make exits`) | the same timing in 50 ps steps, 82 exits | the same |
+
+- `slow` counts one IN crossing a ramp however often the noise recrosses VDDL/2, and an OUT that makes no edge on a ramp voids the figure. The held level, 53% of VDDL, lies inside the band at every corner (thresholds 50.6 to 55.0% at the narrowest). The noise PWL is generated by `python3 -m spals.slow --stimulus`, and a test checks it against its generator.
+- Thresholds are read on the noiseless 100 ns ramps, so sel's 0.2 to 0.3 ns delay moves IN by about 2 mV.
+- `pulses` now also checks that ng, pg and OUT hold still before each pulse after the first, so a pulse that starts while the answer to the one before is still moving voids the run.
+- `exits` chooses each TEST_EN pulse's length so that at tt the ring's last edge leaves sel opposite to what IN asks at the exit, mid-way between two ring edges (at least 0.3 ns from one), from a tt run's ring timing (sel's first edge 0.073 ns falling or 0.32 ns rising after TEST_EN, half periods 1.28 and 1.645 ns). The other corners' rings run at other periods, so fewer of their exits move sel; the bench prints how many.
+
+### Results
+
+`signoff sim signoff/spals.toml chain pulses exits pulse_one slow slow_one powerup --corner tt,ss_hot,ff_hot,sf_cold,fs_hot --samples 0 -j 8` at commit 976068d: the schematic with the extracted core, nominal samples.
+
+RESULTS_TABLE
+
+`make pulses` on the cells of commit 57a17ad, unchanged since (widths 0.1 to 2 ns of both signs at each corner, then a bisection to 10 ps where OUT first passes 10% and 90% of its swing toward the far rail; extracted core, no mismatch; 14 minutes on two cores beside other runs):
+
+| Corner | Positive: passes 10% / 90% from (ns) | Band (ps) | Negative: passes 10% / 90% from (ns) | Band (ps) | Longest OUT dwell (ns) |
+|---|---|---|---|---|---|
+| tt | 0.190 / 0.190 | 5 | 0.155 / 0.155 | 5 | 0.284 |
+| ss_hot | 0.275 / 0.275 | 5 | 0.220 / 0.220 | 5 | 0.477 (at 0.275 ns) |
+| ff_hot | 0.170 / 0.170 | 5 | 0.120 / 0.120 | 10 | 0.289 |
+| sf_cold | 0.240 / 0.240 | 10 | 0.170 / 0.170 | 5 | 0.217 |
+| fs_hot | 0.180 / 0.180 | 10 | 0.150 / 0.150 | 10 | 0.403 |
+
+Every band is within the 10 ps of R28 (the sweep's resolution), against 5 to 882 ps with the sg13_lv chain and the old core (see "Dense sweep and runt band"). No swept width leaves OUT between 10% and 90% of its swing, and OUT's longest excursion between 10% and 90% of VDDH is one edge at every width: 0.477 ns at ss_hot, against 1.403 ns there before.
+
+The dense grid of exits (`signoff sim signoff/spals.toml exits_grid` at the five corners, as `make exits` runs it, on the cells of commit 57a17ad; 82 exits from 1.5 ns before IN's next edge to 0.5 ns after in 50 ps steps, both directions, IN at 100 MHz):
+
+| Corner | Exits that move sel | Undriven (ns) | Gate transit (ns) | OUT dwell (ns) |
+|---|---|---|---|---|
+| tt | 82 | 0.136 | 0.302 | 0.285 |
+| ss_hot | 20 | 0.264 | 0.434 | 0.455 |
+| ff_hot | 40 | 0.114 | 0.342 | 0.288 |
+| sf_cold | 72 | 0.071 | 0.236 | 0.217 |
+| fs_hot | 72 | 0.475 | 0.439 | 0.402 |
+
+Every exit meets the undriven, gate-transit and dwell rows. The TEST_EN timing comes from the ring at tt, so at ss_hot and ff_hot, whose rings run at other periods, fewer exits move sel, and at the slow cold crossing none of the 18 exits of `exits` does; a timing for each corner's ring would need a deck per corner.
+
+### What the RC lockout costs
+
+- CPU: `pulses` at tt took 66.8 s against 54.6 s with the sg13_lv chain (`signoff sim ... -j 1`, the machine otherwise idle); the same cell with ideal resistors in place of rppd took 62.9 s, so about a third of the 22% is the resistor model and the rest the timers' own nodes. The other benches that hold the top grew by 20 to 34% in runs on a loaded machine (`testmode` at ss_hot 377 to 503 s).
+- Static current: `idle` at ff_hot gives 1.93 uA, against 1.66 uA with the chain, all of it leakage; each sense load is switched on only while its timer runs.
+- The exits' undriven time at fs_hot rose from 0.319 to 0.485 ns, 15 ps inside its row. TEST_EN falls 0.12 ns after the ring has pulled sel down (the IN-low exit at 17.5 ns); sel charges to about 0.7 V from the p-channel stack's inner nodes, the keeper and the selb device return it high within 0.5 ns while hold stays put, the latch sees a 0.3 ns pulse on a, and ng stays off for 0.485 ns. The chain shows the same sel behaviour with less undriven time; it is of R34's kind and not mended.
+- The senses trip near the n-channel threshold, so mismatch moves the lockout; only the tt samples were run.
+- The testgate will carry four rppd resistors (about 86 um of 0.5 um poly) and two 2 × 2 um gates when it is drawn; Magic writes rppd without some marker layers (a known gap of the kit's Magic set-up).
+
+### Planted faults
+
+- `tests/faults/hysteresis_keeper_width.patch` types the keeper ten times too narrow (0.1/0.2 um), as a slip of the unit might. Applied by hand to a copy of the select at five corners, `slow_one` gives 21.9, 33.9, −35.0 (four extra OUT edges), 51.3 and −14.8 mV at tt, ss_hot, ff_hot, sf_cold and fs_hot, against at least 100 mV: caught at every corner.
+- `tests/faults/lockout_hold_copy.patch` needed its context renewed for the new delay stages; on a patched copy it still leaves OUT's swing for one 2 ns pulse at 1.2e-5 to 1.8e-5% at every corner.
+- `tests/faults/assist_own_node.patch` now gates the x window from x3 in place of x2, in the schematic and the drawn core. On a patched copy (`make layout`, LVS matched) `chain` fails `function` at ss_hot (swing 0.0002%) and sf_cold (3e-8%); at the other corners the swing stays 100% and other rows break (tt delay 1.876 ns with 8.5 ps of dead time; fs_hot delay 2.648 ns, duty 61.9%).
+
+### Failures met
+
+- The toggling exits found the enable inverter's lag (R34) only once IN was toggling; with IN low, an exit never asks sel to move against the ring.
+- Feeding the wide selb devices from their own inverter split the pass-or-block decision into two loops of different speed (attempt 2); they sit on the keeper's selb node.
+- The delay change broke the lockout fault's patch context; faults that touch a cell now get their context checked with `git apply --check` whenever that cell changes.
+- Lone pulses raised the undriven time of one tt sample to 0.479 ns, against about 0.21 ns with pulses 3 ns apart, on the old select and core (R35's effect; not traced). With the new select and core it is SAMPLE_UNDRIVEN.
+- The first exits schedule assumed sel rises 0.10 ns after TEST_EN; a tt run showed 0.32 ns, and the constants now come from that run. A window of exactly −0.5 to +1.5 ns around each IN edge found only 16 of the 18 exits at ss_hot; it is 0.1 ns wider each side.
+- OUT's dwell on the low 1 ns pulse at ss_hot was 1.361 ns with the old select (85% of the swing), beyond R40's estimate of 1.26 ns; the longer lockout after a rising sel brings that pulse to 99% and its dwell under 0.45 ns.
+- The first RC timers used a sense loaded by a p-channel device: the RC was about even over the corners, but the sense, the latch and the driver after it ran 1.7 to 2 times slower at ss_hot, so the lockout still ran 1.2 to 1.3 times longer at ss_hot than at fs_hot. A resistor load trips the sense at a higher share of VDDL at ss_hot, which offsets them.
+- With a 0.5 um precharge and a larger capacitance, the rise timer's node recharged slowly at ss_hot, the hold driver's p-channel device was still on when its n-channel device turned on, and hold took 0.7 ns from 10% to 50%. The precharge is 2 um.
+- Timers driven from sel put 4 um more gate on it and moved the pass-or-block width: a −0.14 ns pulse at fs_hot left 0.449 ns undriven, a +0.28 ns pulse at ss_hot stopped at 76% of the swing, and the delay at ss_hot was 1.8107 ns. They now run from selb through their own inverter.
 
 ## Test loop
 
@@ -871,26 +1049,29 @@ The user time of one run varies by about ±10% with the machine's load, so the c
 
 Each bench's CPU time at its slowest corner is the user time of `signoff sim signoff/spals.toml BENCH --corner CORNER --samples 0 -j 1` with the final deck, from the trials above; `logic` and `flow` run once. CI's runs count the corners, the mismatch samples and the planted faults that rerun the bench.
 
-| Bench | Slowest corner | CPU before (s) | CPU now (s) | Runs in CI | CPU in CI (s) |
+| Bench | Slowest corner | CPU (s) | Runs in CI | CPU in CI (s) | Change for clean edges |
 |---|---|---|---|---|---|
-| testmode | sf_cold | 723 | 670 | 5 corners | 2,799 (the five corners' own times) |
-| chain | tt | 30 | 32 | 5 corners, 30 tt and 30 sf_cold samples, 5 of the assist fault | 2,240 |
-| pulses | sf_cold | 53 | 38 | 5 corners, 30 tt samples | 1,344 |
-| model | tt | 100 | 104 | 5 corners, 5 of the output pull-up fault | 1,040 |
-| idle | sf_cold | 17 | 23 | ff_hot, 30 ff_hot samples | 722 |
-| wake | tt | 314 | 302 | tt and ss_hot | 604 |
-| exits | tt | 44 | 47 | 5 corners | 237 |
-| logic | one run | 78 | 78 | 1, and 1 of the window fault | 156 |
-| pulse_one | sf_cold | 5.3 | 5.0 | 5 corners, 5 of the lockout fault | 50 |
-| flow | one run | 41 | 41 | 1 | 41 |
-| powerup | sf_cold | 8.8 | 6.3 | 5 corners | 32 |
-| core (drawn core's configuration) | fs_hot | 11.6 | 4.7 | 5 corners | 24 |
-| core's extraction, DRC, LVS, rules and tie fault | | | | 1 each | about 30 |
-| Total | | | | | about 9,320 |
+| testmode | sf_cold | 869 (was 670) | 5 corners | about 3,600 (was 2,799) | the RC lockout's timers run on every ring edge |
+| chain | tt | 20 (was 32) | 5 corners, 30 tt and 30 sf_cold samples, 5 of the assist fault | 1,400 (was 2,240) | 44 ns run in place of 74 ns |
+| pulses_samples | tt | 41 nominal, 39 a sample | 30 tt samples | 1,174 | new: the samples' short deck |
+| model | tt | 98 | 5 corners, 5 of the output pull-up fault | 1,000 | none |
+| exits | sf_cold | 145 (was 47) | 5 corners | 724 (was 237) | 18 exits with IN toggling |
+| idle | sf_cold | 23 | ff_hot, 30 ff_hot samples | 722 | none |
+| wake | tt | 302 | tt and ss_hot | 604 | none |
+| pulses | sf_cold | 53 (was 38) | 5 corners | 264 (was 1,344 with the samples) | lone pulses, 1 ns step cap; samples moved to pulses_samples |
+| logic | one run | 78 | 1, and 1 of the window fault | 156 | none |
+| slow | sf_cold | 16.2 | 5 corners | 79 | new |
+| pulse_one | sf_cold | 5.0 | 5 corners, 5 of the lockout fault | 50 | none |
+| slow_one | fs_hot | 4.8 | 5 corners, 5 of the hysteresis fault | 48 | new |
+| flow | one run | 41 | 1 | 41 | none |
+| powerup | sf_cold | 6.3 | 5 corners | 32 | none |
+| core (drawn core's configuration) | fs_hot | 4.7 | 5 corners | 24 | none |
+| core's extraction, DRC, LVS, rules and tie fault | | | 1 each | about 30 | none |
+| Total | | | | about 9,150 (was 9,320) | |
 
-The power-up start's own cost, with the old step caps: about +2 s a `chain` run (28.3 s against 26.3 s at tt), +25 s an `idle` run for its longer low state (42 s against 17 s), and within the ±10% of load on the others; about +900 CPU-s over CI, almost all of it the 31 `idle` runs. The step caps took back about 800 CPU-s (`idle` 580, `pulses` 150, the core's bench 40), and testmode's shorter run and DONE edge about 280.
+The new lines come from one run of each bench at its slowest corner (`signoff sim ... -j 1`, user time, on a machine shared with other runs, so about ±10%); chain's 20 s is one tt run at load 8.5 to 9.7 on eight cores. The shorter chain run pays for the samples' short deck, the toggling exits and `slow`: the 44 ns run has eight IN edges, five of them measured, and gave every figure of the 74 ns run within 0.05 ps and 0.1% at the five corners.
 
-At the packing that signoff reaches on 8 cores (about 7.5 busy on average) the total is about 21 minutes, and on two cores about 78 minutes, inside the 120 minutes that a CI run may take. The longest single run, `testmode` at sf_cold, sets the floor of CI's time on 8 cores.
+At the packing that signoff reaches on 8 cores (about 7.5 busy on average) the total is about 20 minutes, and on two cores about 76 minutes, inside the 120 minutes that a CI run may take. The longest single run, `testmode` at sf_cold, sets the floor of CI's time on 8 cores.
 
 ### Time-outs
 
@@ -898,11 +1079,12 @@ signoff stops a bench's run after 30 minutes unless the bench sets `minutes`. A 
 
 | Bench | CPU at its slowest corner (s) | Time-out | Ratio |
 |---|---|---|---|
-| testmode | 670 | `minutes = 45` | 4.0 |
+| testmode | 869 (670 before the RC lockout) | `minutes = 50` (was 45) | 3.5 |
 | testcurrent (outside CI) | about 1,000 at the fast cold crossing | `minutes = 60` | 3.6 |
 | wake | 302 | 30 minutes | 6.0 |
 | model | 104 | 30 minutes | 17 |
-| every other bench | under 80 | 30 minutes | over 20 |
+| exits | 145 | 30 minutes | 12 |
+| every other bench | under 60 | 30 minutes | over 30 |
 
 ### CI time
 
