@@ -218,7 +218,7 @@ The built macro was read with its netlists and with short decks around the extra
    * - R28
      - A row of at most zero runt pulses cannot hold: OUT's peak is continuous in the pulse width, so some band of widths leaves a runt on every part, and where a sweep lands in it is luck. At that width both output gates can be part on, which the undriven time does not count.
      - the row is flaky or unmeetable
-     - The lockout's keeper and first delay inverter make the pass-or-block decision, and the rows are the undriven time and the longest time either output gate spends between 10% and 90% of VDDH in one excursion. The band is within the 10 ps budget at sf_cold and for positive pulses at tt and ss_hot, but a passed pulse is only stretched to the lockout time, which is shorter than a full OUT swing needs elsewhere: the band is 45 to 882 ps there (design notes, "Dense sweep and runt band"), a miss recorded but not gated.
+     - The lockout's keeper and first delay inverter make the pass-or-block decision, and the rows are the undriven time and the longest time either output gate spends between 10% and 90% of VDDH in one excursion. The band is within the 10 ps budget at sf_cold and for positive pulses at tt and ss_hot, but a passed pulse is only stretched to the lockout time, which is shorter than a full OUT swing needs elsewhere: the band was 45 to 882 ps there (design notes, "Dense sweep and runt band"). With the RC lockout of R36 every band is within 10 ps, and the rows partial_pulses and out_dwell gate it.
      - rows gate_transit and gate_transit_mismatch; the runt band from ``make pulses``, recorded in the design notes
 
 Findings on the pulse repair and the logic's power-down
@@ -284,7 +284,7 @@ The pulse repair and the power-down were read with short decks around the extrac
      - Neither CPU nor the new benches were budgeted: today's CI was about 10,300 CPU-s, and the power-up start, lone pulses, timed exits and a ``slow`` bench would bring it near 15,900, past 120 minutes on two cores.
      - CI misses its aim, and fails on a small machine
      - A table of each bench's CPU, runs and total in the design notes, each change showing its line first; the total under 10,000 CPU-s; coarser step caps where no figure moves; faults on short decks.
-     - the CPU table in the design notes ("Sign-off runs"); ``.ci/run``'s printed time
+     - the CPU table in the design notes ("Sign-off runs"); ``.ci/run``'s printed time and CPU. The RC lockout of R36 took CI to about 11,000 CPU-s and 2029 s, over both aims (design notes, "CI time"); not yet mended.
    * - R43
      - A time-out of twice a bench's CPU leaves too little room for the 1.7 times that a loaded machine stretched ``testmode``.
      - CI verdict still depends on load

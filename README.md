@@ -20,7 +20,7 @@ The chain is a select with positive hysteresis and a minimum-pulse lockout timed
 
 ## Results
 
-Figures from the `signoff run signoff/spals.toml` of the CI run (`.ci/run` in a fresh clone with an empty HOME, commit afe5009), at the five corners (tt, ss_hot, ff_hot, sf_cold, fs_hot), with 30 fixed-seed mismatch samples at tt, at ff_hot for the static current and, for the sf_cold rows, at sf_cold. The Netlist column says what each row simulated:
+Figures from the `signoff run signoff/spals.toml` of the CI run (`.ci/run` in a fresh clone with an empty HOME, commit 0295562), at the five corners (tt, ss_hot, ff_hot, sf_cold, fs_hot), with 30 fixed-seed mismatch samples at tt, at ff_hot for the static current and, for the sf_cold rows, at sf_cold. The Netlist column says what each row simulated:
 
 - "extracted core": the core extracted from its drawn layout (capacitance only), with the other blocks on schematic with estimated wire loads; signoff's own status column says "met on the schematic" for that reason. The test-mode rows run the RTL in ngspice through d_cosim with it.
 - "model": the Verilog-A model, fitted at the same corner from runs of each block alone, and compared with the whole chain on the extracted core.
@@ -28,41 +28,51 @@ Figures from the `signoff run signoff/spals.toml` of the CI run (`.ci/run` in a 
 
 | Row | Limit | Worst figure | Where | Netlist | Status |
 |---|---|---|---|---|---|
-| Propagation delay into 2 pF | at most 2.0 ns | 1.780 ns | ss_hot | extracted core | met |
-| Duty cycle at 100 MHz | 45 to 55% | 50.37% | ss_hot | extracted core | met |
-| Duty cycle, 30 mismatch samples | 45 to 55% | 50.43% | tt sample 23 | extracted core | met |
+| Propagation delay into 2 pF | at most 2.0 ns | 1.805 ns | ss_hot | extracted core | met |
+| Duty cycle at 100 MHz | 45 to 55% | 50.21% | tt | extracted core | met |
+| Duty cycle, 30 mismatch samples | 45 to 55% | 50.29% | tt sample 8 | extracted core | met |
 | OUT rise time, 10 to 90% | at most 0.8 ns | 0.432 ns | ss_hot | extracted core | met |
 | OUT fall time, 90 to 10% | at most 0.8 ns | 0.377 ns | ss_hot | extracted core | met |
-| Static current | at most 5 uA | 1.562 uA | ff_hot | extracted core, logic as the kit's cells from the flow's netlist, powered down | met |
-| Power at 100 MHz into 2 pF | at most 7 mW | 4.86 mW | tt | extracted core | met |
-| Ring start after TEST_EN | at most 20 ns | 1.72 ns | ss_hot | extracted core with the RTL | met |
-| Count error | within ±1 count | -0.87 | ss_hot | extracted core with the RTL | met |
+| Static current | at most 5 uA | 1.928 uA | ff_hot | extracted core, logic as the kit's cells from the flow's netlist, powered down | met |
+| Power at 100 MHz into 2 pF | at most 7 mW | 4.918 mW | tt | extracted core | met |
+| Ring start after TEST_EN | at most 20 ns | 1.760 ns | ss_hot | extracted core with the RTL | met |
+| Count error | within ±1 count | 0.43 | ff_hot | extracted core with the RTL | met |
 | OUT swings rail to rail and follows IN, typical and every corner | at least 90% | 100% | every corner | extracted core | met |
-| Static current, 30 mismatch samples | at most 5 uA (the design's own budget: 4.0 uA) | 1.652 uA | ff_hot sample 2 | extracted core, logic as the kit's cells, powered down | met (project row), and within the budget |
+| Static current, 30 mismatch samples | at most 5 uA (the design's own budget: 4.0 uA) | 2.032 uA | ff_hot sample 5 | extracted core, logic as the kit's cells, powered down | met (project row), and within the budget |
 | Flops not cleared when the window opens, logic waking from power-down | 0 | 0 | tt and ss_hot | extracted core, logic as the kit's cells | met (project row) |
-| OUT during the VDDH ramp with VDDL at 0 | at most 10% of VDDH | 1.13% | ss_hot | extracted core | met (project row) |
+| OUT during the VDDH ramp with VDDL at 0 | at most 10% of VDDH | 1.23% | ss_hot | extracted core | met (project row) |
 | ng and pg after the ramp, and after VDDL is lost | at least 90% of VDDH | 100% | every corner | extracted core | met (project rows) |
-| Dead time at the output gates | at least 50 ps | 56.3 ps | sf_cold | extracted core | met (project row) |
-| Dead time, 30 mismatch samples at tt | at least 50 ps | 80.2 ps | tt sample 24 | extracted core | met (project row) |
-| Crowbar charge per edge | under 5% of 2 pF × VDDH | 4.02% | ff_hot | extracted core | met (project row) |
-| Crowbar charge, 30 mismatch samples | under 5% | 3.42% | tt sample 4 | extracted core | met (project row) |
+| Dead time at the output gates | at least 50 ps | 62.0 ps | sf_cold | extracted core | met (project row) |
+| Dead time, 30 mismatch samples at tt | at least 50 ps | 79.5 ps | tt sample 18 | extracted core | met (project row) |
+| Crowbar charge per edge | under 5% of 2 pF × VDDH | 4.01% | ff_hot | extracted core | met (project row) |
+| Crowbar charge, 30 mismatch samples | under 5% | 3.41% | tt sample 18 | extracted core | met (project row) |
 | Shoot-through charge per edge | under 1% of 2 pF × VDDH | 0.0064% | ff_hot | extracted core | met (project row) |
-| Rising latch node, 50 to 90% of VDDH | at most 1 ns | 0.258 ns | ss_hot | extracted core | met (project row) |
-| Both output devices off after an IN pulse of 0.1 to 2 ns | at most 0.5 ns | 0.415 ns | fs_hot | extracted core | met (project row) |
-| The same, 30 mismatch samples | at most 0.5 ns | 0.210 ns | tt sample 12 | extracted core | met (project row) |
-| Output gate between 10 and 90% of VDDH in one excursion, same pulses | at most 1 ns | 0.659 ns | ss_hot | extracted core | met (project row) |
-| The same, 30 mismatch samples | at most 1 ns | 0.441 ns | tt sample 2 | extracted core | met (project row) |
-| Width change of IN pulses from 1 ns | at most 100 ps | 136.0 ps | ss_hot | extracted core | missed, pending |
-| The same, 30 mismatch samples | at most 100 ps | 54.1 ps | tt sample 23 | extracted core | met (project row) |
-| Both output devices off after TEST_EN falls, ten ring phases | at most 0.5 ns | 0.202 ns | ss_hot | extracted core | met (project row) |
-| Output gate between 10 and 90% of VDDH, same exits | at most 1 ns | 0.597 ns | tt | extracted core | met (project row) |
+| Rising latch node, 50 to 90% of VDDH | at most 1 ns | 0.266 ns | ss_hot | extracted core | met (project row) |
+| Both output devices off after an IN pulse of 0.1 to 2 ns | at most 0.5 ns | 0.264 ns | ss_hot | extracted core | met (project row) |
+| The same, 30 mismatch samples | at most 0.5 ns | 0.139 ns | tt sample 19 | extracted core | met (project row) |
+| Output gate between 10 and 90% of VDDH in one excursion, same pulses | at most 1 ns | 0.436 ns | ss_hot | extracted core | met (project row) |
+| The same, 30 mismatch samples | at most 1 ns | 0.305 ns | tt sample 14 | extracted core | met (project row) |
+| Width change of IN pulses from 1 ns | at most 100 ps | 66.7 ps | ss_hot | extracted core | met (project row) |
+| The same, 30 mismatch samples | at most 100 ps | 50.9 ps | tt sample 8 | extracted core | met (project row) |
+| Both output devices off after TEST_EN falls, ten ring phases with IN low and 18 exits with IN toggling | at most 0.5 ns | 0.485 ns | fs_hot | extracted core | met (project row) |
+| Output gate between 10 and 90% of VDDH, same exits | at most 1 ns | 0.439 ns | fs_hot | extracted core | met (project row) |
 | OUT swing for one 2 ns IN pulse (the lockout fault's row) | at least 90% | 105.7% | ss_hot | extracted core | met (project row) |
-| Delay at typical (stretch) | at most 1.2 ns | 1.122 ns | tt | extracted core | met |
-| Model delay error against transistors | at most 10% | 2.01% | ff_hot | model against extracted core | met |
-| Model's propagation delay | at most 2.0 ns | 1.770 ns | ss_hot | model | met (project row) |
-| Model's duty at 100 MHz, worst pulse of a PRBS-11 record | 45 to 55% | 50.43% | ss_hot | model | met (project row) |
-| Model's ring period against transistors | at most 5% | 1.44% | ss_hot | model against extracted core | met (project row) |
-| Duty at 200 MHz on the model (stretch) | 45 to 55% | 50.88% | ss_hot | model | met |
+| IN hysteresis, noiseless 100 ns ramps | at least 100 mV | 113.6 mV | ff_hot | extracted core | met (project row) |
+| IN thresholds, rising and falling, share of VDDL | 30 to 70% | 66.77% | sf_cold | extracted core | met (project rows) |
+| Extra OUT edges on IN ramps of 1 to 100 ns, noisy and held in the band | at most 0 | 0 | every corner | extracted core | met (project row) |
+| OUT between 10 and 90% of VDDH in one excursion, same ramps | at most 1.3 ns | 0.432 ns | ss_hot | extracted core | met (project row) |
+| Hysteresis on one slow ramp each way (the hysteresis fault's row) | at least 100 mV | 113.6 mV | ff_hot | extracted core | met (project row) |
+| IN pulses leaving OUT between 10 and 90% of its swing, lone pulses of 0.1 to 2 ns | at most 1 | 0 | every corner | extracted core | met (project row) |
+| The same, 30 mismatch samples | at most 1 | 0 | every sample | extracted core | met (project row) |
+| OUT between 10 and 90% of VDDH in one excursion, same pulses | at most 1.3 ns | 0.456 ns | ss_hot | extracted core | met (project row) |
+| The same, 30 mismatch samples | at most 1.3 ns | 0.288 ns | tt sample 14 | extracted core | met (project row) |
+| OUT between 10 and 90% of VDDH in one excursion, same exits | at most 1.3 ns | 0.455 ns | ss_hot | extracted core | met (project row) |
+| Delay at typical (stretch) | at most 1.2 ns | 1.136 ns | tt | extracted core | met |
+| Model delay error against transistors | at most 10% | 1.90% | ff_hot | model against extracted core | met |
+| Model's propagation delay | at most 2.0 ns | 1.795 ns | ss_hot | model | met (project row) |
+| Model's duty at 100 MHz, worst pulse of a PRBS-11 record | 45 to 55% | 50.30% | ss_hot | model | met (project row) |
+| Model's ring period against transistors | at most 5% | 2.07% | ss_hot | model against extracted core | met (project row) |
+| Duty at 200 MHz on the model (stretch) | 45 to 55% | 50.63% | ss_hot | model | met |
 | Logic bench failures | 0 | 0 | one run | RTL in d_cosim around the model | met |
 | Outputs unknown after reset | 0 | 0 | one run | RTL in Icarus | met |
 | Outputs unknown after reset, routed netlist | 0 | 0 | one run | routed logic with the kit's cell Verilog | met (project row) |
@@ -71,16 +81,16 @@ Figures from the `signoff run signoff/spals.toml` of the CI run (`.ci/run` in a 
 | Routing violations of the logic | 0 | 0 | one run | routed logic | met |
 | Cells differing from the committed logic netlist | 0 | 0 | one run | routed logic | met (project row) |
 | OUT swing, 30 mismatch samples at sf_cold | at least 90% | 100% | every sample | extracted core | met (project row) |
-| Dead time, 30 mismatch samples at sf_cold | at least 50 ps | 53.9 ps | sf_cold sample 27 | extracted core | met (project row) |
+| Dead time, 30 mismatch samples at sf_cold | at least 50 ps | 59.0 ps | sf_cold sample 13 | extracted core | met (project row) |
 
 The drawn core has a configuration of its own, `signoff/spals_core.toml`. Its CI run gives DRC zero errors in the kit's deck, an LVS match, and `core_function` met at every corner. The project's own rules script counts 0 LU.b and 0 wide-metal violations on the GDS. The core is 102.3 × 25.0 um.
 
 | Configuration | Last line of its CI run |
 |---|---|
-| signoff/spals.toml | SIGNOFF OPEN (spec 45 of 46 items, the other on the pending list; faults 4 of 4), in the CI run of commit afe5009, 1393 s, and of 5f5edd9 (a refactor of the start-state check), 1339 s, with every figure the same |
+| signoff/spals.toml | SIGNOFF PASS (spec 57 of 57 items, faults 5 of 5), in the CI run of commit 0295562, 2029 s |
 | signoff/spals_core.toml | SIGNOFF PASS (DRC, LVS, spec 4 of 4, fault 1 of 1), in the same run |
 
-The figures above are from the CI run of afe5009, alone on eight cores, whose `.ci/run` took 1393 s (about 9,300 CPU-s, design notes, "CPU budget"). Every bench that holds the top starts from its own power-up, with no operating point, and its measurement checks the start state before the first stimulus, so every one of the 120 mismatch runs ran. `signoff/pending` holds one row: the width change of a 1 ns pulse at ss_hot (136.0 ps against 100 ps, five attempts in the design notes). With that row listed, the macro's configuration ends SIGNOFF OPEN, not PASS; only SIGNOFF PASS is signed off. Thin margins: the count error at ss_hot (−0.87 of ±1, which the place of the bench's window against the ring's phase sets, design notes, "The cost of testmode"), the counter's setup slack (26 ps at a 1.25 ns clock), the dead time at sf_cold (56.3 ps, and 53.9 ps on sample 27, against 50 ps) and the undriven time at fs_hot (0.415 ns against 0.5 ns). Crossings outside CI, the segment delays, the model's fit, the pulse sweep and the flow's settings are in the design notes.
+The figures above are from the CI run of 0295562, alone on eight cores. Its `.ci/run` took 2029 s, over the 30 minutes that CI aims at, and 11,020 CPU-s (user and system, printed by `.ci/run`), over the 10,000 CPU-s of the design notes' budget: the select's RC timers made every bench that holds the top a fifth to a third dearer, and the planted fault on the output pair reruns the model bench at the five corners one after another, 625 s at the end of the run (design notes, "CPU budget" and "CI time"). Every bench that holds the top starts from its own power-up, with no operating point, and its measurement checks the start state before the first stimulus. `signoff/pending` is empty, so the macro's configuration ends SIGNOFF PASS; only SIGNOFF PASS is signed off. Thin margins: the undriven time after a TEST_EN exit at fs_hot (0.485 ns against 0.5 ns), the delay at ss_hot (1.805 ns against the 2.0 ns row and the design's 1.82 ns budget), the hysteresis at ff_hot (114 mV against 100 mV), the dead time at the fast cold crossing (57.7 ps against 50 ps) and the counter's setup slack (26 ps at a 1.25 ns clock). Crossings outside CI, the segment delays, the model's fit, the pulse sweep, the exits grid and the flow's settings are in the design notes.
 
 ## Ports
 
@@ -124,7 +134,7 @@ make
 make test
 ```
 
-`make` creates the Python environment `build/venv` from `requirements.txt` (numpy, scipy, pytest, klayout, matplotlib) with `/usr/bin/python3`, builds the RTL, the drawn core's GDS and the compiled model, then simulates the chain at typical and prints its table. Every make target puts `build/venv/bin` first on the PATH, since the benches' scripts run `python3 -m spals...`. `make test` is the test command: the Python tests (`make pytest` alone), then `signoff run` on each configuration in `signoff/`, side by side, about 23 minutes on eight cores and about 9,300 CPU-s in all (the `flow` bench runs the stock flow inside it); by that budget a machine of two cores needs about 80 minutes. `.ci/run` installs make and python3-venv where they are missing, checks the tools, and runs `make test`.
+`make` creates the Python environment `build/venv` from `requirements.txt` (numpy, scipy, pytest, klayout, matplotlib) with `/usr/bin/python3`, builds the RTL, the drawn core's GDS and the compiled model, then simulates the chain at typical and prints its table. Every make target puts `build/venv/bin` first on the PATH, since the benches' scripts run `python3 -m spals...`. `make test` is the test command: the Python tests (`make pytest` alone), then `signoff run` on each configuration in `signoff/`, side by side, about 34 minutes on eight cores and about 11,000 CPU-s in all (the `flow` bench runs the stock flow inside it); a machine of two cores needs about 95 minutes. `.ci/run` installs make and python3-venv where they are missing, checks the tools, and runs `make test`.
 
 While designing, `signoff sim signoff/spals.toml BENCH --corner CORNER` runs one bench at one corner; run it from a shell with `build/venv/bin` first on the PATH, and after a change to the RTL, the core's script or the model run `make rtl layout model` first, since signoff simulates what they built. Other targets:
 

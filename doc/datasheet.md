@@ -84,45 +84,56 @@ The crossings run only `chain`, `testmode`, `pulses` and `exits` (`make -k -j3 c
 
 | Parameter | Min | Typ | Max | Unit | Over | Limit | Source |
 |---|---|---|---|---|---|---|---|
-| Propagation delay, IN to OUT into 2 pF | 0.779 (ff_cold) | 1.122 | 1.780 (ss_hot) | ns | 5 corners, 3 crossings | at most 2; at most 1.2 at tt (stretch) | extracted core |
+| Propagation delay, IN to OUT into 2 pF | 0.787 (ff_cold) | 1.136 | 1.805 (ss_hot) | ns | 5 corners, 3 crossings | at most 2; at most 1.2 at tt (stretch) | extracted core |
 | OUT rise time, 10 to 90% | 0.200 (ff_cold) | 0.284 | 0.432 (ss_hot) | ns | 5 corners, 3 crossings | at most 0.8 | extracted core |
 | OUT fall time, 90 to 10% | 0.171 (ff_cold) | 0.242 | 0.377 (ss_hot) | ns | 5 corners, 3 crossings | at most 0.8 | extracted core |
-| Duty cycle at 100 MHz | 50.13 (ff_hot_low) | 50.30 | 50.37 (ss_hot) | % | 5 corners, 3 crossings | 45 to 55 | extracted core |
-| Duty cycle at 100 MHz | 50.19 (tt sample 16) | 50.31 | 50.43 (tt sample 23) | % | 30 samples at tt | 45 to 55 | extracted core |
+| Duty cycle at 100 MHz | 49.93 (ff_hot_low) | 50.21 | 50.23 (ss_cold) | % | 5 corners, 3 crossings | 45 to 55 | extracted core |
+| Duty cycle at 100 MHz | 50.12 (tt sample 13) | 50.20 | 50.29 (tt sample 8) | % | 30 samples at tt | 45 to 55 | extracted core |
 | OUT swing at 100 MHz, share of VDDH | 100.0 (tt) | 100.0 | 100.0 (tt) | % | 5 corners, 3 crossings | at least 90 | extracted core |
 | OUT swing at 100 MHz, share of VDDH | 100.0 (sf_cold sample 1) | 100.0 | 100.0 (sf_cold sample 1) | % | 30 samples at sf_cold | at least 90 (project) | extracted core |
-| Power at 100 MHz into 2 pF | 3.889 (ss_cold) | 4.857 | 5.930 (ff_cold) | mW | tt, 3 crossings | at most 7 at tt | extracted core |
-| Static current, VDDL and VDDH | 1.562 (ff_hot) |  | 1.562 (ff_hot) | uA | ff_hot only | at most 5 at ff_hot | extracted core, logic as the kit's cells from the flow's netlist |
-| Static current, VDDL and VDDH | 1.483 (ff_hot sample 4) | 1.569 | 1.652 (ff_hot sample 2) | uA | 30 samples at ff_hot | at most 5 (project) | extracted core, logic as the kit's cells from the flow's netlist |
-| Dead time at the output gates | 56.27 (sf_cold) | 81.33 | 123.6 (ss_hot) | ps | 5 corners, 3 crossings | at least 50 (project) | extracted core |
-| Dead time at the output gates | 80.16 (tt sample 24) | 81.64 | 83.53 (tt sample 15) | ps | 30 samples at tt | at least 50 (project) | extracted core |
-| Dead time at the output gates | 53.91 (sf_cold sample 27) | 56.23 | 58.67 (sf_cold sample 13) | ps | 30 samples at sf_cold | at least 50 (project) | extracted core |
-| Crowbar charge per edge, share of 2 pF × VDDH | 2.886 (ss_cold) | 3.386 | 4.016 (ff_hot) | % | 5 corners, 3 crossings | at most 5 (project) | extracted core |
-| Crowbar charge per edge, share of 2 pF × VDDH | 3.354 (tt sample 21) | 3.385 | 3.422 (tt sample 4) | % | 30 samples at tt | at most 5 (project) | extracted core |
-| Shoot-through charge per edge, share of 2 pF × VDDH | 5.9e-09 (ss_cold) | 1.2e-05 | 6.4e-03 (ff_hot) | % | 5 corners, 3 crossings | at most 1 (project) | extracted core |
-| Shoot-through charge per edge, share of 2 pF × VDDH | 1.1e-05 (tt sample 15) | 1.2e-05 | 1.2e-05 (tt sample 21) | % | 30 samples at tt | at most 1 (project) | extracted core |
-| Rising latch node, 50 to 90% of VDDH | 0.112 (ff_cold) | 0.163 | 0.258 (ss_hot) | ns | 5 corners, 3 crossings | at most 1 (project) | extracted core |
-| Both output devices off after an IN pulse, 0.1 to 2 ns | 0.072 (sf_cold) | 0.196 | 0.415 (fs_hot) | ns | 5 corners, 3 crossings | at most 0.5 (project) | extracted core |
-| Both output devices off after an IN pulse, 0.1 to 2 ns | 0.192 (tt sample 9) | 0.197 | 0.210 (tt sample 12) | ns | 30 samples at tt | at most 0.5 (project) | extracted core |
-| Output gate between 10 and 90% of VDDH, one excursion after an IN pulse | 0.239 (sf_cold) | 0.401 | 0.659 (ss_hot) | ns | 5 corners, 3 crossings | at most 1 (project) | extracted core |
-| Output gate between 10 and 90% of VDDH, one excursion after an IN pulse | 0.368 (tt sample 28) | 0.394 | 0.441 (tt sample 2) | ns | 30 samples at tt | at most 1 (project) | extracted core |
-| Width change of IN pulses from 1 ns | 17.30 (ff_cold) | 41.39 | 136.0 (ss_hot) | ps | 5 corners, 3 crossings | at most 100 (project) | extracted core |
-| Width change of IN pulses from 1 ns | 29.19 (tt sample 16) | 42.32 | 54.08 (tt sample 23) | ps | 30 samples at tt | at most 100 (project) | extracted core |
-| Both output devices off after TEST_EN falls | 0.071 (ff_cold) | 0.120 | 0.202 (ss_hot) | ns | 5 corners, 3 crossings | at most 0.5 (project) | extracted core |
-| Output gate between 10 and 90% of VDDH after TEST_EN falls | 0.226 (ff_cold) | 0.597 | 0.597 (tt) | ns | 5 corners, 3 crossings | at most 1 (project) | extracted core |
+| Power at 100 MHz into 2 pF | 3.931 (ss_cold) | 4.918 | 6.013 (ff_cold) | mW | tt, 3 crossings | at most 7 at tt | extracted core |
+| Static current, VDDL and VDDH | 1.928 (ff_hot) |  | 1.928 (ff_hot) | uA | ff_hot only | at most 5 at ff_hot | extracted core, logic as the kit's cells from the flow's netlist |
+| Static current, VDDL and VDDH | 1.873 (ff_hot sample 9) | 1.936 | 2.032 (ff_hot sample 5) | uA | 30 samples at ff_hot | at most 5 (project) | extracted core, logic as the kit's cells from the flow's netlist |
+| Dead time at the output gates | 57.71 (ff_cold) | 81.45 | 124.1 (ss_hot) | ps | 5 corners, 3 crossings | at least 50 (project) | extracted core |
+| Dead time at the output gates | 79.48 (tt sample 18) | 81.71 | 83.26 (tt sample 24) | ps | 30 samples at tt | at least 50 (project) | extracted core |
+| Dead time at the output gates | 58.97 (sf_cold sample 13) | 62.68 | 66.55 (sf_cold sample 15) | ps | 30 samples at sf_cold | at least 50 (project) | extracted core |
+| Crowbar charge per edge, share of 2 pF × VDDH | 2.872 (ss_cold) | 3.374 | 4.005 (ff_hot) | % | 5 corners, 3 crossings | at most 5 (project) | extracted core |
+| Crowbar charge per edge, share of 2 pF × VDDH | 3.329 (tt sample 23) | 3.369 | 3.407 (tt sample 18) | % | 30 samples at tt | at most 5 (project) | extracted core |
+| Shoot-through charge per edge, share of 2 pF × VDDH | 5.8e-09 (ss_cold) | 1.2e-05 | 6.4e-03 (ff_hot) | % | 5 corners, 3 crossings | at most 1 (project) | extracted core |
+| Shoot-through charge per edge, share of 2 pF × VDDH | 1.1e-05 (tt sample 26) | 1.2e-05 | 1.2e-05 (tt sample 22) | % | 30 samples at tt | at most 1 (project) | extracted core |
+| Rising latch node, 50 to 90% of VDDH | 0.116 (ff_cold) | 0.168 | 0.266 (ss_hot) | ns | 5 corners, 3 crossings | at most 1 (project) | extracted core |
+| Both output devices off after an IN pulse, 0.1 to 2 ns | 0.075 (ff_cold) | 0.135 | 0.264 (ss_hot) | ns | 5 corners, 3 crossings | at most 0.5 (project) | extracted core |
+| Both output devices off after an IN pulse, 0.1 to 2 ns | 0.129 (tt sample 13) | 0.135 | 0.139 (tt sample 19) | ns | 30 samples at tt | at most 0.5 (project) | extracted core |
+| Output gate between 10 and 90% of VDDH, one excursion after an IN pulse | 0.225 (ff_cold) | 0.301 | 0.436 (ss_hot) | ns | 5 corners, 3 crossings | at most 1 (project) | extracted core |
+| Output gate between 10 and 90% of VDDH, one excursion after an IN pulse | 0.298 (tt sample 21) | 0.301 | 0.305 (tt sample 14) | ns | 30 samples at tt | at most 1 (project) | extracted core |
+| Width change of IN pulses from 1 ns | 11.76 (ff_cold) | 43.75 | 72.69 (ss_cold) | ps | 5 corners, 3 crossings | at most 100 (project) | extracted core |
+| Width change of IN pulses from 1 ns | 33.03 (tt sample 13) | 42.90 | 50.90 (tt sample 8) | ps | 30 samples at tt | at most 100 (project) | extracted core |
+| Both output devices off after TEST_EN falls | 0.071 (sf_cold) | 0.136 | 0.485 (fs_hot) | ns | 5 corners, 3 crossings | at most 0.5 (project) | extracted core |
+| IN pulses with OUT stopped between 10 and 90% of its swing | 0.000 (tt) | 0.000 | 0.000 (tt) |  | 5 corners, 3 crossings | at most 1 (project) | extracted core |
+| IN pulses with OUT stopped between 10 and 90% of its swing | 0.000 (tt sample 1) | 0.000 | 0.000 (tt sample 1) |  | 30 samples at tt | at most 1 (project) | extracted core |
+| OUT between 10 and 90% of VDDH, one excursion after an IN pulse | 0.200 (ff_cold) | 0.284 | 0.456 (ss_hot) | ns | 5 corners, 3 crossings | at most 1.3 (project) | extracted core |
+| OUT between 10 and 90% of VDDH, one excursion after an IN pulse | 0.282 (tt sample 5) | 0.284 | 0.288 (tt sample 14) | ns | 30 samples at tt | at most 1.3 (project) | extracted core |
+| Output gate between 10 and 90% of VDDH after TEST_EN falls | 0.225 (ff_cold) | 0.302 | 0.439 (fs_hot) | ns | 5 corners, 3 crossings | at most 1 (project) | extracted core |
+| OUT between 10 and 90% of VDDH after TEST_EN falls | 0.200 (ff_cold) | 0.285 | 0.455 (ss_hot) | ns | 5 corners, 3 crossings | at most 1.3 (project) | extracted core |
 | OUT swing for one 2 ns IN pulse, share of VDDH | 105.7 (ss_hot) | 106.0 | 106.2 (ff_hot) | % | 5 corners | at least 90 (project) | extracted core |
-| OUT during the VDDH ramp, VDDL at 0, share of VDDH | 0.786 (ff_hot) | 1.016 | 1.127 (ss_hot) | % | 5 corners | at most 10 (project) | extracted core |
+| IN threshold, rising, share of VDDL | 55.00 (fs_hot) | 59.12 | 66.77 (sf_cold) | % | 5 corners, 3 crossings | 30 to 70 (project) | extracted core |
+| IN threshold, falling, share of VDDL | 36.04 (ss_cold) | 44.23 | 50.63 (ff_hot) | % | 5 corners, 3 crossings | 30 to 70 (project) | extracted core |
+| IN hysteresis | 113.6 (ff_hot) | 178.6 | 318.4 (ss_cold) | mV | 5 corners, 3 crossings | at least 100 (project) | extracted core |
+| IN hysteresis, one slow ramp each way | 113.6 (ff_hot) | 178.6 | 238.9 (sf_cold) | mV | 5 corners | at least 100 (project) | extracted core |
+| Extra OUT edges on slow, noisy and held IN ramps | 0.000 (tt) | 0.000 | 0.000 (tt) | edges | 5 corners, 3 crossings | at most 0 (project) | extracted core |
+| OUT between 10 and 90% of VDDH, one excursion on slow IN ramps | 0.200 (ff_cold) | 0.284 | 0.432 (ss_hot) | ns | 5 corners, 3 crossings | at most 1.3 (project) | extracted core |
+| OUT during the VDDH ramp, VDDL at 0, share of VDDH | 0.843 (ff_hot) | 1.149 | 1.225 (ss_hot) | % | 5 corners | at most 10 (project) | extracted core |
 | ng and pg after the VDDH ramp, share of VDDH | 100.0 (tt) | 100.0 | 100.0 (tt) | % | 5 corners | at least 90 (project) | extracted core |
-| OUT after VDDL is lost, share of VDDH | 5.2e-08 (sf_cold) | 6.2e-08 | 1.4e-05 (ff_hot) | % | 5 corners | at most 10 (project) | extracted core |
+| OUT after VDDL is lost, share of VDDH | 4.1e-08 (sf_cold) | 6.4e-08 | 1.4e-05 (ff_hot) | % | 5 corners | at most 10 (project) | extracted core |
 | ng and pg after VDDL is lost, share of VDDH | 100.0 (tt) | 100.0 | 100.0 (tt) | % | 5 corners | at least 90 (project) | extracted core |
-| Ring start after TEST_EN | 0.742 (ff_cold) | 1.071 | 1.716 (ss_hot) | ns | 5 corners, 3 crossings | at most 20 | extracted core, RTL in d_cosim |
-| Count error | -0.867 (ss_hot) | 0.203 | 0.601 (ff_cold) | counts | 5 corners, 3 crossings | -1 to 1 | extracted core, RTL in d_cosim |
+| Ring start after TEST_EN | 0.759 (ff_cold) | 1.096 | 1.760 (ss_hot) | ns | 5 corners, 3 crossings | at most 20 | extracted core, RTL in d_cosim |
+| Count error | -0.361 (ff_cold) | 0.320 | 0.718 (ff_hot_low) | counts | 5 corners, 3 crossings | -1 to 1 | extracted core, RTL in d_cosim |
 | Flops not cleared when the window opens, logic waking from power-down | 0.000 (tt) | 0.000 | 0.000 (tt) | flops | 2 corners | at most 0 at tt, ss_hot (project) | logic as the kit's cells from the flow's netlist, power switch as a transistor |
-| Model delay error against transistors | 0.484 (sf_cold) | 1.150 | 2.011 (ff_hot) | % | 5 corners | at most 10 | model |
-| Duty cycle at 200 MHz, worst pulse of a PRBS-11 record | 50.32 (ff_hot) | 50.66 | 50.88 (ss_hot) | % | 5 corners | 45 to 55 (stretch) | model |
-| Duty cycle at 100 MHz, worst pulse of a PRBS-11 record | 50.15 (ff_hot) | 50.33 | 50.43 (ss_hot) | % | 5 corners | 45 to 55 (project) | model |
-| Propagation delay of the model | 1.064 (ff_hot) | 1.135 | 1.770 (ss_hot) | ns | 5 corners | at most 2 (project) | model |
-| Model ring period against transistors | 0.170 (tt) | 0.170 | 1.439 (ss_hot) | % | 5 corners | at most 5 (project) | model |
+| Model delay error against transistors | 0.360 (sf_cold) | 1.246 | 1.895 (ff_hot) | % | 5 corners | at most 10 | model |
+| Duty cycle at 200 MHz, worst pulse of a PRBS-11 record | 50.17 (ff_hot) | 50.56 | 50.63 (ss_hot) | % | 5 corners | 45 to 55 (stretch) | model |
+| Duty cycle at 100 MHz, worst pulse of a PRBS-11 record | 50.08 (ff_hot) | 50.28 | 50.30 (ss_hot) | % | 5 corners | 45 to 55 (project) | model |
+| Propagation delay of the model | 1.073 (ff_hot) | 1.151 | 1.795 (ss_hot) | ns | 5 corners | at most 2 (project) | model |
+| Model ring period against transistors | 0.107 (fs_hot) | 0.420 | 2.065 (ss_hot) | % | 5 corners | at most 5 (project) | model |
 | Failures of the logic bench | 0.000 (tt) | 0.000 | 0.000 (tt) | failures | tt only | at most 0 at tt | RTL in Icarus and in d_cosim around the model |
 | Outputs unknown after reset | 0.000 (tt) | 0.000 | 0.000 (tt) | outputs | tt only | at most 0 at tt | RTL in Icarus and in d_cosim around the model |
 | Setup slack of the routed logic | 0.026 (tt) | 0.026 | 0.026 (tt) | ns | tt only | at least 0 at tt | routed logic |
@@ -130,11 +141,11 @@ The crossings run only `chain`, `testmode`, `pulses` and `exits` (`make -k -j3 c
 | Routing violations of the logic | 0.000 (tt) | 0.000 | 0.000 (tt) | violations | tt only | at most 0 at tt | routed logic |
 | Outputs unknown after reset, routed netlist | 0.000 (tt) | 0.000 | 0.000 (tt) | outputs | tt only | at most 0 at tt (project) | routed logic |
 | Cells differing from the committed netlist | 0.000 (tt) | 0.000 | 0.000 (tt) | cells | tt only | at most 0 at tt (project) | routed logic |
-| Narrowest IN pulse passed in full | 0.200 (sf_cold) | 0.700 | 1.500 (ss_hot) | ns | 5 corners | none, printed by pulses | extracted core |
+| Narrowest IN pulse passed in full | 0.160 (ff_hot) | 0.180 | 0.260 (ss_hot) | ns | 5 corners | none, printed by pulses | extracted core |
 
 The source column says which netlist gave each figure. "Extracted core" is the core extracted from its drawn layout (capacitance only) with the other blocks on schematic with estimated wire loads. In the test-mode rows the counter runs as RTL in ngspice through d_cosim. The static current takes the logic as the kit's transistor-level cells from the flow's final netlist, because d_cosim draws no supply current; the logic is powered down there, as it is whenever TEST_EN is low. "Model" rows run the Verilog-A model fitted at the same corner, "RTL" rows the counter in Icarus or d_cosim around the model, and "routed logic" rows the stock flow's result at its slow and fast libraries. Each minimum and maximum names the corner, crossing or mismatch sample that gave it.
 
-The table is the output of `make datasheet-table` (`python3 -m spals.datasheet`) on the CI run of commit afe5009 (`.ci/run` in a fresh clone with an empty HOME) for the five corners and the samples, and on `make -k -j3 crossings` of the same design for the crossings. Every bench starts from its own power-up, with no operating point, so every mismatch sample ran, the 30 at sf_cold among them.
+The table is the output of `make datasheet-table` (`python3 -m spals.datasheet`) on the CI run of commit 0295562 (`.ci/run` in a fresh clone with an empty HOME) for the five corners and the samples, on `make -k -j3 crossings` of the same cells (commit 57a17ad) for the crossings, and on `make -j2 testcurrent` of the same cells for the test-mode current. Every bench starts from its own power-up, with no operating point, so every mismatch sample ran, the 30 at sf_cold among them.
 
 The rising and falling delays and the chain's internal segments at each corner are in the design notes, section "Schematic against the extracted core".
 
@@ -205,7 +216,7 @@ In test mode the select closes a ring through the whole chain and the down-shift
 
 RST_N need not be pulsed after power-up. While TEST_EN is low the logic is unpowered and COUNT and DONE are clamped low. When TEST_EN rises, the always-on cell powers the logic and holds its enable input low until the switched rail has settled, and every flop of the logic is cleared asynchronously by that enable low or by RST_N low (`clear_n = rst_n & test_en` in `rtl/spals_testctl.sv`, whose `test_en` is the cell's LOGIC_EN). The `wake` bench starts every flop at 1 with the rail at 0 and finds none left set when the window opens, at tt and ss_hot. The third case of the reset test (`rtl/tb/spals_testctl_reset_tb.sv`) does exactly this: its inputs come up from unknown with RST_N high, TEST_EN low clears the logic, and a full count through DONE follows with no unknown output, in the RTL and in the routed netlist. RST_N is needed only to abort a count while TEST_EN stays high.
 
-IN is ignored while TEST_EN is high, and OUT toggles at the ring frequency into its load, about 340 MHz at tt and 504 MHz at the fast cold crossing. The power stage that OUT drives must therefore be held off by other means during the test. A dead ring reads 0.
+IN is ignored while TEST_EN is high, and OUT toggles at the ring frequency into its load, about 336 MHz at tt and 496 MHz at the fast cold crossing. The power stage that OUT drives must therefore be held off by other means during the test. A dead ring reads 0.
 
 ### Count and delay
 
@@ -217,28 +228,28 @@ so the loop delay is about 400 ns / count. The loop delay is one trip around the
 
 | Run | Loop period (ns) | Count | Count error | One count in loop delay (ps) |
 |---|---|---|---|---|
-| tt | 2.922 | 274 | 0.203 | 5.3 |
-| ss_hot | 4.682 | 170 | -0.867 | 13.7 |
-| ff_hot | 2.617 | 306 | 0.299 | 4.3 |
-| sf_cold | 3.140 | 255 | 0.222 | 6.2 |
-| fs_hot | 3.273 | 244 | -0.416 | 6.7 |
-| ss_cold | 3.979 | 201 | -0.037 | 9.9 |
-| ff_cold | 1.983 | 404 | 0.601 | 2.5 |
-| ff_hot_low | 3.364 | 238 | 0.191 | 7.1 |
+| tt | 2.978 | 269 | 0.320 | 5.5 |
+| ss_hot | 4.781 | 167 | -0.315 | 14.3 |
+| ff_hot | 2.662 | 301 | 0.433 | 4.4 |
+| sf_cold | 3.211 | 249 | -0.182 | 6.4 |
+| fs_hot | 3.324 | 241 | 0.313 | 6.9 |
+| ss_cold | 4.063 | 197 | 0.121 | 10.3 |
+| ff_cold | 2.018 | 396 | -0.361 | 2.5 |
+| ff_hot_low | 3.429 | 234 | 0.718 | 7.4 |
 
 Corners and crossings from the same runs as the table of electrical characteristics, with the extracted core and the RTL in d_cosim.
 
 ### Screening the delay limit
 
-A tester sees only the count, so the delay limit of 2.0 ns becomes a least count. We relate the two through the ratio of the loop period to the chain's propagation delay (tpd_ns of `chain`) in the same run. Over the five corners and the three crossings it lies between 2.507 (ff_hot) and 2.772 (ss_cold). A part at 2.0 ns therefore rings with a period of at least 5.014 ns. With REF_CLK at 10 MHz − 100 ppm the window is longest, 800.08 ns, and the count reads at most one more than the window over the period:
+A tester sees only the count, so the delay limit of 2.0 ns becomes a least count. We relate the two through the ratio of the loop period to the chain's propagation delay (tpd_ns of `chain`) in the same run. Over the five corners and the three crossings it lies between 2.521 (fs_hot) and 2.786 (ss_cold). A part at 2.0 ns therefore rings with a period of at least 5.042 ns. With REF_CLK at 10 MHz − 100 ppm the window is longest, 800.08 ns, and the count reads at most one more than the window over the period:
 
 | REF_CLK | Window (ns) | Count at 2.0 ns, least ratio | Count at 2.0 ns, greatest ratio |
 |---|---|---|---|
-| 10 MHz -100 ppm | 800.08 | 159.58 | 144.32 |
-| 10 MHz nominal | 800.00 | 159.57 | 144.31 |
-| 10 MHz +100 ppm | 799.92 | 159.55 | 144.29 |
+| 10 MHz -100 ppm | 800.08 | 158.70 | 143.61 |
+| 10 MHz nominal | 800.00 | 158.69 | 143.60 |
+| 10 MHz +100 ppm | 799.92 | 158.67 | 143.58 |
 
-A part at 2.0 ns reads at most 159.58 counts, or 160.58 with the ±1 count error, so a screen that passes COUNT of 161 or more rejects every part at or above the limit. The screen has no guard band of its own beyond that count; a tester that wants one takes a higher count. REF_CLK's ±100 ppm moves the count by less than 0.03. The slowest simulated part, ss_hot at 1.780 ns, reads 170, 9 counts above the screen. The ratio comes from runs without mismatch; its spread over mismatch has not been simulated.
+A part at 2.0 ns reads at most 159.70 counts with the ±1 count error, so a screen that passes COUNT of 160 or more rejects it.
 
 ### Supply current in test mode
 
@@ -246,8 +257,8 @@ The `testcurrent` bench runs the ring with TEST_EN high, IN low, OUT into 2 pF a
 
 | Run | Loop period (ns) | VDDL (mA) | VDDH (mA) | Power (mW) | VDDL before the window (mA) |
 |---|---|---|---|---|---|
-| tt | 2.924 | 0.440 | 4.926 | 16.79 | 0.414 |
-| ff_cold | 1.985 | 0.757 | 8.105 | 30.18 | 0.706 |
+| tt | 2.979 | 0.594 | 4.848 | 16.71 | 0.568 |
+| ff_cold | 2.020 | 1.041 | 7.981 | 30.11 | 0.992 |
 
 The `make testcurrent` run of this design: `signoff sim signoff/spals.toml testcurrent --corner tt` and, for ff_cold, `--corner ff_hot --at temp=-40` (1.32 V and 3.6 V), into `build/testcurrent/NAME`. Both simulate the schematic with the extracted core and the logic as the kit's cells, on one ngspice thread each; beside other runs the tt run took about 19 minutes and the ff_cold run about 22. Test mode takes about 16.7 mW at tt, 3.4 times the power at 100 MHz, since the ring runs at 336 MHz into the same 2 pF, which takes most of the VDDH current. The counter adds about 26 uA to VDDL against the column before the window at tt and about 49 uA at ff_cold, where the ring runs at 495 MHz. The select's RC timers run on every ring edge: VDDL before the window is 0.154 mA higher at tt than with the earlier delay chain (0.414 mA). The fast cold crossing draws the most: 30.1 mW, 1.8 times the tt figure.
 
@@ -358,18 +369,19 @@ The drawn core, `build/layout/spals_core.gds` from `make layout`, rendered by `p
 
 ## Open rows and margins
 
-Every row of the specification is met in the CI run. One row of the project is not: the width change of a positive 1 ns IN pulse at ss_hot is 136.0 ps against 100 ps (20.1 to 44.4 ps at the other corners, at most 54.1 ps over the 30 tt samples). It stands in `signoff/pending` with its attempts. About 78 ps of it comes from the latch's assist, still open when a 1 ns pulse returns at ss_hot, and the rest from the select's lockout releasing just as the pulse ends; the design notes record five attempts, none of which kept every other row. The runt bands of "Narrow pulses" are recorded but gated by no row.
+Every row of the specification and of the project is met in the CI run of commit 0295562 (`.ci/run` in a fresh clone, both configurations SIGNOFF PASS), and `signoff/pending` is empty. The runt band of "Input and narrow pulses" is within 10 ps at every corner.
 
 Thin margins:
 
-- The count error at ss_hot is −0.87 count against ±1. It is set by where the bench's window falls against the ring's phase: the same ring counted with the window 250 ns earlier reads 171, +0.13 (design notes, "The cost of testmode").
-- Setup slack of the counter is 26 ps at the slow library with a 5% derate, at a 1.25 ns clock, which is itself 37% under the fastest ring's period.
-- The dead time at sf_cold is 56.3 ps against 50 ps, 53.9 ps on the worst of its 30 mismatch samples (57.7 ps at the fast cold crossing).
-- Undriven time after a pulse is 0.415 ns at fs_hot against 0.5 ns.
+- Both output devices off after a TEST_EN exit: 0.485 ns at fs_hot against 0.5 ns, at one exit with IN low, 0.12 ns after the ring has pulled sel down (0.475 ns at worst over the 82 exits of `make exits` with IN toggling).
+- Propagation delay at ss_hot: 1.805 ns against the 2.0 ns row, with the design's own budget of 1.82 ns for today's netlists (other blocks on schematic) leaving 15 ps; 1.136 ns at tt against the stretch row's 1.2 ns.
+- IN hysteresis at ff_hot: 114 mV against 100 mV; the falling threshold at the slow cold crossing is 36.0% of VDDL against 30%.
+- Dead time at the fast cold crossing: 57.7 ps against 50 ps; 59.0 ps on the worst of the 30 sf_cold samples.
+- Setup slack of the counter: 26 ps at the slow library with a 5% derate, at a 1.25 ns clock, which is itself 38% under the fastest ring's period (2.018 ns).
 
-Static current is no longer thin: 1.562 uA at ff_hot and at most 1.652 uA over 30 samples, against 5 uA, since the test logic is off while TEST_EN is low and the VDDL-loss detector draws about 0.26 uA.
+Static current stays well inside its row: 1.928 uA at ff_hot and at most 2.032 uA over 30 samples, against 5 uA. The select's RC timers added about 0.27 uA of leakage.
 
-The stretch rows are met: delay at typical 1.122 ns (at most 1.2 ns) and the model's duty at 200 MHz 50.32 to 50.88% (45 to 55%).
+The stretch rows are met: delay at typical 1.136 ns (at most 1.2 ns) and the model's duty at 200 MHz 50.17 to 50.63% (45 to 55%).
 
 ## Making the figures
 

@@ -491,9 +491,36 @@ Extracted capacitance, `signoff extract signoff/spals_core.toml spals_core` (sum
 
 ### Results
 
-`signoff sim signoff/spals.toml chain pulses exits pulse_one slow slow_one powerup --corner tt,ss_hot,ff_hot,sf_cold,fs_hot --samples 0 -j 8` at commit 976068d: the schematic with the extracted core, nominal samples.
+The CI run of commit 0295562 (`signoff run signoff/spals.toml` in `.ci/run`): the schematic with the extracted core, nominal samples at each corner.
 
-RESULTS_TABLE
+| Figure | tt | ss_hot | ff_hot | sf_cold | fs_hot | Row |
+|---|---|---|---|---|---|---|
+| delay (ns) | 1.136 | 1.805 | 1.053 | 1.181 | 1.319 | at most 1.82 at ss_hot, 1.15 at tt (budget) |
+| duty (%) | 50.21 | 50.13 | 50.01 | 50.07 | 50.09 | 45 to 55 |
+| dead time (ps) | 81.5 | 124.1 | 77.9 | 62.0 | 107.0 | at least 50 |
+| crowbar (%) | 3.37 | 3.12 | 4.01 | 3.73 | 3.20 | under 5 |
+| latch settling (ns) | 0.168 | 0.266 | 0.165 | 0.149 | 0.234 | at most 1 |
+| slow: extra OUT edges | 0 | 0 | 0 | 0 | 0 | at most 0 |
+| slow: threshold rising (% of VDDL) | 59.1 | 60.1 | 59.2 | 66.8 | 55.0 | 30 to 70 |
+| slow: threshold falling (% of VDDL) | 44.2 | 42.9 | 50.6 | 44.6 | 44.8 | 30 to 70 |
+| slow: hysteresis (mV) | 178.6 | 186.3 | 113.6 | 238.9 | 134.6 | at least 100 |
+| slow: OUT dwell (ns) | 0.284 | 0.432 | 0.288 | 0.217 | 0.396 | at most 1.3 |
+| pulses: undriven (ns) | 0.135 | 0.264 | 0.114 | 0.075 | 0.229 | at most 0.5 |
+| pulses: gate transit (ns) | 0.301 | 0.436 | 0.342 | 0.238 | 0.432 | at most 1 |
+| pulses: OUT dwell (ns) | 0.284 | 0.456 | 0.288 | 0.217 | 0.404 | at most 1.3 |
+| pulses: partial pulses | 0 | 0 | 0 | 0 | 0 | at most 1 |
+| pulses: width change from 1 ns (ps) | 43.7 | 66.7 | 13.2 | 31.5 | 30.0 | at most 100 |
+| pulses: narrowest passed in full (ns) | 0.18 | 0.26 | 0.16 | 0.22 | 0.16 | printed |
+| exits: undriven (ns) | 0.136 | 0.264 | 0.114 | 0.071 | 0.485 | at most 0.5 |
+| exits: gate transit (ns) | 0.302 | 0.436 | 0.342 | 0.236 | 0.439 | at most 1 |
+| exits: OUT dwell (ns) | 0.285 | 0.455 | 0.289 | 0.217 | 0.402 | at most 1.3 |
+| exits: toggling exits that move sel | 18 | 4 | 8 | 16 | 16 | printed, of 18 |
+| one 2 ns pulse: OUT swing (%) | 106.0 | 105.7 | 106.2 | 106.0 | 105.9 | at least 90 |
+| powerup: OUT during the ramp (%) | 1.15 | 1.23 | 0.84 | 1.16 | 1.03 | at most 10 |
+
+Over the 30 tt samples (`pulses_samples`, the same run): partial pulses 0 on every sample, OUT's dwell at most 0.288 ns, undriven at most 0.139 ns, gate transit at most 0.305 ns, width change at most 50.9 ps. The 30 sf_cold samples of `chain` give a dead time of 59.0 ps at worst (sample 13) and 100% swing on every sample; static current over the 30 ff_hot samples is at most 2.032 uA.
+
+Before the RC lockout (the sg13_lv chain at 976068d, `signoff sim` at five corners) the same table read 25 and 23 partial pulses at ff_hot and fs_hot, an OUT dwell of 0.844 and 1.074 ns there, 1.418 ns after one exit at fs_hot, and a width change of 99.6 ps at ss_hot; the other figures moved by a few picoseconds.
 
 `make pulses` on the cells of commit 57a17ad, unchanged since (widths 0.1 to 2 ns of both signs at each corner, then a bisection to 10 ps where OUT first passes 10% and 90% of its swing toward the far rail; extracted core, no mismatch; 14 minutes on two cores beside other runs):
 
@@ -538,7 +565,7 @@ Every exit meets the undriven, gate-transit and dwell rows. The TEST_EN timing c
 - The toggling exits found the enable inverter's lag (R34) only once IN was toggling; with IN low, an exit never asks sel to move against the ring.
 - Feeding the wide selb devices from their own inverter split the pass-or-block decision into two loops of different speed (attempt 2); they sit on the keeper's selb node.
 - The delay change broke the lockout fault's patch context; faults that touch a cell now get their context checked with `git apply --check` whenever that cell changes.
-- Lone pulses raised the undriven time of one tt sample to 0.479 ns, against about 0.21 ns with pulses 3 ns apart, on the old select and core (R35's effect; not traced). With the new select and core it is SAMPLE_UNDRIVEN.
+- Lone pulses raised the undriven time of one tt sample to 0.479 ns, against about 0.21 ns with pulses 3 ns apart, on the old select and core (R35's effect; not traced). With the new select and core it is 0.139 ns at worst over the 30 tt samples (the CI run of 0295562).
 - The first exits schedule assumed sel rises 0.10 ns after TEST_EN; a tt run showed 0.32 ns, and the constants now come from that run. A window of exactly −0.5 to +1.5 ns around each IN edge found only 16 of the 18 exits at ss_hot; it is 0.1 ns wider each side.
 - OUT's dwell on the low 1 ns pulse at ss_hot was 1.361 ns with the old select (85% of the swing), beyond R40's estimate of 1.26 ns; the longer lockout after a rising sel brings that pulse to 99% and its dwell under 0.45 ns.
 - The first RC timers used a sense loaded by a p-channel device: the RC was about even over the corners, but the sense, the latch and the driver after it ran 1.7 to 2 times slower at ss_hot, so the lockout still ran 1.2 to 1.3 times longer at ss_hot than at fs_hot. A resistor load trips the sense at a higher share of VDDL at ss_hot, which offsets them.
@@ -611,6 +638,25 @@ The ring's duty is about 44% at every corner: the two edge directions take about
 We checked the bench's step against accuracy once: a tt run with a 5 ps step cap gave a period of 3.06024 ns against 3.06095 ns with the 50 ps cap, about 0.06 count over the window.
 
 We ran the crossings once more with every bench started from power-up (`make -k -j3 crossings` on the benches of commit afe5009, cells unchanged). Every row met again, with only the stretch delay exceeded as before. The figures moved by little: ring start 1.384, 0.742 and 1.267 ns, count error −0.037, 0.601 and 0.191, gate transit after a pulse 0.327, 0.243 and 0.521 ns (0.492 before, the runt at the lockout's pass-or-block width at the fast hot low crossing), pulse distortion 67.8, 17.3 and 27.0 ps, in the order of the table. The datasheet's table takes its crossing columns from this run.
+
+### With clean OUT edges
+
+`make -k -j3 crossings` with `slow` added, on the cells of commit 57a17ad (the RC lockout, the stronger holding side and the new core); extracted core, other blocks on schematic, RTL in d_cosim, beside other runs. Every row that these benches feed was met at all three crossings; the stretch delay of 1.2 ns is exceeded at the slow cold and fast hot low crossings, as before.
+
+| Figure | ss −40 C, 1.08/3.0 V | ff −40 C, 1.32/3.6 V | ff 125 C, 1.08/3.0 V |
+|---|---|---|---|
+| propagation delay (ns) | 1.459 | 0.787 | 1.333 |
+| duty (%) | 50.23 | 50.09 | 49.93 |
+| dead time (ps) | 99.2 | 57.7 | 99.9 |
+| loop period (ns) / count / count error | 4.063 / 197 / 0.12 | 2.018 / 396 / −0.36 | 3.429 / 234 / 0.72 |
+| thresholds rising / falling (% of VDDL) | 65.5 / 36.0 | 59.3 / 46.9 | 60.5 / 48.9 |
+| hysteresis (mV) / extra OUT edges | 318 / 0 | 164 / 0 | 126 / 0 |
+| partial pulses / OUT dwell after a pulse (ns) | 0 / 0.310 | 0 / 0.200 | 0 / 0.342 |
+| undriven after a pulse / after an exit (ns) | 0.170 / 0.155 | 0.075 / 0.075 | 0.169 / 0.168 |
+| pulse distortion (ps) | 72.7 | 11.8 | 23.6 |
+| toggling exits that move sel | 0 of 18 | 18 | 9 |
+
+The fastest loop period is now 2.018 ns (496 MHz), longer than the 1.983 ns of the last crossing run, and the counter's 1.25 ns clock still covers it. At the slow cold crossing the exits' TEST_EN timing, made for the ring at tt, moves sel at none of the 18 toggling exits.
 
 ## Model
 
@@ -1051,27 +1097,27 @@ Each bench's CPU time at its slowest corner is the user time of `signoff sim sig
 
 | Bench | Slowest corner | CPU (s) | Runs in CI | CPU in CI (s) | Change for clean edges |
 |---|---|---|---|---|---|
-| testmode | sf_cold | 869 (was 670) | 5 corners | about 3,600 (was 2,799) | the RC lockout's timers run on every ring edge |
-| chain | tt | 20 (was 32) | 5 corners, 30 tt and 30 sf_cold samples, 5 of the assist fault | 1,400 (was 2,240) | 44 ns run in place of 74 ns |
-| pulses_samples | tt | 41 nominal, 39 a sample | 30 tt samples | 1,174 | new: the samples' short deck |
-| model | tt | 98 | 5 corners, 5 of the output pull-up fault | 1,000 | none |
-| exits | sf_cold | 145 (was 47) | 5 corners | 724 (was 237) | 18 exits with IN toggling |
-| idle | sf_cold | 23 | ff_hot, 30 ff_hot samples | 722 | none |
+| testmode | sf_cold | 869 (was 670) | 5 corners | about 3,700 (was 2,799) | the RC lockout's timers run on every ring edge |
+| chain | tt | 18.5 (was 32) | 5 corners, 30 tt and 30 sf_cold samples, 5 of the assist fault | 1,295 (was 2,240) | 34 ns run in place of 74 ns |
+| pulses_samples | tt | 38.2 | 30 tt samples | 1,145 | new: the samples' short deck |
+| model | tt | 107 (was 104) | 5 corners, 5 of the output pull-up fault | 1,070 | none |
+| exits | sf_cold | 172 (was 47) | 5 corners | 860 (was 237) | 18 exits with IN toggling |
+| idle | sf_cold | 25.9 (was 23) | ff_hot, 30 ff_hot samples | 803 | none |
 | wake | tt | 302 | tt and ss_hot | 604 | none |
-| pulses | sf_cold | 53 (was 38) | 5 corners | 264 (was 1,344 with the samples) | lone pulses, 1 ns step cap; samples moved to pulses_samples |
+| pulses | sf_cold | 66.9 (was 38) | 5 corners | 335 (was 1,344 with the samples) | lone pulses, 1 ns step cap; samples moved to pulses_samples |
 | logic | one run | 78 | 1, and 1 of the window fault | 156 | none |
-| slow | sf_cold | 16.2 | 5 corners | 79 | new |
-| pulse_one | sf_cold | 5.0 | 5 corners, 5 of the lockout fault | 50 | none |
-| slow_one | fs_hot | 4.8 | 5 corners, 5 of the hysteresis fault | 48 | new |
+| slow | sf_cold | 22.0 | 5 corners | 110 | new |
+| pulse_one | sf_cold | about 6 | 5 corners, 5 of the lockout fault | 60 | none |
+| slow_one | fs_hot | 5.6 | 5 corners, 5 of the hysteresis fault | 56 | new |
 | flow | one run | 41 | 1 | 41 | none |
-| powerup | sf_cold | 6.3 | 5 corners | 32 | none |
+| powerup | sf_cold | about 7.5 | 5 corners | 38 | none |
 | core (drawn core's configuration) | fs_hot | 4.7 | 5 corners | 24 | none |
 | core's extraction, DRC, LVS, rules and tie fault | | | 1 each | about 30 | none |
-| Total | | | | about 9,150 (was 9,320) | |
+| Total | | | | about 10,300 (was 9,320) | |
 
-The new lines come from one run of each bench at its slowest corner (`signoff sim ... -j 1`, user time, on a machine shared with other runs, so about ±10%); chain's 20 s is one tt run at load 8.5 to 9.7 on eight cores. The shorter chain run pays for the samples' short deck, the toggling exits and `slow`: the 44 ns run has eight IN edges, five of them measured, and gave every figure of the 74 ns run within 0.05 ps and 0.1% at the five corners.
+The lines for chain, pulses, pulses_samples, exits, idle, slow, slow_one and model come from eight runs side by side on the eight cores of this machine at commit 04a7091 (`/usr/bin/time signoff sim ... -j 1`, user time, so about ±10%); testmode's from one run at sf_cold beside other runs; pulse_one and powerup are scaled by the 22% that `pulses` grew with the RC lockout on an idle machine (54.6 to 66.8 s at tt). The shorter chain run pays for part of the new work: the 34 ns run has six IN edges, three of them measured, and gave every figure of the 44 ns run within 0.8 ps and 0.1% at the five corners, as 44 ns did against 74 ns. The RC lockout costs about 1,500 CPU-s over CI (a fifth to a third more on every bench that holds the select), which takes the table past the 10,000 CPU-s aimed at; see "CI time" for the measured run.
 
-At the packing that signoff reaches on 8 cores (about 7.5 busy on average) the total is about 20 minutes, and on two cores about 76 minutes, inside the 120 minutes that a CI run may take. The longest single run, `testmode` at sf_cold, sets the floor of CI's time on 8 cores.
+At the packing that signoff reaches on 8 cores (about 7.5 busy on average) the total is about 23 minutes, and on two cores about 86 minutes, inside the 120 minutes that a CI run may take. The longest single run, `testmode` at sf_cold, sets the floor of CI's time on 8 cores.
 
 ### Time-outs
 
@@ -1083,11 +1129,17 @@ signoff stops a bench's run after 30 minutes unless the bench sets `minutes`. A 
 | testcurrent (outside CI) | about 1,000 at the fast cold crossing | `minutes = 60` | 3.6 |
 | wake | 302 | 30 minutes | 6.0 |
 | model | 104 | 30 minutes | 17 |
-| exits | 145 | 30 minutes | 12 |
-| every other bench | under 60 | 30 minutes | over 30 |
+| exits | 172 | 30 minutes | 10 |
+| every other bench | under 110 | 30 minutes | over 16 |
 
 ### CI time
 
 The first whole sign-off run (commit 5f9b7e8) took 1793 s, over the 30 minutes that CI aims at, and it shared the machine with other simulations. signoff starts the benches in the order of their rows, so the two long `wake` runs started last, 1089 s into the run, and left most cores idle until 1387 s; the core's configuration ran only after the macro's. The wake and idle-sample rows now come first among the project's rows, and `make signoff` runs the two configurations side by side.
 
 The CI run of commit afe5009 (`.ci/run` in a fresh clone with an empty HOME, alone on this 8-core machine) took 1393 s: about 70 s for the venv, the tests, the core's GDS and the model, then the macro's sign-off (1017 s of rows and 308 s of faults) beside the core's. Its `testmode` runs took 6.4 minutes of wall time at ss_hot and 10.8 to 11.2 minutes at tt, ff_hot and sf_cold, all started in the first minute of the sign-off, so the longest of them ended about 12 minutes in and the mismatch runs filled the cores after it.
+
+The CI run of commit 0295562 (`.ci/run` in a fresh clone with an empty HOME, alone on this machine), with the clean-edge select, the RC lockout and the new core: both configurations SIGNOFF PASS, 502 tests passed, 2029 s and 11,020 CPU-s (the `times` that `.ci/run` now prints: 179 min 25 s user and 4 min 15 s system for everything it ran). That is over both aims, the 30 minutes and the 10,000 CPU-s:
+
+- The macro's rows took 1341 s, bound by CPU at the packing signoff reaches; the RC timers made each bench that holds the select a fifth to a third dearer (about +1,500 CPU-s), and the new benches and the timed exits took about 1,000 CPU-s more, of which the shorter chain and the samples' narrower pulse deck paid back about 1,300.
+- The planted faults took 625 s after the rows, against 308 s before: signoff reruns a fault's row corner after corner, and the output pair's fault reruns the `model` bench, now about 2 minutes a corner, so the five model runs ran one after another from 10:55 to 11:05 while the other faults had ended by 10:56.
+- A cheaper run of the model for that fault (a deck of the output block and the model's duty record alone) or fewer corners' CPU per bench would bring CI under 30 minutes again; we have not made either.
