@@ -480,7 +480,7 @@ Extracted capacitance, `signoff extract signoff/spals_core.toml spals_core` (sum
 | `slow` | IN ramps of 1, 10 and 100 ns (10 to 90%) up and down from 50 ohm; the 100 ns pair again with seeded noise of 50 mV peak to peak (uniform, a point every 1 ns, seed 20261226); a 10 ns pair that stops at 53% of VDDL for 20 ns with the same noise; 6 ns at the rail after each; 657.5 ns | extra_edges, vth_rise_pct and vth_fall_pct (IN where sel crosses VDDL/2 on the noiseless 100 ns ramps), hysteresis_mv, out_dwell_ns |
 | `slow_one` | one noiseless 100 ns ramp up and one down; 267 ns | the same; the planted hysteresis fault's deck |
 | `pulses` | lone pulses 10 ns apart: 0.10 to 0.32 ns in 20 ps steps, then 0.4, 0.5, 0.6, 0.8, 1, 1.5 and 2 ns, both signs; 398 ns | as before, with partial_pulses and out_dwell_ns |
-| `pulses_samples` | 0.10 to 0.32 ns in 20 ps steps and 1 ns, both signs, lone; 270 ns | the same; the 30 tt samples' deck |
+| `pulses_samples` | 0.12 to 0.28 ns in 20 ps steps (around the tt pass width, 0.16 to 0.20 ns) and 1 ns, both signs, lone; 209 ns | the same; the 30 tt samples' deck |
 | `exits` | the ten ring-phase exits with IN low, then IN at 100 MHz with TEST_EN falling from 1.5 ns before IN's next edge to 0.5 ns after in 0.25 ns steps, at nine rising and nine falling edges | as before, with out_dwell_ns, toggling_exits and exits_moving_sel, and a table of every exit |
 | `exits_grid` (`make exits`) | the same timing in 50 ps steps, 82 exits | the same |
 
