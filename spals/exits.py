@@ -5,7 +5,7 @@ import numpy as np
 
 from spals.data import MeasureError, read
 from spals.edges import FALLING, RISING, crossings
-from spals.pulses import gate_figures, load, longest, out_dwell, settled, transits, undriven
+from spals.pulses import gate_figures, load, longest, settled, transits, undriven
 from spals.report import parser, run
 
 NS = 1e-9

@@ -7,7 +7,7 @@ import numpy as np
 from spals import edges
 from spals.data import MeasureError, read, supply
 from spals.edges import FALLING, RISING, crossings
-from spals.pulses import longest, transits
+from spals.pulses import out_dwell
 from spals.report import parser, run
 
 COLUMNS = {
@@ -197,7 +197,7 @@ def measure(path, arguments, report):
         return (found[RISING] - found[FALLING]) / 100 * vddl * 1e3
 
     report.figure("hysteresis_mv", hysteresis)
-    report.figure("out_dwell_ns", lambda: 1e9 * longest(transits(time, waves["out"], vddh)))
+    report.figure("out_dwell_ns", lambda: 1e9 * out_dwell(time, waves["out"], vddh))
 
 
 def main(argv=None):
