@@ -90,7 +90,7 @@ The drawn core has a configuration of its own, `signoff/spals_core.toml`. Its CI
 | signoff/spals.toml | SIGNOFF PASS (spec 57 of 57 items, faults 5 of 5), in the CI run of commit 0295562, 2029 s |
 | signoff/spals_core.toml | SIGNOFF PASS (DRC, LVS, spec 4 of 4, fault 1 of 1), in the same run |
 
-The figures above are from the CI run of 0295562, alone on eight cores. Its `.ci/run` took 2029 s, over the 30 minutes that CI aims at, and 11,020 CPU-s (user and system, printed by `.ci/run`), over the 10,000 CPU-s of the design notes' budget: the select's RC timers made every bench that holds the top a fifth to a third dearer, and the planted fault on the output pair reruns the model bench at the five corners one after another, 625 s at the end of the run (design notes, "CPU budget" and "CI time"). Every bench that holds the top starts from its own power-up, with no operating point, and its measurement checks the start state before the first stimulus. `signoff/pending` is empty, so the macro's configuration ends SIGNOFF PASS; only SIGNOFF PASS is signed off. Thin margins: the undriven time after a TEST_EN exit at fs_hot (0.485 ns against 0.5 ns), the delay at ss_hot (1.805 ns against the 2.0 ns row and the design's 1.82 ns budget), the hysteresis at ff_hot (114 mV against 100 mV), the dead time at the fast cold crossing (57.7 ps against 50 ps) and the counter's setup slack (26 ps at a 1.25 ns clock). Crossings outside CI, the segment delays, the model's fit, the pulse sweep, the exits grid and the flow's settings are in the design notes.
+The figures above are from the CI run of 0295562, alone on eight cores. Its `.ci/run` took 2029 s, over the 30 minutes that CI aims at, and 11,020 CPU-s (user and system, printed by `.ci/run`), over the 10,000 CPU-s of the design notes' budget: the select's RC timers made every bench that holds the top a fifth to a third dearer, and the planted fault on the output pair reruns the model bench at the five corners one after another, 625 s at the end of the run (design notes, "CPU budget" and "CI time"). Every bench that holds the top starts from its own power-up, with no operating point, and its measurement checks the start state before the first stimulus. `signoff/pending` holds no row of either configuration, so both end SIGNOFF PASS (only SIGNOFF PASS is signed off); it holds the project's own two rows for CI's time and CPU, which CI prints. Thin margins: the undriven time after a TEST_EN exit at fs_hot (0.485 ns against 0.5 ns), the delay at ss_hot (1.805 ns against the 2.0 ns row and the design's 1.82 ns budget), the hysteresis at ff_hot (114 mV against 100 mV), the dead time at the fast cold crossing (57.7 ps against 50 ps) and the counter's setup slack (26 ps at a 1.25 ns clock). Crossings outside CI, the segment delays, the model's fit, the pulse sweep, the exits grid and the flow's settings are in the design notes.
 
 ## Ports
 

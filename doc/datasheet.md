@@ -369,7 +369,7 @@ The drawn core, `build/layout/spals_core.gds` from `make layout`, rendered by `p
 
 ## Open rows and margins
 
-Every row of the specification and of the project is met in the CI run of commit 0295562 (`.ci/run` in a fresh clone, both configurations SIGNOFF PASS), and `signoff/pending` is empty. The runt band of "Input and narrow pulses" is within 10 ps at every corner.
+Every row of the specification and of the project is met in the CI run of commit 0295562 (`.ci/run` in a fresh clone, both configurations SIGNOFF PASS), and `signoff/pending` holds no row of the macro; it lists only CI's own time and CPU, over their aims. The runt band of "Input and narrow pulses" is within 10 ps at every corner.
 
 Thin margins:
 
