@@ -15,9 +15,10 @@ xlpp  LOOPN LOOP VDDL VDDL sg13_lv_pmos w=3u l=0.13u
 * INVERTING SELECT WITH LOCKOUT AND HYSTERESIS
 * An AOI22 whose two stacks each end in a device gated by hold, a copy of sel
 * delayed by about 0.8 to 1.1 ns over the corners: sel may change only once
-* it has held its last level that long, so no pulse shorter than the latch's
-* flip and re-arm reaches it, and the select never cuts a pulse short when it
-* changes source. A pulse too short to flip sel through its keeper is dropped.
+* it has held its last level that long, which covers the latch's flip and
+* OUT's swing at the corners, though not at ss, 125 C, VDDH 3.0 V and a high
+* VDDL. It never cuts a pulse short at a change of source, and drops a pulse
+* too short to flip sel through its keeper.
 * A device on selb beside each hold device keeps the stack that holds sel's
 * present level conducting at DC. With the keeper it makes the holding side
 * the stronger one, so IN sees positive hysteresis of 110 to 240 mV; at 2 and

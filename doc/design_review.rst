@@ -290,3 +290,8 @@ The pulse repair and the power-down were read with short decks around the extrac
      - CI verdict still depends on load
      - Each bench's time-out at least three times its CPU at its slowest corner, the ratio recorded.
      - the time-out table in the design notes; ``minutes`` in ``signoff/spals.toml``
+   * - R44
+     - Datasheet claims held in fewer conditions than stated: narrow pulses at ss, 125 C, high VDDL, VDDH 3.0 V; near-balance widths and exits; delay screen; IN in test mode; VDDL loss.
+     - misleads an integrator
+     - Statements narrowed
+     - datasheet, README

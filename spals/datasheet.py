@@ -388,7 +388,8 @@ def screening(points, limit_ns=DELAY_LIMIT_NS):
     """Count that a part with the delay limit can read at most, from the loop period against the chain's delay.
 
     Each run gives ratio = loop period / propagation delay. A part at the limit has a loop period of at least
-    the least ratio times the limit, and reads at most the longest window over that period plus one count."""
+    the least ratio times the limit, and reads at most the longest window over that period plus one count.
+    The ratios are the benches' alone (their IN edges, no mismatch), so the count returned is not a screen by itself."""
     if not points:
         raise MeasureError("no runs to relate the loop period to the delay")
     ratios = [(period / delay, where) for where, period, _, _, delay in points]
@@ -405,8 +406,10 @@ def screening(points, limit_ns=DELAY_LIMIT_NS):
     limit = math.floor(highest) + 1
     text = (f"Loop period against propagation delay: {least:.3f} ({least_at}) to {most:.3f} ({most_at}) "
             f"over {len(points)} runs.\n\n" + "\n".join(lines)
-            + f"\n\nA part at {limit_ns:.1f} ns reads at most {highest:.2f} counts with the ±1 count error, "
-              f"so a screen that passes COUNT of {limit} or more rejects it.")
+            + f"\n\nAt these ratios a part at {limit_ns:.1f} ns reads at most {highest:.2f} counts with the ±1 count "
+              f"error. They come from the benches' IN edges with no mismatch; slower IN edges and mismatch lower the "
+              f"ratio, so a screen that passes COUNT of {limit} or more does not reject every part at {limit_ns:.1f} ns. "
+              f"No guard band for them is given yet.")
     return text, limit
 
 

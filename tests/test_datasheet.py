@@ -89,6 +89,7 @@ def test_screening_count():
     # least ratio 2.601 / 1.034 at ff_hot: 800.08 / (2.5155 x 2.0) + 1 = 160.03
     assert "2.515 (ff_hot) to 2.729 (ss_cold) over 8 runs" in text
     assert limit == 161
+    assert "does not reject every part at 2.0 ns" in text
     assert "| 10 MHz -100 ppm | 800.08 | 159.03 | 146.60 |" in text
 
 

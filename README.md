@@ -4,7 +4,7 @@ SPALS is a level shifter and gate driver hard macro for the IHP SG13G2 kit. It t
 
 The datasheet, [doc/datasheet.md](doc/datasheet.md), is written for the integrator: pins, operating conditions, electrical characteristics over the corners with their plots, power-up, test-mode use and the Verilog-A model. `make datasheet` remakes its plots.
 
-The chain is a select with positive hysteresis and a minimum-pulse lockout timed by two RC timers, a core-domain input buffer, a cross-coupled DCVS level shifter with a pull-up assist whose window the node's own copy closes, a tapered driver with a separate light copy chain for each turn-off device, break-before-make gates with an interlock, and the output pair. The level shifter and the driver's first two stages form the drawn core, with mirrored halves. A down-shifter and the select close the test loop, and synthesised logic counts it. The logic sits on a rail that an always-on cell switches off while TEST_EN is low. OUT follows IN. In the benches' runs, a pulse shorter than the select's pass width is dropped and a longer one is stretched to the lockout time (about 0.8 to 1.1 ns), so that OUT swings rail to rail; the rows partial_pulses and out_dwell measure what OUT does (Results).
+The chain is a select with positive hysteresis and a minimum-pulse lockout timed by two RC timers, a core-domain input buffer, a cross-coupled DCVS level shifter with a pull-up assist whose window the node's own copy closes, a tapered driver with a separate light copy chain for each turn-off device, break-before-make gates with an interlock, and the output pair. The level shifter and the driver's first two stages form the drawn core, with mirrored halves. A down-shifter and the select close the test loop, and synthesised logic counts it. The logic sits on a rail that an always-on cell switches off while TEST_EN is low. OUT follows IN. A pulse shorter than the select's pass width is dropped and a longer one is stretched to the lockout time (about 0.8 to 1.1 ns). At the five corners and the three crossings OUT then swings rail to rail, and the rows partial_pulses and out_dwell measure what OUT does (Results). At slow devices and 125 C with VDDH at 3.0 V, most where VDDL is above its minimum, a pulse shorter than the lockout time can stop OUT part-way and hold it between 10% and 90% of VDDH for longer than one edge (datasheet, "Input and narrow pulses").
 
 ```
               VDDL domain                       VDDH domain
@@ -105,7 +105,7 @@ The figures above are from the CI run of 0295562, alone on eight cores. Its `.ci
 | DONE | output | VDDL | COUNT is valid |
 | VDDL, VDDH, VSS | supply | | 1.08 to 1.32 V, 3.0 to 3.6 V, ground |
 
-With VDDL absent and VDDH present, a detector on VDDH holds the latch toward OUT low, so ng and pg stay high: the n-channel output device holds OUT low and the p-channel device stays off until VDDL returns. VDDH above 3.3 V exceeds the kit's stated gate rating for sg13_hv devices.
+With VDDL absent and VDDH present, a detector on VDDH holds the latch toward OUT low, so ng and pg stay high: the n-channel output device holds OUT low and the p-channel device stays off until VDDL returns. When VDDL is lost with OUT high, OUT goes low only after a delay, so a short loss can leave it high (datasheet, "Power-up and loss of VDDL"). VDDH above 3.3 V exceeds the kit's stated gate rating for sg13_hv devices.
 
 ## Layout of the project
 

@@ -16,7 +16,7 @@ SPALS is a level shifter and gate driver hard macro for IHP SG13G2. It takes a l
               └──────────────────── loop ──────────────────────────────┘
 ```
 
-- The testgate selects IN, or the inverted loop in test mode, and passes the loop to the counter clock only once the test logic is powered and cleared. IN sees positive hysteresis of 113 to 239 mV (see "Input and narrow pulses"). The select holds each new level for 0.8 to 1.1 ns (over the corners), timed by two RC timers of poly resistors, so a pulse too short for the latch to finish is dropped or stretched to a full OUT swing, and a TEST_EN change cannot cut a ring pulse short.
+- The testgate selects IN, or the inverted loop in test mode, and passes the loop to the counter clock only once the test logic is powered and cleared. IN sees positive hysteresis of 113 to 239 mV (see "Input and narrow pulses"). The select holds each new level for 0.8 to 1.1 ns (over the corners), timed by two RC timers of poly resistors, so a pulse too short for the latch to finish is dropped or stretched, at the corners to a full OUT swing ("Input and narrow pulses" gives where it falls short), and a TEST_EN change cannot cut a ring pulse short.
 - The input buffer gives the level shifter complementary inputs a and ab at equal depth.
 - The core is a cross-coupled DCVS level shifter with a pull-up assist on each latch node, whose window the node's own second copy closes, and a power-up bias, followed by the first two driver stages of both halves. It is the drawn part of the macro (102.3 × 25.0 um).
 - The break-before-make gates drive the output gates ng and pg. Each turn-off has its own light copy chain from the falling latch node, and ng's turn-on waits for pg past mid-supply, so the device that leaves is off before the other one starts.
@@ -63,7 +63,7 @@ We have not stressed the macro. The ratings below are the edges of the simulated
 | IN edges, 10 to 90% | | 0.1 | | ns |
 | REF_CLK | | 10 | | MHz |
 
-VDDH above 3.3 V exceeds the kit's stated gate rating for sg13_hv at the output pair's lengths. The core and the bbm use sg13_hv at L = 0.45 um with VDDH on their gates, as the kit's own level-up cells do; we have no rating of our own for them. The macro meets every row up to 3.6 V in simulation, but the rating, not the simulation, decides the device's lifetime, so we recommend 3.3 V and no more where reliability matters. Every figure below assumes a source of 50 ohm with 100 ps edges on each input. Other loads have not been characterised.
+VDDH above 3.3 V exceeds the kit's stated gate rating for sg13_hv at the output pair's lengths. The core and the bbm use sg13_hv at L = 0.45 um with VDDH on their gates, as the kit's own level-up cells do; we have no rating of our own for them. The macro meets every row up to 3.6 V in simulation, but the rating, not the simulation, decides the device's lifetime, so we recommend 3.3 V and no more where reliability matters. Every figure below was taken with a source of 50 ohm on each input whose edges take 100 ps from 0 to 100% (80 ps from 10 to 90%), unless its row names its own ramp. Other loads have not been characterised.
 
 ## Electrical characteristics
 
@@ -143,6 +143,8 @@ The crossings run only `chain`, `testmode`, `pulses` and `exits` (`make -k -j3 c
 | Cells differing from the committed netlist | 0.000 (tt) | 0.000 | 0.000 (tt) | cells | tt only | at most 0 at tt (project) | routed logic |
 | Narrowest IN pulse passed in full | 0.160 (ff_hot) | 0.180 | 0.260 (ss_hot) | ns | 5 corners | none, printed by pulses | extracted core |
 
+The rows after an IN pulse and after TEST_EN falls (both output devices off, the output gate and OUT between 10 and 90% of VDDH) hold for the pulse widths and exit times of the benches. A width or an exit very near the select's decision point can leave the select metastable, with both output devices off and OUT part-way for longer than these rows give ("Input and narrow pulses").
+
 The source column says which netlist gave each figure. "Extracted core" is the core extracted from its drawn layout (capacitance only) with the other blocks on schematic with estimated wire loads. In the test-mode rows the counter runs as RTL in ngspice through d_cosim. The static current takes the logic as the kit's transistor-level cells from the flow's final netlist, because d_cosim draws no supply current; the logic is powered down there, as it is whenever TEST_EN is low. "Model" rows run the Verilog-A model fitted at the same corner, "RTL" rows the counter in Icarus or d_cosim around the model, and "routed logic" rows the stock flow's result at its slow and fast libraries. Each minimum and maximum names the corner, crossing or mismatch sample that gave it.
 
 The table is the output of `make datasheet-table` (`python3 -m spals.datasheet`) on the CI run of commit 0295562 (`.ci/run` in a fresh clone with an empty HOME) for the five corners and the samples, on `make -k -j3 crossings` of the same cells (commit 57a17ad) for the crossings, and on `make -j2 testcurrent` of the same cells for the test-mode current. Every bench starts from its own power-up, with no operating point, so every mismatch sample ran, the 30 at sf_cold among them.
@@ -184,8 +186,9 @@ The limits are 30 to 70% and at least 100 mV (project rows); the electrical char
 Narrow pulses: the select holds each new level for 0.8 to 1.1 ns over the corners (its lockout), timed by RC timers of poly resistors so that the time moves little with process, supply and temperature.
 
 - A pulse shorter than the select's pass width, 0.12 to 0.28 ns at the source over the corners and signs (table below), does not move the select's keeper and is dropped: OUT does not move.
-- A longer pulse, up to the lockout time, is stretched to it at the select, and OUT swings rail to rail. At each corner the band of widths between dropped and passed in full is 10 ps or less at `make pulses`' resolution, and no pulse of the `pulses` bench (0.1 to 0.32 ns in 20 ps steps, then 0.4 to 2 ns, both signs, each 10 ns after the one before) left OUT part-way.
-- From about 1.1 ns on, a pulse passes with its width; the width change of pulses from 1 ns up is in the electrical characteristics. The longest single excursion of OUT between 10% and 90% of VDDH after any pulse is about one OUT edge (0.48 ns at most, at ss_hot).
+- A longer pulse, up to the lockout time, is stretched to it at the select. At the five corners and the three crossings of the electrical characteristics, OUT then swings rail to rail: at each corner the band of widths between dropped and passed in full is 10 ps or less at `make pulses`' resolution, and no pulse of the `pulses` bench (0.1 to 0.32 ns in 20 ps steps, then 0.4 to 2 ns, both signs, each 10 ns after the one before) left OUT part-way.
+- At slow devices and 125 C with VDDH at 3.0 V, most where VDDL is above its minimum, a pulse shorter than the lockout time can stop OUT part-way and hold it between 10% and 90% of VDDH for longer than one edge. The lockout's RC timers run on VDDL and are shortest where VDDL is high and the poly resistance low, while the thick-oxide latch, break-before-make gates and output pair are slowest with slow devices, 125 C and VDDH at 3.0 V; where the two meet, the stretched pulse ends before OUT has finished its edge, and the latch turns back part-way. This was seen failing at ss and 125 C with VDDH at 3.0 V: with VDDL at 1.32 V at the slow, typical and fast poly resistance, with VDDL at 1.2 V at typical poly, and at ss_hot itself (VDDL 1.08 V) on some mismatch samples with typical poly in place of the corner's slow poly. The `pulses` runs never join slow, hot devices with a high VDDL and a low VDDH, and no row gates this case.
+- From about 1.1 ns on, a pulse passes with its width; the width change of pulses from 1 ns up is in the electrical characteristics. At the five corners and the three crossings, the longest single excursion of OUT between 10% and 90% of VDDH after a pulse of the benches' widths is about one OUT edge (0.48 ns at most, at ss_hot); it is longer in the case above and near the pass width (below).
 
 Pass width by bisection to 10 ps with `make pulses` (extracted core, no mismatch): the narrowest width that reaches the far rail, after the widest that leaves OUT within 10% of its rail.
 
@@ -199,24 +202,26 @@ Pass width by bisection to 10 ps with `make pulses` (extracted core, no mismatch
 
 A change of TEST_EN while IN toggles at 100 MHz, from 1.5 ns before an IN edge to 0.5 ns after, leaves both output devices off for at most the exits' undriven time in the electrical characteristics; one exit at fs_hot, 0.12 ns after the ring has pulled sel down, is the closest to its row (see "Open rows and margins").
 
+These bounds hold for the widths and exit times of the benches, not for every width and exit. The select's keeper decides regeneratively, so it has a balance point: the pass width itself, and for a TEST_EN change the instant that divides two outcomes. The benches step widths by 20 ps near the pass width (`pulses`; `make pulses` bisects to 10 ps) and exits by 0.25 ns (`exits`) or 50 ps (`make exits`), so none lands close enough to the balance point to see it. A width or an exit very near it leaves the select metastable: sel stays near mid-rail, both output devices are off, and OUT sits part-way, each for longer than the rows of the electrical characteristics give, before OUT reaches its rail. Cases of this were seen at ss_hot, tt and fs_hot. No requirement bounds these times, and we give no bound for them.
+
 ## Power-up and loss of VDDL
 
-VDDH may come up before VDDL. While VDDL is absent, a detector on VDDH holds the latch toward OUT low, so ng and pg both sit at VDDH: the n-channel output device holds OUT low and the p-channel device stays off. When VDDL is lost with OUT high and VDDH present, the same detector drives OUT low. In both cases the macro follows IN again once VDDL returns.
+VDDH may come up before VDDL. While VDDL is absent, a detector on VDDH holds the latch toward OUT low, so ng and pg both sit at VDDH: the n-channel output device holds OUT low and the p-channel device stays off. When VDDL is lost with OUT high and VDDH present, the same detector drives OUT low, but only after a delay, not at once: a loss of VDDL shorter than that delay can leave OUT high throughout. In both cases the macro follows IN again once VDDL returns.
 
-The `powerup` bench ramps VDDH in 1 us with VDDL at 0, then brings VDDL up, drives OUT high and removes VDDL. The rows are in the table above (OUT during the ramp, ng and pg after the ramp and after the loss). We have not simulated VDDL rising before VDDH, nor a ramp faster than 1 us.
+The `powerup` bench ramps VDDH in 1 us with VDDL at 0, then brings VDDL up, drives OUT high and removes VDDL over 100 ns. The rows are in the table above (OUT during the ramp, ng and pg after the ramp and after the loss). The bench reads OUT 600 ns after VDDL has gone, so it shows OUT low by then but does not measure the delay; we do not give it. We have not simulated VDDL rising before VDDH, nor a ramp faster than 1 us.
 
 ## Test mode
 
 In test mode the select closes a ring through the whole chain and the down-shifter, and the test logic counts its cycles over eight REF_CLK cycles. The sequence on the tester:
 
-1. Run REF_CLK at 10 MHz with TEST_EN low and RST_N high.
+1. Run REF_CLK at 10 MHz with TEST_EN low, RST_N high and IN low.
 2. Raise TEST_EN. The ring starts within a few nanoseconds. The logic synchronises TEST_EN, lets the ring settle for one REF_CLK cycle, counts for eight cycles (800 ns) and raises DONE one cycle later, about 1.25 us after TEST_EN.
-3. Read COUNT[9:0] while DONE is high. TEST_EN must stay high until COUNT has been read.
+3. Read COUNT[9:0] while DONE is high. TEST_EN must stay high, and IN low, until COUNT has been read.
 4. Lower TEST_EN. This clears COUNT, DONE and the sequencer and returns the macro to normal operation. The next count needs no RST_N.
 
 RST_N need not be pulsed after power-up. While TEST_EN is low the logic is unpowered and COUNT and DONE are clamped low. When TEST_EN rises, the always-on cell powers the logic and holds its enable input low until the switched rail has settled, and every flop of the logic is cleared asynchronously by that enable low or by RST_N low (`clear_n = rst_n & test_en` in `rtl/spals_testctl.sv`, whose `test_en` is the cell's LOGIC_EN). The `wake` bench starts every flop at 1 with the rail at 0 and finds none left set when the window opens, at tt and ss_hot. The third case of the reset test (`rtl/tb/spals_testctl_reset_tb.sv`) does exactly this: its inputs come up from unknown with RST_N high, TEST_EN low clears the logic, and a full count through DONE follows with no unknown output, in the RTL and in the routed netlist. RST_N is needed only to abort a count while TEST_EN stays high.
 
-IN is ignored while TEST_EN is high, and OUT toggles at the ring frequency into its load, about 336 MHz at tt and 496 MHz at the fast cold crossing. The power stage that OUT drives must therefore be held off by other means during the test. A dead ring reads 0.
+While TEST_EN is high, IN does not reach OUT, but it still loads the select: it gates one of the two parallel p-channel devices at the top of the select, so its level sets the loop's pull-up strength, and with IN high the loop period is longer and the count lower. Counts are therefore taken with IN held low, as in the tables below (`testmode` holds it there). OUT toggles at the ring frequency into its load, about 336 MHz at tt and 496 MHz at the fast cold crossing. The power stage that OUT drives must therefore be held off by other means during the test. A dead ring reads 0.
 
 ### Count and delay
 
@@ -241,7 +246,7 @@ Corners and crossings from the same runs as the table of electrical characterist
 
 ### Screening the delay limit
 
-A tester sees only the count, so the delay limit of 2.0 ns becomes a least count. We relate the two through the ratio of the loop period to the chain's propagation delay (tpd_ns of `chain`) in the same run. Over the five corners and the three crossings it lies between 2.521 (fs_hot) and 2.786 (ss_cold). A part at 2.0 ns therefore rings with a period of at least 5.042 ns. With REF_CLK at 10 MHz − 100 ppm the window is longest, 800.08 ns, and the count reads at most one more than the window over the period:
+A tester sees only the count, so the delay limit of 2.0 ns becomes a least count. We relate the two through the ratio of the loop period to the chain's propagation delay (tpd_ns of `chain`) in the same run, with the benches' IN edges (100 ps from 0 to 100%) and no mismatch. Over the five corners and the three crossings it lies between 2.521 (fs_hot) and 2.786 (ss_cold). A part at 2.0 ns therefore rings with a period of at least 5.042 ns. With REF_CLK at 10 MHz − 100 ppm the window is longest, 800.08 ns, and the count reads at most one more than the window over the period:
 
 | REF_CLK | Window (ns) | Count at 2.0 ns, least ratio | Count at 2.0 ns, greatest ratio |
 |---|---|---|---|
@@ -249,7 +254,7 @@ A tester sees only the count, so the delay limit of 2.0 ns becomes a least count
 | 10 MHz nominal | 800.00 | 158.69 | 143.60 |
 | 10 MHz +100 ppm | 799.92 | 158.67 | 143.58 |
 
-A part at 2.0 ns reads at most 159.70 counts with the ±1 count error, so a screen that passes COUNT of 160 or more rejects it.
+At these ratios a part at 2.0 ns reads at most 159.70 counts with the ±1 count error. They come from the benches' IN edges with no mismatch; slower IN edges and mismatch lower the ratio, so a screen that passes COUNT of 160 or more does not reject every part at 2.0 ns. No guard band for them is given yet.
 
 ### Supply current in test mode
 

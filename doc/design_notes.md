@@ -170,7 +170,7 @@ After the third attempt the dead time is 31 ps at tt, 57 ps at ss_hot, −27 ps 
 
 ### Static current of the power-up detector
 
-The detector's pull-up (0.3/10 um p-channel, always on) drew about 3 uA at ff_hot with VDDL present, for 3.2 uA in all against a budget of 2.5 uA. At L = 20 um the total is 1.76 uA. The detector still pulls its node high within nanoseconds when VDDL is lost, because it charges only one small gate.
+The detector's pull-up (0.3/10 um p-channel, always on) drew about 3 uA at ff_hot with VDDL present, for 3.2 uA in all against a budget of 2.5 uA. At L = 20 um the total is 1.76 uA.
 
 ### Every loop edge counted twice
 
