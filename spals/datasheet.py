@@ -403,14 +403,14 @@ def screening(points, limit_ns=DELAY_LIMIT_NS):
         lines.append(f"| 10 MHz {name} | {window:.2f} | {window / (least * limit_ns):.2f} | "
                      f"{window / (most * limit_ns):.2f} |")
     highest = max(windows.values()) / (least * limit_ns) + 1
-    limit = math.floor(highest) + 1
+    first_count_above = math.floor(highest) + 1
     text = (f"Loop period against propagation delay: {least:.3f} ({least_at}) to {most:.3f} ({most_at}) "
             f"over {len(points)} runs.\n\n" + "\n".join(lines)
             + f"\n\nAt these ratios a part at {limit_ns:.1f} ns reads at most {highest:.2f} counts with the ±1 count "
               f"error. They come from the benches' IN edges with no mismatch; slower IN edges and mismatch lower the "
-              f"ratio, so a screen that passes COUNT of {limit} or more does not reject every part at {limit_ns:.1f} ns. "
+              f"ratio, so a screen that passes COUNT of {first_count_above} or more does not reject every part at {limit_ns:.1f} ns. "
               f"No guard band for them is given yet.")
-    return text, limit
+    return text, first_count_above
 
 
 def testcurrent_table(folder, runs=TESTCURRENT_RUNS):

@@ -143,7 +143,7 @@ The crossings run only `chain`, `testmode`, `pulses` and `exits` (`make -k -j3 c
 | Cells differing from the committed netlist | 0.000 (tt) | 0.000 | 0.000 (tt) | cells | tt only | at most 0 at tt (project) | routed logic |
 | Narrowest IN pulse passed in full | 0.160 (ff_hot) | 0.180 | 0.260 (ss_hot) | ns | 5 corners | none, printed by pulses | extracted core |
 
-The rows after an IN pulse and after TEST_EN falls (both output devices off, the output gate and OUT between 10 and 90% of VDDH) hold for the pulse widths and exit times of the benches. A width or an exit very near the select's decision point can leave the select metastable, with both output devices off and OUT part-way for longer than these rows give ("Input and narrow pulses").
+The rows after an IN pulse and after TEST_EN falls (both output devices off, the output gate and OUT between 10 and 90% of VDDH) hold for the pulse widths and exit times of the benches, not for a width or an exit very near the select's decision point ("Input and narrow pulses").
 
 The source column says which netlist gave each figure. "Extracted core" is the core extracted from its drawn layout (capacitance only) with the other blocks on schematic with estimated wire loads. In the test-mode rows the counter runs as RTL in ngspice through d_cosim. The static current takes the logic as the kit's transistor-level cells from the flow's final netlist, because d_cosim draws no supply current; the logic is powered down there, as it is whenever TEST_EN is low. "Model" rows run the Verilog-A model fitted at the same corner, "RTL" rows the counter in Icarus or d_cosim around the model, and "routed logic" rows the stock flow's result at its slow and fast libraries. Each minimum and maximum names the corner, crossing or mismatch sample that gave it.
 
@@ -246,7 +246,7 @@ Corners and crossings from the same runs as the table of electrical characterist
 
 ### Screening the delay limit
 
-A tester sees only the count, so the delay limit of 2.0 ns becomes a least count. We relate the two through the ratio of the loop period to the chain's propagation delay (tpd_ns of `chain`) in the same run, with the benches' IN edges (100 ps from 0 to 100%) and no mismatch. Over the five corners and the three crossings it lies between 2.521 (fs_hot) and 2.786 (ss_cold). A part at 2.0 ns therefore rings with a period of at least 5.042 ns. With REF_CLK at 10 MHz − 100 ppm the window is longest, 800.08 ns, and the count reads at most one more than the window over the period:
+A tester sees only the count, so the delay limit of 2.0 ns becomes a least count. We relate the two through the ratio of the loop period to the chain's propagation delay (tpd_ns of `chain`) in the same run. Over the five corners and the three crossings it lies between 2.521 (fs_hot) and 2.786 (ss_cold). A part at 2.0 ns therefore rings with a period of at least 5.042 ns. With REF_CLK at 10 MHz − 100 ppm the window is longest, 800.08 ns, and the count reads at most one more than the window over the period:
 
 | REF_CLK | Window (ns) | Count at 2.0 ns, least ratio | Count at 2.0 ns, greatest ratio |
 |---|---|---|---|
